@@ -1,0 +1,33 @@
+SYSTEM_PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+SIGNOFF ?= signoff
+
+.PHONY: all views test pytest signoff clean
+
+# LIBRARY
+all: $(VENV)/ready
+	$(PYTHON) -m isoslice.build
+
+# Copy the rebuilt abstracts over the committed ones after a layout change
+views: all
+	cp build/lef/*.lef lef/
+
+$(VENV)/ready: requirements.txt
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# TESTS
+test: all
+	$(MAKE) pytest
+	$(MAKE) signoff
+
+pytest: $(VENV)/ready
+	$(PYTHON) -m pytest -q
+
+signoff:
+	$(SIGNOFF) run signoff/isoslice.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,282 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+
+METALS = (("Metal1", 8), ("Metal2", 10), ("Metal3", 30))
+UPPER_METALS = (("Metal4", 50), ("Metal5", 67), ("TopMetal1", 126), ("TopMetal2", 134))
+DRAWING, PIN, TEXT = 0, 2, 25  # purposes
+BOUNDARY = (189, 0)  # prBoundary
+DBU_UM = 0.001
+DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
+USES = ("SIGNAL", "POWER", "GROUND")
+SUPPLY_USES = ("POWER", "GROUND")
+PIN_NAME = re.compile(r"[^\s;#\"]+")
+
+
+class LefError(Exception):
+    pass
+
+
+def um(value):
+    return f"{value * DBU_UM:.3f}"
+
+
+def where(point):
+    return f"({um(point.x)}, {um(point.y)}) um"
+
+
+def source_name(gds_path):
+    """Path for the header line; an absolute path outside the repository is cut to its file name."""
+    path = Path(gds_path)
+    if not path.is_absolute():
+        return path.as_posix()
+    try:
+        return path.resolve().relative_to(ROOT).as_posix()
+    except ValueError:
+        return path.name
+
+
+def check_table(pins):
+    table = {}
+    for name, entry in (pins or {}).items():
+        if not PIN_NAME.fullmatch(name):
+            raise LefError(f"pin name {name!r} cannot be written to LEF")
+        direction = str(entry.get("direction", "")).upper()
+        use = str(entry.get("use", "")).upper()
+        if direction not in DIRECTIONS:
+            raise LefError(f"pin {name}: direction {entry.get('direction')!r} is not one of {', '.join(DIRECTIONS)}")
+        if use not in USES:
+            raise LefError(f"pin {name}: use {entry.get('use')!r} is not one of {', '.join(USES)}")
+        table[name] = (direction, use)
+    return table
+
+
+def load_cell(gds_path, cell_name):
+    path = Path(gds_path)
+    if not path.is_file():
+        raise LefError(f"{path}: no such GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        message = " ".join(str(error).split())
+        raise LefError(f"{path}: unreadable GDS ({message})") from None
+    if abs(layout.dbu - DBU_UM) > 1e-12:
+        raise LefError(f"{path}: DBU is {layout.dbu:g} um, not {DBU_UM:g} um")
+
+    if cell_name is not None:
+        cell = layout.cell(cell_name)
+        if cell is None:
+            raise LefError(f"{path}: no cell {cell_name}")
+        return layout, cell
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        names = ", ".join(sorted(top.name for top in tops)) or "none"
+        raise LefError(f"{path}: expected exactly one top cell, found {len(tops)} ({names})")
+    return layout, tops[0]
+
+
+def flat_region(layout, cell, layer, datatype):
+    index = layout.find_layer(layer, datatype)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def flat_texts(layout, cell, layer, datatype):
+    index = layout.find_layer(layer, datatype)
+    if index is None:
+        return []
+    return [(text.string, db.Point(text.x, text.y)) for text in db.Texts(cell.begin_shapes_rec(index)).each()]
+
+
+def outline(layout, cell):
+    boundary = flat_region(layout, cell, *BOUNDARY)
+    if boundary.is_empty():
+        raise LefError(f"cell {cell.name} has no prBoundary ({BOUNDARY[0]}/{BOUNDARY[1]})")
+    polygons = list(boundary.each())
+    if len(polygons) != 1 or not polygons[0].is_box():
+        raise LefError(f"cell {cell.name}: prBoundary is not a single rectangle")
+    box = polygons[0].bbox()
+    if box.left != 0 or box.bottom != 0:
+        raise LefError(f"cell {cell.name}: prBoundary starts at {where(box.p1)}, not at the origin")
+    return box
+
+
+def pieces(region):
+    """Trapezoids of a region in a fixed order; Manhattan shapes come out as rectangles."""
+    found = []
+    for polygon in region.merged().each():
+        found.extend(polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids))
+    return sorted(found, key=piece_key)
+
+
+def piece_key(polygon):
+    box = polygon.bbox()
+    return (box.left, box.bottom, box.right, box.top, tuple((point.x, point.y) for point in polygon.each_point()))
+
+
+def geometry_line(polygon):
+    if polygon.is_box():
+        box = polygon.bbox()
+        return f"RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;"
+    points = " ".join(f"{um(point.x)} {um(point.y)}" for point in polygon.each_point())
+    return f"POLYGON {points} ;"
+
+
+def read_pins(layout, cell, box, table):
+    """Pin shapes by name and layer, and the obstruction region of every metal."""
+    shapes = {}  # name -> {layer: [merged polygon]}
+    obstructions = {}
+    cell_area = db.Region(box)
+
+    for layer, datatype in UPPER_METALS:
+        for purpose in (DRAWING, PIN):
+            if not flat_region(layout, cell, datatype, purpose).is_empty():
+                raise LefError(f"cell {cell.name} has {layer} shapes ({datatype}/{purpose}), the abstract covers Metal1 to Metal3")
+
+    for layer, datatype in METALS:
+        drawing = flat_region(layout, cell, datatype, DRAWING)
+        pin_region = flat_region(layout, cell, datatype, PIN)
+        bare = pin_region - drawing
+        if not bare.is_empty():
+            raise LefError(f"{layer} pin shape at {where(bare.bbox().p1)} is not covered by {layer} drawing")
+        outside = (drawing + pin_region) - cell_area
+        if not outside.is_empty():
+            raise LefError(f"{layer} metal at {where(outside.bbox().p1)} lies outside the prBoundary")
+
+        # Labels to pin shapes
+        polygons = list(pin_region.each())
+        names = [set() for _ in polygons]
+        for text, point in flat_texts(layout, cell, datatype, TEXT):
+            hits = [number for number, polygon in enumerate(polygons) if polygon.inside(point)]
+            if not hits:
+                raise LefError(f"label {text!r} on {layer} at {where(point)} has no {layer} pin shape under it")
+            if not PIN_NAME.fullmatch(text):
+                raise LefError(f"label {text!r} on {layer} at {where(point)} is not a usable pin name")
+            for number in hits:
+                names[number].add(text)
+        for polygon, labels in zip(polygons, names):
+            corner = where(polygon.bbox().p1)
+            if not labels:
+                raise LefError(f"{layer} pin shape at {corner} has no label")
+            if len(labels) > 1:
+                raise LefError(f"{layer} pin shape at {corner} has labels {', '.join(sorted(labels))}")
+            name = labels.pop()
+            if name not in table:
+                raise LefError(f"label {name} on {layer} names a pin that is not in the pin table")
+            shapes.setdefault(name, {}).setdefault(layer, []).append(polygon)
+
+        obstructions[layer] = (drawing - pin_region).merged()
+
+    missing = sorted(set(table) - set(shapes))
+    if missing:
+        raise LefError(f"pins without a shape in cell {cell.name}: {', '.join(missing)}")
+    return shapes, obstructions
+
+
+def abutting(layers, box):
+    return any(polygon.bbox().left == box.left and polygon.bbox().right == box.right
+               for polygons in layers.values() for polygon in polygons)
+
+
+def lef_text(source, cell, box, table, shapes, obstructions):
+    name = cell.name
+    lines = [f"# Generated by isoslice/lef.py from {source}. Do not edit.",
+             "VERSION 5.7 ;",
+             'BUSBITCHARS "[]" ;',
+             'DIVIDERCHAR "/" ;',
+             "UNITS",
+             "  DATABASE MICRONS 1000 ;",
+             "END UNITS",
+             "",
+             f"MACRO {name}",
+             "  CLASS BLOCK ;",
+             "  ORIGIN 0 0 ;",
+             f"  FOREIGN {name} 0 0 ;",
+             f"  SIZE {um(box.width())} BY {um(box.height())} ;",
+             "  SYMMETRY X Y ;"]
+
+    # PINS
+    for pin in sorted(shapes):
+        direction, use = table[pin]
+        lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if use in SUPPLY_USES and abutting(shapes[pin], box):
+            lines.append("    SHAPE ABUTMENT ;")
+        lines.append("    PORT")
+        for layer, _ in METALS:
+            if layer in shapes[pin]:
+                lines.append(f"      LAYER {layer} ;")
+                lines += [f"        {geometry_line(piece)}" for piece in pieces(db.Region(shapes[pin][layer]))]
+        lines += ["    END", f"  END {pin}"]
+
+    # OBSTRUCTIONS
+    blocked = [(layer, pieces(obstructions[layer])) for layer, _ in METALS if not obstructions[layer].is_empty()]
+    if blocked:
+        lines.append("  OBS")
+        for layer, found in blocked:
+            lines.append(f"    LAYER {layer} ;")
+            lines += [f"      {geometry_line(piece)}" for piece in found]
+        lines.append("  END")
+
+    lines += [f"END {name}", "", "END LIBRARY"]
+    return "\n".join(lines) + "\n"
+
+
+def write_lef(gds_path, lef_path, cell_name=None, pins=None):
+    """Write the LEF abstract of the slice in gds_path; raises LefError on any fault and leaves lef_path alone."""
+    table = check_table(pins)
+    layout, cell = load_cell(gds_path, cell_name)
+    box = outline(layout, cell)
+    shapes, obstructions = read_pins(layout, cell, box, table)
+    text = lef_text(source_name(gds_path), cell, box, table, shapes, obstructions)
+
+    lef_path = Path(lef_path)
+    lef_path.parent.mkdir(parents=True, exist_ok=True)
+    with open(lef_path, "w", newline="\n") as handle:
+        handle.write(text)
+    return text
+
+
+# COMMAND LINE
+class Arguments(argparse.ArgumentParser):
+    def error(self, message):
+        raise LefError(message)
+
+
+def pin_spec(text):
+    parts = text.split(":")
+    if len(parts) != 3 or not all(parts):
+        raise argparse.ArgumentTypeError(f"pin {text!r} is not NAME:DIRECTION:USE")
+    return parts
+
+
+def main(argv=None):
+    parser = Arguments(prog="python -m isoslice.lef", description="Write the LEF abstract of a slice GDS.")
+    parser.add_argument("gds")
+    parser.add_argument("lef")
+    parser.add_argument("--cell", help="cell to abstract (default: the only top cell)")
+    parser.add_argument("--pin", action="append", type=pin_spec, default=[], metavar="NAME:DIRECTION:USE")
+    try:
+        arguments = parser.parse_args(argv)
+        pins = {}
+        for name, direction, use in arguments.pin:
+            if name in pins:
+                raise LefError(f"pin {name} is given twice")
+            pins[name] = {"direction": direction, "use": use}
+        text = write_lef(arguments.gds, arguments.lef, arguments.cell, pins)
+    except LefError as error:
+        print(f"lef: {error}", file=sys.stderr)
+        return 1
+    count = sum(line.startswith("  PIN ") for line in text.splitlines())
+    print(f"lef: wrote {arguments.lef} with {count} pins")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,741 @@
+require 'json'
+
+module Isoslice
+
+  # TECHNOLOGY
+  # Rule values come from the kit's DRC table and layer numbers from the kit's layer
+  # properties, both read at load time. Frame numbers come from the resolved frame file
+  # that isoslice/frame.py writes after reading the pad LEF.
+  class Tech
+
+    attr_reader :rules, :layers, :frame, :design
+
+    def self.get
+      @tech ||= Tech.new
+    end
+
+    def self.reset
+      @tech = nil
+    end
+
+    def initialize
+      pdk = ENV['PDK_ROOT'] or raise 'PDK_ROOT is not set'
+      top = File.expand_path('..', File.dirname(__FILE__))
+      frame_file = ENV['ISOSLICE_FRAME'] || File.join(top, 'build', 'frame.json')
+      File.exist?(frame_file) or raise "#{frame_file} is missing; run make frame first"
+      @frame = JSON.parse(File.read(frame_file))
+      @frame['width'] or raise "#{frame_file} has no width; it is not a resolved frame"
+      @design = JSON.parse(File.read(File.join(top, 'tech', 'layout.json')))
+      kit = File.join(pdk, @frame['kit'], 'libs.tech', 'klayout')
+      @rules = JSON.parse(File.read(File.join(kit, 'tech', 'drc', 'rule_decks', 'sg13g2_tech_default.json')))['drc_rules']
+      @layers = {}
+      File.read(File.join(kit, 'tech', 'sg13g2.lyp')).scan(%r{<name>([^<]+)</name>\s*<source>(\d+)/(\d+)(?:@\d+)?</source>}m) do |name, layer, datatype|
+        @layers[name] = [layer.to_i, datatype.to_i]
+      end
+      @layers.size > 50 or raise 'the kit layer properties could not be read'
+    end
+
+    def rule(name)
+      @rules.fetch(name) { raise "no kit rule #{name}" }.to_f
+    end
+
+    def layer(name)
+      @layers.fetch(name) { raise "no kit layer #{name}" }
+    end
+
+    def grid
+      @frame['grid'].to_f
+    end
+
+    def snap(value)
+      (value / grid).round * grid
+    end
+
+    # Snap outwards so a derived spacing never falls short of its rule
+    def up(value)
+      (value / grid - 1e-6).ceil * grid
+    end
+
+  end
+
+  # CANVAS
+  # Shapes are drawn in microns in a local frame and placed through a transformation, so a
+  # device can be drawn once and rotated into the slice.
+  class Canvas
+
+    attr_reader :cell, :layout, :trans
+
+    def initialize(layout, cell, trans = RBA::DCplxTrans.new)
+      @layout, @cell, @trans = layout, cell, trans
+    end
+
+    def tech
+      Tech.get
+    end
+
+    def place(trans)
+      Canvas.new(@layout, @cell, @trans * trans)
+    end
+
+    def index(name)
+      number, datatype = tech.layer(name)
+      @layout.layer(RBA::LayerInfo.new(number, datatype))
+    end
+
+    def box(name, x1, y1, x2, y2)
+      t = tech
+      shape = RBA::DBox.new(t.snap([x1, x2].min), t.snap([y1, y2].min), t.snap([x1, x2].max), t.snap([y1, y2].max))
+      placed = shape.transformed(@trans)
+      @cell.shapes(index(name)).insert(placed)
+      placed
+    end
+
+    def region(name, region_in_dbu)
+      @cell.shapes(index(name)).insert(region_in_dbu.transformed(@trans.to_itrans(@layout.dbu)))
+    end
+
+    def text(name, string, x, y)
+      point = @trans * RBA::DPoint.new(x, y)
+      @cell.shapes(index(name)).insert(RBA::DText.new(string, RBA::DTrans.new(point.x, point.y)))
+    end
+
+    def to_dbu(shape)
+      t = tech
+      RBA::DBox.new(t.snap(shape.left), t.snap(shape.bottom), t.snap(shape.right), t.snap(shape.top)).to_itype(@layout.dbu)
+    end
+
+  end
+
+  # CONTACTS AND VIAS
+  module Draw
+
+    module_function
+
+    # A row of contacts centred on the line from (x1, y) to (x2, y), or a column when vertical
+    def contact_line(canvas, layer, from, to, fixed, vertical, size, space, margin)
+      t = canvas.tech
+      span = to - from - 2 * margin
+      count = [((span + space) / (size + space) + 1e-6).floor, 1].max
+      used = count * size + (count - 1) * space
+      start = t.snap(from + (to - from - used) / 2)
+      count.times do |k|
+        low = start + k * (size + space)
+        if vertical
+          canvas.box(layer, fixed - size / 2, low, fixed + size / 2, low + size)
+        else
+          canvas.box(layer, low, fixed - size / 2, low + size, fixed + size / 2)
+        end
+      end
+      count
+    end
+
+    # Via1 (and Via2 when top is Metal3) on a square landing pad at (x, y)
+    def via(canvas, x, y, top = 'Metal2')
+      t = canvas.tech
+      pad = t.design['via_pad'] / 2.0
+      cut = t.rule('V1_a') / 2.0
+      canvas.box('Metal1.drawing', x - pad, y - pad, x + pad, y + pad)
+      canvas.box('Via1.drawing', x - cut, y - cut, x + cut, y + cut)
+      canvas.box('Metal2.drawing', x - pad, y - pad, x + pad, y + pad)
+      return if top == 'Metal2'
+
+      canvas.box('Via2.drawing', x - cut, y - cut, x + cut, y + cut) # Via1 and Vian cuts are the same size
+      canvas.box('Metal3.drawing', x - pad, y - pad, x + pad, y + pad)
+    end
+
+    # Via2 only, between a Metal2 wire and a Metal3 wire
+    def via2(canvas, x, y)
+      t = canvas.tech
+      pad = t.design['via_pad'] / 2.0
+      cut = t.rule('Vn_a') / 2.0
+      canvas.box('Metal2.drawing', x - pad, y - pad, x + pad, y + pad)
+      canvas.box('Via2.drawing', x - cut, y - cut, x + cut, y + cut)
+      canvas.box('Metal3.drawing', x - pad, y - pad, x + pad, y + pad)
+    end
+
+    def wire(canvas, layer, x1, y1, x2, y2, width)
+      half = width / 2.0
+      if (y1 - y2).abs < 1e-9
+        canvas.box(layer, [x1, x2].min - half, y1 - half, [x1, x2].max + half, y1 + half)
+      elsif (x1 - x2).abs < 1e-9
+        canvas.box(layer, x1 - half, [y1, y2].min - half, x1 + half, [y1, y2].max + half)
+      else
+        raise 'wires run along x or y only'
+      end
+    end
+
+  end
+
+  # MOS FINGER STACK
+  # Drawn with the gates vertical: the width runs along y from 0, the fingers along x from 0.
+  # Source and drain columns alternate from the left (column 0 is a source). The gate
+  # contacts sit on the side named by gate_side and are joined by a Metal1 bar.
+  module Mos
+
+    module_function
+
+    def geometry(tech, type, volt, w, l, nf)
+      finger = tech.snap(w / nf)
+      min_l = tech.rule(volt == 'hv' ? (type == 'n' ? 'Gat_a3' : 'Gat_a4') : 'Gat_a')
+      cont = tech.rule('Cnt_a')
+      enclosure = tech.rule('Cnt_c')
+      l >= min_l - 1e-9 or raise "L = #{l} is under the kit minimum #{min_l} for #{volt} #{type}MOS"
+      finger >= cont + 2 * enclosure - 1e-9 or raise "finger width #{finger} leaves no room for a contact"
+      nf >= 1 or raise 'nf must be at least 1'
+      gap = tech.rule('Cnt_f')
+      outer = enclosure + cont + gap
+      inner = gap + cont + gap
+      length = 2 * outer + nf * l + (nf - 1) * inner
+      gates = (0...nf).map { |i| tech.snap(outer + i * (l + inner)) }
+      columns = (0..nf).map { |i| i.zero? ? enclosure + cont / 2 : gates[i - 1] + l + gap + cont / 2 }
+      { finger: finger, length: tech.snap(length), gates: gates, columns: columns.map { |x| tech.snap(x) } }
+    end
+
+    # Returns the placed Metal1 of each column, the gate bar and the outline of every layer drawn
+    def draw(canvas, type, volt, w, l, nf, gate_side = 'top', well = false)
+      t = canvas.tech
+      g = geometry(t, type, volt, w, l, nf)
+      finger, length = g[:finger], g[:length]
+      cont, space, enclosure = t.rule('Cnt_a'), t.rule('Cnt_b'), t.rule('Cnt_c')
+      endcap = t.rule('M1_c1')
+      strip = cont + 2 * t.design['m1_side']
+      top = gate_side == 'top'
+
+      canvas.box('Activ.drawing', 0, 0, length, finger)
+
+      # SOURCE AND DRAIN COLUMNS
+      columns = g[:columns].map do |x|
+        count = Draw.contact_line(canvas, 'Cont.drawing', 0, finger, x, true, cont, space, enclosure)
+        used = count * cont + (count - 1) * space
+        low = t.snap((finger - used) / 2) - endcap
+        high = finger - low
+        short = t.up(t.rule('M1_d') / strip) - (high - low)
+        if short > 0
+          top ? low -= short : high += short
+        end
+        canvas.box('Metal1.drawing', x - strip / 2, low, x + strip / 2, high)
+      end
+
+      # GATES
+      head_gap = t.design['gate_contact_gap']
+      poly_end = t.rule('Gat_c')
+      cont_low = top ? finger + head_gap : -head_gap - cont
+      pad = t.design['via_pad'] / 2.0
+      centre = cont_low + cont / 2
+      pads = g[:gates].map do |x|
+        middle = x + l / 2
+        far = top ? cont_low + cont + t.rule('Cnt_d') : cont_low - t.rule('Cnt_d')
+        near = top ? -poly_end : finger + poly_end
+        canvas.box('GatPoly.drawing', x, near, x + l, far)
+        if l < cont + 2 * t.rule('Cnt_d')
+          head = cont / 2 + t.rule('Cnt_d')
+          canvas.box('GatPoly.drawing', middle - head, centre - head, middle + head, centre + head)
+        end
+        canvas.box('Cont.drawing', middle - cont / 2, cont_low, middle + cont / 2, cont_low + cont)
+        canvas.box('Metal1.drawing', middle - pad, centre - pad, middle + pad, centre + pad)
+      end
+      first = g[:gates].first + l / 2
+      last = g[:gates].last + l / 2
+      bar = canvas.box('Metal1.drawing', first - pad, centre - pad, last + pad, centre + pad)
+
+      # IMPLANTS AND WELLS
+      hv = volt == 'hv'
+      outline = [0, [-poly_end, centre - pad].min, length, [finger + poly_end, centre + pad].max]
+      if type == 'p'
+        grow = t.rule(hv ? 'pSD_i1' : 'pSD_i')
+        canvas.box('pSD.drawing', -grow, -grow, length + grow, finger + grow)
+      end
+      if hv
+        grow = t.rule('TGO_c')
+        canvas.box('ThickGateOx.drawing', -grow, outline[1] - grow, length + grow, outline[3] + grow)
+      end
+      if well && type == 'p'
+        grow = t.rule(hv ? 'NW_c1' : 'NW_c')
+        canvas.box('NWell.drawing', -grow, -grow, length + grow, finger + grow)
+      end
+
+      { columns: columns, gates: pads, bar: bar, centre: centre,
+        extent: RBA::DBox.new(*outline).transformed(canvas.trans), finger: finger, length: length }
+    end
+
+  end
+
+  # TAPS AND GUARD RINGS
+  module Tap
+
+    module_function
+
+    def width(tech)
+      tech.design['tap_width']
+    end
+
+    # A straight tap from (x1, y1) to (x2, y2) of the tap width, contacts along its length
+    def strip(canvas, type, x1, y1, x2, y2)
+      t = canvas.tech
+      vertical = (x2 - x1) < (y2 - y1)
+      canvas.box('Activ.drawing', x1, y1, x2, y2)
+      if type == 'p'
+        grow = t.rule('pSD_c1')
+        canvas.box('pSD.drawing', x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+      end
+      cont, space, enclosure = t.rule('Cnt_a'), t.rule('Cnt_b'), t.rule('Cnt_c')
+      if vertical
+        Draw.contact_line(canvas, 'Cont.drawing', y1, y2, (x1 + x2) / 2, true, cont, space, enclosure)
+      else
+        Draw.contact_line(canvas, 'Cont.drawing', x1, x2, (y1 + y2) / 2, false, cont, space, enclosure)
+      end
+      metal = cont / 2 + t.design['m1_side'] + t.rule('M1_c1')
+      if vertical
+        canvas.box('Metal1.drawing', (x1 + x2) / 2 - metal, y1 + enclosure - t.rule('M1_c1'), (x1 + x2) / 2 + metal, y2 - enclosure + t.rule('M1_c1'))
+      else
+        canvas.box('Metal1.drawing', x1 + enclosure - t.rule('M1_c1'), (y1 + y2) / 2 - metal, x2 - enclosure + t.rule('M1_c1'), (y1 + y2) / 2 + metal)
+      end
+    end
+
+    # A ring of taps around the clear box (x1, y1, x2, y2); returns the ring's Metal1 centre line box
+    def ring(canvas, type, x1, y1, x2, y2)
+      t = canvas.tech
+      tw = width(t)
+      cont, space, enclosure = t.rule('Cnt_a'), t.rule('Cnt_b'), t.rule('Cnt_c')
+      outer = [x1 - tw, y1 - tw, x2 + tw, y2 + tw]
+      ring = RBA::Region.new(canvas.to_dbu(RBA::DBox.new(*outer))) - RBA::Region.new(canvas.to_dbu(RBA::DBox.new(x1, y1, x2, y2)))
+      canvas.region('Activ.drawing', ring)
+      if type == 'p'
+        grow = t.rule('pSD_c1')
+        implant = RBA::Region.new(canvas.to_dbu(RBA::DBox.new(outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow))) -
+                  RBA::Region.new(canvas.to_dbu(RBA::DBox.new(x1 + grow, y1 + grow, x2 - grow, y2 - grow)))
+        canvas.region('pSD.drawing', implant)
+      end
+
+      # contacts: bottom and top rows run corner to corner, the sides stop a space short
+      Draw.contact_line(canvas, 'Cont.drawing', outer[0], outer[2], y1 - tw / 2, false, cont, space, enclosure)
+      Draw.contact_line(canvas, 'Cont.drawing', outer[0], outer[2], y2 + tw / 2, false, cont, space, enclosure)
+      Draw.contact_line(canvas, 'Cont.drawing', y1, y2, x1 - tw / 2, true, cont, space, space)
+      Draw.contact_line(canvas, 'Cont.drawing', y1, y2, x2 + tw / 2, true, cont, space, space)
+
+      metal = cont / 2 + t.design['m1_side'] + t.rule('M1_c1')
+      inset = tw / 2 - metal
+      band = RBA::Region.new(canvas.to_dbu(RBA::DBox.new(outer[0] + inset, outer[1] + inset, outer[2] - inset, outer[3] - inset))) -
+             RBA::Region.new(canvas.to_dbu(RBA::DBox.new(x1 - inset, y1 - inset, x2 + inset, y2 + inset)))
+      canvas.region('Metal1.drawing', band)
+      { outer: RBA::DBox.new(*outer).transformed(canvas.trans), centre: RBA::DBox.new(x1 - tw / 2, y1 - tw / 2, x2 + tw / 2, y2 + tw / 2).transformed(canvas.trans),
+        metal: metal }
+    end
+
+  end
+
+  # ISOLATED PWELL
+  # A PWell island over nBuLay, ringed by NWell that carries an ntap ring. The island gets a
+  # ptap ring of its own, so the header's body is tied wherever the island sits.
+  module IsoWell
+
+    module_function
+
+    # clear box: the island's free area inside its own ptap ring
+    def draw(canvas, x1, y1, x2, y2)
+      t = canvas.tech
+      tw = Tap.width(t)
+      island = Tap.ring(canvas, 'p', x1, y1, x2, y2)
+      hole = [x1 - tw - t.rule('NW_f1'), y1 - tw - t.rule('NW_f1'), x2 + tw + t.rule('NW_f1'), y2 + tw + t.rule('NW_f1')]
+      inner = t.rule('NW_e1')
+      ntap = hole.each_with_index.map { |v, i| i < 2 ? v - inner : v + inner }
+      nring = Tap.ring(canvas, 'n', *ntap)
+      outer = ntap.each_with_index.map { |v, i| i < 2 ? v - tw - inner : v + tw + inner }
+      well = RBA::Region.new(canvas.to_dbu(RBA::DBox.new(*outer))) - RBA::Region.new(canvas.to_dbu(RBA::DBox.new(*hole)))
+      canvas.region('NWell.drawing', well)
+      reach = t.design['nbulay_past_hole']
+      buried = [hole[0] - reach, hole[1] - reach, hole[2] + reach, hole[3] + reach]
+      canvas.box('nBuLay.drawing', *buried)
+      { island: island, ring: nring, hole: RBA::DBox.new(*hole).transformed(canvas.trans),
+        well: RBA::DBox.new(*outer).transformed(canvas.trans), buried: RBA::DBox.new(*buried).transformed(canvas.trans) }
+    end
+
+  end
+
+  # SLICE FRAME
+  module Frame
+
+    module_function
+
+    def width(tech)
+      tech.frame['width'].to_f
+    end
+
+    def height(tech)
+      tech.frame['height'].to_f
+    end
+
+    # Boundary and rails; rails of the supplies listed carry pins and labels, the others are
+    # plain feed-through metal
+    def draw(canvas, supplies)
+      t = canvas.tech
+      w, h = width(t), height(t)
+      canvas.box('prBoundary.drawing', 0, 0, w, h)
+      rails = t.frame['rails']
+      metal = rails['layer']
+      %w[VSS VDDL VDDH].each do |name|
+        low, high = rails[name]
+        canvas.box("#{metal}.drawing", 0, low, w, high)
+        next unless supplies.include?(name)
+
+        canvas.box("#{metal}.pin", 0, low, w, high)
+        canvas.text("#{metal}.text", name, w / 2, (low + high) / 2)
+      end
+    end
+
+    # A signal pin in slot k on the core edge (top) or pad edge (bottom); returns its centre x
+    # and the inner end of the pin
+    def pin(canvas, name, slot, edge)
+      t = canvas.tech
+      pins = t.frame['pins']
+      x = pins['slots'].fetch(slot).to_f
+      half = pins['width'] / 2.0
+      depth = pins['depth'].to_f
+      h = height(t)
+      low, high = edge == 'core' ? [h - depth, h] : [0, depth]
+      metal = pins['layer']
+      canvas.box("#{metal}.drawing", x - half, low, x + half, high)
+      canvas.box("#{metal}.pin", x - half, low, x + half, high)
+      canvas.text("#{metal}.text", name, x, (low + high) / 2)
+      [x, edge == 'core' ? low : high]
+    end
+
+    # Fail the build when a layer crosses into its keep-out band
+    def check(cell, layout)
+      t = Tech.get
+      w, h = width(t), height(t)
+      keep = t.frame['keep_out']
+      problems = []
+      bands = keep['front_end_layers'].map { |name| ["#{name}.drawing", keep['front_end_sides'], keep['front_end_pad_core']] }
+      bands << ['nBuLay.drawing', keep['nbulay_sides'], keep['nbulay_pad_core']]
+      keep['metal_layers'].each { |name| bands << ["#{name}.drawing", keep['metal_edges'], keep['metal_edges'], "#{name}.pin"] }
+      bands.each do |name, side, edge, pin|
+        number, datatype = t.layer(name)
+        index = layout.find_layer(number, datatype)
+        next if index.nil?
+
+        shapes = RBA::Region.new(cell.begin_shapes_rec(index))
+        if pin
+          pin_number, pin_datatype = t.layer(pin)
+          pin_index = layout.find_layer(pin_number, pin_datatype)
+          shapes -= RBA::Region.new(cell.begin_shapes_rec(pin_index)) unless pin_index.nil?
+        end
+        allowed = RBA::Region.new(RBA::DBox.new(side, edge, w - side, h - edge).to_itype(layout.dbu))
+        outside = shapes - allowed
+        problems << "#{name} inside the keep-out band at #{outside.bbox.to_dtype(layout.dbu)}" unless outside.is_empty?
+      end
+      raise "frame keep-out: #{problems.join('; ')}" unless problems.empty?
+    end
+
+  end
+
+  # DLS STAGE
+  # MN sits in a ptap ring (VSS), MP in an NWell with an ntap ring (VDDH), and MH, turned so
+  # that its width runs along the slice, in the isolated PWell. A and Y run on Metal3 between
+  # the rails, VA on Metal2 between the MP block and the island.
+  module DlsStage
+
+    module_function
+
+    def draw(layout, cell, params)
+      t = Tech.get
+      canvas = Canvas.new(layout, cell)
+      d = t.design
+      tw = Tap.width(t)
+      margin = d['ring_clearance']
+      Frame.draw(canvas, %w[VDDH VSS])
+      band_low = t.frame['keep_out']['front_end_pad_core'].to_f
+      band_high = Frame.height(t) - band_low
+      middle = (band_low + band_high) / 2
+      y_line = d['y_line']
+      a_line = d['a_line']
+      line_width = d['signal_width']
+      m2 = d['m2_width']
+
+      # HEADER IN THE ISOLATED PWELL
+      # Turned by 270 degrees: gate contacts on the right, source strip above the drain strip.
+      header = Mos.geometry(t, 'n', 'hv', params[:w_mh], params[:l_mh], 1)
+      header_height = header[:length]
+      header_width = header[:finger] + d['gate_contact_gap'] + t.rule('Cnt_a') / 2 + d['via_pad'] / 2
+      iso_x = d['left_start'] + 2 * tw + t.rule('NW_f1') + 2 * t.rule('NW_e1') + margin
+      clear = [iso_x - margin, middle - header_height / 2 - margin, iso_x + header_width + margin, middle + header_height / 2 + margin]
+      iso = IsoWell.draw(canvas, *clear)
+      mh_canvas = canvas.place(RBA::DCplxTrans.new(1.0, 270, false, RBA::DVector.new(iso_x, middle + header_height / 2)))
+      mh = Mos.draw(mh_canvas, 'n', 'hv', params[:w_mh], params[:l_mh], 1, 'top')
+      source, drain = mh[:columns]
+      island = iso[:island][:centre]
+
+      # source to the island ring, drain up to VDDH
+      canvas.box('Metal1.drawing', source.left, source.bottom, source.left + d['strap'], island.top)
+      vddh_rail = t.frame['rails']['VDDH']
+      vddh_y = (vddh_rail[0] + vddh_rail[1]) / 2.0
+      drain_x = drain.left + d['via_pad'] / 2
+      Draw.via(canvas, drain_x, drain.center.y)
+      Draw.wire(canvas, 'Metal2.drawing', drain_x, drain.center.y, drain_x, vddh_y, m2)
+      Draw.via2(canvas, drain_x, vddh_y)
+
+      # ntap ring up to VDDH
+      ring_x = iso[:ring][:centre].left
+      Draw.via(canvas, ring_x, iso[:ring][:centre].top)
+      Draw.wire(canvas, 'Metal2.drawing', ring_x, iso[:ring][:centre].top, ring_x, vddh_y, m2)
+      Draw.via2(canvas, ring_x, vddh_y)
+
+      # header gate to the Y line
+      gate = mh[:bar]
+      gate_x, gate_y = gate.center.x, gate.center.y
+      Draw.via(canvas, gate_x, gate_y)
+      Draw.wire(canvas, 'Metal2.drawing', gate_x, gate_y, gate_x, y_line, m2)
+      Draw.via2(canvas, gate_x, y_line)
+      y_from = gate_x
+
+      # PMOS IN ITS NWELL
+      mp_x = iso[:well].right + d['block_space'] + t.rule('NW_e1') + tw + margin + t.rule('pSD_i1')
+      mp_geometry = Mos.geometry(t, 'p', 'hv', params[:w_mp], params[:l_mp], 1)
+      mp_y = t.snap(middle - mp_geometry[:finger] / 2)
+      mp = Mos.draw(canvas.place(RBA::DCplxTrans.new(RBA::DVector.new(mp_x, mp_y))), 'p', 'hv', params[:w_mp], params[:l_mp], 1, 'top')
+      grow = t.rule('pSD_i1')
+      body = mp[:extent]
+      mp_clear = [body.left - grow - margin, [body.bottom, mp_y - grow].min - margin - d['via_pad'],
+                  body.right + grow + margin, body.top + margin]
+      mp_ring = Tap.ring(canvas, 'n', *mp_clear)
+      well = mp_ring[:outer].enlarged(t.rule('NW_e1'), t.rule('NW_e1'))
+      canvas.box('NWell.drawing', well.left, well.bottom, well.right, well.top)
+      mp_source, mp_drain = mp[:columns]
+
+      # ntap ring up to VDDH
+      mp_ring_x = mp_ring[:centre].left
+      Draw.via(canvas, mp_ring_x, mp_ring[:centre].top)
+      Draw.wire(canvas, 'Metal2.drawing', mp_ring_x, mp_ring[:centre].top, mp_ring_x, vddh_y, m2)
+      Draw.via2(canvas, mp_ring_x, vddh_y)
+
+      # VA from the MP source across to the island ring
+      va_y = mp_source.center.y
+      va_x = mp_source.center.x
+      Draw.via(canvas, va_x, va_y)
+      island_x = iso[:island][:centre].right
+      Draw.wire(canvas, 'Metal2.drawing', island_x, va_y, va_x, va_y, m2)
+      Draw.via(canvas, island_x, va_y)
+
+      # MP drain down to Y, gate up to A
+      drain_pad_y = mp_drain.bottom + d['via_pad'] / 2
+      canvas.box('Metal1.drawing', mp_drain.left, drain_pad_y - d['via_pad'] / 2, mp_drain.right, mp_drain.top)
+      Draw.via(canvas, mp_drain.center.x, drain_pad_y)
+      Draw.wire(canvas, 'Metal2.drawing', mp_drain.center.x, drain_pad_y, mp_drain.center.x, y_line, m2)
+      Draw.via2(canvas, mp_drain.center.x, y_line)
+      mp_gate = mp[:bar].center
+      Draw.via(canvas, mp_gate.x, mp_gate.y)
+      Draw.wire(canvas, 'Metal2.drawing', mp_gate.x, mp_gate.y, mp_gate.x, a_line, m2)
+      Draw.via2(canvas, mp_gate.x, a_line)
+      a_from = mp_gate.x
+
+      # PULL-DOWN IN ITS PTAP RING
+      mn_x = well.right + d['block_space'] + tw + margin
+      mn_geometry = Mos.geometry(t, 'n', 'hv', params[:w_mn], params[:l_mn], 1)
+      mn_y = t.snap(middle - mn_geometry[:finger] / 2)
+      mn = Mos.draw(canvas.place(RBA::DCplxTrans.new(RBA::DVector.new(mn_x, mn_y))), 'n', 'hv', params[:w_mn], params[:l_mn], 1, 'top')
+      mn_source, mn_drain = mn[:columns]
+      body = mn[:extent]
+      mn_clear = [body.left - margin, body.bottom - margin - d['via_pad'], body.right + margin, body.top + margin]
+      mn_ring = Tap.ring(canvas, 'p', *mn_clear)
+
+      # source to the ring, ring down to VSS
+      canvas.box('Metal1.drawing', mn_source.left, mn_ring[:centre].bottom, mn_source.right, mn_source.top)
+      vss_rail = t.frame['rails']['VSS']
+      vss_y = (vss_rail[0] + vss_rail[1]) / 2.0
+      [mn_ring[:centre].left, mn_ring[:centre].right].each do |x|
+        Draw.via(canvas, x, mn_ring[:centre].bottom)
+        Draw.wire(canvas, 'Metal2.drawing', x, mn_ring[:centre].bottom, x, vss_y, m2)
+        Draw.via2(canvas, x, vss_y)
+      end
+
+      # drain down to Y, gate up to A
+      mn_pad_y = mn_drain.bottom + d['via_pad'] / 2
+      canvas.box('Metal1.drawing', mn_drain.left, mn_pad_y - d['via_pad'] / 2, mn_drain.right, mn_drain.top)
+      Draw.via(canvas, mn_drain.center.x, mn_pad_y)
+      Draw.wire(canvas, 'Metal2.drawing', mn_drain.center.x, mn_pad_y, mn_drain.center.x, y_line, m2)
+      Draw.via2(canvas, mn_drain.center.x, y_line)
+      mn_gate = mn[:bar].center
+      Draw.via(canvas, mn_gate.x, mn_gate.y)
+      Draw.wire(canvas, 'Metal2.drawing', mn_gate.x, mn_gate.y, mn_gate.x, a_line, m2)
+      Draw.via2(canvas, mn_gate.x, a_line)
+
+      # THICK OXIDE OVER THE DEVICES
+      left = iso[:well].left - t.rule('TGO_a')
+      right = mn_ring[:outer].right + t.rule('TGO_a')
+      canvas.box('ThickGateOx.drawing', left, band_low, right, band_high)
+
+      # PINS AND SIGNAL LINES
+      a_x, a_end = Frame.pin(canvas, 'A', params[:a_slot], 'core')
+      y_x, y_end = Frame.pin(canvas, 'Y', params[:y_slot], 'pad')
+      Draw.wire(canvas, 'Metal2.drawing', a_x, a_end, a_x, a_line, t.frame['pins']['width'])
+      Draw.via2(canvas, a_x, a_line)
+      Draw.wire(canvas, 'Metal2.drawing', y_x, y_end, y_x, y_line, t.frame['pins']['width'])
+      Draw.via2(canvas, y_x, y_line)
+      Draw.wire(canvas, 'Metal3.drawing', a_from, a_line, a_x, a_line, line_width)
+      Draw.wire(canvas, 'Metal3.drawing', y_from, y_line, y_x, y_line, line_width)
+      right < a_x - d['block_space'] or raise 'the stage runs into the pin slots'
+
+      Frame.check(cell, layout)
+    end
+
+  end
+
+  # PCELL DECLARATIONS
+  # KLayout reports a PCell's exception and goes on, so each one is kept here for the batch
+  # build to fail on.
+  def self.errors
+    @errors ||= []
+  end
+
+  def self.guard
+    yield
+  rescue StandardError => error
+    errors << "#{error.class}: #{error.message}"
+    raise
+  end
+
+  class MosStack < RBA::PCellDeclarationHelper
+
+    def initialize
+      super
+      param(:type, TypeString, 'Type (n or p)', default: 'n', choices: [%w[nMOS n], %w[pMOS p]])
+      param(:volt, TypeString, 'Oxide (hv or lv)', default: 'hv', choices: [%w[sg13_hv hv], %w[sg13_lv lv]])
+      param(:w, TypeDouble, 'Total width (um)', default: 0.6)
+      param(:l, TypeDouble, 'Length (um)', default: 0.45)
+      param(:nf, TypeInt, 'Fingers', default: 1)
+      param(:gate_side, TypeString, 'Gate contacts', default: 'top', choices: [%w[Top top], %w[Bottom bottom]])
+      param(:well, TypeBoolean, 'Draw the NWell of a pMOS', default: true)
+    end
+
+    def display_text_impl
+      "sg13_#{volt}_#{type}mos W=#{w} L=#{l} nf=#{nf}"
+    end
+
+    def produce_impl
+      Isoslice.guard do
+        Mos.draw(Canvas.new(layout, cell), type, volt, w, l, nf, gate_side, well)
+      end
+    end
+
+  end
+
+  class TapRing < RBA::PCellDeclarationHelper
+
+    def initialize
+      super
+      param(:type, TypeString, 'Tap (p for ptap1, n for ntap1)', default: 'p', choices: [%w[ptap1 p], %w[ntap1 n]])
+      param(:width, TypeDouble, 'Clear width (um)', default: 4.0)
+      param(:height, TypeDouble, 'Clear height (um)', default: 3.0)
+      param(:ring, TypeBoolean, 'Ring (else a strip along the width)', default: true)
+      param(:well, TypeBoolean, 'Draw the NWell around ntap1', default: true)
+    end
+
+    def display_text_impl
+      "#{type}tap #{ring ? 'ring' : 'strip'} #{width} x #{height}"
+    end
+
+    def produce_impl
+      Isoslice.guard do
+        canvas = Canvas.new(layout, cell)
+        t = Tech.get
+        tw = Tap.width(t)
+        outer = if ring
+                  Tap.ring(canvas, type, 0, 0, width, height)[:outer]
+                else
+                  Tap.strip(canvas, type, 0, 0, width, tw)
+                  RBA::DBox.new(0, 0, width, tw)
+                end
+        return unless well && type == 'n'
+
+        grow = t.rule('NW_e1')
+        canvas.box('NWell.drawing', outer.left - grow, outer.bottom - grow, outer.right + grow, outer.top + grow)
+      end
+    end
+
+  end
+
+  class IsolatedPWell < RBA::PCellDeclarationHelper
+
+    def initialize
+      super
+      param(:width, TypeDouble, 'Island clear width (um)', default: 8.0)
+      param(:height, TypeDouble, 'Island clear height (um)', default: 2.5)
+    end
+
+    def display_text_impl
+      "isolated PWell #{width} x #{height}"
+    end
+
+    def produce_impl
+      Isoslice.guard do
+        IsoWell.draw(Canvas.new(layout, cell), 0, 0, width, height)
+      end
+    end
+
+  end
+
+  class SliceFrame < RBA::PCellDeclarationHelper
+
+    def initialize
+      super
+      param(:supplies, TypeString, 'Supplies with pins', default: 'VDDH VSS')
+    end
+
+    def display_text_impl
+      "slice frame (#{supplies})"
+    end
+
+    def produce_impl
+      Isoslice.guard do
+        Frame.draw(Canvas.new(layout, cell), supplies.split)
+      end
+    end
+
+  end
+
+  class LsDlsInv < RBA::PCellDeclarationHelper
+
+    def initialize
+      super
+      param(:w_mh, TypeDouble, 'MH width (um)', default: 6.0)
+      param(:l_mh, TypeDouble, 'MH length (um)', default: 0.45)
+      param(:w_mp, TypeDouble, 'MP width (um)', default: 0.30)
+      param(:l_mp, TypeDouble, 'MP length (um)', default: 0.40)
+      param(:w_mn, TypeDouble, 'MN width (um)', default: 0.30)
+      param(:l_mn, TypeDouble, 'MN length (um)', default: 2.00)
+      param(:a_slot, TypeInt, 'A slot on the core edge', default: 0)
+      param(:y_slot, TypeInt, 'Y slot on the pad edge', default: 0)
+    end
+
+    def display_text_impl
+      "ls_dls_inv r=#{(w_mh / w_mn).round(2)} L(MN)=#{l_mn}"
+    end
+
+    def produce_impl
+      Isoslice.guard do
+        DlsStage.draw(layout, cell, w_mh: w_mh, l_mh: l_mh, w_mp: w_mp, l_mp: l_mp, w_mn: w_mn, l_mn: l_mn,
+                                    a_slot: a_slot, y_slot: y_slot)
+      end
+    end
+
+  end
+
+  # LIBRARY
+  class Library < RBA::Library
+
+    def initialize
+      self.description = 'Isoslice pad-ring slices for SG13G2'
+      layout.dbu = 0.001
+      layout.register_pcell('mos_stack', MosStack.new)
+      layout.register_pcell('tap_ring', TapRing.new)
+      layout.register_pcell('isolated_pwell', IsolatedPWell.new)
+      layout.register_pcell('slice_frame', SliceFrame.new)
+      layout.register_pcell('ls_dls_inv', LsDlsInv.new)
+      register('Isoslice')
+    end
+
+  end
+
+  Library.new
+
+end
