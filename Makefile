@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all views test pytest signoff clean
+.PHONY: all views test pytest signoff review clean
 
 # LIBRARY
 all: $(VENV)/ready
@@ -21,6 +21,7 @@ $(VENV)/ready: requirements.txt
 # TESTS
 test: all
 	$(MAKE) pytest
+	$(MAKE) review
 	$(MAKE) signoff
 
 pytest: $(VENV)/ready
@@ -28,6 +29,10 @@ pytest: $(VENV)/ready
 
 signoff:
 	$(SIGNOFF) run signoff/isoslice.toml
+
+# Second review of the plan: rise delay with and without the isolated well, and over temperature at ss
+review: $(VENV)/ready
+	$(PYTHON) benches/review/run_cases.py
 
 clean:
 	rm -rf build

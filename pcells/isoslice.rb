@@ -175,13 +175,13 @@ module Isoslice
     module_function
 
     def geometry(tech, type, volt, w, l, nf)
+      nf >= 1 or raise 'nf must be at least 1'
       finger = tech.snap(w / nf)
       min_l = tech.rule(volt == 'hv' ? (type == 'n' ? 'Gat_a3' : 'Gat_a4') : 'Gat_a')
       cont = tech.rule('Cnt_a')
       enclosure = tech.rule('Cnt_c')
       l >= min_l - 1e-9 or raise "L = #{l} is under the kit minimum #{min_l} for #{volt} #{type}MOS"
       finger >= cont + 2 * enclosure - 1e-9 or raise "finger width #{finger} leaves no room for a contact"
-      nf >= 1 or raise 'nf must be at least 1'
       gap = tech.rule('Cnt_f')
       outer = enclosure + cont + gap
       inner = gap + cont + gap

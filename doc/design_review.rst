@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. Each finding below comes with a failing case. The plan was then fixed, and no requirement was eased. A second review of the plan added the cases C1 to C4, and each was run in the shortest simulation that could show it where the part exists.
+
+A row whose test is not built yet says so, and the missing test stands in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - R1
+     - Moving the header gate from Y to VA leaves the function unchanged. With A low MH sits at Vgs = 0 either way, and with A high MN holds Y at VSS, so a fault entry judged by the logic check would be missed.
+     - serious
+     - The fault is caught by lvs and by an A-high VDDH leakage row whose limit lies between the clean and the patched figure. The logic check cannot see it.
+     - Not built yet. The fault entries (lvs and the leakage row) come with characterisation of ls_dls_inv_1.
+   * - R2
+     - Pin slots at x = 46, 48 and 50 um land on the bare pad Metal2 that sg13g2_IOPadAnalog brings to its core edge (x 26.105 to 50.875 um), and mirrored all four do.
+     - serious
+     - Slots moved to x = 66, 68, 70 and 72 um. The keep-away is derived from sg13g2_io.lef at build time in R0 and MY, and the build fails on a violation. Derived from the kit today, kit pin metal at the core edge spans x 18.225 to 61.775 um over both orientations, and the nearest slot pin clears it by 3.975 um.
+     - tests/test_frame.py (a slot 1.9 um from a kit pin fails, 2.1 um passes, in R0 and MY, and the real kit LEF). The tiling array through drc and lvs is not built yet.
+   * - R3
+     - A DLS output cannot hold the analog pad high, because its ESD diodes and 20 x 4.4/0.6 um clamp out-sink any header.
+     - serious
+     - DLS outputs drive gate loads only, within a Liberty max_capacitance and a stated DC load current. Pads are driven by ls_xc_1.
+     - Not built yet. The spec row for the high level at max_capacitance and the load current comes with characterisation.
+   * - R4
+     - V_TRIP from a transient ramp measures the ramp. Each trip moves by 50 to 150 mV, and a trip below about 90 mV is never crossed.
+     - serious
+     - Transfer curves come from DC sweeps in both directions, each started in its own state, with .op spot checks. Ramps are kept for delay and one slow ramp at tt and 27 C.
+     - Not built yet. The V_TRIP study and its trip-point extractor test come next.
+   * - R5
+     - ngspice's default gmin (1e-12 S) across every diode gives 13 pA of false VDDH leakage per isolbox and a gmin-driven rise, and it hides R1's leakage change.
+     - serious
+     - gmin = 1e-18 in signoff's [spice] options and in every deck of ours.
+     - tests/test_decks.py checks every committed deck, the deck writer and the signoff configuration. The bench that holds leakage against a sum of single-device leakages is not built yet.
+   * - R6
+     - The PSP model's fixed 1 fS drain-source conductance sets the output level at -40 C, where the header carries 0.1 to 4 fA.
+     - serious
+     - A floor bench reports the header's Vgs = 0 current over 1 fS x VDDH at each corner, with a minimum of 10. Below it the corner is not resolved.
+     - Not built yet (floor bench and make corners).
+   * - R7
+     - After VDDH power-up or ISO_EN release a static input is read wrong for one rise delay, and nothing bounded that time.
+     - serious
+     - Power-up and ISO_EN-release benches with a time-to-valid row at every corner.
+     - Not built yet.
+   * - R8
+     - A DLS edge into a conventional hv CMOS input draws 0.4 to 1.2 uJ of crossover charge per edge, which Liberty cannot see.
+     - serious
+     - Every library input that a DLS output may feed is a DLS-style stage. The crossover charge into a minimum hv inverter is measured and printed.
+     - Not built yet (receiver-load bench).
+   * - R9
+     - A 1.00 um side keep-out lets nBuLay end 2.00 um from a neighbour's VDDL NWell or nBuLay, under NBL.d (2.20 um) and NBL.c (3.20 um).
+     - minor
+     - nBuLay stays 1.60 um from the side edges and 2.20 um from any NWell of another supply. VDDL ties carry no nBuLay. Across an abutment this gives 2.60 um to a neighbour's NWell and 3.20 um to its nBuLay.
+     - The PCell build fails when nBuLay enters its 1.60 um side band (Frame.check in pcells/isoslice.rb), and the kit's NBL.d runs inside each cell through signoff drc. The tiling array with ls_xc_1 beside a DLS slice is not built yet.
+   * - R10
+     - The kit's junction and isolbox models state -40 to 125 C, so 150 C figures are extrapolation.
+     - minor
+     - Every 150 C row is a stretch row with that reason.
+     - Not built yet (the 150 C corner in make corners).
+
+Second review
+-------------
+
+The runs named here are the make review target (benches/review/run_cases.py), which runs one DLS stage from cells/ls_dls_inv_1.cdl into 5 fF. The isolated well is added as the kit's isolbox at the drawn size of ls_dls_inv_1 (island 41.8 um2, nBuLay 73.9 um2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - id
+     - failing case
+     - outcome
+     - fix, or reason for none
+     - test or run that covers it
+   * - C1
+     - Holding ISO_EN for the time-to-valid does not cover the rise that starts at its release. iso_and_hv_1 with A = 1 reads 0 for one rise delay after release, and iso_or_hv_1 clamps high only one rise delay after assertion.
+     - holds by reasoning, not built yet
+     - The rule is two waits. ISO_EN is held until the upstream nodes settle, and Y is ignored for one worst-case rise delay after release. For iso_or_hv_1 the clamp is relied on only one rise delay after assertion.
+     - Not built yet (iso cells and their ISO_EN benches). The rule stands in signoff/pending.
+   * - C2
+     - ls_xc_1 is never run with low VDDL and high VDDH together. The worst case for a cross-coupled shifter is sf at -40 C with VDDH = 3.6 V and VDDL = 1.08 V, and no planned corner has it.
+     - holds by reasoning, not built yet
+     - A corner at sf, -40 C, VDDH 3.6 V and VDDL 1.08 V, with the logic check and the minimum-VDDL row of ls_xc_1 run there.
+     - Not built yet (ls_xc_1). The corner stands in signoff/pending.
+   * - C3
+     - The isolated well's junction capacitance is missing from delay and time-to-valid figures, and the case expected the rise to take about twice as long with it.
+     - partly holds, still open
+     - At tt the well lengthens t90 at 0 C from 2.38 s to 4.54 s (1.9 times), as the case says. It shortens t50 at 27 C from 631 ms to 45 ms, because the charge it holds on VA shares onto Y when A falls. Either way the signoff netlist is wrong by a large factor, so every DLS delay, time-to-valid and V_TRIP bench must add the isolbox at the drawn size, and Liberty must state its delay error.
+     - make review (runs c3_*). The benches are not built yet and the item stands in signoff/pending.
+   * - C4
+     - The slow Liberty file made at 125 C holds nearly the shortest DLS delays, so maximum-delay timing with it is optimistic by orders of magnitude at 27 C and 0 C.
+     - holds
+     - At ss without the well, t50 is 2.0 ms at 125 C, 35.8 ms at 85 C, 820 ms at 27 C and 2.58 s at 0 C. A maximum-delay Liberty at ss and the coldest resolved temperature is to be committed with the DLS cells, and colder temperatures listed as unmet.
+     - make review (runs c4_*). The maximum-delay Liberty is not built yet and stands in signoff/pending.

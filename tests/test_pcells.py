@@ -1,0 +1,322 @@
+import json
+import os
+import re
+import subprocess
+import sys
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from isoslice import frame
+
+ROOT = Path(__file__).resolve().parent.parent
+GALLERY = ROOT / "tests" / "cases" / "pcell_gallery.rb"
+TOP = "pcell_gallery"
+DECKS = ["main", "sg13g2_maximal"]
+FINISHED = re.compile(r"KLayout DRC run for .+ completed in")
+DRC_SECONDS = 900
+
+
+class DrcError(Exception):
+    pass
+
+
+def kit():
+    return frame.kit_root(json.loads((ROOT / "tech" / "frame.json").read_text())["kit"])
+
+
+def klayout_env(frame_file):
+    return os.environ | {"ISOSLICE_FRAME": str(frame_file)}
+
+
+def kit_layers():
+    """GDS layer and datatype of every kit layer name, from the kit's layer properties."""
+    layers = {}
+    root = ET.parse(kit() / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp").getroot()
+    for entry in root.iter("properties"):
+        name, source = entry.findtext("name"), entry.findtext("source")
+        match = re.fullmatch(r"(\d+)/(\d+)(?:@\d+)?", source or "")
+        if name and match:
+            layers[name] = (int(match[1]), int(match[2]))
+    return layers
+
+
+# DRC RESULTS
+
+def read_drc(run_dir, stem, top, decks):
+    """Violations as (rule, cell, place); raises DrcError unless every deck finished and its results parse."""
+    run_dir = Path(run_dir)
+    for deck in decks:
+        log = run_dir / f"{stem}_{top}_{deck}.log"
+        if not log.is_file():
+            raise DrcError(f"the {deck} deck left no log {log.name}")
+        if not FINISHED.search(log.read_text(errors="replace")):
+            raise DrcError(f"the {deck} deck did not finish (see {log.name})")
+
+    # the runner merges the decks' results into one file and deletes the parts
+    report = run_dir / f"{stem}_{top}_{'full' if len(decks) > 1 else decks[0]}.lyrdb"
+    if not report.is_file():
+        raise DrcError(f"no result file {report.name}")
+    try:
+        root = ET.parse(report).getroot()
+    except ET.ParseError as error:
+        raise DrcError(f"{report.name}: {error}") from error
+    if root.tag != "report-database":
+        raise DrcError(f"{report.name}: not a KLayout report database")
+    if root.findtext("top-cell") != top:
+        raise DrcError(f"{report.name}: top cell {root.findtext('top-cell')!r}, not {top!r}")
+    categories = root.find("categories")
+    items = root.find("items")
+    if categories is None or len(categories) == 0 or items is None:
+        raise DrcError(f"{report.name}: no rule categories or no item list")
+    rules = {category.findtext("name") for category in categories.iter("category")}
+
+    violations = []
+    for number, item in enumerate(items, 1):
+        rule = (item.findtext("category") or "").strip().strip("'")
+        values = item.find("values")
+        place = values[0].text if values is not None and len(values) else None
+        if item.tag != "item" or rule not in rules or not place:
+            raise DrcError(f"{report.name}: garbled item {number}")
+        violations.append((rule, item.findtext("cell"), place))
+    return violations
+
+
+def run_drc(gds, top, run_dir):
+    script = kit() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+    if not script.is_file():
+        raise DrcError(f"the kit has no {script.name}")
+
+    # Density rules are left out. They are global fill ratios over the whole chip, which an
+    # unfilled gallery fails on every layer, and the deck runs them unless told not to.
+    command = [sys.executable, str(script), f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
+               "--run_mode=flat", "--no_density"]
+    run = subprocess.run(command, capture_output=True, text=True, timeout=DRC_SECONDS)
+    violations = read_drc(run_dir, Path(gds).stem, top, DECKS)
+    if run.returncode != 0 and not violations:
+        raise DrcError(f"run_drc.py exited with {run.returncode} and no violation\n{run.stderr[-2000:]}")
+    return violations
+
+
+# GALLERY
+
+@pytest.fixture(scope="module")
+def frame_file(tmp_path_factory):
+    path = tmp_path_factory.mktemp("frame") / "frame.json"
+    assert frame.main(["frame", str(path)]) == 0
+    return path
+
+
+@pytest.fixture(scope="module")
+def gallery(tmp_path_factory, frame_file):
+    folder = tmp_path_factory.mktemp("gallery")
+    gds = folder / f"{TOP}.gds"
+    run = subprocess.run(["klayout", "-zz", "-rd", f"out={gds}", "-r", str(GALLERY)], cwd=folder,
+                         env=klayout_env(frame_file), capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, f"the gallery failed\n{run.stdout}{run.stderr}"
+    manifest = json.loads((folder / f"{TOP}.json").read_text())
+    assert manifest["top"] == TOP
+    return gds, manifest["entries"]
+
+
+def test_gallery_has_every_variant(gallery):
+    _, entries = gallery
+    devices = [entry["params"] for entry in entries if entry["kind"] == "mos_stack"]
+    plain = {(d["volt"], d["type"], d["nf"], d["gate_side"]) for d in devices if not d["well"]}
+    assert len(plain) == 16
+    assert len([d for d in devices if not d["well"]]) == 32
+    assert {d["volt"] for d in devices if d["well"]} == {"hv", "lv"}
+    kinds = {entry["name"] for entry in entries if entry["kind"] != "mos_stack"}
+    assert kinds == {"ptap_strip", "ntap_strip", "isolated_pwell"}
+
+
+def test_gallery_passes_kit_drc(gallery, tmp_path):
+    gds, _ = gallery
+    violations = run_drc(gds, TOP, tmp_path / "drc")
+    for rule, cell, place in violations:
+        print(f"{rule} in {cell} at {place}")
+    assert violations == []
+
+
+def region(cell, layout, layers, name, box):
+    number, datatype = layers[name]
+    index = layout.find_layer(number, datatype)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged() & db.Region(box)
+
+
+def test_device_geometry(gallery):
+    gds, entries = gallery
+    layers = kit_layers()
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(TOP)
+    failures = []
+    for entry in entries:
+        if entry["kind"] != "mos_stack":
+            continue
+        params = entry["params"]
+        box = db.DBox(*entry["box"]).to_itype(layout.dbu)
+
+        def on(name):
+            return region(cell, layout, layers, name, box)
+
+        activ, poly = on("Activ.drawing"), on("GatPoly.drawing")
+        gates = (activ & poly).merged()
+        finger = round(params["w"] / params["nf"], 3)
+        sizes = sorted((round(g.bbox().width() * layout.dbu, 3), round(g.bbox().height() * layout.dbu, 3))
+                       for g in gates.each())
+        if sizes != [(params["l"], finger)] * params["nf"]:
+            failures.append(f"{entry['name']}: gates {sizes}")
+
+        implant = on("pSD.drawing")
+        if params["type"] == "p" and not (activ - implant).is_empty():
+            failures.append(f"{entry['name']}: Activ outside pSD")
+        if params["type"] == "n" and not (activ & implant).is_empty():
+            failures.append(f"{entry['name']}: pSD over an nMOS")
+
+        oxide = on("ThickGateOx.drawing")
+        if params["volt"] == "hv" and not ((activ + poly) - oxide).is_empty():
+            failures.append(f"{entry['name']}: device outside ThickGateOx")
+        if params["volt"] == "lv" and not oxide.is_empty():
+            failures.append(f"{entry['name']}: ThickGateOx over an lv device")
+
+        heads = (on("Cont.drawing") & poly).merged()
+        above = all(head.bbox().bottom >= activ.bbox().top for head in heads.each())
+        below = all(head.bbox().top <= activ.bbox().bottom for head in heads.each())
+        if heads.count() != params["nf"] or not (above if params["gate_side"] == "top" else below):
+            failures.append(f"{entry['name']}: gate contacts not all on the {params['gate_side']}")
+    assert failures == []
+
+
+# LIMITS IN THE PCELL
+
+SNIPPET = """\
+require 'json'
+load {library!r}
+layout = RBA::Layout.new
+library = RBA::Library.library_by_name('Isoslice')
+declaration = library.layout.pcell_declaration('mos_stack')
+values = JSON.parse({values!r})
+params = declaration.get_parameters.map {{ |p| values.fetch(p.name, p.default) }}
+layout.add_pcell_variant(library, declaration.id, params)
+unless Isoslice.errors.empty?
+  STDERR.puts Isoslice.errors
+  exit 1
+end
+puts 'drawn'
+"""
+
+LIMITS = [
+    ("hv_n_l_040", {"type": "n", "volt": "hv", "w": 0.30, "l": 0.40, "nf": 1}, "under the kit minimum 0.45"),
+    ("hv_n_l_0445", {"type": "n", "volt": "hv", "w": 0.30, "l": 0.445, "nf": 1}, "under the kit minimum 0.45"),
+    ("hv_p_l_0395", {"type": "p", "volt": "hv", "w": 0.30, "l": 0.395, "nf": 1}, "under the kit minimum 0.4"),
+    ("lv_n_l_0125", {"type": "n", "volt": "lv", "w": 0.30, "l": 0.125, "nf": 1}, "under the kit minimum 0.13"),
+    ("lv_p_l_0125", {"type": "p", "volt": "lv", "w": 0.30, "l": 0.125, "nf": 1}, "under the kit minimum 0.13"),
+    ("finger_0295", {"type": "n", "volt": "hv", "w": 0.295, "l": 0.45, "nf": 1}, "finger width 0.295"),
+    ("finger_of_three", {"type": "p", "volt": "lv", "w": 0.88, "l": 0.13, "nf": 3}, "finger width 0.295"),
+    ("nf_0", {"type": "n", "volt": "hv", "w": 0.30, "l": 0.45, "nf": 0}, "nf must be at least 1"),
+    ("nf_negative", {"type": "n", "volt": "hv", "w": 0.30, "l": 0.45, "nf": -1}, "nf must be at least 1"),
+    ("hv_p_l_040", {"type": "p", "volt": "hv", "w": 0.30, "l": 0.40, "nf": 1}, None),
+    ("lv_finger_030", {"type": "n", "volt": "lv", "w": 0.90, "l": 0.13, "nf": 3}, None),
+]
+
+
+@pytest.fixture(scope="module")
+def limit_runs(frame_file, tmp_path_factory):
+    """Every snippet at once, since each KLayout start takes seconds."""
+    folder = tmp_path_factory.mktemp("limits")
+    library = str(ROOT / "pcells" / "isoslice.rb")
+    runs = {}
+    for name, values, _ in LIMITS:
+        script = folder / f"{name}.rb"
+        script.write_text(SNIPPET.format(library=library, values=json.dumps(values)))
+        runs[name] = subprocess.Popen(["klayout", "-zz", "-r", str(script)], cwd=folder, env=klayout_env(frame_file),
+                                      stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    results = {}
+    for name, run in runs.items():
+        stdout, stderr = run.communicate(timeout=300)
+        results[name] = (run.returncode, stdout, stderr)
+    return results
+
+
+@pytest.mark.parametrize("name, values, message", LIMITS, ids=[case[0] for case in LIMITS])
+def test_pcell_limits(limit_runs, name, values, message):
+    returncode, stdout, stderr = limit_runs[name]
+    if message is None:
+        assert returncode == 0, stderr
+        assert "drawn" in stdout
+    else:
+        assert returncode != 0, stdout
+        assert message in stderr
+
+
+# RESULT PARSER
+
+CATEGORY = "<category><name>{0}</name><description>{0}</description><categories></categories></category>"
+ITEM = ("<item><tags/><category>'{0}'</category><cell>{1}</cell><visited>false</visited><multiplicity>1</multiplicity>"
+        "<values><value>{2}</value></values></item>")
+
+
+def fake_run(folder, items="", top=TOP, finished=DECKS, report=True):
+    folder.mkdir(parents=True, exist_ok=True)
+    for deck in DECKS:
+        tail = f"KLayout DRC run for {deck} completed in 1.00 seconds" if deck in finished else "Executing rule M1.b"
+        (folder / f"gallery_{TOP}_{deck}.log").write_text(f"Evaluate switches.\n{tail}\n")
+    text = (f"<?xml version='1.0' encoding='utf-8'?>\n<report-database><description/><original-file/><generator/>"
+            f"<top-cell>{top}</top-cell><tags/><categories>{CATEGORY.format('M1.b')}{CATEGORY.format('Cnt.a')}"
+            f"</categories><cells><cell><name>{TOP}</name><variant/><references/></cell></cells>"
+            f"<items>{items}</items></report-database>\n")
+    if report:
+        (folder / f"gallery_{TOP}_full.lyrdb").write_text(text)
+    return folder
+
+
+def test_parser_clean_run(tmp_path):
+    assert read_drc(fake_run(tmp_path / "run"), "gallery", TOP, DECKS) == []
+
+
+def test_parser_lists_each_violation(tmp_path):
+    items = ITEM.format("M1.b", TOP, "edge-pair: (0,0;1,0)|(0,0.1;1,0.1)") + ITEM.format("Cnt.a", TOP, "polygon: (0,0;0,0.1;0.1,0.1;0.1,0)")
+    violations = read_drc(fake_run(tmp_path / "run", items), "gallery", TOP, DECKS)
+    assert [rule for rule, _, _ in violations] == ["M1.b", "Cnt.a"]
+    assert violations[0][2].startswith("edge-pair")
+
+
+@pytest.mark.parametrize("fault, message", [
+    ({"report": False}, "no result file"),
+    ({"finished": DECKS[:1]}, "sg13g2_maximal deck did not finish"),
+    ({"finished": DECKS[1:]}, "main deck did not finish"),
+    ({"top": "other"}, "top cell"),
+    ({"items": ITEM.format("Unknown.rule", TOP, "polygon: (0,0;0,1;1,1;1,0)")}, "garbled item 1"),
+    ({"items": ITEM.format("M1.b", TOP, "")}, "garbled item 1"),
+])
+def test_parser_refuses_fault(tmp_path, fault, message):
+    folder = fake_run(tmp_path / "run", **fault)
+    with pytest.raises(DrcError, match=message):
+        read_drc(folder, "gallery", TOP, DECKS)
+
+
+def test_parser_refuses_missing_log(tmp_path):
+    folder = fake_run(tmp_path / "run")
+    (folder / f"gallery_{TOP}_main.log").unlink()
+    with pytest.raises(DrcError, match="left no log"):
+        read_drc(folder, "gallery", TOP, DECKS)
+
+
+def test_parser_refuses_garbled_report(tmp_path):
+    folder = fake_run(tmp_path / "run")
+    report = folder / f"gallery_{TOP}_full.lyrdb"
+    report.write_text(report.read_text()[:200])
+    with pytest.raises(DrcError, match="full.lyrdb"):
+        read_drc(folder, "gallery", TOP, DECKS)
+
+
+def test_parser_refuses_other_xml(tmp_path):
+    folder = fake_run(tmp_path / "run")
+    (folder / f"gallery_{TOP}_full.lyrdb").write_text("<netlist/>")
+    with pytest.raises(DrcError, match="not a KLayout report database"):
+        read_drc(folder, "gallery", TOP, DECKS)
