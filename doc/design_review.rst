@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. Each finding below comes with a failing case. The plan was then fixed, and no requirement was eased. A second review of the plan added the cases C1 to C4, and each was run in the shortest simulation that could show it where the part exists.
+The findings R1 to R10 come from a review of the plan made before any design work, from the specification and the plan alone. Each comes with a failing case, the plan was fixed as written here, and no requirement was eased. A second review of the plan added the cases C1 to C4. Each case whose part exists was run in the shortest simulation that could show it.
 
 A row whose test is not built yet says so, and the missing test stands in signoff/pending.
 

@@ -11,7 +11,7 @@ make          # builds every slice and its views at tt_027 (GDS and LEF in build
 make test     # rebuilds, runs pytest, then signoff run signoff/isoslice.toml
 ```
 
-`make` creates a Python venv in .venv from requirements.txt on its first run. `bash .ci/run` is what CI runs on a clean clone: it installs what is missing, runs `make test` and prints signoff/pending.
+`make` creates a Python venv in .venv from requirements.txt on its first run. `make views` copies rebuilt LEF files over the committed ones, and `make review` reruns the simulations behind the second design review (doc/design_review.rst), which `make test` also runs. `bash .ci/run` is what CI runs on a clean clone: it installs what is missing, runs `make test` and prints signoff/pending.
 
 ## Tools
 
