@@ -201,3 +201,12 @@ def test_ratio_skips_failed_run():
     rows = [dict(base, well="none", t50_s="", status="fail: ngspice exit code 1"),
             dict(base, well="isolbox", t50_s="0.06", status="ok")]
     assert run_cases.ratios(rows) == []
+
+
+def test_spiceinit_needs_the_kit(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(ReviewError, match="PDK_ROOT"):
+        run_cases.spiceinit()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(ReviewError, match="not installed"):
+        run_cases.spiceinit()

@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from isoslice.frame import FrameError, kit_root  # noqa: E402
 from isoslice.spice import has_gmin  # noqa: E402
 
 KIT = "ihp-sg13g2"
@@ -108,12 +109,12 @@ def settings(run):
 
 
 def spiceinit():
-    base = os.environ.get("PDK_ROOT")
-    if not base:
-        raise ReviewError("PDK_ROOT is not set")
-    path = Path(base) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    try:
+        path = kit_root(KIT) / "libs.tech" / "ngspice" / ".spiceinit"
+    except FrameError as error:
+        raise ReviewError(str(error)) from error
     if not path.is_file():
-        raise ReviewError(f"kit {KIT} has no ngspice .spiceinit under {base}")
+        raise ReviewError(f"kit {KIT} has no ngspice .spiceinit")
     return path.read_text() + "\nset num_threads=1\n"
 
 
