@@ -8,6 +8,7 @@ SIGNOFF ?= signoff
 # LIBRARY
 all: $(VENV)/ready
 	$(PYTHON) -m isoslice.build
+	$(PYTHON) -m isoslice.array
 
 # Copy the rebuilt abstracts over the committed ones after a layout change
 views: all
