@@ -25,7 +25,7 @@ module Isoslice
       File.exist?(frame_file) or raise "#{frame_file} is missing; run make frame first"
       @frame = JSON.parse(File.read(frame_file))
       @frame['width'] or raise "#{frame_file} has no width; it is not a resolved frame"
-      @design = JSON.parse(File.read(File.join(top, 'tech', 'layout.json')))
+      @choices = JSON.parse(File.read(File.join(top, 'tech', 'layout.json')))
       kit = File.join(pdk, @frame['kit'], 'libs.tech', 'klayout')
       @rules = JSON.parse(File.read(File.join(kit, 'tech', 'drc', 'rule_decks', 'sg13g2_tech_default.json')))['drc_rules']
       @layers = {}
@@ -33,6 +33,33 @@ module Isoslice
         @layers[name] = [layer.to_i, datatype.to_i]
       end
       @layers.size > 50 or raise 'the kit layer properties could not be read'
+      @design = drawing_values
+    end
+
+    # DRAWING VALUES
+    # Most come from kit rules. The few that are choices sit in tech/layout.json, each with
+    # its reason, and one without a reason is refused.
+    def drawing_values
+      values = {}
+      @choices.each do |name, entry|
+        entry.is_a?(Hash) && entry['value'].is_a?(Numeric) && entry['reason'].to_s.strip.size > 10 or
+          raise "tech/layout.json: #{name} needs a numeric value and a reason"
+        values[name] = entry['value'].to_f
+      end
+      %w[ring_clearance nbulay_past_hole].each { |name| values.key?(name) or raise "tech/layout.json has no #{name}" }
+
+      # landing pads meet the larger of the Metal1 and Metal2 minimum areas
+      values['via_pad'] = up(Math.sqrt([rule('M1_d'), rule('Mn_d')].max))
+      values['m1_side'] = rule('M1_c')
+      values['tap_width'] = rule('Cnt_a') + 2 * rule('Cnt_c')
+      values['m2_width'] = rule('Mn_a')
+      values['signal_width'] = rule('Mn_a')
+      values['strap'] = rule('M1_a')
+
+      # A gate pad must keep M1.b from the end of a contact strip, which lies at most
+      # Cnt.c - M1.c1 short of the Activ edge.
+      values['gate_contact_gap'] = up(rule('M1_b') + (values['via_pad'] - rule('Cnt_a')) / 2 - (rule('Cnt_c') - rule('M1_c1')))
+      values
     end
 
     def rule(name)
@@ -49,6 +76,13 @@ module Isoslice
 
     def snap(value)
       (value / grid).round * grid
+    end
+
+    # A drawn size off the grid is refused, because snapping each edge would change it
+    def on_grid(name, value)
+      steps = value / grid
+      (steps - steps.round).abs < 1e-6 or raise "#{name} = #{value.round(6)} um is off the #{grid} um grid"
+      snap(value)
     end
 
     # Snap outwards so a derived spacing never falls short of its rule
@@ -176,7 +210,9 @@ module Isoslice
 
     def geometry(tech, type, volt, w, l, nf)
       nf >= 1 or raise 'nf must be at least 1'
-      finger = tech.snap(w / nf)
+      tech.on_grid('W', w)
+      tech.on_grid('L', l)
+      finger = tech.on_grid('finger width', w.to_f / nf)
       min_l = tech.rule(volt == 'hv' ? (type == 'n' ? 'Gat_a3' : 'Gat_a4') : 'Gat_a')
       cont = tech.rule('Cnt_a')
       enclosure = tech.rule('Cnt_c')
@@ -383,21 +419,35 @@ module Isoslice
       end
     end
 
-    # A signal pin in slot k on the core edge (top) or pad edge (bottom); returns its centre x
-    # and the inner end of the pin
-    def pin(canvas, name, slot, edge)
+    # Centre x of slot k; an index outside the frame's list is refused, never wrapped
+    def slot(tech, k)
+      slots = tech.frame['pins']['slots']
+      k.is_a?(Integer) && k >= 0 && k < slots.size or
+        raise "slot #{k.inspect} is not in the frame's slots 0 to #{slots.size - 1}"
+      slots[k].to_f
+    end
+
+    # The feed-through channel [low, high] from the resolved frame
+    def channel(tech)
+      band = tech.frame['channel'] or raise 'the frame has no feed-through channel; rebuild build/frame.json'
+      band.size == 2 && band[0] < band[1] or raise "garbled channel #{band.inspect} in the frame"
+      band.map(&:to_f)
+    end
+
+    # A signal pin in slot k on the core edge; returns its centre x and the inner end of the pin
+    def pin(canvas, name, k, edge = 'core')
       t = canvas.tech
+      edge == 'core' or raise "pin #{name}: signal pins sit on the core edge only, not #{edge.inspect}"
       pins = t.frame['pins']
-      x = pins['slots'].fetch(slot).to_f
+      x = slot(t, k)
       half = pins['width'] / 2.0
       depth = pins['depth'].to_f
       h = height(t)
-      low, high = edge == 'core' ? [h - depth, h] : [0, depth]
       metal = pins['layer']
-      canvas.box("#{metal}.drawing", x - half, low, x + half, high)
-      canvas.box("#{metal}.pin", x - half, low, x + half, high)
-      canvas.text("#{metal}.text", name, x, (low + high) / 2)
-      [x, edge == 'core' ? low : high]
+      canvas.box("#{metal}.drawing", x - half, h - depth, x + half, h)
+      canvas.box("#{metal}.pin", x - half, h - depth, x + half, h)
+      canvas.text("#{metal}.text", name, x, h - depth / 2)
+      [x, h - depth]
     end
 
     # Fail the build when a layer crosses into its keep-out band
@@ -430,12 +480,35 @@ module Isoslice
   end
 
   # DLS STAGE
-  # MN sits in a ptap ring (VSS), MP in an NWell with an ntap ring (VDDH), and MH, turned so
-  # that its width runs along the slice, in the isolated PWell. A and Y run on Metal3 between
-  # the rails, VA on Metal2 between the MP block and the island.
+  # The stage sits between the feed-through channel and the right edge, beside its pin
+  # slots. MP (top) and MN (bottom) form a column next to the channel, each in its own tap
+  # ring, and MH lies in the isolated PWell to their right with its width along the slice.
+  # A and Y come straight down from the core edge on Metal2. VA is the one net that must
+  # cross the Y trunk, so it runs on Metal3 between the VDDL and VDDH rails.
   module DlsStage
 
     module_function
+
+    def union(boxes)
+      boxes.reduce { |all, box| all + box }
+    end
+
+    # Outline of a MOS drawn by Mos.draw at the origin, in its own frame: Activ, poly, gate
+    # pads, contact strips and, for a pMOS, its pSD
+    def body(t, type, w, l, gate_side)
+      g = Mos.geometry(t, type, 'hv', w, l, 1)
+      pad = t.design['via_pad'] / 2.0
+      gap = t.design['gate_contact_gap']
+      cont = t.rule('Cnt_a')
+      centre = gate_side == 'top' ? g[:finger] + gap + cont / 2 : -gap - cont / 2
+      poly_end = t.rule('Gat_c')
+      box = RBA::DBox.new(0, [-poly_end, centre - pad].min, g[:length], [g[:finger] + poly_end, centre + pad].max)
+      if type == 'p'
+        grow = t.rule('pSD_i1')
+        box += RBA::DBox.new(-grow, -grow, g[:length] + grow, g[:finger] + grow)
+      end
+      box
+    end
 
     def draw(layout, cell, params)
       t = Tech.get
@@ -443,139 +516,161 @@ module Isoslice
       d = t.design
       tw = Tap.width(t)
       margin = d['ring_clearance']
-      Frame.draw(canvas, %w[VDDH VSS])
-      band_low = t.frame['keep_out']['front_end_pad_core'].to_f
-      band_high = Frame.height(t) - band_low
-      middle = (band_low + band_high) / 2
-      y_line = d['y_line']
-      a_line = d['a_line']
-      line_width = d['signal_width']
+      pad = d['via_pad']
       m2 = d['m2_width']
+      pin_width = t.frame['pins']['width']
+      Frame.draw(canvas, %w[VDDH VSS])
+      a_x = Frame.slot(t, params[:a_slot])
+      y_x = Frame.slot(t, params[:y_slot])
+      params[:a_slot] != params[:y_slot] or raise "A and Y share slot #{params[:a_slot]}"
 
-      # HEADER IN THE ISOLATED PWELL
-      # Turned by 270 degrees: gate contacts on the right, source strip above the drain strip.
-      header = Mos.geometry(t, 'n', 'hv', params[:w_mh], params[:l_mh], 1)
-      header_height = header[:length]
-      header_width = header[:finger] + d['gate_contact_gap'] + t.rule('Cnt_a') / 2 + d['via_pad'] / 2
-      iso_x = d['left_start'] + 2 * tw + t.rule('NW_f1') + 2 * t.rule('NW_e1') + margin
-      clear = [iso_x - margin, middle - header_height / 2 - margin, iso_x + header_width + margin, middle + header_height / 2 + margin]
-      iso = IsoWell.draw(canvas, *clear)
-      mh_canvas = canvas.place(RBA::DCplxTrans.new(1.0, 270, false, RBA::DVector.new(iso_x, middle + header_height / 2)))
-      mh = Mos.draw(mh_canvas, 'n', 'hv', params[:w_mh], params[:l_mh], 1, 'top')
-      source, drain = mh[:columns]
-      island = iso[:island][:centre]
+      keep = t.frame['keep_out']
+      band_low = keep['front_end_pad_core'].to_f
+      band_high = Frame.height(t) - band_low
+      rails = t.frame['rails']
+      vss_y = rails['VSS'].sum / 2.0
+      vddh_y = rails['VDDH'].sum / 2.0
+      well_edge = t.rule('NW_e1')
+      well_space = t.rule('NW_f1')
+      psd = t.rule('pSD_c1')
+      space2 = t.rule('Mn_b')
 
-      # source to the island ring, drain up to VDDH
-      canvas.box('Metal1.drawing', source.left, source.bottom, source.left + d['strap'], island.top)
-      vddh_rail = t.frame['rails']['VDDH']
-      vddh_y = (vddh_rail[0] + vddh_rail[1]) / 2.0
-      drain_x = drain.left + d['via_pad'] / 2
-      Draw.via(canvas, drain_x, drain.center.y)
-      Draw.wire(canvas, 'Metal2.drawing', drain_x, drain.center.y, drain_x, vddh_y, m2)
-      Draw.via2(canvas, drain_x, vddh_y)
-
-      # ntap ring up to VDDH
-      ring_x = iso[:ring][:centre].left
-      Draw.via(canvas, ring_x, iso[:ring][:centre].top)
-      Draw.wire(canvas, 'Metal2.drawing', ring_x, iso[:ring][:centre].top, ring_x, vddh_y, m2)
-      Draw.via2(canvas, ring_x, vddh_y)
-
-      # header gate to the Y line
-      gate = mh[:bar]
-      gate_x, gate_y = gate.center.x, gate.center.y
-      Draw.via(canvas, gate_x, gate_y)
-      Draw.wire(canvas, 'Metal2.drawing', gate_x, gate_y, gate_x, y_line, m2)
-      Draw.via2(canvas, gate_x, y_line)
-      y_from = gate_x
+      # COLUMN OUTLINE
+      # Both rings start one NWell enclosure right of the channel edge, so nothing of the
+      # stage lies under the channel.
+      column_left = t.up(Frame.channel(t)[1])
+      ring_left = column_left + well_edge
+      mp_body = body(t, 'p', params[:w_mp], params[:l_mp], 'top')
+      mn_body = body(t, 'n', params[:w_mn], params[:l_mn], 'bottom')
 
       # PMOS IN ITS NWELL
-      mp_x = iso[:well].right + d['block_space'] + t.rule('NW_e1') + tw + margin + t.rule('pSD_i1')
-      mp_geometry = Mos.geometry(t, 'p', 'hv', params[:w_mp], params[:l_mp], 1)
-      mp_y = t.snap(middle - mp_geometry[:finger] / 2)
-      mp = Mos.draw(canvas.place(RBA::DCplxTrans.new(RBA::DVector.new(mp_x, mp_y))), 'p', 'hv', params[:w_mp], params[:l_mp], 1, 'top')
-      grow = t.rule('pSD_i1')
-      body = mp[:extent]
-      mp_clear = [body.left - grow - margin, [body.bottom, mp_y - grow].min - margin - d['via_pad'],
-                  body.right + grow + margin, body.top + margin]
-      mp_ring = Tap.ring(canvas, 'n', *mp_clear)
-      well = mp_ring[:outer].enlarged(t.rule('NW_e1'), t.rule('NW_e1'))
-      canvas.box('NWell.drawing', well.left, well.bottom, well.right, well.top)
-      mp_source, mp_drain = mp[:columns]
-
-      # ntap ring up to VDDH
-      mp_ring_x = mp_ring[:centre].left
-      Draw.via(canvas, mp_ring_x, mp_ring[:centre].top)
-      Draw.wire(canvas, 'Metal2.drawing', mp_ring_x, mp_ring[:centre].top, mp_ring_x, vddh_y, m2)
-      Draw.via2(canvas, mp_ring_x, vddh_y)
-
-      # VA from the MP source across to the island ring
-      va_y = mp_source.center.y
-      va_x = mp_source.center.x
-      Draw.via(canvas, va_x, va_y)
-      island_x = iso[:island][:centre].right
-      Draw.wire(canvas, 'Metal2.drawing', island_x, va_y, va_x, va_y, m2)
-      Draw.via(canvas, island_x, va_y)
-
-      # MP drain down to Y, gate up to A
-      drain_pad_y = mp_drain.bottom + d['via_pad'] / 2
-      canvas.box('Metal1.drawing', mp_drain.left, drain_pad_y - d['via_pad'] / 2, mp_drain.right, mp_drain.top)
-      Draw.via(canvas, mp_drain.center.x, drain_pad_y)
-      Draw.wire(canvas, 'Metal2.drawing', mp_drain.center.x, drain_pad_y, mp_drain.center.x, y_line, m2)
-      Draw.via2(canvas, mp_drain.center.x, y_line)
-      mp_gate = mp[:bar].center
-      Draw.via(canvas, mp_gate.x, mp_gate.y)
-      Draw.wire(canvas, 'Metal2.drawing', mp_gate.x, mp_gate.y, mp_gate.x, a_line, m2)
-      Draw.via2(canvas, mp_gate.x, a_line)
-      a_from = mp_gate.x
+      # At the top of the band, so VA leaves its source between the VDDL and VDDH rails.
+      # Drain on the left towards Y's jog, source on the right towards the island.
+      mp_x = t.snap(ring_left + tw + margin - mp_body.left)
+      mp_y = t.snap(band_high - well_edge - tw - margin - mp_body.top)
+      mp = Mos.draw(canvas.place(RBA::DCplxTrans.new(RBA::DVector.new(mp_x, mp_y))), 'p', 'hv',
+                    params[:w_mp], params[:l_mp], 1, 'top')
+      mp_drain, mp_source = mp[:columns]
+      mp_outline = mp_body.moved(mp_x, mp_y)
+      mp_ring = Tap.ring(canvas, 'n', mp_outline.left - margin, mp_outline.bottom - margin,
+                         mp_outline.right + margin, mp_outline.top + margin)
+      mp_well = mp_ring[:outer].enlarged(well_edge, well_edge)
+      canvas.box('NWell.drawing', mp_well.left, mp_well.bottom, mp_well.right, mp_well.top)
 
       # PULL-DOWN IN ITS PTAP RING
-      mn_x = well.right + d['block_space'] + tw + margin
-      mn_geometry = Mos.geometry(t, 'n', 'hv', params[:w_mn], params[:l_mn], 1)
-      mn_y = t.snap(middle - mn_geometry[:finger] / 2)
-      mn = Mos.draw(canvas.place(RBA::DCplxTrans.new(RBA::DVector.new(mn_x, mn_y))), 'n', 'hv', params[:w_mn], params[:l_mn], 1, 'top')
+      # Right under MP, which keeps the Y trunk short. The gate contact is below, so the
+      # drain meets Y at its top end and the source straps up to the ring.
+      mn_x = t.snap(ring_left + tw + margin - mn_body.left)
+      mn_y = t.snap(mp_well.bottom - well_space - tw - margin - mn_body.top)
+      mn = Mos.draw(canvas.place(RBA::DCplxTrans.new(RBA::DVector.new(mn_x, mn_y))), 'n', 'hv',
+                    params[:w_mn], params[:l_mn], 1, 'bottom')
       mn_source, mn_drain = mn[:columns]
-      body = mn[:extent]
-      mn_clear = [body.left - margin, body.bottom - margin - d['via_pad'], body.right + margin, body.top + margin]
-      mn_ring = Tap.ring(canvas, 'p', *mn_clear)
+      mn_outline = mn_body.moved(mn_x, mn_y)
+      mn_ring = Tap.ring(canvas, 'p', mn_outline.left - margin, mn_outline.bottom - margin,
+                         mn_outline.right + margin, mn_outline.top + margin)
+      mn_centre = mn_ring[:centre]
+      canvas.box('Metal1.drawing', mn_source.left, mn_source.bottom, mn_source.right, mn_centre.top)
+      mn_ring[:outer].bottom >= band_low + psd - 1e-9 or
+        raise "the MN ring reaches y #{mn_ring[:outer].bottom.round(3)}, under the #{band_low} um band"
 
-      # source to the ring, ring down to VSS
-      canvas.box('Metal1.drawing', mn_source.left, mn_ring[:centre].bottom, mn_source.right, mn_source.top)
-      vss_rail = t.frame['rails']['VSS']
-      vss_y = (vss_rail[0] + vss_rail[1]) / 2.0
-      [mn_ring[:centre].left, mn_ring[:centre].right].each do |x|
-        Draw.via(canvas, x, mn_ring[:centre].bottom)
-        Draw.wire(canvas, 'Metal2.drawing', x, mn_ring[:centre].bottom, x, vss_y, m2)
+      # HEADER IN THE ISOLATED PWELL
+      # Turned by 90 degrees, so its width runs along the slice, the gate contacts face Y
+      # on the left and the strips lie one above the other (source, drain, source).
+      header = Mos.geometry(t, 'n', 'hv', params[:w_mh], params[:l_mh], params[:nf_mh])
+      mh_body = body_of_header(t, header)
+      island_room = tw + well_space + well_edge + tw + well_edge # island clear box to outer NWell
+      iso_left = [mp_well.right + t.rule('NW_b'), mn_ring[:outer].right + well_space].max
+      clear = [iso_left + island_room, t.snap(band_high - island_room - mh_body.height - 2 * margin)]
+      clear += [clear[0] + mh_body.width + 2 * margin, clear[1] + mh_body.height + 2 * margin]
+      iso = IsoWell.draw(canvas, *clear)
+      mh_canvas = canvas.place(RBA::DCplxTrans.new(1.0, 90, false,
+                                                   RBA::DVector.new(clear[0] + margin - mh_body.left, clear[1] + margin - mh_body.bottom)))
+      mh = Mos.draw(mh_canvas, 'n', 'hv', params[:w_mh], params[:l_mh], params[:nf_mh], 'top')
+      island = iso[:island][:centre]
+      iso[:well].right <= Frame.width(t) - keep['front_end_sides'] + 1e-9 or
+        raise "the isolated well ends at x #{iso[:well].right.round(3)}, past the side keep-out"
+
+      # sources to the island ring, drains up to VDDH through the ntap ring
+      mh[:columns].each_with_index do |strip, k|
+        x = strip.left + d['strap'] / 2.0
+        if k.even?
+          up = strip.center.y > island.center.y
+          canvas.box('Metal1.drawing', x - d['strap'] / 2.0, up ? strip.top : island.bottom,
+                     x + d['strap'] / 2.0, up ? island.top : strip.bottom)
+        else
+          riser = strip.right - pad / 2.0
+          Draw.via(canvas, riser, strip.center.y)
+          Draw.wire(canvas, 'Metal2.drawing', riser, strip.center.y, riser, vddh_y, m2)
+          Draw.via(canvas, riser, iso[:ring][:centre].top)
+          Draw.via2(canvas, riser, vddh_y)
+        end
+      end
+
+      # NTAP AND PTAP RINGS TO THEIR RAILS
+      drop = mp_ring[:centre].right
+      Draw.via(canvas, drop, mp_ring[:centre].top)
+      Draw.wire(canvas, 'Metal2.drawing', drop, mp_ring[:centre].top, drop, vddh_y, m2)
+      Draw.via2(canvas, drop, vddh_y)
+      [mn_centre.left, mn_centre.right].each do |x|
+        Draw.via(canvas, x, mn_centre.bottom)
+        Draw.wire(canvas, 'Metal2.drawing', x, mn_centre.bottom, x, vss_y, m2)
         Draw.via2(canvas, x, vss_y)
       end
 
-      # drain down to Y, gate up to A
-      mn_pad_y = mn_drain.bottom + d['via_pad'] / 2
-      canvas.box('Metal1.drawing', mn_drain.left, mn_pad_y - d['via_pad'] / 2, mn_drain.right, mn_drain.top)
-      Draw.via(canvas, mn_drain.center.x, mn_pad_y)
-      Draw.wire(canvas, 'Metal2.drawing', mn_drain.center.x, mn_pad_y, mn_drain.center.x, y_line, m2)
-      Draw.via2(canvas, mn_drain.center.x, y_line)
+      # Y
+      y_pin_x, y_pin_end = Frame.pin(canvas, 'Y', params[:y_slot], 'core')
+      mn_top = mn_drain.top - pad / 2.0
+      Draw.via(canvas, mn_drain.center.x, mn_top)
+      mp_pad = mp_drain.bottom + pad / 2.0
+      Draw.via(canvas, mp_drain.center.x, mp_pad)
+      mp_jog = t.snap(mp_pad - pad / 2.0 - space2 - m2 / 2.0)
+      gate = mh[:bar].center
+      Draw.via(canvas, gate.x, gate.y)
+      [mn_drain.center.x, mp_drain.center.x].each do |x|
+        x < y_x - pad / 2.0 - space2 - m2 / 2.0 or raise "a drain at x #{x.round(3)} runs into the Y trunk at #{y_x}"
+      end
+      Draw.wire(canvas, 'Metal2.drawing', y_x, y_pin_end, y_x, mn_top, m2)
+      Draw.wire(canvas, 'Metal2.drawing', mn_drain.center.x, mn_top, y_x, mn_top, m2)
+      Draw.wire(canvas, 'Metal2.drawing', mp_drain.center.x, mp_pad, mp_drain.center.x, mp_jog, m2)
+      Draw.wire(canvas, 'Metal2.drawing', mp_drain.center.x, mp_jog, y_x, mp_jog, m2)
+      Draw.wire(canvas, 'Metal2.drawing', y_x, gate.y, gate.x, gate.y, m2)
+
+      # A
+      a_pin_x, a_pin_end = Frame.pin(canvas, 'A', params[:a_slot], 'core')
+      a_line = mp_ring[:centre].left
+      a_jog = t.snap(vddh_y + pad / 2.0 + space2 + m2 / 2.0)
+      mp_gate = mp[:bar].center
       mn_gate = mn[:bar].center
+      Draw.via(canvas, mp_gate.x, mp_gate.y)
       Draw.via(canvas, mn_gate.x, mn_gate.y)
-      Draw.wire(canvas, 'Metal2.drawing', mn_gate.x, mn_gate.y, mn_gate.x, a_line, m2)
-      Draw.via2(canvas, mn_gate.x, a_line)
+      Draw.wire(canvas, 'Metal2.drawing', a_x, a_pin_end, a_x, a_jog, m2)
+      Draw.wire(canvas, 'Metal2.drawing', a_x, a_jog, a_line, a_jog, m2)
+      Draw.wire(canvas, 'Metal2.drawing', a_line, a_jog, a_line, mn_gate.y, m2)
+      Draw.wire(canvas, 'Metal2.drawing', a_line, mp_gate.y, mp_gate.x, mp_gate.y, m2)
+      Draw.wire(canvas, 'Metal2.drawing', a_line, mn_gate.y, mn_gate.x, mn_gate.y, m2)
+
+      # VA
+      # From MP's source up to Metal3 and across to the island ring's left side.
+      va_y = mp_source.bottom + pad / 2.0
+      low, high = rails['VDDL'][1] + space2 + pad / 2.0, rails['VDDH'][0] - space2 - pad / 2.0
+      va_y.between?(low - 1e-9, high + 1e-9) or raise "VA at y #{va_y.round(3)} leaves the Metal3 room between the rails"
+      va_y.between?(island.bottom, island.top) or raise "VA at y #{va_y.round(3)} misses the island ring"
+      Draw.via(canvas, mp_source.center.x, va_y, 'Metal3')
+      Draw.via(canvas, island.left, va_y, 'Metal3')
+      Draw.wire(canvas, 'Metal3.drawing', mp_source.center.x, va_y, island.left, va_y, d['signal_width'])
 
       # THICK OXIDE OVER THE DEVICES
-      left = iso[:well].left - t.rule('TGO_a')
-      right = mn_ring[:outer].right + t.rule('TGO_a')
-      canvas.box('ThickGateOx.drawing', left, band_low, right, band_high)
-
-      # PINS AND SIGNAL LINES
-      a_x, a_end = Frame.pin(canvas, 'A', params[:a_slot], 'core')
-      y_x, y_end = Frame.pin(canvas, 'Y', params[:y_slot], 'pad')
-      Draw.wire(canvas, 'Metal2.drawing', a_x, a_end, a_x, a_line, t.frame['pins']['width'])
-      Draw.via2(canvas, a_x, a_line)
-      Draw.wire(canvas, 'Metal2.drawing', y_x, y_end, y_x, y_line, t.frame['pins']['width'])
-      Draw.via2(canvas, y_x, y_line)
-      Draw.wire(canvas, 'Metal3.drawing', a_from, a_line, a_x, a_line, line_width)
-      Draw.wire(canvas, 'Metal3.drawing', y_from, y_line, y_x, y_line, line_width)
-      right < a_x - d['block_space'] or raise 'the stage runs into the pin slots'
+      canvas.box('ThickGateOx.drawing', mp_well.left, band_low, iso[:well].right, band_high)
 
       Frame.check(cell, layout)
+    end
+
+    # Outline of the header before it is turned, with its gate contacts on top
+    def body_of_header(t, header)
+      pad = t.design['via_pad'] / 2.0
+      centre = header[:finger] + t.design['gate_contact_gap'] + t.rule('Cnt_a') / 2
+      local = RBA::DBox.new(0, -t.rule('Gat_c'), header[:length], centre + pad)
+      local.transformed(RBA::DCplxTrans.new(1.0, 90, false, RBA::DVector.new))
     end
 
   end
@@ -699,12 +794,13 @@ module Isoslice
       super
       param(:w_mh, TypeDouble, 'MH width (um)', default: 6.0)
       param(:l_mh, TypeDouble, 'MH length (um)', default: 0.45)
+      param(:nf_mh, TypeInt, 'MH fingers', default: 2)
       param(:w_mp, TypeDouble, 'MP width (um)', default: 0.30)
       param(:l_mp, TypeDouble, 'MP length (um)', default: 0.40)
       param(:w_mn, TypeDouble, 'MN width (um)', default: 0.30)
       param(:l_mn, TypeDouble, 'MN length (um)', default: 2.00)
       param(:a_slot, TypeInt, 'A slot on the core edge', default: 0)
-      param(:y_slot, TypeInt, 'Y slot on the pad edge', default: 0)
+      param(:y_slot, TypeInt, 'Y slot on the core edge', default: 1)
     end
 
     def display_text_impl
@@ -713,8 +809,8 @@ module Isoslice
 
     def produce_impl
       Isoslice.guard do
-        DlsStage.draw(layout, cell, w_mh: w_mh, l_mh: l_mh, w_mp: w_mp, l_mp: l_mp, w_mn: w_mn, l_mn: l_mn,
-                                    a_slot: a_slot, y_slot: y_slot)
+        DlsStage.draw(layout, cell, w_mh: w_mh, l_mh: l_mh, nf_mh: nf_mh, w_mp: w_mp, l_mp: l_mp,
+                                    w_mn: w_mn, l_mn: l_mn, a_slot: a_slot, y_slot: y_slot)
       end
     end
 

@@ -202,11 +202,16 @@ library = RBA::Library.library_by_name('Isoslice')
 declaration = library.layout.pcell_declaration('mos_stack')
 values = JSON.parse({values!r})
 params = declaration.get_parameters.map {{ |p| values.fetch(p.name, p.default) }}
-layout.add_pcell_variant(library, declaration.id, params)
+index = layout.add_pcell_variant(library, declaration.id, params)
 unless Isoslice.errors.empty?
   STDERR.puts Isoslice.errors
   exit 1
 end
+tech = Isoslice::Tech.get
+cell = layout.cell(index)
+shapes = ->(name) {{ RBA::Region.new(cell.begin_shapes_rec(layout.layer(*tech.layer(name)))) }}
+gates = (shapes.('Activ.drawing') & shapes.('GatPoly.drawing')).merged
+puts "gates #{{gates.each.map {{ |gate| (gate.bbox.width * layout.dbu).round(4) }}.sort.join(' ')}}"
 puts 'drawn'
 """
 
@@ -217,7 +222,11 @@ LIMITS = [
     ("lv_n_l_0125", {"type": "n", "volt": "lv", "w": 0.30, "l": 0.125, "nf": 1}, "under the kit minimum 0.13"),
     ("lv_p_l_0125", {"type": "p", "volt": "lv", "w": 0.30, "l": 0.125, "nf": 1}, "under the kit minimum 0.13"),
     ("finger_0295", {"type": "n", "volt": "hv", "w": 0.295, "l": 0.45, "nf": 1}, "finger width 0.295"),
-    ("finger_of_three", {"type": "p", "volt": "lv", "w": 0.88, "l": 0.13, "nf": 3}, "finger width 0.295"),
+    ("finger_of_three", {"type": "p", "volt": "lv", "w": 0.885, "l": 0.13, "nf": 3}, "finger width 0.295"),
+    ("finger_off_grid", {"type": "p", "volt": "lv", "w": 0.88, "l": 0.13, "nf": 3}, "finger width = 0.293333 um is off the 0.005 um grid"),
+    ("l_off_grid", {"type": "n", "volt": "hv", "w": 0.30, "l": 0.453, "nf": 1}, "L = 0.453 um is off the 0.005 um grid"),
+    ("w_off_grid", {"type": "n", "volt": "hv", "w": 0.302, "l": 0.45, "nf": 1}, "W = 0.302 um is off the 0.005 um grid"),
+    ("l_next_grid_step", {"type": "n", "volt": "hv", "w": 0.30, "l": 0.455, "nf": 1}, None),
     ("nf_0", {"type": "n", "volt": "hv", "w": 0.30, "l": 0.45, "nf": 0}, "nf must be at least 1"),
     ("nf_negative", {"type": "n", "volt": "hv", "w": 0.30, "l": 0.45, "nf": -1}, "nf must be at least 1"),
     ("hv_p_l_040", {"type": "p", "volt": "hv", "w": 0.30, "l": 0.40, "nf": 1}, None),
@@ -252,6 +261,107 @@ def test_pcell_limits(limit_runs, name, values, message):
     else:
         assert returncode != 0, stdout
         assert message in stderr
+
+
+def test_length_on_grid_is_drawn_exactly(limit_runs):
+    returncode, stdout, stderr = limit_runs["l_next_grid_step"]
+    assert returncode == 0, stderr
+    assert "gates 0.455" in stdout
+
+
+# SLOTS OF A SLICE
+
+SLOTS = [
+    ("slots_0_1", {"a_slot": 0, "y_slot": 1}, None),
+    ("slots_0_3", {"a_slot": 0, "y_slot": 3}, None),
+    ("a_slot_4", {"a_slot": 4, "y_slot": 1}, "slot 4 is not in the frame's slots 0 to 3"),
+    ("a_slot_7", {"a_slot": 7, "y_slot": 1}, "slot 7 is not in the frame's slots 0 to 3"),
+    ("a_slot_minus_1", {"a_slot": -1, "y_slot": 1}, "slot -1 is not in the frame's slots 0 to 3"),
+    ("y_slot_minus_1", {"a_slot": 0, "y_slot": -1}, "slot -1 is not in the frame's slots 0 to 3"),
+    ("shared_slot", {"a_slot": 1, "y_slot": 1}, "A and Y share slot 1"),
+]
+
+
+@pytest.fixture(scope="module")
+def slot_runs(frame_file, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("slots")
+    library = str(ROOT / "pcells" / "isoslice.rb")
+    snippet = SNIPPET.replace("pcell_declaration('mos_stack')", "pcell_declaration('ls_dls_inv')")
+    runs = {}
+    for name, values, _ in SLOTS:
+        script = folder / f"{name}.rb"
+        script.write_text(snippet.format(library=library, values=json.dumps(values)))
+        runs[name] = subprocess.Popen(["klayout", "-zz", "-r", str(script)], cwd=folder, env=klayout_env(frame_file),
+                                      stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    return {name: (run.wait(timeout=300), run.stdout.read(), run.stderr.read()) for name, run in runs.items()}
+
+
+@pytest.mark.parametrize("name, values, message", SLOTS, ids=[case[0] for case in SLOTS])
+def test_slot_index(slot_runs, name, values, message):
+    returncode, stdout, stderr = slot_runs[name]
+    if message is None:
+        assert returncode == 0, stderr
+        assert "drawn" in stdout
+    else:
+        assert returncode != 0, stdout
+        assert message in stderr
+
+
+# DRAWING CHOICES
+
+def copy_library(folder, choices):
+    """pcells/ and a tech/layout.json of the test's own in a scratch tree, as the library finds its tech folder."""
+    (folder / "pcells").mkdir(parents=True)
+    (folder / "tech").mkdir()
+    (folder / "pcells" / "isoslice.rb").write_text((ROOT / "pcells" / "isoslice.rb").read_text())
+    (folder / "tech" / "layout.json").write_text(json.dumps(choices))
+    return folder / "pcells" / "isoslice.rb"
+
+
+def every_choice():
+    return json.loads((ROOT / "tech" / "layout.json").read_text())
+
+
+def test_every_choice_has_a_reason():
+    for name, entry in every_choice().items():
+        assert isinstance(entry["value"], (int, float)), name
+        assert len(entry["reason"].split()) >= 8, f"{name}: {entry['reason']!r}"
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"ring_clearance": {"value": 0.6}}, "ring_clearance needs a numeric value and a reason"),
+    ({"ring_clearance": {"value": 0.6, "reason": ""}}, "ring_clearance needs a numeric value and a reason"),
+    ({"ring_clearance": 0.6}, "ring_clearance needs a numeric value and a reason"),
+    ({"ring_clearance": {"value": "wide", "reason": "a reason long enough to count"}}, "ring_clearance needs a numeric value"),
+    ({"ring_clearance": None}, "tech/layout.json has no ring_clearance"),
+], ids=["no_reason", "empty_reason", "bare_number", "text_value", "missing"])
+def test_choice_without_reason_is_refused(frame_file, tmp_path, change, message):
+    choices = every_choice() | change
+    choices = {name: entry for name, entry in choices.items() if entry is not None}
+    library = copy_library(tmp_path / "tree", choices)
+    script = tmp_path / "load.rb"
+    script.write_text(f"load {str(library)!r}\nIsoslice::Tech.get\nputs 'loaded'\n")
+    run = subprocess.run(["klayout", "-zz", "-r", str(script)], cwd=tmp_path, env=klayout_env(frame_file),
+                         capture_output=True, text=True, timeout=300)
+    assert run.returncode != 0, run.stdout
+    assert message in run.stderr
+
+
+def test_derived_values_follow_kit_rules(frame_file, tmp_path):
+    script = tmp_path / "values.rb"
+    script.write_text(f"load {str(ROOT / 'pcells' / 'isoslice.rb')!r}\nrequire 'json'\nputs JSON.generate(Isoslice::Tech.get.design)\n")
+    run = subprocess.run(["klayout", "-zz", "-r", str(script)], cwd=tmp_path, env=klayout_env(frame_file),
+                         capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stderr
+    values = json.loads(run.stdout.strip().splitlines()[-1])
+    rules = json.loads((kit() / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json")
+                       .read_text())["drc_rules"]
+    assert values["via_pad"] == pytest.approx(0.38)  # Metal2 minimum area 0.144 um2, side rounded up to the grid
+    assert values["via_pad"] ** 2 >= max(rules["M1_d"], rules["Mn_d"])
+    assert values["tap_width"] == pytest.approx(rules["Cnt_a"] + 2 * rules["Cnt_c"])
+    assert values["m2_width"] == pytest.approx(rules["Mn_a"])
+    assert values["gate_contact_gap"] == pytest.approx(0.27)
+    assert values["ring_clearance"] == pytest.approx(every_choice()["ring_clearance"]["value"])
 
 
 # RESULT PARSER
