@@ -1,5 +1,3 @@
-"""Thin driver: frame, then each slice's GDS through klayout -zz -r, then its LEF."""
-
 import json
 import os
 import subprocess
@@ -28,15 +26,32 @@ def gds(cell, frame_file):
     return out
 
 
-def abstract(cell, pins):
+def abstract(cell, pins, gds_path, resolved):
     table = {}
     for name, words in pins.items():
         direction, use = words.split()
         table[name] = {"direction": direction, "use": use}
     out = BUILD / "lef" / f"{cell}.lef"
     out.parent.mkdir(parents=True, exist_ok=True)
-    lef.write_lef(Path("build") / "gds" / f"{cell}.gds", out, cell, table)
+    lef.write_lef(gds_path, out, resolved["channel"], cell, table, frame.kit_file(resolved, "layer_table"))
     return out
+
+
+def build(cell, pins, frame_file):
+    """GDS, channel check and LEF of one slice; the old LEF goes first so a failed check leaves none."""
+    resolved = json.loads(Path(frame_file).read_text())
+    (BUILD / "lef" / f"{cell}.lef").unlink(missing_ok=True)
+    gds_path = gds(cell, frame_file)
+    print(f"build: {shown(gds_path)}")
+    frame.check_channel(gds_path, resolved["channel"], resolved["height"], frame.kit_file(resolved, "layer_table"), cell)
+    print(f"build: {shown(abstract(cell, pins, gds_path, resolved))}")
+
+
+def shown(path):
+    try:
+        return path.relative_to(ROOT)
+    except ValueError:
+        return path
 
 
 def main(argv):
@@ -50,9 +65,8 @@ def main(argv):
             print(f"build: {cell} is not in tech/slices.json", file=sys.stderr)
             return 1
         try:
-            print(f"build: {gds(cell, frame_file).relative_to(ROOT)}")
-            print(f"build: {abstract(cell, table[cell]['pins']).relative_to(ROOT)}")
-        except (RuntimeError, lef.LefError) as error:
+            build(cell, table[cell]["pins"], frame_file)
+        except (RuntimeError, lef.LefError, frame.FrameError) as error:
             print(f"build: {error}", file=sys.stderr)
             return 1
     return 0

@@ -1,11 +1,14 @@
-"""Slice frame: numbers from tech/frame.json, width and pin keep-away from the kit's pad LEF."""
-
 import json
+import math
 import os
 import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import klayout.db as db
+
+from isoslice import kit as kit_tables
 
 ROOT = Path(__file__).resolve().parent.parent
 FRAME_FILE = ROOT / "tech" / "frame.json"
@@ -18,6 +21,9 @@ MACRO_WORDS = {"CLASS", "ORIGIN", "FOREIGN", "SIZE", "SYMMETRY", "SITE", "PIN", 
                "PROPERTY", "TAPERRULE", "NETEXPR", "SUPPLYSENSITIVITY", "GROUNDSENSITIVITY",
                "MUSTJOIN", "EEQ", "DENSITY", "WIDTH", "SPACING", "DESIGNRULEWIDTH", "CLASS"}
 NUMBER = r"-?\d+(?:\.\d+)?"
+ORIENTATIONS = ("R0", "MY")
+CHANNEL_LAYERS = ("Metal2.drawing", "Metal2.pin")
+LISTED_CONFLICTS = 10
 
 
 class FrameError(Exception):
@@ -178,11 +184,142 @@ def check_slots(slots, pin_width, keep_away, spans, width):
         raise FrameError("; ".join(problems))
 
 
+# FEED-THROUGH CHANNEL
+def kit_file(frame, key):
+    if key not in frame:
+        raise FrameError(f"the frame names no {key}")
+    return kit_root(frame["kit"]) / frame[key]
+
+
+def default_placements(macros):
+    """Every pad cell on the slice origin, in R0 and in MY."""
+    return [(name, 0.0, orientation) for name in sorted(pad_cells(macros)) for orientation in ORIENTATIONS]
+
+
+def placement_spans(macros, placements, layers):
+    """x spans in slice coordinates of kit pin metal at the core edge of each placed pad.
+
+    A placement is (pad macro, x of the pad origin from the slice origin, R0 or MY)."""
+    pads = pad_cells(macros)
+    spans = []
+    for name, offset, orientation in placements:
+        if name not in pads:
+            raise FrameError(f"placement of {name}: not a pad cell of the pad LEF")
+        if isinstance(offset, bool) or not isinstance(offset, (int, float)):
+            raise FrameError(f"placement of {name}: offset {offset!r} is not a number")
+        if orientation not in ORIENTATIONS:
+            raise FrameError(f"placement of {name}: orientation {orientation!r} is not R0 or MY")
+        macro = pads[name]
+        place = f"{name} {orientation}" + (f" at {offset:+g} um" if offset else "")
+        for pin, rects in macro.pins.items():
+            for layer, x1, y1, x2, y2 in rects:
+                if layer not in layers or y2 < macro.height - 1e-6:
+                    continue
+                if orientation == "MY":
+                    x1, x2 = macro.width - x2, macro.width - x1
+                spans.append((offset + x1, offset + x2, f"{place}/{pin} {layer}"))
+    if not spans:
+        raise FrameError("no placed pad has pin metal at its core edge")
+    return spans
+
+
+def channel_widening(rules, names, source="the rule table"):
+    if not names:
+        raise FrameError("no rules are named for the channel widening")
+    try:
+        return sum(kit_tables.rule(rules, name, source) for name in names)
+    except kit_tables.KitError as error:
+        raise FrameError(str(error)) from None
+
+
+def channel_band(spans, widening, grid):
+    """[low, high] from the leftmost to the rightmost span, widened and snapped outwards to the grid."""
+    if not grid > 0:
+        raise FrameError(f"grid {grid!r} is not a positive number")
+    low = min(x1 for x1, _, _ in spans) - widening
+    high = max(x2 for _, x2, _ in spans) + widening
+    return [round(math.floor(low / grid + 1e-6) * grid, 6), round(math.ceil(high / grid - 1e-6) * grid, 6)]
+
+
+def frame_rules(frame):
+    path = kit_file(frame, "rule_table")
+    try:
+        return kit_tables.read_rules(path), path.name
+    except kit_tables.KitError as error:
+        raise FrameError(str(error)) from None
+
+
+def kit_channel(frame, placements=None, macros=None):
+    """The channel band over the given pad placements, by default every pad cell in R0 and MY."""
+    if macros is None:
+        macros = read_lef(kit_file(frame, "pad_lef"))
+    if placements is None:
+        placements = default_placements(macros)
+    spans = placement_spans(macros, placements, frame["pins"]["kit_layers"])
+    rules, source = frame_rules(frame)
+    widening = channel_widening(rules, frame["channel_rules"], source)
+    return channel_band(spans, widening, frame["grid"])
+
+
+def read_slice(gds_path, cell_name=None):
+    path = Path(gds_path)
+    if not path.is_file():
+        raise FrameError(f"{path}: no such GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise FrameError(f"{path}: unreadable GDS ({' '.join(str(error).split())})") from None
+    if cell_name is not None:
+        cell = layout.cell(cell_name)
+        if cell is None:
+            raise FrameError(f"{path}: no cell {cell_name}")
+        return layout, cell
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise FrameError(f"{path}: expected exactly one top cell, found {len(tops)}")
+    return layout, tops[0]
+
+
+def check_channel(gds_path, band, height, layer_table, cell_name=None):
+    """Fail when any Metal2 drawing or pin shape of the slice lies in the band from y = 0 to height."""
+    try:
+        numbers = kit_tables.layer_numbers(layer_table, CHANNEL_LAYERS)
+    except kit_tables.KitError as error:
+        raise FrameError(str(error)) from None
+    low, high = band
+    if not low < high:
+        raise FrameError(f"channel x {low:g} to {high:g} um is empty")
+    layout, cell = read_slice(gds_path, cell_name)
+    unit = layout.dbu
+    area = db.Region(db.Box(math.floor(low / unit + 1e-6), 0, math.ceil(high / unit - 1e-6), round(height / unit)))
+
+    conflicts = []
+    for name in CHANNEL_LAYERS:
+        index = layout.find_layer(*numbers[name])
+        if index is None:
+            continue
+        shapes = db.Region(cell.begin_shapes_rec(index))
+        shapes.merged_semantics = False
+        for polygon in shapes.overlapping(area).each():
+            box = polygon.bbox()
+            conflicts.append((box.left, box.bottom, box.right, box.top, name))
+    if conflicts:
+        conflicts.sort()
+        listed = [f"{name} box ({x1 * unit:.3f}, {y1 * unit:.3f}) to ({x2 * unit:.3f}, {y2 * unit:.3f}) um"
+                  for x1, y1, x2, y2, name in conflicts[:LISTED_CONFLICTS]]
+        more = len(conflicts) - LISTED_CONFLICTS
+        if more > 0:
+            listed.append(f"{more} more")
+        raise FrameError(f"{cell.name}: Metal2 in the feed-through channel x {low:.3f} to {high:.3f} um, "
+                         f"y 0 to {height:g} um: {'; '.join(listed)}")
+
+
+# RESOLVED FRAME
 def resolve(frame_file=FRAME_FILE):
-    """The frame with its width and keep-away taken from the kit; raises FrameError on any fault."""
+    """The frame with its width, keep-away and channel taken from the kit; raises FrameError on any fault."""
     frame = json.loads(Path(frame_file).read_text())
-    kit = kit_root(frame["kit"])
-    macros = read_lef(kit / frame["pad_lef"])
+    macros = read_lef(kit_file(frame, "pad_lef"))
     width = frame_width(macros, frame["width_cell"])
     if abs(width - frame["pad_width_class"]) > 1e-6:
         raise FrameError(f"{frame['width_cell']} is {width:g} um wide, not the {frame['pad_width_class']:g} um pitch")
@@ -192,6 +329,7 @@ def resolve(frame_file=FRAME_FILE):
     low = min(x1 for x1, _, _ in spans)
     high = max(x2 for _, x2, _ in spans)
     return frame | {"width": width, "kit_pin_span": [low, high],
+                    "channel": kit_channel(frame, macros=macros),
                     "slot_clearance": {str(centre): round(slot_clearance(centre, pins["width"], spans)[0], 4)
                                        for centre in pins["slots"]}}
 
@@ -205,8 +343,10 @@ def main(argv):
         return 1
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(frame, indent=2) + "\n")
+    low, high = frame["channel"]
     print(f"frame: {frame['width']:g} x {frame['height']:g} um, kit pins at x {frame['kit_pin_span'][0]:g} "
-          f"to {frame['kit_pin_span'][1]:g} um, slots clear by {min(frame['slot_clearance'].values()):g} um")
+          f"to {frame['kit_pin_span'][1]:g} um, channel x {low:g} to {high:g} um, "
+          f"slots clear by {min(frame['slot_clearance'].values()):g} um")
     return 0
 
 

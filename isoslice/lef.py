@@ -1,16 +1,25 @@
 import argparse
+import json
+import math
 import re
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
+from isoslice import frame as frames
+from isoslice import kit
+
 ROOT = Path(__file__).resolve().parent.parent
 
-METALS = (("Metal1", 8), ("Metal2", 10), ("Metal3", 30))
-UPPER_METALS = (("Metal4", 50), ("Metal5", 67), ("TopMetal1", 126), ("TopMetal2", 134))
-DRAWING, PIN, TEXT = 0, 2, 25  # purposes
-BOUNDARY = (189, 0)  # prBoundary
+METALS = ("Metal1", "Metal2", "Metal3")
+UPPER_METALS = ("Metal4", "Metal5", "TopMetal1", "TopMetal2")
+VIAS = ("Via1", "Via2")
+FRONT_END = ("Activ", "GatPoly", "NWell", "nBuLay", "pSD", "nSD", "ThickGateOx", "Cont")
+FOOTPRINT = FRONT_END + ("Metal1", "Metal2") + VIAS  # Metal3 rails run the full width
+CHANNEL_METAL = "Metal2"
+BOUNDARY = "prBoundary.drawing"
+DRAWING, PIN, TEXT = "drawing", "pin", "text"  # purposes
 DBU_UM = 0.001
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 USES = ("SIGNAL", "POWER", "GROUND")
@@ -28,6 +37,40 @@ def um(value):
 
 def where(point):
     return f"({um(point.x)}, {um(point.y)}) um"
+
+
+# KIT LAYERS
+def layer_names():
+    names = [f"{metal}.{purpose}" for metal in METALS for purpose in (DRAWING, PIN, TEXT)]
+    names += [f"{metal}.{purpose}" for metal in UPPER_METALS for purpose in (DRAWING, PIN)]
+    names += [f"{name}.{DRAWING}" for name in FRONT_END + VIAS]
+    return names + [BOUNDARY]
+
+
+def kit_layer_table():
+    """The layer table of the kit named in tech/frame.json."""
+    try:
+        return frames.kit_file(json.loads(frames.FRAME_FILE.read_text()), "layer_table")
+    except (frames.FrameError, KeyError, ValueError, OSError) as error:
+        raise LefError(f"no kit layer table ({type(error).__name__}: {error})") from None
+
+
+def read_layers(layer_table):
+    try:
+        return kit.layer_numbers(layer_table if layer_table is not None else kit_layer_table(), layer_names())
+    except kit.KitError as error:
+        raise LefError(str(error)) from None
+
+
+def channel_box(channel, box):
+    """The channel band in database units over the full height of the outline."""
+    try:
+        low, high = (float(value) for value in channel)
+    except (TypeError, ValueError):
+        raise LefError(f"channel {channel!r} is not a pair of numbers") from None
+    if not low < high:
+        raise LefError(f"channel x {low:g} to {high:g} um is empty")
+    return db.Box(math.floor(low / DBU_UM + 1e-6), box.bottom, math.ceil(high / DBU_UM - 1e-6), box.top)
 
 
 def source_name(gds_path):
@@ -81,24 +124,24 @@ def load_cell(gds_path, cell_name):
     return layout, tops[0]
 
 
-def flat_region(layout, cell, layer, datatype):
-    index = layout.find_layer(layer, datatype)
+def flat_region(layout, cell, numbers):
+    index = layout.find_layer(*numbers)
     if index is None:
         return db.Region()
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def flat_texts(layout, cell, layer, datatype):
-    index = layout.find_layer(layer, datatype)
+def flat_texts(layout, cell, numbers):
+    index = layout.find_layer(*numbers)
     if index is None:
         return []
     return [(text.string, db.Point(text.x, text.y)) for text in db.Texts(cell.begin_shapes_rec(index)).each()]
 
 
-def outline(layout, cell):
-    boundary = flat_region(layout, cell, *BOUNDARY)
+def outline(layout, cell, layers):
+    boundary = flat_region(layout, cell, layers[BOUNDARY])
     if boundary.is_empty():
-        raise LefError(f"cell {cell.name} has no prBoundary ({BOUNDARY[0]}/{BOUNDARY[1]})")
+        raise LefError(f"cell {cell.name} has no prBoundary ({numbers_text(layers[BOUNDARY])})")
     polygons = list(boundary.each())
     if len(polygons) != 1 or not polygons[0].is_box():
         raise LefError(f"cell {cell.name}: prBoundary is not a single rectangle")
@@ -106,6 +149,10 @@ def outline(layout, cell):
     if box.left != 0 or box.bottom != 0:
         raise LefError(f"cell {cell.name}: prBoundary starts at {where(box.p1)}, not at the origin")
     return box
+
+
+def numbers_text(numbers):
+    return "/".join(str(number) for number in numbers)
 
 
 def pieces(region):
@@ -129,50 +176,67 @@ def geometry_line(polygon):
     return f"POLYGON {points} ;"
 
 
-def read_pins(layout, cell, box, table):
+def footprint(layout, cell, layers):
+    """Bounding box of the circuit on the front-end, Metal1, Metal2 and via layers, as a region."""
+    shapes = db.Region()
+    for name in FOOTPRINT:
+        shapes += flat_region(layout, cell, layers[f"{name}.{DRAWING}"])
+    return db.Region() if shapes.is_empty() else db.Region(shapes.bbox())
+
+
+def read_pins(layout, cell, box, table, layers, channel):
     """Pin shapes by name and layer, and the obstruction region of every metal."""
     shapes = {}  # name -> {layer: [merged polygon]}
     obstructions = {}
     cell_area = db.Region(box)
+    band = db.Region(channel)
+    covered = footprint(layout, cell, layers) - band
 
-    for layer, datatype in UPPER_METALS:
+    for metal in UPPER_METALS:
         for purpose in (DRAWING, PIN):
-            if not flat_region(layout, cell, datatype, purpose).is_empty():
-                raise LefError(f"cell {cell.name} has {layer} shapes ({datatype}/{purpose}), the abstract covers Metal1 to Metal3")
+            numbers = layers[f"{metal}.{purpose}"]
+            if not flat_region(layout, cell, numbers).is_empty():
+                raise LefError(f"cell {cell.name} has {metal} shapes ({numbers_text(numbers)}), "
+                               "the abstract covers Metal1 to Metal3")
 
-    for layer, datatype in METALS:
-        drawing = flat_region(layout, cell, datatype, DRAWING)
-        pin_region = flat_region(layout, cell, datatype, PIN)
+    for metal in METALS:
+        drawing = flat_region(layout, cell, layers[f"{metal}.{DRAWING}"])
+        pin_region = flat_region(layout, cell, layers[f"{metal}.{PIN}"])
         bare = pin_region - drawing
         if not bare.is_empty():
-            raise LefError(f"{layer} pin shape at {where(bare.bbox().p1)} is not covered by {layer} drawing")
+            raise LefError(f"{metal} pin shape at {where(bare.bbox().p1)} is not covered by {metal} drawing")
         outside = (drawing + pin_region) - cell_area
         if not outside.is_empty():
-            raise LefError(f"{layer} metal at {where(outside.bbox().p1)} lies outside the prBoundary")
+            raise LefError(f"{metal} metal at {where(outside.bbox().p1)} lies outside the prBoundary")
+        if metal == CHANNEL_METAL:
+            blocking = (drawing + pin_region) & band
+            if not blocking.is_empty():
+                raise LefError(f"{metal} at {where(blocking.bbox().p1)} lies in the feed-through channel "
+                               f"x {um(channel.left)} to {um(channel.right)} um")
 
         # Labels to pin shapes
         polygons = list(pin_region.each())
         names = [set() for _ in polygons]
-        for text, point in flat_texts(layout, cell, datatype, TEXT):
+        for text, point in flat_texts(layout, cell, layers[f"{metal}.{TEXT}"]):
             hits = [number for number, polygon in enumerate(polygons) if polygon.inside(point)]
             if not hits:
-                raise LefError(f"label {text!r} on {layer} at {where(point)} has no {layer} pin shape under it")
+                raise LefError(f"label {text!r} on {metal} at {where(point)} has no {metal} pin shape under it")
             if not PIN_NAME.fullmatch(text):
-                raise LefError(f"label {text!r} on {layer} at {where(point)} is not a usable pin name")
+                raise LefError(f"label {text!r} on {metal} at {where(point)} is not a usable pin name")
             for number in hits:
                 names[number].add(text)
         for polygon, labels in zip(polygons, names):
             corner = where(polygon.bbox().p1)
             if not labels:
-                raise LefError(f"{layer} pin shape at {corner} has no label")
+                raise LefError(f"{metal} pin shape at {corner} has no label")
             if len(labels) > 1:
-                raise LefError(f"{layer} pin shape at {corner} has labels {', '.join(sorted(labels))}")
+                raise LefError(f"{metal} pin shape at {corner} has labels {', '.join(sorted(labels))}")
             name = labels.pop()
             if name not in table:
-                raise LefError(f"label {name} on {layer} names a pin that is not in the pin table")
-            shapes.setdefault(name, {}).setdefault(layer, []).append(polygon)
+                raise LefError(f"label {name} on {metal} names a pin that is not in the pin table")
+            shapes.setdefault(name, {}).setdefault(metal, []).append(polygon)
 
-        obstructions[layer] = (drawing - pin_region).merged()
+        obstructions[metal] = ((covered + (drawing - pin_region)) - pin_region).merged()
 
     missing = sorted(set(table) - set(shapes))
     if missing:
@@ -209,14 +273,14 @@ def lef_text(source, cell, box, table, shapes, obstructions):
         if use in SUPPLY_USES and abutting(shapes[pin], box):
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
-        for layer, _ in METALS:
+        for layer in METALS:
             if layer in shapes[pin]:
                 lines.append(f"      LAYER {layer} ;")
                 lines += [f"        {geometry_line(piece)}" for piece in pieces(db.Region(shapes[pin][layer]))]
         lines += ["    END", f"  END {pin}"]
 
     # OBSTRUCTIONS
-    blocked = [(layer, pieces(obstructions[layer])) for layer, _ in METALS if not obstructions[layer].is_empty()]
+    blocked = [(layer, pieces(obstructions[layer])) for layer in METALS if not obstructions[layer].is_empty()]
     if blocked:
         lines.append("  OBS")
         for layer, found in blocked:
@@ -228,12 +292,17 @@ def lef_text(source, cell, box, table, shapes, obstructions):
     return "\n".join(lines) + "\n"
 
 
-def write_lef(gds_path, lef_path, cell_name=None, pins=None):
-    """Write the LEF abstract of the slice in gds_path; raises LefError on any fault and leaves lef_path alone."""
+def write_lef(gds_path, lef_path, channel, cell_name=None, pins=None, layer_table=None):
+    """Write the LEF abstract of the slice in gds_path; raises LefError on any fault and leaves lef_path alone.
+
+    channel is the feed-through band [low, high] in um, layer_table the kit's layer properties file
+    (by default the one of the kit named in tech/frame.json)."""
     table = check_table(pins)
+    layers = read_layers(layer_table)
     layout, cell = load_cell(gds_path, cell_name)
-    box = outline(layout, cell)
-    shapes, obstructions = read_pins(layout, cell, box, table)
+    box = outline(layout, cell, layers)
+    band = channel_box(channel, box)
+    shapes, obstructions = read_pins(layout, cell, box, table, layers, band)
     text = lef_text(source_name(gds_path), cell, box, table, shapes, obstructions)
 
     lef_path = Path(lef_path)
@@ -260,7 +329,10 @@ def main(argv=None):
     parser = Arguments(prog="python -m isoslice.lef", description="Write the LEF abstract of a slice GDS.")
     parser.add_argument("gds")
     parser.add_argument("lef")
+    parser.add_argument("--channel", nargs=2, type=float, required=True, metavar=("LOW", "HIGH"),
+                        help="feed-through channel in um, as in build/frame.json")
     parser.add_argument("--cell", help="cell to abstract (default: the only top cell)")
+    parser.add_argument("--layers", help="kit layer table (default: the kit in tech/frame.json)")
     parser.add_argument("--pin", action="append", type=pin_spec, default=[], metavar="NAME:DIRECTION:USE")
     try:
         arguments = parser.parse_args(argv)
@@ -269,7 +341,7 @@ def main(argv=None):
             if name in pins:
                 raise LefError(f"pin {name} is given twice")
             pins[name] = {"direction": direction, "use": use}
-        text = write_lef(arguments.gds, arguments.lef, arguments.cell, pins)
+        text = write_lef(arguments.gds, arguments.lef, arguments.channel, arguments.cell, pins, arguments.layers)
     except LefError as error:
         print(f"lef: {error}", file=sys.stderr)
         return 1

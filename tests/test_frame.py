@@ -2,9 +2,10 @@ import json
 import re
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from isoslice import frame
+from isoslice import frame, kit
 from isoslice.frame import FrameError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -12,6 +13,11 @@ LAYERS = ["Metal2", "Metal3"]
 PIN_WIDTH = 0.50
 KEEP_AWAY = 2.00
 WIDTH = 80.0
+HEIGHT = 15.12
+KIT_FRAME = json.loads(frame.FRAME_FILE.read_text())
+KIT_TABLE = frame.kit_file(KIT_FRAME, "layer_table")
+NUMBERS = kit.read_layers(KIT_TABLE)
+SMALL_WIDENING = 0.5 + 0.25 + 0.123  # Mn_f, Mn_a and Mn_b of rules_small.json
 
 
 def small_spans():
@@ -242,6 +248,7 @@ def test_small_kit_resolves(monkeypatch, tmp_path):
     resolved = frame.resolve(frame_file=small_kit(monkeypatch, tmp_path))
     assert resolved["width"] == pytest.approx(WIDTH)
     assert resolved["kit_pin_span"] == pytest.approx([16.15, 63.85])
+    assert resolved["channel"] == [15.275, 64.725]
     assert resolved["slot_clearance"] == pytest.approx({"13.8": 2.1, "66.2": 2.1})
 
 
@@ -274,7 +281,9 @@ def test_resolve_missing_pad_lef_fails(tmp_path):
 def test_main_writes_frame(tmp_path):
     out = tmp_path / "build" / "frame.json"
     assert frame.main(["frame", str(out)]) == 0
-    assert json.loads(out.read_text())["width"] == pytest.approx(80.0)
+    written = json.loads(out.read_text())
+    assert written["width"] == pytest.approx(80.0)
+    assert written["channel"] == [17.215, 62.785]
 
 
 def test_main_fails_without_writing_on_missing_lef(monkeypatch, tmp_path, capsys):
@@ -297,3 +306,305 @@ def test_main_fails_without_writing_on_unset_pdk_root(monkeypatch, tmp_path):
     out = tmp_path / "build" / "frame.json"
     assert frame.main(["frame", str(out)]) != 0
     assert not out.parent.exists()
+
+
+# CHANNEL FROM THE KIT LEF
+
+def test_kit_channel():
+    assert frame.resolve()["channel"] == [17.215, 62.785]
+    assert frame.kit_channel(KIT_FRAME) == [17.215, 62.785]
+
+
+def test_kit_widening_is_sum_of_named_rules():
+    rules = json.loads(frame.kit_file(KIT_FRAME, "rule_table").read_text())["drc_rules"]
+    assert KIT_FRAME["channel_rules"] == ["Mn_f", "Mn_a", "Mn_b"]
+    widening = sum(rules[name] for name in KIT_FRAME["channel_rules"])
+    resolved = frame.resolve()
+    low, high = resolved["kit_pin_span"]
+    assert resolved["channel"] == pytest.approx([low - widening, high + widening], abs=1e-9)
+
+
+def test_r13_offset_pad_conflicts(tmp_path):
+    band = frame.kit_channel(KIT_FRAME, [("sg13g2_IOPadInOut4mA", 10.0, "R0")])
+    assert band == [27.215, 71.235]
+    gds = slice_gds(tmp_path, *[("Metal2.pin", slot - 0.25, HEIGHT - 1.0, slot + 0.25, HEIGHT)
+                                for slot in KIT_FRAME["pins"]["slots"]])
+    with pytest.raises(FrameError) as caught:
+        frame.check_channel(gds, band, HEIGHT, KIT_TABLE)
+    message = str(caught.value)
+    assert "feed-through channel x 27.215 to 71.235 um" in message
+    for slot in (66, 68, 70):
+        assert f"Metal2.pin box ({slot - 0.25:.3f}, 14.120) to ({slot + 0.25:.3f}, 15.120) um" in message
+    assert "71.750" not in message
+    frame.check_channel(gds, frame.kit_channel(KIT_FRAME), HEIGHT, KIT_TABLE)
+
+
+# CHANNEL FROM PLACEMENTS
+
+def small_frame(monkeypatch, **changes):
+    monkeypatch.setenv("PDK_ROOT", str(CASES.parent))
+    return json.loads((CASES / "frame_small.json").read_text()) | changes
+
+
+def macros_of(name):
+    return frame.read_lef(CASES / name)
+
+
+@pytest.mark.parametrize("lef, left, right", [
+    ("pads_small.lef", "pad_in MY/p2c Metal2", "pad_in R0/p2c Metal2"),
+    ("pads_channel.lef", "pad_io R0/c2p Metal2", "pad_io MY/c2p Metal2"),
+])
+def test_band_edges_come_from_both_orientations(lef, left, right):
+    macros = macros_of(lef)
+    spans = frame.placement_spans(macros, frame.default_placements(macros), LAYERS)
+    assert min(spans)[2] == left
+    assert max(spans, key=lambda span: span[1])[2] == right
+
+
+def test_default_placements_are_every_pad_in_both_orientations():
+    assert frame.default_placements(macros_of("pads_channel.lef")) == [
+        ("pad_bare", 0.0, "R0"), ("pad_bare", 0.0, "MY"), ("pad_io", 0.0, "R0"), ("pad_io", 0.0, "MY")]
+
+
+def test_placement_offset_moves_spans():
+    macros = macros_of("pads_channel.lef")
+    assert frame.placement_spans(macros, [("pad_io", 10.0, "MY")], LAYERS) == [
+        (pytest.approx(69.5), pytest.approx(70.0), "pad_io MY at +10 um/c2p Metal2"),
+        (pytest.approx(39.0), pytest.approx(40.0), "pad_io MY at +10 um/p2c Metal3")]
+
+
+@pytest.mark.parametrize("placements, message", [
+    ([("pad_absent", 0.0, "R0")], "pad_absent: not a pad cell"),
+    ([("filler", 0.0, "R0")], "filler: not a pad cell"),
+    ([("pad_io", 0.0, "R90")], "orientation 'R90' is not R0 or MY"),
+    ([("pad_io", "10", "R0")], "offset '10' is not a number"),
+    ([("pad_bare", 0.0, "R0"), ("pad_bare", 0.0, "MY")], "no placed pad has pin metal"),
+    ([], "no placed pad has pin metal"),
+])
+def test_bad_placement_fails(placements, message):
+    with pytest.raises(FrameError, match=message):
+        frame.placement_spans(macros_of("pads_channel.lef"), placements, LAYERS)
+
+
+@pytest.mark.parametrize("lef, band", [
+    ("pads_small.lef", [15.275, 64.725]),
+    ("pads_channel.lef", [19.125, 60.875]),
+])
+def test_small_channel_widened_and_snapped_outwards(monkeypatch, lef, band):
+    assert frame.kit_channel(small_frame(monkeypatch, pad_lef=lef)) == band
+
+
+def test_small_widening_is_sum_of_named_rules(monkeypatch):
+    rules = kit.read_rules(CASES / "rules_small.json")
+    assert frame.channel_widening(rules, ["Mn_f", "Mn_a", "Mn_b"]) == pytest.approx(SMALL_WIDENING)
+    assert frame.channel_widening(rules, ["Mn_b"]) == pytest.approx(0.123)
+    data = small_frame(monkeypatch, grid=0.001)
+    assert frame.kit_channel(data) == pytest.approx([16.15 - SMALL_WIDENING, 63.85 + SMALL_WIDENING])
+
+
+@pytest.mark.parametrize("names, message", [
+    (["Mn_f", "Mn_zz", "Mn_b"], "has no rule Mn_zz"),
+    (["Mn_text"], "rule Mn_text in rules_small.json is 'wide', not a number"),
+    ([], "no rules are named"),
+])
+def test_bad_rule_name_fails(monkeypatch, tmp_path, names, message):
+    with pytest.raises(FrameError, match=message):
+        frame.resolve(frame_file=small_kit(monkeypatch, tmp_path, channel_rules=names))
+
+
+@pytest.mark.parametrize("content, message", [
+    (None, "no such rule table"),
+    ("{\"drc_rules\": {\"Mn_a\": 0.2,", "unreadable rule table"),
+    ("{\"rules\": {}}", "unreadable rule table"),
+    ("{\"drc_rules\": [0.2]}", "drc_rules is not a table"),
+])
+def test_bad_rule_table_fails(monkeypatch, tmp_path, content, message):
+    table = CASES / "rules_absent.json"
+    if content is not None:
+        table = tmp_path / "rules_bad.json"
+        table.write_text(content)
+    with pytest.raises(FrameError, match=message):
+        frame.kit_channel(small_frame(monkeypatch, rule_table=str(table)))
+
+
+def test_frame_without_rule_table_fails(monkeypatch):
+    data = small_frame(monkeypatch)
+    del data["rule_table"]
+    with pytest.raises(FrameError, match="names no rule_table"):
+        frame.kit_channel(data)
+
+
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+def test_channel_band_picks_outermost_spans(order):
+    spans = [(30.0, 31.0, "inner"), (20.0, 21.0, "left"), (58.0, 59.0, "right"), (40.0, 50.0, "wide")]
+    if order == "reverse":
+        spans.reverse()
+    assert frame.channel_band(spans, 1.0, 0.005) == [19.0, 60.0]
+
+
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+def test_placement_order_does_not_move_channel(monkeypatch, order):
+    placements = [("pad_in", 0.0, "R0"), ("pad_out", 5.0, "MY"), ("pad_in", -3.0, "MY")]
+    if order == "reverse":
+        placements.reverse()
+    assert frame.kit_channel(small_frame(monkeypatch), placements) == [12.275, 64.725]
+
+
+@pytest.mark.parametrize("low, high, band", [
+    (10.001, 20.001, [10.0, 20.005]),
+    (10.0, 20.0, [10.0, 20.0]),
+    (10.004, 19.996, [10.0, 20.0]),
+])
+def test_channel_band_snaps_outwards(low, high, band):
+    assert frame.channel_band([(low, high, "span")], 0.0, 0.005) == band
+
+
+def test_channel_band_needs_a_grid():
+    with pytest.raises(FrameError, match="grid 0 is not a positive number"):
+        frame.channel_band([(10.0, 20.0, "span")], 0.0, 0)
+
+
+# CHANNEL CHECK ON A SLICE GDS
+
+def slice_gds(tmp_path, *boxes, name="ls_test", child=None):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    cell.shapes(layout.layer(*NUMBERS["prBoundary.drawing"])).insert(db.DBox(0, 0, WIDTH, HEIGHT))
+    target = cell
+    if child:
+        target = layout.create_cell(child)
+        cell.insert(db.DCellInstArray(target.cell_index(), db.DTrans(1.0, 0.0)))
+    for layer, x1, y1, x2, y2 in boxes:
+        shift = 1.0 if child else 0.0
+        target.shapes(layout.layer(*NUMBERS[layer])).insert(db.DBox(x1 - shift, y1, x2 - shift, y2))
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+EDGE_CASES = [
+    ("pads_small.lef", "left", 15.275),
+    ("pads_small.lef", "right", 64.725),
+    ("pads_channel.lef", "left", 19.125),
+    ("pads_channel.lef", "right", 60.875),
+]
+
+
+def edge_box(side, edge, depth):
+    """A Metal2 wire reaching depth um past the band edge into the band (negative: short of it)."""
+    if side == "left":
+        return ("Metal2.drawing", edge - 2.0, 4.0, edge + depth, 6.0)
+    return ("Metal2.drawing", edge - depth, 4.0, edge + 2.0, 6.0)
+
+
+@pytest.mark.parametrize("lef, side, edge", EDGE_CASES)
+def test_metal2_just_inside_band_fails(monkeypatch, tmp_path, lef, side, edge):
+    band = frame.kit_channel(small_frame(monkeypatch, pad_lef=lef))
+    gds = slice_gds(tmp_path, edge_box(side, edge, 0.01))
+    with pytest.raises(FrameError) as caught:
+        frame.check_channel(gds, band, HEIGHT, KIT_TABLE)
+    box = edge_box(side, edge, 0.01)
+    assert f"Metal2.drawing box ({box[1]:.3f}, 4.000) to ({box[3]:.3f}, 6.000) um" in str(caught.value)
+    assert f"channel x {band[0]:.3f} to {band[1]:.3f} um" in str(caught.value)
+
+
+@pytest.mark.parametrize("lef, side, edge", EDGE_CASES)
+def test_metal2_just_outside_band_passes(monkeypatch, tmp_path, lef, side, edge):
+    band = frame.kit_channel(small_frame(monkeypatch, pad_lef=lef))
+    frame.check_channel(slice_gds(tmp_path, edge_box(side, edge, -0.01)), band, HEIGHT, KIT_TABLE)
+
+
+def test_metal2_touching_band_edges_passes(tmp_path):
+    gds = slice_gds(tmp_path, ("Metal2.drawing", 18.0, 1.0, 20.0, 2.0), ("Metal2.pin", 60.0, 1.0, 61.0, 2.0))
+    frame.check_channel(gds, [20.0, 60.0], HEIGHT, KIT_TABLE)
+
+
+@pytest.mark.parametrize("box, found", [
+    (("Metal2.pin", 40.0, 14.12, 40.5, HEIGHT), "Metal2.pin box (40.000, 14.120)"),
+    (("Metal2.drawing", 40.0, 0.0, 40.5, 1.0), "Metal2.drawing box (40.000, 0.000)"),
+    (("Metal2.drawing", 10.0, 7.0, 70.0, 7.3), "Metal2.drawing box (10.000, 7.000)"),
+])
+def test_metal2_in_band_fails(tmp_path, box, found):
+    with pytest.raises(FrameError, match=re.escape(found)):
+        frame.check_channel(slice_gds(tmp_path, box), [20.0, 60.0], HEIGHT, KIT_TABLE)
+
+
+def test_metal2_in_child_cell_fails(tmp_path):
+    gds = slice_gds(tmp_path, ("Metal2.drawing", 30.0, 5.0, 31.0, 6.0), child="ls_core")
+    with pytest.raises(FrameError, match=re.escape("Metal2.drawing box (30.000, 5.000) to (31.000, 6.000) um")):
+        frame.check_channel(gds, [20.0, 60.0], HEIGHT, KIT_TABLE)
+
+
+def test_other_layers_in_band_pass(tmp_path):
+    gds = slice_gds(tmp_path, ("Metal1.drawing", 30.0, 5.0, 31.0, 6.0), ("Metal3.drawing", 0.0, 1.0, 80.0, 3.0),
+                    ("Activ.drawing", 25.0, 4.0, 50.0, 10.0), ("Metal2.drawing", 30.0, HEIGHT, 31.0, HEIGHT + 1.0))
+    frame.check_channel(gds, [20.0, 60.0], HEIGHT, KIT_TABLE)
+
+
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+def test_every_conflict_is_named_in_order(tmp_path, order):
+    boxes = [("Metal2.drawing", 50.0, 5.0, 51.0, 6.0), ("Metal2.drawing", 30.0, 5.0, 31.0, 6.0)]
+    if order == "reverse":
+        boxes.reverse()
+    with pytest.raises(FrameError) as caught:
+        frame.check_channel(slice_gds(tmp_path, *boxes), [20.0, 60.0], HEIGHT, KIT_TABLE)
+    message = str(caught.value)
+    assert message.index("(30.000, 5.000)") < message.index("(50.000, 5.000)")
+
+
+def test_long_conflict_list_is_cut(tmp_path):
+    boxes = [("Metal2.drawing", 21.0 + 2 * number, 5.0, 22.0 + 2 * number, 6.0) for number in range(13)]
+    with pytest.raises(FrameError, match=r"\(39\.000, 5\.000\) to \(40\.000, 6\.000\) um; 3 more$"):
+        frame.check_channel(slice_gds(tmp_path, *boxes), [20.0, 60.0], HEIGHT, KIT_TABLE)
+
+
+def test_named_cell_is_checked(tmp_path):
+    gds = slice_gds(tmp_path, ("Metal2.drawing", 30.0, 5.0, 31.0, 6.0))
+    with pytest.raises(FrameError, match="ls_test: Metal2 in the feed-through channel"):
+        frame.check_channel(gds, [20.0, 60.0], HEIGHT, KIT_TABLE, cell_name="ls_test")
+
+
+@pytest.mark.parametrize("content, message", [
+    (None, "no such GDS file"),
+    (b"", "unreadable GDS"),
+    (b"not a stream file\n", "unreadable GDS"),
+    ("truncated", "unreadable GDS"),
+])
+def test_missing_or_garbled_gds_fails(tmp_path, content, message):
+    gds = tmp_path / "ls_test.gds"
+    if content == "truncated":
+        data = slice_gds(tmp_path, ("Metal2.drawing", 10.0, 5.0, 11.0, 6.0), name="ls_whole").read_bytes()
+        gds.write_bytes(data[:len(data) // 2])
+    elif content is not None:
+        gds.write_bytes(content)
+    with pytest.raises(FrameError, match=message):
+        frame.check_channel(gds, [20.0, 60.0], HEIGHT, KIT_TABLE)
+
+
+def test_gds_without_the_cell_fails(tmp_path):
+    gds = slice_gds(tmp_path, ("Metal2.drawing", 10.0, 5.0, 11.0, 6.0), name="ls_other")
+    with pytest.raises(FrameError, match="no cell ls_test"):
+        frame.check_channel(gds, [20.0, 60.0], HEIGHT, KIT_TABLE, cell_name="ls_test")
+
+
+def test_gds_with_two_top_cells_fails(tmp_path):
+    layout = db.Layout()
+    layout.create_cell("ls_one")
+    layout.create_cell("ls_two")
+    gds = tmp_path / "ls_two.gds"
+    layout.write(str(gds))
+    with pytest.raises(FrameError, match="exactly one top cell, found 2"):
+        frame.check_channel(gds, [20.0, 60.0], HEIGHT, KIT_TABLE)
+
+
+def test_channel_check_without_layer_table_fails(tmp_path):
+    gds = slice_gds(tmp_path, ("Metal2.drawing", 10.0, 5.0, 11.0, 6.0))
+    with pytest.raises(FrameError, match="no such layer table"):
+        frame.check_channel(gds, [20.0, 60.0], HEIGHT, tmp_path / "absent.lyp")
+
+
+def test_empty_band_fails(tmp_path):
+    gds = slice_gds(tmp_path, ("Metal2.drawing", 10.0, 5.0, 11.0, 6.0))
+    with pytest.raises(FrameError, match="is empty"):
+        frame.check_channel(gds, [60.0, 20.0], HEIGHT, KIT_TABLE)
