@@ -174,9 +174,12 @@ def placed_from_layout(cell, macros, slice_width, slice_height):
     for instance in cell.each_inst():
         name = instance.cell.name
         trans = instance.dcplx_trans
-        mirrored_y = trans.is_mirror() and abs(trans.angle - 180.0) < EPSILON
-        if trans.is_mirror() == mirrored_y and (trans.angle < EPSILON or mirrored_y) and abs(trans.mag - 1.0) < EPSILON:
-            turn = "MY" if mirrored_y else "R0"
+        if abs(trans.mag - 1.0) > EPSILON:
+            turn = str(trans)
+        elif not trans.is_mirror() and abs(trans.angle) < EPSILON:
+            turn = "R0"
+        elif trans.is_mirror() and abs(trans.angle - 180.0) < EPSILON:
+            turn = "MY"
         else:
             turn = str(trans.fp_trans)
         if name == SLICE:
@@ -195,16 +198,15 @@ def placed_from_layout(cell, macros, slice_width, slice_height):
 
 # WIRES AND LABELS
 
-def wires(row, slices, macros):
+def wires(row, macros, top_edge):
     """A Metal2 wire from each core-edge pin of each pad up to the array's core edge, as wide as the pin."""
-    top = max(placed.y + placed.height for placed in slices) if slices else max(placed.height for placed in row)
     found = []
     for number, placed in enumerate(row):
         macro = macros[placed.cell]
         if not is_pad(macro):
             continue
         for pin, x1, x2 in edge_pins(macro):
-            found.append(Wire(f"pad{number}_{pin}", placed.x + x1, placed.y + macro.height, placed.x + x2, top))
+            found.append(Wire(f"pad{number}_{pin}", placed.x + x1, placed.y + macro.height, placed.x + x2, top_edge))
     return found
 
 
@@ -273,7 +275,7 @@ def read_slice_texts(layout, cell):
     return found
 
 
-def assemble(kit_gds, slice_gds, out, row, slices, macros, top_name=TOP):
+def assemble(kit_gds, slice_gds, out, row, slices, macros, top_edge, top_name=TOP):
     """Write the array GDS; returns (wires, labels)."""
     for path in (kit_gds, slice_gds):
         if not Path(path).is_file():
@@ -300,7 +302,7 @@ def assemble(kit_gds, slice_gds, out, row, slices, macros, top_name=TOP):
         top.insert(db.DCellInstArray(layout.cell(placed.cell).cell_index(), transform(placed)))
 
     # Wires and their pins
-    found = wires(row, slices, macros)
+    found = wires(row, macros, top_edge)
     metal = layout.layer(LAYERS[WIRE_LAYER], DRAWING)
     pin = layout.layer(LAYERS[WIRE_LAYER], PIN)
     for wire in found:
@@ -378,7 +380,8 @@ def build(out=BUILD / "gds" / f"{TOP}.gds", slice_gds=BUILD / "gds" / f"{SLICE}.
     row, slices = row_and_slices or plan(macros, resolved["height"])
     if not with_slices:
         slices = []
-    found, labels = assemble(kit / KIT_GDS, slice_gds, out, row, slices, macros, top_name)
+    top_edge = max(placed.y + placed.height for placed in row) + resolved["height"]
+    found, labels = assemble(kit / KIT_GDS, slice_gds, out, row, slices, macros, top_edge, top_name)
 
     # Checks on the written GDS, which is removed if one fails so that no later step reads it
     try:
@@ -389,7 +392,6 @@ def build(out=BUILD / "gds" / f"{TOP}.gds", slice_gds=BUILD / "gds" / f"{SLICE}.
         check_placement(built_row, built_slices, macros, resolved["width"])
         if with_slices:
             check_pairs(built_slices)
-        top_edge = max(placed.y + placed.height for placed in slices) if slices else max(placed.height for placed in row)
         check_labels(cell, labels)
         check_wires(cell, row, macros, top_edge)
     except ArrayError:

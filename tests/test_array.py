@@ -259,3 +259,14 @@ def test_pad_netlist_is_written(built):
     text = (built[5] / "pads.cdl").read_text()
     for name in [*array.PADS, array.FILLER]:
         assert f".SUBCKT {name} " in text
+
+
+def test_pad_row_alone_keeps_its_wires(kit, tmp_path):
+    resolved, macros = kit
+    out, row, slices, wires, _ = array.build(tmp_path / "pad_row.gds", netlist=tmp_path / "pads.cdl", with_slices=False, top_name="pad_row")
+    layout = db.Layout()
+    layout.read(str(out))
+    cell = layout.cell("pad_row")
+    assert slices == [] and all(instance.cell.name != array.SLICE for instance in cell.each_inst())
+    assert all(wire.y2 == pytest.approx(CORE_EDGE + resolved["height"]) for wire in wires)
+    array.check_wires(cell, row, macros, CORE_EDGE + resolved["height"])
