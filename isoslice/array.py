@@ -77,7 +77,6 @@ def edge_pins(macro, layer=WIRE_LAYER):
 
 
 def pin_centre(macro, pin):
-    """Centre of the pin's first shape on its lowest metal, or None."""
     rects = [rect for rect in macro.pins.get(pin, []) if rect[0] in LAYERS]
     if not rects:
         return None
@@ -87,7 +86,7 @@ def pin_centre(macro, pin):
 
 
 def bond_centre(macro):
-    """Centre of the bond pad connection on the pad edge (y = 0), lowest metal first."""
+    """Centre of the bond pad connection at y = 0, on its lowest metal."""
     rects = [rect for rect in macro.pins.get(BOND_PIN, []) if rect[0] in LAYERS and rect[2] < EPSILON]
     if not rects:
         return None
@@ -98,7 +97,6 @@ def bond_centre(macro):
 # PLACEMENT
 
 def plan(macros, slice_height, pads=PADS, turns=TURNS, filler=FILLER):
-    """The pad row from x = 0 with the filler at its end, and a slice over each pad."""
     if len(turns) != len(pads):
         raise ArrayError(f"{len(pads)} pads but {len(turns)} slice orientations")
     row, slices, x = [], [], 0.0
@@ -156,7 +154,6 @@ def is_pad(macro):
 
 
 def neighbour_pairs(slices):
-    """Orientation pairs of slices that abut left to right."""
     ordered = sorted(slices, key=lambda placed: placed.x)
     return {(left.turn, right.turn) for left, right in zip(ordered, ordered[1:])
             if abs(left.x + left.width - right.x) < EPSILON and abs(left.y - right.y) < EPSILON}
@@ -199,7 +196,6 @@ def placed_from_layout(cell, macros, slice_width, slice_height):
 # WIRES AND LABELS
 
 def wires(row, macros, top_edge):
-    """A Metal2 wire from each core-edge pin of each pad up to the array's core edge, as wide as the pin."""
     found = []
     for number, placed in enumerate(row):
         macro = macros[placed.cell]
@@ -211,7 +207,7 @@ def wires(row, macros, top_edge):
 
 
 def row_labels(row, macros):
-    """Supply labels on every row cell's own pin metal, and a label on each pad's bond pad connection."""
+    """Supply labels on each row cell's own pin metal, and one on each bond pad connection."""
     labels = []
     for number, placed in enumerate(row):
         macro = macros[placed.cell]
@@ -231,7 +227,7 @@ def row_labels(row, macros):
 
 
 def slice_labels(slices, slice_texts):
-    """The slice's own labels moved into the top cell: rails by supply name, signal pins by slice number."""
+    """Slice labels in top cell coordinates: rails by supply name, signal pins by slice number."""
     labels = []
     for number, placed in enumerate(slices):
         turn = transform(placed)
@@ -333,7 +329,6 @@ def metal_region(cell, layer):
 
 
 def check_labels(cell, labels):
-    """Every label lies on drawn metal of its own layer in the flattened array."""
     regions, problems = {}, []
     for label in labels:
         region = regions.setdefault(label.layer, metal_region(cell, label.layer))
