@@ -38,11 +38,22 @@ def test_committed_decks_set_gmin():
     assert lacking == [], f"decks without {OPTIONS}: {lacking}"
 
 
+def spice_options(path):
+    """[spice] options of a signoff configuration and of every file it includes."""
+    with path.open("rb") as handle:
+        config = tomllib.load(handle)
+    found = [config["spice"]["options"]] if "spice" in config else []
+    includes = config.get("include", [])
+    for name in [includes] if isinstance(includes, str) else includes:
+        found += spice_options(ROOT / name)
+    return found
+
+
 def test_signoff_config_gmin():
     assert SIGNOFF.is_file(), "signoff/isoslice.toml is missing"
-    with SIGNOFF.open("rb") as handle:
-        options = tomllib.load(handle)["spice"]["options"]
-    values = re.findall(r"(?i)(?<![\w.])gmin\s*=\s*(\S+)", options)
+    options = spice_options(SIGNOFF)
+    assert len(options) == 1, options
+    values = re.findall(r"(?i)(?<![\w.])gmin\s*=\s*(\S+)", options[0])
     assert values and all(float(value) == GMIN for value in values), options
 
 
