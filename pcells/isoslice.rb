@@ -26,10 +26,10 @@ module Isoslice
       @frame = JSON.parse(File.read(frame_file))
       @frame['width'] or raise "#{frame_file} has no width; it is not a resolved frame"
       @choices = JSON.parse(File.read(File.join(top, 'tech', 'layout.json')))
-      kit = File.join(pdk, @frame['kit'], 'libs.tech', 'klayout')
-      @rules = JSON.parse(File.read(File.join(kit, 'tech', 'drc', 'rule_decks', 'sg13g2_tech_default.json')))['drc_rules']
+      kit = File.join(pdk, @frame['kit'])
+      @rules = JSON.parse(File.read(File.join(kit, @frame.fetch('rule_table'))))['drc_rules']
       @layers = {}
-      File.read(File.join(kit, 'tech', 'sg13g2.lyp')).scan(%r{<name>([^<]+)</name>\s*<source>(\d+)/(\d+)(?:@\d+)?</source>}m) do |name, layer, datatype|
+      File.read(File.join(kit, @frame.fetch('layer_table'))).scan(%r{<name>([^<]+)</name>\s*<source>(\d+)/(\d+)(?:@\d+)?</source>}m) do |name, layer, datatype|
         @layers[name] = [layer.to_i, datatype.to_i]
       end
       @layers.size > 50 or raise 'the kit layer properties could not be read'

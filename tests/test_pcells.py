@@ -10,6 +10,7 @@ import klayout.db as db
 import pytest
 
 from isoslice import frame
+from isoslice.kit import read_layers
 
 ROOT = Path(__file__).resolve().parent.parent
 GALLERY = ROOT / "tests" / "cases" / "pcell_gallery.rb"
@@ -33,14 +34,8 @@ def klayout_env(frame_file):
 
 def kit_layers():
     """GDS layer and datatype of every kit layer name, from the kit's layer properties."""
-    layers = {}
-    root = ET.parse(kit() / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp").getroot()
-    for entry in root.iter("properties"):
-        name, source = entry.findtext("name"), entry.findtext("source")
-        match = re.fullmatch(r"(\d+)/(\d+)(?:@\d+)?", source or "")
-        if name and match:
-            layers[name] = (int(match[1]), int(match[2]))
-    return layers
+    resolved = json.loads((ROOT / "tech" / "frame.json").read_text())
+    return read_layers(kit() / resolved["layer_table"])
 
 
 # DRC RESULTS

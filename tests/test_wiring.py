@@ -1,3 +1,4 @@
+import json
 import subprocess
 from pathlib import Path
 
@@ -5,6 +6,8 @@ import klayout.db as db
 import pytest
 
 from isoslice import wiring
+from isoslice.frame import kit_root
+from isoslice.kit import layer_numbers
 from isoslice.wiring import WiringError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -81,7 +84,6 @@ M3_EDGE_OVER_M2 = 49.537e-18      # F/um, defaultsideoverlap allm3 allm2
 
 
 def magic_coefficients():
-    from isoslice.frame import kit_root
     text = (kit_root("ihp-sg13g2") / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech").read_text()
     wanted = {"defaultoverlap allm3 metal3 allm2 metal2": M3_OVER_M2_AREA,
               "defaultsideoverlap allm2 metal2 allm3 metal3": M2_EDGE_UNDER_M3,
@@ -104,8 +106,10 @@ def y_under_vddl(gds, frame):
     layout = db.Layout()
     layout.read(str(gds))
     cell = layout.cell("ls_dls_inv_1")
-    metal2 = db.Region(cell.begin_shapes_rec(layout.layer(10, 0))).merged()
-    pins = [text for text in db.Texts(cell.begin_shapes_rec(layout.layer(10, 25))).each() if text.string == "Y"]
+    layers = layer_numbers(kit_root(frame["kit"]) / frame["layer_table"], ["Metal2.drawing", "Metal2.text"])
+    metal2 = db.Region(cell.begin_shapes_rec(layout.layer(*layers["Metal2.drawing"]))).merged()
+    pins = [text for text in db.Texts(cell.begin_shapes_rec(layout.layer(*layers["Metal2.text"]))).each()
+            if text.string == "Y"]
     assert len(pins) == 1
     point = db.Point(pins[0].x, pins[0].y)
     y_net = db.Region([polygon for polygon in metal2.each() if polygon.inside(point)])
@@ -120,8 +124,7 @@ def y_under_vddl(gds, frame):
     return area, side, crossing
 
 
-def test_y_to_vddl_matches_a_hand_calculation(tmp_path):
-    import json
+def test_y_to_vddl_matches_a_hand_calculation():
     frame = json.loads((ROOT / "build" / "frame.json").read_text())
     gds = ROOT / "build" / "gds" / "ls_dls_inv_1.gds"
     assert gds.is_file(), "run make first"
