@@ -2,14 +2,9 @@
 .option gmin=1e-18
 .option acct
 
+* run.inc also carries the drawn well sizes, measured from build/gds/ls_dls_inv_1.gds
 .include run.inc
 .include ls_dls_inv_1.spi
-
-* DRAWN WELL SIZES
-* Island (NWell hole) 9.75 x 4.29 um and nBuLay 11.75 x 6.29 um, read from build/gds/ls_dls_inv_1.gds
-.param well_length=12.95u well_width=7.49u
-.param island_area=41.83p island_perimeter=28.08u
-.param buried_area=73.91p buried_perimeter=36.08u
 
 * STIMULUS
 .param load=5f edge=100p delay=1n points=2000

@@ -1,4 +1,5 @@
 import csv
+import json
 import math
 import os
 import re
@@ -14,10 +15,12 @@ sys.path.insert(0, str(ROOT))
 
 from isoslice.frame import FrameError, kit_root  # noqa: E402
 from isoslice.spice import has_gmin  # noqa: E402
+from isoslice.well import WellError, one_well  # noqa: E402
 
 KIT = "ihp-sg13g2"
 BENCH = ROOT / "benches" / "review" / "isowell_delay.sp"
 CELL = ROOT / "cells" / "ls_dls_inv_1.cdl"
+LAYOUT = ROOT / "build" / "gds" / "ls_dls_inv_1.gds"
 OUT = ROOT / "build" / "review"
 WORKERS = 4
 TIMEOUT = 900  # seconds; a run that hits it has failed
@@ -96,7 +99,15 @@ def cell_netlist(text):
     return "\n".join(lines) + "\n"
 
 
-def settings(run):
+def drawn_well():
+    frame = json.loads((ROOT / "tech" / "frame.json").read_text())
+    try:
+        return one_well(LAYOUT, "ls_dls_inv_1", kit_root(frame["kit"]) / frame["layer_table"])
+    except (WellError, FrameError) as error:
+        raise ReviewError(f"drawn well: {error}") from None
+
+
+def settings(run, well):
     # The isolbox model is the same in every diode section, so dio_tt serves every MOS corner.
     return "\n".join([
         "* run settings",
@@ -105,6 +116,9 @@ def settings(run):
         f".temp {run.temp}",
         f".param vddh={run.vddh} vddl={run.vddl} tstop={run.tstop:g}",
         f".param isowell={int(run.well)} measure_t90={int(run.t90)}",
+        f".param well_length={well['length_um']:g}u well_width={well['width_um']:g}u",
+        f".param island_area={well['island_area_um2']:g}p island_perimeter={well['island_perimeter_um']:g}u",
+        f".param buried_area={well['buried_area_um2']:g}p buried_perimeter={well['buried_perimeter_um']:g}u",
     ]) + "\n"
 
 
@@ -169,7 +183,7 @@ def simulate(run):
         if not has_gmin(bench):
             raise ReviewError(f"{BENCH.name} does not set gmin=1e-18")
         (folder / BENCH.name).write_text(bench)
-        (folder / "run.inc").write_text(settings(run))
+        (folder / "run.inc").write_text(settings(run, drawn_well()))
         (folder / "ls_dls_inv_1.spi").write_text(cell_netlist(CELL.read_text()))
         (folder / ".spiceinit").write_text(spiceinit())
 

@@ -1,0 +1,95 @@
+import json
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from isoslice.frame import kit_root
+from isoslice.kit import KitError, layer_numbers
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class WellError(Exception):
+    pass
+
+
+def regions(gds_path, cell_name, layer_table):
+    path = Path(gds_path)
+    if not path.is_file():
+        raise WellError(f"{path}: no such GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise WellError(f"{path}: unreadable GDS ({' '.join(str(error).split())})") from None
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise WellError(f"{path}: no cell {cell_name}")
+    try:
+        numbers = layer_numbers(layer_table, ["NWell.drawing", "nBuLay.drawing"])
+    except KitError as error:
+        raise WellError(str(error)) from None
+    found = {}
+    for name, (layer, datatype) in numbers.items():
+        index = layout.find_layer(layer, datatype)
+        found[name] = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+    return found["NWell.drawing"], found["nBuLay.drawing"], layout.dbu
+
+
+def isolated_wells(gds_path, cell_name, layer_table):
+    """Each isolated PWell of a cell: the NWell ring's outer size, the island (the ring's hole)
+    and the nBuLay under it, as the kit's isolbox model takes them (um, um2)."""
+    nwell, buried, dbu = regions(gds_path, cell_name, layer_table)
+    wells = []
+    for ring in nwell.each():
+        if ring.holes() == 0:
+            continue
+        if ring.holes() > 1:
+            raise WellError(f"NWell at {ring.bbox()} has {ring.holes()} holes")
+        hole = db.Polygon(list(ring.each_point_hole(0)))
+        under = buried & db.Region(ring.bbox())
+        if under.count() != 1:
+            raise WellError(f"NWell ring at {ring.bbox()} has {under.count()} nBuLay shapes under it, not one")
+        buried_shape = next(under.each())
+        if not (db.Region(hole) - db.Region(buried_shape)).is_empty():
+            raise WellError(f"nBuLay does not cover the island at {hole.bbox()}")
+        outline = ring.bbox()
+        wells.append({
+            "length_um": round(outline.width() * dbu, 4),
+            "width_um": round(outline.height() * dbu, 4),
+            "island_area_um2": round(hole.area() * dbu * dbu, 4),
+            "island_perimeter_um": round(hole.perimeter() * dbu, 4),
+            "buried_area_um2": round(buried_shape.area() * dbu * dbu, 4),
+            "buried_perimeter_um": round(buried_shape.perimeter() * dbu, 4),
+        })
+    loose = buried - db.Region([db.Polygon(ring.bbox()) for ring in nwell.each() if ring.holes()])
+    if not loose.is_empty():
+        raise WellError(f"nBuLay at {loose.bbox()} lies under no NWell ring")
+    return wells
+
+
+def one_well(gds_path, cell_name, layer_table):
+    wells = isolated_wells(gds_path, cell_name, layer_table)
+    if len(wells) != 1:
+        raise WellError(f"{cell_name} has {len(wells)} isolated wells, not one")
+    return wells[0]
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python -m isoslice.well GDS CELL", file=sys.stderr)
+        return 2
+    frame = json.loads((ROOT / "tech" / "frame.json").read_text())
+    try:
+        wells = isolated_wells(argv[1], argv[2], kit_root(frame["kit"]) / frame["layer_table"])
+    except (WellError, OSError) as error:
+        print(f"well: {error}", file=sys.stderr)
+        return 1
+    for number, well in enumerate(wells):
+        print(f"well {number}: " + " ".join(f"{key}={value:g}" for key, value in well.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
