@@ -71,7 +71,7 @@ First review
 Second review
 -------------
 
-The runs named here are the make review target (benches/review/run_cases.py), which runs one DLS stage from cells/ls_dls_inv_1.cdl into 5 fF. The isolated well is added as the kit's isolbox at the drawn size of ls_dls_inv_1 (island 41.8 um2, nBuLay 73.9 um2).
+The runs named here are the make review target (benches/review/run_cases.py), which runs one DLS stage from cells/ls_dls_inv_1.cdl into 5 fF. The isolated well is added as the kit's isolbox at the size that isoslice/well.py measures on the built ls_dls_inv_1. The figures below were made on the relaid slice (island 33.8 um2, nBuLay 61.3 um2). On the first layout (island 41.8 um2, nBuLay 73.9 um2) the same runs gave t50 = 45 ms at 27 C and t90 = 4.54 s at 0 C with the well.
 
 .. list-table::
    :header-rows: 1
@@ -95,10 +95,62 @@ The runs named here are the make review target (benches/review/run_cases.py), wh
    * - C3
      - The isolated well's junction capacitance is missing from delay and time-to-valid figures, and the case expected the rise to take about twice as long with it.
      - partly holds, still open
-     - At tt the well lengthens t90 at 0 C from 2.38 s to 4.54 s (1.9 times), as the case says. It shortens t50 at 27 C from 631 ms to 45 ms, because the charge it holds on VA shares onto Y when A falls. Either way the signoff netlist is wrong by a large factor, so every DLS delay, time-to-valid and V_TRIP bench must add the isolbox at the drawn size, and Liberty must state its delay error.
+     - At tt the well lengthens t90 at 0 C from 2.38 s to 3.92 s (1.65 times), as the case says. It shortens t50 at 27 C from 631 ms to 46 ms, because the charge it holds on VA shares onto Y when A falls. Either way the signoff netlist is wrong by a large factor, so every DLS delay, time-to-valid and V_TRIP bench must add the isolbox at the drawn size, and Liberty must state its delay error.
      - make review (runs c3_*). The benches are not built yet and the item stands in signoff/pending.
    * - C4
      - The slow Liberty file made at 125 C holds nearly the shortest DLS delays, so maximum-delay timing with it is optimistic by orders of magnitude at 27 C and 0 C.
      - holds
      - At ss without the well, t50 is 2.0 ms at 125 C, 35.8 ms at 85 C, 820 ms at 27 C and 2.58 s at 0 C. A maximum-delay Liberty at ss and the coldest resolved temperature is to be committed with the DLS cells, and colder temperatures listed as unmet.
      - make review (runs c4_*). The maximum-delay Liberty is not built yet and stands in signoff/pending.
+
+Review of the frame and study change
+------------------------------------
+
+After the first slice landed, its Metal2 was found over the pad pins' columns and its 3.3 V output on the pad edge, where it abutted nothing. The plan moved every signal pin to the core edge, dropped stacking, added the feed-through channel and widened the DLS study. A review of the changed plan, from the specification and the plan alone, gave R11 to R17. The slice was then relaid as the plan now states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - R11
+     - Liberty must come from signoff's extracted netlist, which has no well junctions. At tt and 27 C the junctions move t50 from 0.62 s to 65 ms, so Liberty that carried them would fail its arcs, and a datasheet held against signoff would differ by construction.
+     - serious
+     - Liberty and the Verilog delays are junction-free and say so. A 'tool:' pending row carries the measured error, the datasheet prints both figures, and every cross-check compares like with like.
+     - Not built yet. The 'tool:' row and the datasheet columns come with Liberty. make review measures the error today (631 ms against 46 ms at tt 27 C).
+   * - R12
+     - MP's body on VA puts an NWell-to-substrate junction on VA that no kit model names. Modelled with ddnwpsub at a 3.2 x 1.6 um well, the high level at 150 C falls to 1.45 V and the A-high leakage at 125 C grows from 0.23 pA to 43 pA.
+     - serious
+     - The study models that junction at the drawn well size and drops the variant unless it wins at every corner.
+     - Not built yet (the study's MP-body rows at 125 and 150 C).
+   * - R13
+     - A second slice placed beside its pad's slice, over a filler and the next pad, puts that pad's p2c at slice x 69.83 to 70.12, under slot 70.
+     - serious
+     - A slice sits only over a pad cell with its origin on the pad's origin, in R0 or MY. The README says so.
+     - tests/test_frame.py reports sg13g2_IOPadInOut4mA placed 10 um right of the slice origin as a conflict at slots 66, 68 and 70. The tiling array's pad-aligned slices are R2's run.
+   * - R14
+     - Inside MP's own well on VA, an ntap ring at VDDH would short VA to VDDH and bypass the header.
+     - minor
+     - A well on another net carries its own tie on that net, and any VDDH ring keeps NW.b1 and NBL.d from it.
+     - Not built yet. It applies only if the study picks MP's body on VA, and then lvs of that layout covers it.
+   * - R15
+     - OBS only over drawn metal leaves the Metal3 between the rails and the Metal1 over the stage open to the router. A wire 0.21 um beside Y for 10 um adds about 0.85 fF that no extraction sees.
+     - minor
+     - OBS on Metal1 to Metal3 over the circuit's whole footprint outside the channel.
+     - tests/test_lef.py (footprint covered on each metal, the channel left open, pins not under OBS). signoff lef passes on the written LEF.
+   * - R16
+     - A channel widened by the Metal2 spacing plus one track leaves no spacing for a wire in that track, and no Mn.f beside the 24.77 um analog pad wire.
+     - minor
+     - One band from the leftmost to the rightmost kit shape over R0 and MY, widened by Mn.f + Mn.a + Mn.b (1.01 um) on each side, with no slice Metal2 in it. Today this is x 17.215 to 62.785 um.
+     - tests/test_frame.py (a Metal2 shape 0.01 um inside the band fails and 0.01 um outside passes, on each side, with band edges set by R0 and by MY shapes). The build fails on a violation.
+   * - R17
+     - The plan's delay figures disagreed (44 us and 1.7 ms at 125 C into 5 fF) because they came from different netlists, loads and start states of VA.
+     - minor
+     - Each figure names its netlist, load, edge and start state, and every delay bench starts from the operating point of the previous input level.
+     - make review names all four for its runs (schematic, 5 fF, A falling, operating point with A high). The study's delay rows are not built yet.
+
+The relayout also moved Y's and VA's wiring. In signoff's extracted netlist Y went from 5.26 fF to 3.52 fF and VA from 4.18 fF to 3.32 fF. The README gives the runs.

@@ -38,35 +38,56 @@ The other cells of the specification are listed in signoff/pending until they ar
 
 | device | model | W/L (um) | D | G | S | B |
 |---|---|---|---|---|---|---|
-| MH | sg13_hv_nmos | 6.00/0.45 | VDDH | Y | VA | VA (isolated PWell) |
+| MH | sg13_hv_nmos | 6.00/0.45, drawn as two fingers of 3.00 | VDDH | Y | VA | VA (isolated PWell) |
 | MP | sg13_hv_pmos | 0.30/0.40 | Y | A | VA | VDDH |
 | MN | sg13_hv_nmos | 0.30/2.00 | Y | A | VSS | VSS |
 
 The sizes are provisional until the V_TRIP study picks r = W(MH)/W(MN) and L(MN). MH sits in a PWell island over nBuLay, ringed by NWell at VDDH, with the island tied to VA. The schematic carries no isolbox device, because signoff's schematic reader refuses it and Magic extracts no well junctions. The junctions (VA to the VDDH NWell and nBuLay to the substrate) are therefore missing from the netlist that signoff simulates.
 
-| pin | edge | slot x (um) | layer |
-|---|---|---|---|
-| A | core (y = 15.12) | 66.0 | Metal2 |
-| Y | pad (y = 0) | 66.0 | Metal2 |
-| VSS | rail y 1.00 to 3.00 | full width | Metal3 |
-| VDDH | rail y 12.12 to 14.12 | full width | Metal3 |
+| pin | edge | slot | x (um) | layer |
+|---|---|---|---|---|
+| A | core (y = 15.12) | 0 | 66.0 | Metal2 |
+| Y | core (y = 15.12) | 1 | 68.0 | Metal2 |
+| VSS | rail y 1.00 to 3.00 | | full width | Metal3 |
+| VDDH | rail y 12.12 to 14.12 | | full width | Metal3 |
 
-The VDDL rail (y 6.56 to 8.56) runs through as plain metal so a row of slices stays continuous.
+The VDDL rail (y 6.56 to 8.56) runs through as plain metal so a row of slices stays continuous. The stage sits right of the feed-through channel, next to its slots: MP over MN in a column from x 62.785 um, and MH in its isolated PWell from x 68.5 to 78.3 um. A and Y come straight down from their pins on Metal2. VA crosses the Y trunk on Metal3 between the VDDL and VDDH rails.
+
+Wiring capacitance in signoff's extracted netlist, each capacitor counted at both of its nets:
+
+| net | first layout (a8e6c62) | relaid (f28b4af) |
+|---|---|---|
+| Y | 5.26 fF | 3.52 fF |
+| VA | 4.18 fF | 3.32 fF |
+| A | 3.60 fF | 2.66 fF |
+
+Each column was made by building that commit, running `signoff extract signoff/isoslice.toml ls_dls_inv_1` and then `python -m isoslice.wiring build/extracted/ls_dls_inv_1.spice ls_dls_inv_1 Y va A`. Most of the first layout's Y wiring was the run from the devices to its pin on the pad edge. tests/test_wiring.py holds the Y-to-VDDL part of today's figure (0.56 fF) against a hand calculation from the drawn overlap and the Metal3-over-Metal2 coefficients of the kit's Magic rules (0.55 fF).
+
+## Placement
+
+A slice sits only over a pad cell, in R0 or MY, with its origin on the pad cell's origin. It never sits over a filler or across two pads, and a second slice for the same pad goes over another pad position. The feed-through channel below is derived for exactly that alignment. A slice shifted by 10 um (a filler between two pads) puts the next pad's p2c under slot 70, and the channel check reports it.
+
+The channel runs from the leftmost to the rightmost kit Metal2 or Metal3 pin shape that reaches a pad cell's core edge, over R0 and MY together, widened on each side by Mn.f + Mn.a + Mn.b from the kit's rule table (x 17.215 to 62.785 um today). A slice draws no Metal2 in it from y = 0 to 15.12, so a router reaches c2p, c2p_en, p2c, pad and padres straight down through the slice on Metal2. Metal4 and above stay free over the whole slice. Signal pins sit on the core edge only, because the pad edge abuts the pad cell with nothing to land on, and the kit's c2p pins take 1.2 V.
 
 ## Layout
 
 | path | contents |
 |---|---|
-| tech/frame.json | frame numbers: height, rails, pin slots, keep-out bands |
-| tech/layout.json | drawing choices of the PCells (tap width, ring clearance, signal lines) |
+| tech/frame.json | frame numbers: height, rails, pin slots, keep-out bands, the kit tables and the channel rules |
+| tech/layout.json | the drawing choices of the PCells that no kit rule sets, each with its reason |
 | tech/slices.json | each slice's PCell, parameters and pin directions |
 | pcells/isoslice.rb | the Ruby PCell library `Isoslice` |
 | pcells/build.rb | batch build of one slice through `klayout -zz -r` |
-| isoslice/frame.py | reads sg13g2_io.lef for the width and the pin keep-away |
+| isoslice/frame.py | reads sg13g2_io.lef for the width, the pin keep-away and the channel, and checks a built slice against the channel |
 | isoslice/build.py, isoslice/lef.py | the Python drivers and the LEF writer |
+| isoslice/kit.py | reads the kit's layer table (sg13g2.lyp) and rule table |
+| isoslice/well.py | measures the isolated PWell of a built slice for the isolbox model |
+| isoslice/wiring.py | sums wiring capacitance per net in signoff's extracted netlist |
 
-Rule values come from the kit's DRC table (sg13g2_tech_default.json) and layer numbers from the kit's sg13g2.lyp, both read when the library loads. The frame width is the SIZE of sg13g2_IOPadIn, and the build fails if the file is missing or garbled or any other pad cell has another width. Pins sit in slots at x = 66, 68, 70 and 72 um. The build also fails if a slot comes within 2.00 um of kit Metal2 or Metal3 pin metal that reaches a pad cell's core edge, in R0 or MY.
+Rule values come from the kit's DRC table (sg13g2_tech_default.json) and layer numbers from the kit's sg13g2.lyp, both read when the library loads. The PCells derive their pad, strip, tap and wire sizes from kit rules. tech/layout.json holds only the two values that are choices, each with its reason, and the library refuses an entry without one. A W, L or finger width off the 0.005 um grid and a slot index outside the frame's list are refused with a message.
+
+The frame width is the SIZE of sg13g2_IOPadIn, and the build fails if the file is missing or garbled or any other pad cell has another width. Pins sit in slots at x = 66, 68, 70 and 72 um. The build also fails if a slot comes within 2.00 um of kit Metal2 or Metal3 pin metal that reaches a pad cell's core edge, in R0 or MY, and if any Metal2 of a built slice lies in the channel.
 
 To use the PCells in the KLayout GUI, run `make` once (it writes build/frame.json) and start KLayout with `klayout -rm pcells/isoslice.rb`. The library appears as `Isoslice`.
 
-LEF files in lef/ are generated from the GDS by isoslice/lef.py and are committed. `make views` copies the rebuilt ones over them, and signoff's rebuilt check compares the two.
+LEF files in lef/ are generated from the GDS by isoslice/lef.py and are committed. Pins come from the pin shapes. OBS covers Metal1 to Metal3 over all other drawn metal and over the circuit's whole footprint outside the channel, so no router wire runs beside Y or VA unextracted. There is no OBS on Metal2 in the channel and none on Metal4 and above. `make views` copies the rebuilt LEF files over the committed ones, and signoff's rebuilt check compares the two.
