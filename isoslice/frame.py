@@ -262,23 +262,10 @@ def kit_channel(frame, placements=None, macros=None):
 
 
 def read_slice(gds_path, cell_name=None):
-    path = Path(gds_path)
-    if not path.is_file():
-        raise FrameError(f"{path}: no such GDS file")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise FrameError(f"{path}: unreadable GDS ({' '.join(str(error).split())})") from None
-    if cell_name is not None:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise FrameError(f"{path}: no cell {cell_name}")
-        return layout, cell
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise FrameError(f"{path}: expected exactly one top cell, found {len(tops)}")
-    return layout, tops[0]
+        return kit_tables.read_cell(gds_path, cell_name)
+    except kit_tables.KitError as error:
+        raise FrameError(str(error)) from None
 
 
 def check_channel(gds_path, band, height, layer_table, cell_name=None):

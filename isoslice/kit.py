@@ -3,6 +3,8 @@ import re
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+import klayout.db as db
+
 SOURCE = re.compile(r"(\d+)/(\d+)(?:@\d+)?")
 
 
@@ -71,3 +73,26 @@ def rule(rules, name, source="the rule table"):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise KitError(f"rule {name} in {source} is {value!r}, not a number")
     return float(value)
+
+
+# LAYOUTS
+def read_cell(gds_path, cell_name=None):
+    """A GDS file's layout and the named cell, or its only top cell."""
+    path = Path(gds_path)
+    if not path.is_file():
+        raise KitError(f"{path}: no such GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise KitError(f"{path}: unreadable GDS ({' '.join(str(error).split())})") from None
+    if cell_name is not None:
+        cell = layout.cell(cell_name)
+        if cell is None:
+            raise KitError(f"{path}: no cell {cell_name}")
+        return layout, cell
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        names = ", ".join(sorted(top.name for top in tops)) or "none"
+        raise KitError(f"{path}: expected exactly one top cell, found {len(tops)} ({names})")
+    return layout, tops[0]

@@ -100,28 +100,13 @@ def check_table(pins):
 
 
 def load_cell(gds_path, cell_name):
-    path = Path(gds_path)
-    if not path.is_file():
-        raise LefError(f"{path}: no such GDS file")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        message = " ".join(str(error).split())
-        raise LefError(f"{path}: unreadable GDS ({message})") from None
+        layout, cell = kit.read_cell(gds_path, cell_name)
+    except kit.KitError as error:
+        raise LefError(str(error)) from None
     if abs(layout.dbu - DBU_UM) > 1e-12:
-        raise LefError(f"{path}: DBU is {layout.dbu:g} um, not {DBU_UM:g} um")
-
-    if cell_name is not None:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise LefError(f"{path}: no cell {cell_name}")
-        return layout, cell
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(sorted(top.name for top in tops)) or "none"
-        raise LefError(f"{path}: expected exactly one top cell, found {len(tops)} ({names})")
-    return layout, tops[0]
+        raise LefError(f"{gds_path}: DBU is {layout.dbu:g} um, not {DBU_UM:g} um")
+    return layout, cell
 
 
 def flat_region(layout, cell, numbers):

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from isoslice.frame import kit_root
-from isoslice.kit import KitError, layer_numbers
+from isoslice.kit import KitError, layer_numbers, read_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -15,17 +15,10 @@ class WellError(Exception):
 
 
 def regions(gds_path, cell_name, layer_table):
-    path = Path(gds_path)
-    if not path.is_file():
-        raise WellError(f"{path}: no such GDS file")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise WellError(f"{path}: unreadable GDS ({' '.join(str(error).split())})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise WellError(f"{path}: no cell {cell_name}")
+        layout, cell = read_cell(gds_path, cell_name)
+    except KitError as error:
+        raise WellError(str(error)) from None
     try:
         numbers = layer_numbers(layer_table, ["NWell.drawing", "nBuLay.drawing"])
     except KitError as error:

@@ -247,15 +247,19 @@ def limit_runs(frame_file, tmp_path_factory):
     return results
 
 
-@pytest.mark.parametrize("name, values, message", LIMITS, ids=[case[0] for case in LIMITS])
-def test_pcell_limits(limit_runs, name, values, message):
-    returncode, stdout, stderr = limit_runs[name]
+def assert_outcome(run, message):
+    returncode, stdout, stderr = run
     if message is None:
         assert returncode == 0, stderr
         assert "drawn" in stdout
     else:
         assert returncode != 0, stdout
         assert message in stderr
+
+
+@pytest.mark.parametrize("name, values, message", LIMITS, ids=[case[0] for case in LIMITS])
+def test_pcell_limits(limit_runs, name, values, message):
+    assert_outcome(limit_runs[name], message)
 
 
 def test_length_on_grid_is_drawn_exactly(limit_runs):
@@ -293,13 +297,7 @@ def slot_runs(frame_file, tmp_path_factory):
 
 @pytest.mark.parametrize("name, values, message", SLOTS, ids=[case[0] for case in SLOTS])
 def test_slot_index(slot_runs, name, values, message):
-    returncode, stdout, stderr = slot_runs[name]
-    if message is None:
-        assert returncode == 0, stderr
-        assert "drawn" in stdout
-    else:
-        assert returncode != 0, stdout
-        assert message in stderr
+    assert_outcome(slot_runs[name], message)
 
 
 # DRAWING CHOICES
