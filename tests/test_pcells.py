@@ -10,6 +10,7 @@ import klayout.db as db
 import pytest
 
 from isoslice import frame
+from isoslice.kit import read_layers
 
 ROOT = Path(__file__).resolve().parent.parent
 GALLERY = ROOT / "tests" / "cases" / "pcell_gallery.rb"
@@ -33,14 +34,8 @@ def klayout_env(frame_file):
 
 def kit_layers():
     """GDS layer and datatype of every kit layer name, from the kit's layer properties."""
-    layers = {}
-    root = ET.parse(kit() / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp").getroot()
-    for entry in root.iter("properties"):
-        name, source = entry.findtext("name"), entry.findtext("source")
-        match = re.fullmatch(r"(\d+)/(\d+)(?:@\d+)?", source or "")
-        if name and match:
-            layers[name] = (int(match[1]), int(match[2]))
-    return layers
+    resolved = json.loads((ROOT / "tech" / "frame.json").read_text())
+    return read_layers(kit() / resolved["layer_table"])
 
 
 # DRC RESULTS
@@ -252,15 +247,19 @@ def limit_runs(frame_file, tmp_path_factory):
     return results
 
 
-@pytest.mark.parametrize("name, values, message", LIMITS, ids=[case[0] for case in LIMITS])
-def test_pcell_limits(limit_runs, name, values, message):
-    returncode, stdout, stderr = limit_runs[name]
+def assert_outcome(run, message):
+    returncode, stdout, stderr = run
     if message is None:
         assert returncode == 0, stderr
         assert "drawn" in stdout
     else:
         assert returncode != 0, stdout
         assert message in stderr
+
+
+@pytest.mark.parametrize("name, values, message", LIMITS, ids=[case[0] for case in LIMITS])
+def test_pcell_limits(limit_runs, name, values, message):
+    assert_outcome(limit_runs[name], message)
 
 
 def test_length_on_grid_is_drawn_exactly(limit_runs):
@@ -298,13 +297,7 @@ def slot_runs(frame_file, tmp_path_factory):
 
 @pytest.mark.parametrize("name, values, message", SLOTS, ids=[case[0] for case in SLOTS])
 def test_slot_index(slot_runs, name, values, message):
-    returncode, stdout, stderr = slot_runs[name]
-    if message is None:
-        assert returncode == 0, stderr
-        assert "drawn" in stdout
-    else:
-        assert returncode != 0, stdout
-        assert message in stderr
+    assert_outcome(slot_runs[name], message)
 
 
 # DRAWING CHOICES
