@@ -26,7 +26,7 @@ First review
      - Pin slots at x = 46, 48 and 50 um land on the bare pad Metal2 that sg13g2_IOPadAnalog brings to its core edge (x 26.105 to 50.875 um), and mirrored all four do.
      - serious
      - Slots moved to x = 66, 68, 70 and 72 um. The keep-away is derived from sg13g2_io.lef at build time in R0 and MY, and the build fails on a violation. Derived from the kit today, kit pin metal at the core edge spans x 18.225 to 61.775 um over both orientations, and the nearest slot pin clears it by 3.975 um.
-     - tests/test_frame.py (a slot 1.9 um from a kit pin fails, 2.1 um passes, in R0 and MY, and the real kit LEF). The tiling array through drc and lvs is not built yet.
+     - tests/test_frame.py (a slot 1.9 um from a kit pin fails, 2.1 um passes, in R0 and MY, and the real kit LEF). The tiling array (IOPadIn, IOPadOut4mA, IOPadTriOut4mA, IOPadInOut4mA and IOPadAnalog, each with an ls_dls_inv_1 and a Metal2 wire from every core-edge pad pin to the array's edge) passes signoff drc and lvs in make test. It cannot see an open in vss, iovss or a slice's VSS, which are one net through the substrate.
    * - R3
      - A DLS output cannot hold the analog pad high, because its ESD diodes and 20 x 4.4/0.6 um clamp out-sink any header.
      - serious
@@ -131,7 +131,7 @@ After the first slice landed, its Metal2 was found over the pad pins' columns an
      - A second slice placed beside its pad's slice, over a filler and the next pad, puts that pad's p2c at slice x 69.83 to 70.12, under slot 70.
      - serious
      - A slice sits only over a pad cell with its origin on the pad's origin, in R0 or MY. The README says so.
-     - tests/test_frame.py reports sg13g2_IOPadInOut4mA placed 10 um right of the slice origin as a conflict at slots 66, 68 and 70. The tiling array's pad-aligned slices are R2's run.
+     - tests/test_frame.py reports sg13g2_IOPadInOut4mA placed 10 um right of the slice origin as a conflict at slots 66, 68 and 70. tests/test_array.py keeps that offset arrangement as a case the array's placement check refuses. It was not run through drc or lvs. The tiling array's pad-aligned slices are R2's run.
    * - R14
      - Inside MP's own well on VA, an ntap ring at VDDH would short VA to VDDH and bypass the header.
      - minor

@@ -1,10 +1,12 @@
+import functools
+import json
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
-from isoslice import frame, padcdl
+from isoslice import frame, kit, padcdl
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -18,8 +20,8 @@ KIT_GDS = "libs.ref/sg13g2_io/gds/sg13g2_io.gds"
 KIT_CDL = "libs.ref/sg13g2_io/cdl/sg13g2_io.cdl"
 PAD_NETLIST = BUILD / "cdl" / "sg13g2_io_array.cdl"
 
-LAYERS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
-DRAWING, PIN, TEXT = 0, 2, 25
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]  # bottom to top
+PURPOSES = ("drawing", "pin", "text")
 WIRE_LAYER = "Metal2"
 SUPPLIES = ("vdd", "vss", "iovdd", "iovss")
 BOND_PIN = "pad"
@@ -31,6 +33,21 @@ PAIRS = {("R0", "R0"), ("R0", "MY"), ("MY", "R0"), ("MY", "MY")}
 
 class ArrayError(Exception):
     pass
+
+
+@functools.lru_cache(maxsize=None)
+def kit_layers():
+    """(layer, datatype) of each metal's drawing, pin and text shapes, from the kit's layer table."""
+    settings = json.loads((ROOT / "tech" / "frame.json").read_text())
+    try:
+        return kit.layer_numbers(frame.kit_file(settings, "layer_table"),
+                                 [f"{metal}.{purpose}" for metal in METALS for purpose in PURPOSES])
+    except (kit.KitError, frame.FrameError) as error:
+        raise ArrayError(str(error)) from None
+
+
+def layer_of(metal, purpose="drawing"):
+    return kit_layers()[f"{metal}.{purpose}"]
 
 
 @dataclass
@@ -77,20 +94,20 @@ def edge_pins(macro, layer=WIRE_LAYER):
 
 
 def pin_centre(macro, pin):
-    rects = [rect for rect in macro.pins.get(pin, []) if rect[0] in LAYERS]
+    rects = [rect for rect in macro.pins.get(pin, []) if rect[0] in METALS]
     if not rects:
         return None
-    lowest = min(LAYERS[rect[0]] for rect in rects)
-    name, x1, y1, x2, y2 = next(rect for rect in rects if LAYERS[rect[0]] == lowest)
+    lowest = min(METALS.index(rect[0]) for rect in rects)
+    name, x1, y1, x2, y2 = next(rect for rect in rects if METALS.index(rect[0]) == lowest)
     return name, (x1 + x2) / 2, (y1 + y2) / 2
 
 
 def bond_centre(macro):
     """Centre of the bond pad connection at y = 0, on its lowest metal."""
-    rects = [rect for rect in macro.pins.get(BOND_PIN, []) if rect[0] in LAYERS and rect[2] < EPSILON]
+    rects = [rect for rect in macro.pins.get(BOND_PIN, []) if rect[0] in METALS and rect[2] < EPSILON]
     if not rects:
         return None
-    name, x1, y1, x2, y2 = min(rects, key=lambda rect: LAYERS[rect[0]])
+    name, x1, y1, x2, y2 = min(rects, key=lambda rect: METALS.index(rect[0]))
     return name, (x1 + x2) / 2, (y1 + y2) / 2
 
 
@@ -250,18 +267,18 @@ def transform(placed):
 
 # LAYOUT
 
-def layer_name(layout, index):
+def text_metal(layout, index):
+    """The metal whose text layer this is, or None."""
     info = layout.get_info(index)
-    return next((name for name, number in LAYERS.items() if number == info.layer), None)
+    return next((metal for metal in METALS if layer_of(metal, "text") == (info.layer, info.datatype)), None)
 
 
 def read_slice_texts(layout, cell):
     """(text, metal, x, y) of each label in the slice's top cell."""
     found = []
     for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        name = layer_name(layout, index)
-        if name is None or info.datatype != TEXT:
+        name = text_metal(layout, index)
+        if name is None:
             continue
         for shape in cell.shapes(index).each(db.Shapes.STexts):
             text = shape.dtext
@@ -299,8 +316,8 @@ def assemble(kit_gds, slice_gds, out, row, slices, macros, top_edge, top_name=TO
 
     # Wires and their pins
     found = wires(row, macros, top_edge)
-    metal = layout.layer(LAYERS[WIRE_LAYER], DRAWING)
-    pin = layout.layer(LAYERS[WIRE_LAYER], PIN)
+    metal = layout.layer(*layer_of(WIRE_LAYER))
+    pin = layout.layer(*layer_of(WIRE_LAYER, "pin"))
     for wire in found:
         top.shapes(metal).insert(db.DBox(wire.x1, wire.y1, wire.x2, wire.y2))
         top.shapes(pin).insert(db.DBox(wire.x1, wire.y2 - PIN_DEPTH, wire.x2, wire.y2))
@@ -308,7 +325,7 @@ def assemble(kit_gds, slice_gds, out, row, slices, macros, top_edge, top_name=TO
     # Labels
     labels = wire_labels(found) + row_labels(row, macros) + slice_labels(slices, slice_texts)
     for label in labels:
-        top.shapes(layout.layer(LAYERS[label.layer], TEXT)).insert(db.DText(label.text, label.x, label.y))
+        top.shapes(layout.layer(*layer_of(label.layer, "text"))).insert(db.DText(label.text, label.x, label.y))
 
     for cell in list(layout.top_cells()):
         if cell.cell_index() != top.cell_index():
@@ -322,7 +339,7 @@ def assemble(kit_gds, slice_gds, out, row, slices, macros, top_edge, top_name=TO
 
 def metal_region(cell, layer):
     layout = cell.layout()
-    index = layout.find_layer(LAYERS[layer], DRAWING)
+    index = layout.find_layer(*layer_of(layer))
     if index is None:
         return db.Region()
     return db.Region(cell.begin_shapes_rec(index)).merged()
@@ -343,7 +360,7 @@ def check_wires(cell, row, macros, top_edge):
     """Each core-edge pin of each pad joins, on Metal2, a shape that reaches the top edge and carries its label."""
     region = metal_region(cell, WIRE_LAYER)
     layout = cell.layout()
-    index = layout.find_layer(LAYERS[WIRE_LAYER], TEXT)
+    index = layout.find_layer(*layer_of(WIRE_LAYER, "text"))
     texts = [] if index is None else [shape.dtext for shape in cell.shapes(index).each(db.Shapes.STexts)]
     problems = []
     for number, placed in enumerate(row):

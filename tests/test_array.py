@@ -192,7 +192,7 @@ def test_wires_are_as_wide_as_their_pins(built, kit):
 def test_missing_wire_fails(built, kit):
     resolved, macros = kit
     layout, cell = copy_top(built)
-    metal = layout.find_layer(array.LAYERS["Metal2"], array.DRAWING)
+    metal = layout.find_layer(*array.layer_of("Metal2"))
     victim = next(shape for shape in cell.shapes(metal).each() if shape.dbbox().left == pytest.approx(240 + 59.83))
     cell.shapes(metal).erase(victim)
     with pytest.raises(ArrayError, match="pad3_p2c has no Metal2 up to y 195.12"):
@@ -202,7 +202,7 @@ def test_missing_wire_fails(built, kit):
 def test_short_wire_fails(built, kit):
     resolved, macros = kit
     layout, cell = copy_top(built)
-    metal = layout.find_layer(array.LAYERS["Metal2"], array.DRAWING)
+    metal = layout.find_layer(*array.layer_of("Metal2"))
     victim = next(shape for shape in cell.shapes(metal).each() if shape.dbbox().left == pytest.approx(57.46 + 320))
     box = victim.dbbox()
     cell.shapes(metal).replace(victim, db.DBox(box.left, box.bottom, box.right, box.top - 0.005))
@@ -213,7 +213,7 @@ def test_short_wire_fails(built, kit):
 def test_wire_without_its_label_fails(built, kit):
     resolved, macros = kit
     layout, cell = copy_top(built)
-    text = layout.find_layer(array.LAYERS["Metal2"], array.TEXT)
+    text = layout.find_layer(*array.layer_of("Metal2", "text"))
     victim = next(shape for shape in cell.shapes(text).each(db.Shapes.STexts) if shape.text_string == "pad1_c2p")
     cell.shapes(text).erase(victim)
     with pytest.raises(ArrayError, match="pad1_c2p has no label on its wire"):

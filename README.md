@@ -31,6 +31,7 @@ The specification names klayout-pex and liberty-parser, which are not used yet.
 | cell | function | supplies | schematic | layout | LEF | Verilog | Liberty | datasheet |
 |---|---|---|---|---|---|---|---|---|
 | ls_dls_inv_1 | Y = !A, A at 1.2 V, Y at 3.3 V | VDDH, VSS | cells/ls_dls_inv_1.cdl | PCell `ls_dls_inv` | lef/ls_dls_inv_1.lef | verilog/ls_dls_inv_1.v | not yet | not yet |
+| tiling_array | test structure, no logic | vdd, vss, iovdd, iovss, VDDH | cells/tiling_array.cdl | built by isoslice/array.py | none | none | none | none |
 
 The other cells of the specification are listed in signoff/pending until they are built.
 
@@ -69,6 +70,14 @@ A slice sits only over a pad cell, in R0 or MY, with its origin on the pad cell'
 
 The channel runs from the leftmost to the rightmost kit Metal2 or Metal3 pin shape that reaches a pad cell's core edge, over R0 and MY together, widened on each side by Mn.f + Mn.a + Mn.b from the kit's rule table (x 17.215 to 62.785 um today). A slice draws no Metal2 in it from y = 0 to 15.12, so a router reaches c2p, c2p_en, p2c, pad and padres straight down through the slice on Metal2. Metal4 and above stay free over the whole slice. Signal pins sit on the core edge only, because the pad edge abuts the pad cell with nothing to land on, and the kit's c2p pins take 1.2 V.
 
+## Tiling array
+
+tiling_array is a row of kit pad cells at 80 um pitch (sg13g2_IOPadIn, IOPadOut4mA, IOPadTriOut4mA, IOPadInOut4mA and IOPadAnalog, then an sg13g2_Filler2000 with no slice over it) with an ls_dls_inv_1 on each pad's core edge. The slices sit in R0, R0, MY, MY and R0, so every pair of neighbour orientations occurs. A straight Metal2 wire runs from every pad pin at the core edge (c2p, c2p_en, p2c, pad and padres) up through its slice to the array's core edge, where it is labelled as a port. It passes signoff's drc and lvs, which shows that a router reaches every pad pin through the slices.
+
+isoslice/array.py builds it from the kit's sg13g2_io.gds and the built slice, and reads the pin positions from sg13g2_io.lef. It checks the placement, the orientation pairs and every wire and label on the written GDS, and refuses a slice off its pad's origin. The top level of the schematic (cells/tiling_array.cdl) is written by hand. The pad subcircuits it includes are converted at build time from the kit's sg13g2_io.cdl into build/cdl/ by isoslice/padcdl.py, which writes the Calibre-style poly resistor lines as the kit's rppd device and fails on any line it does not know. vss and iovss are one net through the pads' substrate ties, and every slice's VSS joins it, so lvs cannot see an open in any of these rails.
+
+The array has no LEF, because no router takes it as a macro. A DC bench (benches/tiling_array/pad_paths.sp) stands in for a logic check: it drives each pad path through its core-edge wire and each slice with A high, and its two rows hold every path within 0.05 V of its drive.
+
 ## Layout
 
 | path | contents |
@@ -83,6 +92,7 @@ The channel runs from the leftmost to the rightmost kit Metal2 or Metal3 pin sha
 | isoslice/kit.py | reads the kit's layer table (sg13g2.lyp) and rule table |
 | isoslice/well.py | measures the isolated PWell of a built slice for the isolbox model |
 | isoslice/wiring.py | sums wiring capacitance per net in signoff's extracted netlist |
+| isoslice/array.py, isoslice/padcdl.py | the tiling array and the pad netlist it includes |
 
 Rule values come from the kit's DRC table (sg13g2_tech_default.json) and layer numbers from the kit's sg13g2.lyp, both read when the library loads. The PCells derive their pad, strip, tap and wire sizes from kit rules. tech/layout.json holds only the two values that are choices, each with its reason, and the library refuses an entry without one. A W, L or finger width off the 0.005 um grid and a slot index outside the frame's list are refused with a message.
 
