@@ -489,10 +489,6 @@ module Isoslice
 
     module_function
 
-    def union(boxes)
-      boxes.reduce { |all, box| all + box }
-    end
-
     # Outline of a MOS drawn by Mos.draw at the origin, in its own frame: Activ, poly, gate
     # pads, contact strips and, for a pMOS, its pSD
     def body(t, type, w, l, gate_side)
@@ -518,7 +514,6 @@ module Isoslice
       margin = d['ring_clearance']
       pad = d['via_pad']
       m2 = d['m2_width']
-      pin_width = t.frame['pins']['width']
       Frame.draw(canvas, %w[VDDH VSS])
       a_x = Frame.slot(t, params[:a_slot])
       y_x = Frame.slot(t, params[:y_slot])
@@ -618,7 +613,7 @@ module Isoslice
       end
 
       # Y
-      y_pin_x, y_pin_end = Frame.pin(canvas, 'Y', params[:y_slot], 'core')
+      _, y_pin_end = Frame.pin(canvas, 'Y', params[:y_slot], 'core')
       mn_top = mn_drain.top - pad / 2.0
       Draw.via(canvas, mn_drain.center.x, mn_top)
       mp_pad = mp_drain.bottom + pad / 2.0
@@ -636,7 +631,7 @@ module Isoslice
       Draw.wire(canvas, 'Metal2.drawing', y_x, gate.y, gate.x, gate.y, m2)
 
       # A
-      a_pin_x, a_pin_end = Frame.pin(canvas, 'A', params[:a_slot], 'core')
+      _, a_pin_end = Frame.pin(canvas, 'A', params[:a_slot], 'core')
       a_line = mp_ring[:centre].left
       a_jog = t.snap(vddh_y + pad / 2.0 + space2 + m2 / 2.0)
       mp_gate = mp[:bar].center

@@ -229,15 +229,13 @@ LIMITS = [
 ]
 
 
-@pytest.fixture(scope="module")
-def limit_runs(frame_file, tmp_path_factory):
-    """Every snippet at once, since each KLayout start takes seconds."""
-    folder = tmp_path_factory.mktemp("limits")
+def run_snippets(folder, snippet, cases, frame_file):
+    """Every case at once, since each KLayout start takes seconds; (returncode, stdout, stderr) by name."""
     library = str(ROOT / "pcells" / "isoslice.rb")
     runs = {}
-    for name, values, _ in LIMITS:
+    for name, values, _ in cases:
         script = folder / f"{name}.rb"
-        script.write_text(SNIPPET.format(library=library, values=json.dumps(values)))
+        script.write_text(snippet.format(library=library, values=json.dumps(values)))
         runs[name] = subprocess.Popen(["klayout", "-zz", "-r", str(script)], cwd=folder, env=klayout_env(frame_file),
                                       stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     results = {}
@@ -245,6 +243,11 @@ def limit_runs(frame_file, tmp_path_factory):
         stdout, stderr = run.communicate(timeout=300)
         results[name] = (run.returncode, stdout, stderr)
     return results
+
+
+@pytest.fixture(scope="module")
+def limit_runs(frame_file, tmp_path_factory):
+    return run_snippets(tmp_path_factory.mktemp("limits"), SNIPPET, LIMITS, frame_file)
 
 
 def assert_outcome(run, message):
@@ -283,16 +286,8 @@ SLOTS = [
 
 @pytest.fixture(scope="module")
 def slot_runs(frame_file, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("slots")
-    library = str(ROOT / "pcells" / "isoslice.rb")
     snippet = SNIPPET.replace("pcell_declaration('mos_stack')", "pcell_declaration('ls_dls_inv')")
-    runs = {}
-    for name, values, _ in SLOTS:
-        script = folder / f"{name}.rb"
-        script.write_text(snippet.format(library=library, values=json.dumps(values)))
-        runs[name] = subprocess.Popen(["klayout", "-zz", "-r", str(script)], cwd=folder, env=klayout_env(frame_file),
-                                      stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    return {name: (run.wait(timeout=300), run.stdout.read(), run.stderr.read()) for name, run in runs.items()}
+    return run_snippets(tmp_path_factory.mktemp("slots"), snippet, SLOTS, frame_file)
 
 
 @pytest.mark.parametrize("name, values, message", SLOTS, ids=[case[0] for case in SLOTS])
