@@ -388,6 +388,52 @@ module Isoslice
 
   end
 
+  # HEADER IN ITS ISOLATED PWELL
+  # The header is turned by 90 degrees, so its width runs along x and its fingers are
+  # stacked along y (source, drain, source from the bottom), with the gate contacts on the left.
+  module IsoHeader
+
+    module_function
+
+    # island clear box to outer NWell
+    def room(t)
+      tw = Tap.width(t)
+      tw + t.rule('NW_f1') + t.rule('NW_e1') + tw + t.rule('NW_e1')
+    end
+
+    # Outline of the turned header at the origin
+    def body(t, params)
+      header = Mos.geometry(t, 'n', 'hv', params[:w_mh], params[:l_mh], params[:nf_mh])
+      pad = t.design['via_pad'] / 2.0
+      centre = header[:finger] + t.design['gate_contact_gap'] + t.rule('Cnt_a') / 2
+      local = RBA::DBox.new(0, -t.rule('Gat_c'), header[:length], centre + pad)
+      local.transformed(RBA::DCplxTrans.new(1.0, 90, false, RBA::DVector.new))
+    end
+
+    # Outer NWell size along x and y
+    def size(t, params)
+      outline = body(t, params)
+      around = 2 * t.design['ring_clearance'] + 2 * room(t)
+      [outline.width + around, outline.height + around]
+    end
+
+    # (x, y) is the lower left corner of the outer NWell
+    def draw(canvas, x, y, params)
+      t = canvas.tech
+      margin = t.design['ring_clearance']
+      outline = body(t, params)
+      clear = [x + room(t), y + room(t)]
+      clear += [clear[0] + outline.width + 2 * margin, clear[1] + outline.height + 2 * margin]
+      iso = IsoWell.draw(canvas, *clear)
+      turned = canvas.place(RBA::DCplxTrans.new(1.0, 90, false,
+                                                RBA::DVector.new(clear[0] + margin - outline.left, clear[1] + margin - outline.bottom)))
+      mh = Mos.draw(turned, 'n', 'hv', params[:w_mh], params[:l_mh], params[:nf_mh], 'top')
+      { columns: mh[:columns], bar: mh[:bar], island: iso[:island][:centre], ring: iso[:ring],
+        hole: iso[:hole], well: iso[:well], buried: iso[:buried] }
+    end
+
+  end
+
   # SLICE FRAME
   module Frame
 
@@ -569,24 +615,16 @@ module Isoslice
         raise "the MN ring reaches y #{mn_ring[:outer].bottom.round(3)}, under the #{band_low} um band"
 
       # HEADER IN THE ISOLATED PWELL
-      # Turned by 90 degrees, so its width runs along the slice, the gate contacts face Y
-      # on the left and the strips lie one above the other (source, drain, source).
-      header = Mos.geometry(t, 'n', 'hv', params[:w_mh], params[:l_mh], params[:nf_mh])
-      mh_body = body_of_header(t, header)
-      island_room = tw + well_space + well_edge + tw + well_edge # island clear box to outer NWell
+      # Its outer NWell reaches the top of the band, and its gate contacts face Y on the left.
       iso_left = [mp_well.right + t.rule('NW_b'), mn_ring[:outer].right + well_space].max
-      clear = [iso_left + island_room, t.snap(band_high - island_room - mh_body.height - 2 * margin)]
-      clear += [clear[0] + mh_body.width + 2 * margin, clear[1] + mh_body.height + 2 * margin]
-      iso = IsoWell.draw(canvas, *clear)
-      mh_canvas = canvas.place(RBA::DCplxTrans.new(1.0, 90, false,
-                                                   RBA::DVector.new(clear[0] + margin - mh_body.left, clear[1] + margin - mh_body.bottom)))
-      mh = Mos.draw(mh_canvas, 'n', 'hv', params[:w_mh], params[:l_mh], params[:nf_mh], 'top')
-      island = iso[:island][:centre]
+      iso_height = IsoHeader.size(t, params)[1]
+      iso = IsoHeader.draw(canvas, iso_left, t.snap(band_high - iso_height), params)
+      island = iso[:island]
       iso[:well].right <= Frame.width(t) - keep['front_end_sides'] + 1e-9 or
         raise "the isolated well ends at x #{iso[:well].right.round(3)}, past the side keep-out"
 
       # sources to the island ring, drains up to VDDH through the ntap ring
-      mh[:columns].each_with_index do |strip, k|
+      iso[:columns].each_with_index do |strip, k|
         x = strip.left + d['strap'] / 2.0
         if k.even?
           up = strip.center.y > island.center.y
@@ -619,7 +657,7 @@ module Isoslice
       mp_pad = mp_drain.bottom + pad / 2.0
       Draw.via(canvas, mp_drain.center.x, mp_pad)
       mp_jog = t.snap(mp_pad - pad / 2.0 - space2 - m2 / 2.0)
-      gate = mh[:bar].center
+      gate = iso[:bar].center
       Draw.via(canvas, gate.x, gate.y)
       [mn_drain.center.x, mp_drain.center.x].each do |x|
         x < y_x - pad / 2.0 - space2 - m2 / 2.0 or raise "a drain at x #{x.round(3)} runs into the Y trunk at #{y_x}"
@@ -658,14 +696,6 @@ module Isoslice
       canvas.box('ThickGateOx.drawing', mp_well.left, band_low, iso[:well].right, band_high)
 
       Frame.check(cell, layout)
-    end
-
-    # Outline of the header before it is turned, with its gate contacts on top
-    def body_of_header(t, header)
-      pad = t.design['via_pad'] / 2.0
-      centre = header[:finger] + t.design['gate_contact_gap'] + t.rule('Cnt_a') / 2
-      local = RBA::DBox.new(0, -t.rule('Gat_c'), header[:length], centre + pad)
-      local.transformed(RBA::DCplxTrans.new(1.0, 90, false, RBA::DVector.new))
     end
 
   end
@@ -764,6 +794,27 @@ module Isoslice
 
   end
 
+  class IsolatedHeader < RBA::PCellDeclarationHelper
+
+    def initialize
+      super
+      param(:w_mh, TypeDouble, 'MH width (um)', default: 6.0)
+      param(:l_mh, TypeDouble, 'MH length (um)', default: 0.45)
+      param(:nf_mh, TypeInt, 'MH fingers', default: 2)
+    end
+
+    def display_text_impl
+      "isolated header W=#{w_mh} L=#{l_mh} nf=#{nf_mh}"
+    end
+
+    def produce_impl
+      Isoslice.guard do
+        IsoHeader.draw(Canvas.new(layout, cell), 0, 0, w_mh: w_mh, l_mh: l_mh, nf_mh: nf_mh)
+      end
+    end
+
+  end
+
   class SliceFrame < RBA::PCellDeclarationHelper
 
     def initialize
@@ -820,6 +871,7 @@ module Isoslice
       layout.register_pcell('mos_stack', MosStack.new)
       layout.register_pcell('tap_ring', TapRing.new)
       layout.register_pcell('isolated_pwell', IsolatedPWell.new)
+      layout.register_pcell('isolated_header', IsolatedHeader.new)
       layout.register_pcell('slice_frame', SliceFrame.new)
       layout.register_pcell('ls_dls_inv', LsDlsInv.new)
       register('Isoslice')
