@@ -809,7 +809,12 @@ module Isoslice
 
     def produce_impl
       Isoslice.guard do
-        IsoHeader.draw(Canvas.new(layout, cell), 0, 0, w_mh: w_mh, l_mh: l_mh, nf_mh: nf_mh)
+        canvas = Canvas.new(layout, cell)
+        well = IsoHeader.draw(canvas, 0, 0, w_mh: w_mh, l_mh: l_mh, nf_mh: nf_mh)[:well]
+
+        # Cover the whole block with thick oxide, as the slice does. The header's own oxide
+        # would end 0.26 um from the island's ptap ring, under the 0.27 um of TGO.b.
+        canvas.box('ThickGateOx.drawing', well.left, well.bottom, well.right, well.top)
       end
     end
 

@@ -123,8 +123,10 @@ def test_gallery_has_every_variant(gallery):
     assert len(plain) == 16
     assert len([d for d in devices if not d["well"]]) == 32
     assert {d["volt"] for d in devices if d["well"]} == {"hv", "lv"}
-    kinds = {entry["name"] for entry in entries if entry["kind"] != "mos_stack"}
+    kinds = {entry["name"] for entry in entries if entry["kind"] not in ("mos_stack", "isolated_header")}
     assert kinds == {"ptap_strip", "ntap_strip", "isolated_pwell"}
+    headers = [entry["params"] for entry in entries if entry["kind"] == "isolated_header"]
+    assert sorted(header["nf_mh"] for header in headers) == [1, 2, 3]
 
 
 def test_gallery_passes_kit_drc(gallery, tmp_path):

@@ -87,11 +87,15 @@ devices.each do |row|
   y += tallest + GAP
 end
 
-# TAP STRIPS AND THE ISOLATED PWELL
+# TAP STRIPS AND ISOLATED WELLS
+# The headers are the narrowest, the slice's own and the widest of the DLS study.
 x = 0.0
 [['tap_ring', { 'type' => 'p', 'width' => 4.0, 'ring' => false }, 'ptap_strip'],
  ['tap_ring', { 'type' => 'n', 'width' => 4.0, 'ring' => false, 'well' => true }, 'ntap_strip'],
- ['isolated_pwell', { 'width' => 8.0, 'height' => 2.5 }, 'isolated_pwell']].each do |pcell, params, name|
+ ['isolated_pwell', { 'width' => 8.0, 'height' => 2.5 }, 'isolated_pwell'],
+ ['isolated_header', { 'w_mh' => 0.3, 'l_mh' => 0.45, 'nf_mh' => 1 }, 'isolated_header_w0.3_nf1'],
+ ['isolated_header', { 'w_mh' => 6.0, 'l_mh' => 0.45, 'nf_mh' => 2 }, 'isolated_header_w6_nf2'],
+ ['isolated_header', { 'w_mh' => 60.0, 'l_mh' => 0.45, 'nf_mh' => 3 }, 'isolated_header_w60_nf3']].each do |pcell, params, name|
   index = variant.call(pcell, params)
   outline = layout.cell(index).dbbox
   place.call(index, x - outline.left, y - outline.bottom)
