@@ -1,0 +1,249 @@
+import json
+import os
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from isoslice import frame
+from isoslice.study import wells
+from isoslice.study.wells import StudyError
+from isoslice.well import one_well
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_FRAME = json.loads(frame.FRAME_FILE.read_text())
+NWELL = (31, 0)
+
+# the slice's well as drawn at W = 6.0 um, nf = 2
+SLICE_WELL = {"length_um": 9.84, "width_um": 8.08, "island_area_um2": 33.8, "island_perimeter_um": 23.52,
+              "buried_area_um2": 61.32, "buried_perimeter_um": 31.52}
+
+
+@pytest.fixture(scope="module")
+def table():
+    return frame.kit_file(KIT_FRAME, "layer_table")
+
+
+@pytest.fixture(scope="module")
+def slice_gds(tmp_path_factory):
+    """ls_dls_inv_1 built from source for these tests alone."""
+    folder = tmp_path_factory.mktemp("slice")
+    resolved = folder / "frame.json"
+    assert frame.main(["frame", str(resolved)]) == 0
+    out = folder / "ls_dls_inv_1.gds"
+    run = subprocess.run(["klayout", "-zz", "-rd", "cell=ls_dls_inv_1", "-rd", f"out={out}",
+                          "-r", str(ROOT / "pcells" / "build.rb")],
+                         cwd=ROOT, env=os.environ | {"ISOSLICE_FRAME": str(resolved)},
+                         capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0 and out.is_file(), run.stdout + run.stderr
+    return out
+
+
+@pytest.fixture(scope="module")
+def study(tmp_path_factory, slice_gds):
+    """The command run for r = 1 and r = 20 only; its JSON and the candidates it measured."""
+    folder = tmp_path_factory.mktemp("wells")
+    patch = pytest.MonkeyPatch()
+    patch.setattr(wells, "RATIOS", [1, 20])
+    patch.setattr(wells, "FOLDER", folder)
+    patch.setattr(wells, "SLICE_GDS", slice_gds)
+    try:
+        assert wells.main(["wells", str(folder / "wells.json")]) == 0
+    finally:
+        patch.undo()
+    return (json.loads((folder / "wells.json").read_text()), json.loads((folder / "candidates.json").read_text()),
+            folder)
+
+
+# THE COMMAND
+
+def test_json_has_both_ratios_and_mp_well(study):
+    result, _, folder = study
+    assert sorted(result) == ["header", "mp_well"]
+    assert sorted(result["header"]) == ["1", "20"]
+    for entry in result["header"].values():
+        assert sorted(entry) == sorted(["w_mh", "nf_mh", "fits_slice", *wells.MEASURES])
+    layout = db.Layout()
+    layout.read(str(folder / "wells.gds"))
+    assert sorted(cell.name for cell in layout.top_cells()) == ["r1", "r20"]
+
+
+def test_r1_is_one_minimum_finger(study):
+    entry = study[0]["header"]["1"]
+    assert entry == {"w_mh": 0.3, "nf_mh": 1, "length_um": 7.14, "width_um": 7.25,
+                     "island_area_um2": pytest.approx(16.9302), "island_perimeter_um": pytest.approx(16.46),
+                     "buried_area_um2": pytest.approx(37.3902), "buried_perimeter_um": pytest.approx(24.46),
+                     "fits_slice": True}
+
+
+def test_r20_at_two_fingers_is_the_slice_well(study, slice_gds, table):
+    _, candidates, _ = study
+    two = next(found for found in candidates["20"] if found["nf_mh"] == 2)
+    drawn = one_well(slice_gds, "ls_dls_inv_1", table)
+    assert drawn == SLICE_WELL
+    assert {key: two[key] for key in wells.MEASURES} == drawn
+    assert two["fits_slice"] is True
+
+
+def test_r20_picks_three_fingers(study):
+    _, candidates, _ = study
+    entry = study[0]["header"]["20"]
+    assert entry["w_mh"] == 6.0
+    assert entry["nf_mh"] == 3
+    assert entry["buried_area_um2"] == pytest.approx(60.7608)
+    assert entry["buried_area_um2"] < SLICE_WELL["buried_area_um2"]
+    assert entry["width_um"] == pytest.approx(8.91)
+    assert entry["fits_slice"] is True
+    four = next(found for found in candidates["20"] if found["nf_mh"] == 4)
+    assert four["width_um"] > 9.12
+    assert four["fits_slice"] is False and "frame keep-out" in four["slice_error"]
+
+
+def test_wide_header_is_refused_by_the_slice(study):
+    _, candidates, _ = study
+    one = next(found for found in candidates["20"] if found["nf_mh"] == 1)
+    assert one["fits_slice"] is False
+    assert "past the side keep-out" in one["slice_error"]
+
+
+def test_mp_well(study, slice_gds):
+    assert study[0]["mp_well"] == wells.mp_well(slice_gds)
+    assert wells.mp_well(slice_gds) == {"area_um2": pytest.approx(21.0576), "perimeter_um": pytest.approx(18.4),
+                                        "length_um": 4.92, "width_um": 4.28}
+
+
+# FINGER RULE
+
+def test_finger_counts_at_the_limits():
+    assert wells.finger_counts(0.3, 0.005, 0.3) == [1]
+    assert wells.finger_counts(0.6, 0.005, 0.3) == [1, 2]
+    assert wells.finger_counts(0.885, 0.005, 0.3) == [1]  # 0.4425 is off the grid, 0.295 under the minimum
+    assert wells.finger_counts(6.0, 0.005, 0.3) == [1, 2, 3, 4, 5, 6, 8, 10, 12, 15, 16, 20]
+
+
+@pytest.mark.parametrize("ratio, message", [
+    (1.01, "W = 0.303 um is off the 0.005 um grid"),
+    (0.98, "W = 0.294 um is off the 0.005 um grid"),
+    (0.5, "W = 0.15 um is under the 0.3 um minimum finger width"),
+    (0, "r = 0 is not a ratio"),
+])
+def test_width_that_cannot_be_built_fails(tmp_path, ratio, message):
+    with pytest.raises(StudyError, match=message):
+        wells.header_wells([ratio], tmp_path)
+    assert not (tmp_path / "wells.gds").exists()
+
+
+def test_just_under_minimum_width_fails():
+    with pytest.raises(StudyError, match="under the 0.3 um minimum"):
+        wells.finger_counts(0.295, 0.005, 0.3)
+
+
+@pytest.mark.parametrize("request_values, message", [
+    ({"w_mh": 0.302, "l_mh": 0.45, "nf_mh": 1}, "W = 0.302 um is off the 0.005 um grid"),
+    ({"w_mh": 0.59, "l_mh": 0.45, "nf_mh": 2}, "finger width 0.295 leaves no room for a contact"),
+], ids=["off_grid", "under_minimum"])
+def test_pcell_refuses_what_the_rule_skips(tmp_path, request_values, message):
+    with pytest.raises(StudyError, match=message):
+        wells.build([{"cell": "bad", **request_values}], tmp_path, frame.resolve())
+
+
+def candidate(nf, area, height):
+    return {"nf_mh": nf, "buried_area_um2": area, "width_um": height}
+
+
+def test_smallest_area_in_either_order():
+    two, three = candidate(2, 61.32, 8.08), candidate(3, 60.7608, 8.91)
+    assert wells.smallest([two, three], 9.12) is three
+    assert wells.smallest([three, two], 9.12) is three
+
+
+def test_band_height_limit_in_either_order():
+    low, edge, past = candidate(2, 61.32, 8.08), candidate(3, 60.0, 9.12), candidate(3, 60.0, 9.125)
+    assert wells.smallest([low, edge], 9.12) is edge
+    assert wells.smallest([edge, low], 9.12) is edge
+    assert wells.smallest([low, past], 9.12) is low
+    assert wells.smallest([past, low], 9.12) is low
+
+
+def test_equal_area_goes_to_fewer_fingers():
+    one, two = candidate(1, 50.0, 7.25), candidate(2, 50.0, 8.08)
+    assert wells.smallest([one, two], 9.12) is one
+    assert wells.smallest([two, one], 9.12) is one
+
+
+def test_nothing_fits_fails():
+    with pytest.raises(StudyError, match="no candidate fits the 9.12 um band"):
+        wells.smallest([candidate(4, 50.0, 9.74)], 9.12)
+    with pytest.raises(StudyError, match="no candidate fits"):
+        wells.smallest([], 9.12)
+
+
+# FAULTS
+
+def test_missing_script_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(wells, "SCRIPT", tmp_path / "none.rb")
+    with pytest.raises(StudyError, match="klayout failed"):
+        wells.build([{"cell": "r1_nf1", "w_mh": 0.3, "l_mh": 0.45, "nf_mh": 1}], tmp_path, frame.resolve())
+
+
+def test_missing_tool_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(StudyError, match="klayout could not start"):
+        wells.build([{"cell": "r1_nf1", "w_mh": 0.3, "l_mh": 0.45, "nf_mh": 1}], tmp_path, frame.resolve())
+
+
+def drawn(path, boxes, holes=()):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("ls_dls_inv_1")
+    nwell = db.Region([db.DBox(*box).to_itype(layout.dbu) for box in boxes])
+    nwell -= db.Region([db.DBox(*box).to_itype(layout.dbu) for box in holes])
+    cell.shapes(layout.layer(*NWELL)).insert(nwell)
+    layout.write(str(path))
+    return path
+
+
+def test_mp_well_faults(tmp_path, table):
+    with pytest.raises(StudyError, match="no such GDS file"):
+        wells.mp_well(tmp_path / "none.gds", table=table)
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a layout")
+    with pytest.raises(StudyError, match="unreadable GDS"):
+        wells.mp_well(garbled, table=table)
+    ring_only = drawn(tmp_path / "ring.gds", [(10, 3, 20, 12)], [(12, 5, 18, 10)])
+    with pytest.raises(StudyError, match="0 NWell shapes without a hole"):
+        wells.mp_well(ring_only, table=table)
+    two = drawn(tmp_path / "two.gds", [(0, 3, 4, 7), (6, 3, 9, 7)])
+    with pytest.raises(StudyError, match="2 NWell shapes without a hole"):
+        wells.mp_well(two, table=table)
+    with pytest.raises(StudyError, match="no cell other"):
+        wells.mp_well(two, cell="other", table=table)
+
+
+def test_mp_well_beside_a_ring(tmp_path, table):
+    path = drawn(tmp_path / "pair.gds", [(0, 3, 4, 7), (10, 3, 20, 12)], [(12, 5, 18, 10)])
+    assert wells.mp_well(path, table=table) == {"area_um2": 16.0, "perimeter_um": 16.0, "length_um": 4.0,
+                                                "width_um": 4.0}
+
+
+FAKE_RUN = """\
+layout = RBA::Layout.new
+layout.create_cell('r1_nf1')
+layout.write($out)
+File.write($report, {report!r})
+"""
+
+
+@pytest.mark.parametrize("report, message", [
+    ("not json", "garbled slice verdicts"),
+    ('[{"cell": "r1_nf1"}]', "garbled slice verdicts"),
+    ('[{"cell": "r1_nf1", "fits_slice": "yes", "slice_error": ""}]', "not true or false"),
+    ("[]", "no slice verdict for r1_nf1"),
+], ids=["not_json", "no_verdict_field", "text_verdict", "empty"])
+def test_garbled_slice_verdicts_fail(tmp_path, monkeypatch, report, message):
+    script = tmp_path / "fake.rb"
+    script.write_text(FAKE_RUN.format(report=report))
+    monkeypatch.setattr(wells, "SCRIPT", script)
+    with pytest.raises(StudyError, match=message):
+        wells.build([{"cell": "r1_nf1", "w_mh": 0.3, "l_mh": 0.45, "nf_mh": 1}], tmp_path, frame.resolve())

@@ -64,6 +64,30 @@ Wiring capacitance in signoff's extracted netlist, each capacitor counted at bot
 
 Each column was made by building that commit, running `signoff extract signoff/isoslice.toml ls_dls_inv_1` and then `python -m isoslice.wiring build/extracted/ls_dls_inv_1.spice ls_dls_inv_1 Y va A`. Most of the first layout's Y wiring was the run from the devices to its pin on the pad edge. tests/test_wiring.py holds the Y-to-VDDL part of today's figure (0.56 fF) against a hand calculation from the drawn overlap and the Metal3-over-Metal2 coefficients of the kit's Magic rules (0.55 fF).
 
+### Isolated header wells
+
+The V_TRIP study models MH's isolated PWell with the kit's isolbox at its drawn size, so every header width of the study needs its own well. The PCell `isolated_header` draws MH in its well with the same code as ls_dls_inv_1, and `python -m isoslice.study.wells OUT.json` builds it for every r of the study, with W(MN) = 0.30 um and L(MH) = 0.45 um from tech/slices.json. Every finger count whose finger width lies on the 0.005 um grid and at or above 0.30 um is drawn in one KLayout run and measured by isoslice/well.py. For each r we keep the count with the least nBuLay area among those whose outer NWell fits the 9.12 um front-end band, and fewer fingers win a tie. The kept blocks are written to build/study/wells/wells.gds, one cell per r, and every candidate is listed in build/study/wells/candidates.json. Each candidate is also built in the ls_dls_inv PCell with the slice's other parameters, and "fits the slice" says whether that build succeeded.
+
+| r | W(MH) (um) | nf | outer NWell (um) | island area (um2) | island perimeter (um) | nBuLay area (um2) | nBuLay perimeter (um) | fits the slice |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 0.30 | 1 | 7.14 x 7.25 | 16.93 | 16.46 | 37.39 | 24.46 | yes |
+| 2 | 0.60 | 1 | 7.44 x 7.25 | 18.18 | 17.06 | 39.24 | 25.06 | yes |
+| 3 | 0.90 | 1 | 7.74 x 7.25 | 19.43 | 17.66 | 41.09 | 25.66 | yes |
+| 5 | 1.50 | 1 | 8.34 x 7.25 | 21.93 | 18.86 | 44.79 | 26.86 | yes |
+| 7 | 2.10 | 2 | 7.89 x 8.08 | 24.05 | 19.62 | 47.67 | 27.62 | yes |
+| 10 | 3.00 | 2 | 8.34 x 8.08 | 26.30 | 20.52 | 50.82 | 28.52 | yes |
+| 14 | 4.20 | 2 | 8.94 x 8.08 | 29.30 | 21.72 | 55.02 | 29.72 | yes |
+| 20 | 6.00 | 3 | 8.84 x 8.91 | 33.58 | 23.18 | 60.76 | 31.18 | yes |
+| 50 | 15.00 | 3 | 11.84 x 8.91 | 51.07 | 29.18 | 84.25 | 37.18 | no |
+| 100 | 30.00 | 3 | 16.84 x 8.91 | 80.22 | 39.18 | 123.40 | 47.18 | no |
+| 200 | 60.00 | 3 | 26.84 x 8.91 | 138.52 | 59.18 | 201.70 | 67.18 | no |
+
+The outer NWell is given along the slice by across it. Each added finger makes the well 0.83 um taller, so no block of four or more fingers fits the band. At r = 20 three fingers take 60.76 um2 of nBuLay against the 61.32 um2 of the slice's two, and the slice has not been changed. From r = 50 up the well passes the 1.00 um side keep-out at every finger count that fits the band, so those headers cannot be built in this slice.
+
+MP's own NWell in ls_dls_inv_1 is 4.92 x 4.28 um (21.06 um2, 18.40 um perimeter). The study models an NWell on VA at that size with the kit's ddnwpsub diode.
+
+Drawn alone, the block carries ThickGateOx over its whole outer NWell, as it has in the slice. The header's own oxide would end 0.26 um from the island's ptap ring, under the 0.27 um of TGO.b.
+
 ## Placement
 
 A slice sits only over a pad cell, in R0 or MY, with its origin on the pad cell's origin. It never sits over a filler or across two pads, and a second slice for the same pad goes over another pad position. The feed-through channel below is derived for exactly that alignment. A slice shifted by 10 um (a filler between two pads) puts the next pad's p2c under slot 70, and the channel check reports it.
@@ -91,6 +115,7 @@ The array has no LEF, because no router takes it as a macro. A DC bench (benches
 | isoslice/build.py, isoslice/lef.py | the Python drivers and the LEF writer |
 | isoslice/kit.py | reads the kit's layer table (sg13g2.lyp) and rule table |
 | isoslice/well.py | measures the isolated PWell of a built slice for the isolbox model |
+| isoslice/study/wells.py, pcells/wells.rb | the isolated header wells of the DLS study, built and measured for every r |
 | isoslice/wiring.py | sums wiring capacitance per net in signoff's extracted netlist |
 | isoslice/array.py, isoslice/padcdl.py | the tiling array and the pad netlist it includes |
 
