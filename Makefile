@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all views test pytest signoff review clean
+.PHONY: all views test pytest signoff review study study-ci clean
 
 # LIBRARY
 all: $(VENV)/ready
@@ -23,6 +23,7 @@ $(VENV)/ready: requirements.txt
 test: all
 	$(MAKE) pytest
 	$(MAKE) review
+	$(MAKE) study-ci
 	$(MAKE) signoff
 
 pytest: $(VENV)/ready
@@ -34,6 +35,14 @@ signoff:
 # Second review of the plan: rise delay with and without the isolated well, and over temperature at ss
 review: $(VENV)/ready
 	$(PYTHON) benches/review/run_cases.py
+
+# DLS study: every point on 8 cores, then the report tables in doc/ and plots in build/study
+study: all
+	$(PYTHON) -m isoslice.study
+
+# Fixed subset of the study against its committed rows, on the GDS of make all
+study-ci: $(VENV)/ready
+	$(PYTHON) -m isoslice.study --ci
 
 clean:
 	rm -rf build

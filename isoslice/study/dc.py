@@ -11,7 +11,7 @@ FLOOR_CONDUCTANCE = 1e-15  # S, the PSP model's fixed drain-source conductance
 RESOLVED_RATIO = 10
 VA_START = 1.5  # V, operating point hint for VA
 OP_TOLERANCE = 0.01  # V between an .op spot check and the sweep point it repeats
-VECTORS = ("v(y)", "v(va)", "i(vh)", "i(vf)")
+VECTORS = ("v(y)", "vva", "i(vh)", "i(vf)")
 
 
 @dataclass(frozen=True)
@@ -23,6 +23,7 @@ class Point:
     r: float
     junctions: bool
     temps: tuple
+    extracted: str = ""  # path of signoff's extracted netlist of ls_dls_inv_1, else the schematic
 
     @property
     def sizes(self):
@@ -31,7 +32,7 @@ class Point:
     @property
     def name(self):
         tag = f"dc_{self.corner}_h{self.header_body}_p{self.mp_body}_{self.sizes.tag}"
-        return tag + ("_well" if self.junctions else "_bare")
+        return tag + ("_well" if self.junctions else "_bare") + ("_extracted" if self.extracted else "")
 
 
 def temp_tag(temp):
@@ -45,13 +46,17 @@ def points_per_sweep(vddh):
 def deck(point, header_well, mp_well):
     corner = CORNERS[point.corner]
     sizes = point.sizes
-    lines = ["* DLS stage transfer curves, leakage and header floor", OPTIONS, *netlist.models(point.corner),
-             *netlist.stage_subckt(point.header_body, point.mp_body), "",
-             "Va a 0 0",
-             f"Vh vh 0 {corner.vddh:g}",
-             netlist.stage_instance("S", ("a", "y", "va", "vh", "0"), sizes, point.header_body, point.mp_body)]
+    lines = ["* DLS stage transfer curves, leakage and header floor", OPTIONS, *netlist.models(point.corner)]
+    if point.extracted:
+        # The extracted cell has no VA port, so the well models reach it by its flattened name.
+        lines += [f".include {point.extracted}", "", "Va a 0 0", f"Vh vh 0 {corner.vddh:g}",
+                  "XS a y vh 0 ls_dls_inv_1"]
+    else:
+        lines += [*netlist.stage_subckt(point.header_body, point.mp_body), "", "Va a 0 0", f"Vh vh 0 {corner.vddh:g}",
+                  netlist.stage_instance("S", ("a", "y", "va", "vh", "0"), sizes, point.header_body, point.mp_body)]
+    va = va_node(point)
     if point.junctions:
-        lines += netlist.junctions("J", "va", "vh", "0", point.header_body, point.mp_body, header_well, mp_well)
+        lines += netlist.junctions("J", va, "vh", "0", point.header_body, point.mp_body, header_well, mp_well)
 
     # HEADER FLOOR
     # The header alone at Vgs = 0 and Vds = VDDH, its body on its source as in the isolated well.
@@ -59,24 +64,30 @@ def deck(point, header_well, mp_well):
 
     # Without a hint the first point can land on a false solution with VA far below VSS and
     # the isolbox's inner diode in breakdown.
-    lines.append(f".nodeset v(va)={VA_START:g}")
+    lines.append(f".nodeset v({va})={VA_START:g}")
 
     # Old plots are dropped before every analysis, so a failed one leaves no table behind
-    # rather than the previous temperature's.
+    # rather than the previous temperature's. VA is saved under one name for both netlists.
     saved = " ".join(VECTORS)
+    lines.append("")
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    alias = f"let vva = v({va})"
     for temp in point.temps:
         tag = temp_tag(temp)
         control += [
             f"option temp={temp}",
-            "destroy all", f"dc Va 0 {corner.vddh:g} {STEP:g}", f"wrdata up_{tag}.txt {saved}",
-            "destroy all", f"dc Va {corner.vddh:g} 0 -{STEP:g}", f"wrdata down_{tag}.txt {saved}",
-            "destroy all", "alter Va dc=0", "op", f"wrdata op_low_{tag}.txt {saved}",
-            "destroy all", f"alter Va dc={corner.vddl:g}", "op", f"wrdata op_high_{tag}.txt {saved}",
+            "destroy all", f"dc Va 0 {corner.vddh:g} {STEP:g}", alias, f"wrdata up_{tag}.txt {saved}",
+            "destroy all", f"dc Va {corner.vddh:g} 0 -{STEP:g}", alias, f"wrdata down_{tag}.txt {saved}",
+            "destroy all", "alter Va dc=0", "op", alias, f"wrdata op_low_{tag}.txt {saved}",
+            "destroy all", f"alter Va dc={corner.vddl:g}", "op", alias, f"wrdata op_high_{tag}.txt {saved}",
             "alter Va dc=0",
         ]
     control.append(".endc")
     return "\n".join([*lines, *control, ".end"]) + "\n"
+
+
+def va_node(point):
+    return "xs.va" if point.extracted else "va"
 
 
 def floor_sum(vddh, y, va):
@@ -111,7 +122,7 @@ def measure(point, folder, temp):
     falling = trip(down["v-sweep"], down["v(y)"], half, "rise")
     high, at_low = level_at(up["v-sweep"], up["v(y)"], 0.0)
     low, at_high = level_at(down["v-sweep"], down["v(y)"], corner.vddl)
-    va_low, va_high = up["v(va)"][at_low], down["v(va)"][at_high]
+    va_low, va_high = up["vva"][at_low], down["vva"][at_high]
     leak_low, leak_high = -up["i(vh)"][at_low], -down["i(vh)"][at_high]
     floor_current = -up["i(vf)"][0]
     ratio = floor_current / (FLOOR_CONDUCTANCE * corner.vddh)
@@ -129,6 +140,28 @@ def measure(point, folder, temp):
         "op_low_y_v": op_low["v(y)"][0], "op_high_y_v": op_high["v(y)"][0],
         "op_agrees": (abs(op_low["v(y)"][0] - high) <= OP_TOLERANCE
                       and abs(op_high["v(y)"][0] - low) <= OP_TOLERANCE),
+    }
+
+
+def op_levels(point, folder, temp):
+    """Levels and leakage from the two .op spot checks alone, for a temperature whose transfer
+    sweep did not start. The A-high state is the one .op finds, which is the low output only
+    when VDDL lies above the rising trip."""
+    corner = CORNERS[point.corner]
+    tag = temp_tag(temp)
+    low_state = read_table(folder / f"op_low_{tag}.txt", VECTORS)
+    high_state = read_table(folder / f"op_high_{tag}.txt", VECTORS)
+    high, va_low, leak_low = low_state["v(y)"][0], low_state["vva"][0], -low_state["i(vh)"][0]
+    low, va_high, leak_high = high_state["v(y)"][0], high_state["vva"][0], -high_state["i(vh)"][0]
+    floor_current = -low_state["i(vf)"][0]
+    ratio = floor_current / (FLOOR_CONDUCTANCE * corner.vddh)
+    return {
+        "high_v": high, "low_v": low, "va_low_state_v": va_low, "va_high_state_v": va_high,
+        "leak_a_low_a": leak_low, "leak_a_high_a": leak_high,
+        "leak_a_low_resolved": resolved(leak_low, floor_sum(corner.vddh, high, va_low)),
+        "leak_a_high_resolved": resolved(leak_high, floor_sum(corner.vddh, low, va_high)),
+        "header_floor_a": floor_current, "floor_ratio": ratio, "floor_resolved": ratio >= RESOLVED_RATIO,
+        "op_low_y_v": high, "op_high_y_v": low,
     }
 
 
@@ -157,7 +190,11 @@ def simulate(point, out, header_well, mp_well):
             row["status"] = "ok"
         except (SimulationError, TransferError) as error:
             missing += 1
-            row["status"] = f"fail: {error}"
+            try:
+                row |= op_levels(point, folder, temp)
+                row["status"] = f"partial: {error}; levels and leakage from .op only"
+            except SimulationError:
+                row["status"] = f"fail: {error}"
         rows.append(row)
 
     errors = error_lines(log)

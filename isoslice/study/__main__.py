@@ -1,0 +1,71 @@
+import argparse
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+from isoslice.study import expected as expected_rows
+from isoslice.study.sweep import DC_COLUMNS, dc_points, run_dc, write_csv
+from isoslice.study.tables import TableError, read_rows
+from isoslice.study.wells import StudyError, header_wells, mp_well
+
+ROOT = Path(__file__).resolve().parents[2]
+OUT = ROOT / "build" / "study"
+SLICE_GDS = ROOT / "build" / "gds" / "ls_dls_inv_1.gds"
+CI_EXPECTED = ROOT / "tests" / "cases" / "study_ci_expected.csv"
+
+# CI SUBSET
+# The two signoff corners at their own temperatures and 27 C, the smallest header and today's
+# slice, with and without the well junctions.
+CI_POINTS = dict(corners=("tt", "ss"), header_bodies=("va",), mp_bodies=("vddh",), lengths=(2.0,),
+                 ratios=(1, 20), temps=(27, 125))
+
+
+def wells_for(ratios):
+    path = OUT / "wells.json"
+    wells = {"header": header_wells(sorted(set(ratios))), "mp_well": mp_well(SLICE_GDS)}
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(wells, indent=1) + "\n")
+    return wells
+
+
+def ci(workers, write_expected):
+    points = dc_points(**CI_POINTS)
+    wells = wells_for(CI_POINTS["ratios"])
+    rows = run_dc(points, OUT / "ci", wells, workers)
+    write_csv(rows, OUT / "ci.csv", DC_COLUMNS)
+    if write_expected:
+        write_csv(rows, CI_EXPECTED, DC_COLUMNS)
+        print(f"study: wrote {CI_EXPECTED.relative_to(ROOT)}")
+        return 0
+    problems = expected_rows.compare(read_rows(OUT / "ci.csv", DC_COLUMNS), read_rows(CI_EXPECTED, DC_COLUMNS))
+    for line in problems:
+        print(f"study: {line}")
+    print(f"study: {len(rows)} CI rows against {CI_EXPECTED.relative_to(ROOT)}, {len(problems)} differences")
+    return 1 if problems else 0
+
+
+def full(workers):
+    from isoslice.study import run as study_run
+    return study_run.main(OUT, workers)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python -m isoslice.study")
+    parser.add_argument("--ci", action="store_true", help="run the fixed CI subset against its expected rows")
+    parser.add_argument("--write-expected", action="store_true", help="with --ci, rewrite the expected rows")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    args = parser.parse_args(argv[1:])
+    started = time.time()
+    try:
+        status = ci(args.workers, args.write_expected) if args.ci else full(args.workers)
+    except (StudyError, TableError, KeyError, OSError, RuntimeError) as error:
+        print(f"study: {error}", file=sys.stderr)
+        return 1
+    print(f"study: {time.time() - started:.0f} s with {args.workers} workers")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
