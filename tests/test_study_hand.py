@@ -8,7 +8,7 @@ import pytest
 from isoslice.study import hand
 from isoslice.study.hand import (FIT_RESIDUAL_LIMIT, LEAK_FACTOR, REFERENCE_CURRENT, RISE_FACTOR, TRIP_TOLERANCE,
                                  HandError, balance, compare_ratio, compare_trip, fit_subthreshold, integrate,
-                                 predict_trip, read_iv, thermal_voltage, worst)
+                                 leakage_case, predict_trip, read_iv, thermal_voltage, worst)
 from isoslice.study.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -160,6 +160,27 @@ def test_leakage_sum_off_by_two_fails(stage, total):
 @pytest.mark.parametrize("ratio, passes", [(1.24, True), (1 / 1.24, True), (1.26, False), (1 / 1.26, False)])
 def test_leakage_factor_edges(ratio, passes):
     assert compare_ratio(ratio * 1e-12, 1e-12, LEAK_FACTOR)["pass"] is passes
+
+
+def stage_row(leakage, resolved=True):
+    return {"run": "dc_case", "high_v": 3.299, "va_low_state_v": 3.299, "leak_a_low_a": leakage,
+            "leak_a_low_resolved": resolved}
+
+
+def test_leakage_case_sums_the_parts():
+    parts = {"mn_a": 1.75e-12, "isolbox_a": 152e-12, "ddnwpsub_a": 49.1e-12}
+    assert leakage_case(stage_row(202.85e-12), parts)["pass"]
+    assert not leakage_case(stage_row(2 * 202.85e-12), parts)["pass"]
+    assert not leakage_case(stage_row(202.85e-12), {name: 2 * value for name, value in parts.items()})["pass"]
+
+
+def test_unresolved_leakage_is_a_miss():
+    assert not leakage_case(stage_row(1.75e-12, resolved=False), {"mn_a": 1.75e-12})["pass"]
+
+
+def test_leakage_without_parts_fails():
+    with pytest.raises(HandError):
+        leakage_case(stage_row(1.75e-12), {})
 
 
 @pytest.mark.parametrize("ratio, passes", [(1.49, True), (1 / 1.49, True), (1.51, False), (1 / 1.51, False),

@@ -94,9 +94,6 @@ class Fit:
     rms_residual: float  # ln Id
     worst_residual: float  # ln Id
 
-    def log_current(self, vgs):
-        return self.intercept + self.slope * vgs
-
 
 def fit_subthreshold(vgs, ids, width, length, vds, temp, window=FIT_WINDOW):
     """Least-squares line through ln Id over the Vgs window, on points above ten times the PSP
@@ -283,6 +280,18 @@ def leakage_parts(out, corner, temp, y, va, header_well, mp_well, junctions):
     return parts
 
 
+def leakage_case(row, parts):
+    """The stage's A-low VDDH leakage against the sum of its parts; a figure under the PSP
+    floor is a miss whatever the ratio."""
+    total = sum(parts.values())
+    case = {"run": row["run"], "y_v": row["high_v"], "va_v": row["va_low_state_v"],
+            "stage_a": row["leak_a_low_a"], "resolved": row["leak_a_low_resolved"],
+            "parts": parts, "sum_a": total} | compare_ratio(row["leak_a_low_a"], total, LEAK_FACTOR)
+    if not case["resolved"]:
+        case["pass"] = False
+    return case
+
+
 def leakage_check(out, header_well, mp_well):
     cases = {}
     for junctions in (False, True):
@@ -292,13 +301,7 @@ def leakage_check(out, header_well, mp_well):
             raise HandError(f"{point.name}: {row['status']}")
         parts = leakage_parts(out, LEAK_CORNER, LEAK_TEMP, row["high_v"], row["va_low_state_v"],
                               header_well, mp_well, junctions)
-        total = sum(parts.values())
-        case = {"run": point.name, "y_v": row["high_v"], "va_v": row["va_low_state_v"],
-                "stage_a": row["leak_a_low_a"], "resolved": row["leak_a_low_resolved"],
-                "parts": parts, "sum_a": total} | compare_ratio(row["leak_a_low_a"], total, LEAK_FACTOR)
-        if not case["resolved"]:
-            case["pass"] = False
-        cases["well" if junctions else "bare"] = case
+        cases["well" if junctions else "bare"] = leakage_case(row, parts)
     return {"corner": LEAK_CORNER, "temp_c": LEAK_TEMP, "r": STAGE.r, "l_mn_um": STAGE.l_mn, "input": "A low",
             "factor": LEAK_FACTOR, "cases": cases,
             "method": "VDDH leakage of dc.simulate with A low against MN alone at Vgs = 0 and Vds = Y, plus "
