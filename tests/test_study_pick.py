@@ -18,22 +18,22 @@ FITS = {r: True for r in (1, 2, 20, 200)}
 # MARGIN
 
 def test_margin_is_the_smaller_side():
-    assert noise_margin(row(rise=0.2, fall=0.07)) == pytest.approx(0.2)
-    assert noise_margin(row(rise=1.15, fall=1.1)) == pytest.approx(0.1)
+    assert noise_margin(row(rise=0.2, fall=0.07)) == pytest.approx(0.07)
+    assert noise_margin(row(rise=1.15, fall=1.1)) == pytest.approx(0.05)
     assert noise_margin(row(rise=None)) is None
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_corner_found_in_either_order(order):
-    rows = [row(corner="tt", rise=0.20), row(corner="ss", rise=0.15), row(corner="ff", rise=0.25)][::order]
+    rows = [row(corner="tt", fall=0.07), row(corner="ss", fall=0.05), row(corner="ff", fall=0.09)][::order]
     result = screen(rows, FITS)[Variant("va", "vddh", 20.0, 2.0)]
-    assert result["margin_v"] == pytest.approx(0.15)
+    assert result["margin_v"] == pytest.approx(0.05)
     assert result["where"] == "ss 27 C"
 
 
 def test_unresolved_and_out_of_range_rows_do_not_set_the_margin():
-    rows = [row(rise=0.2), row(temp=-40, rise=0.01, resolved=False), row(temp=150, rise=0.02)]
-    assert screen(rows, FITS)[Variant("va", "vddh", 20.0, 2.0)]["margin_v"] == pytest.approx(0.2)
+    rows = [row(fall=0.07), row(temp=-40, fall=0.01, resolved=False), row(temp=150, fall=0.02)]
+    assert screen(rows, FITS)[Variant("va", "vddh", 20.0, 2.0)]["margin_v"] == pytest.approx(0.07)
 
 
 def test_bare_rows_are_not_screened():
@@ -52,6 +52,11 @@ def test_high_level_just_under_ninety_percent_drops():
 
 def test_trip_past_vddl_drops():
     result = screen([row(rise=1.21, fall=0.9)], FITS)[Variant("va", "vddh", 20.0, 2.0)]
+    assert "does not switch" in result["dropped"][0]
+
+
+def test_no_falling_trip_drops():
+    result = screen([row(fall=None)], FITS)[Variant("va", "vddh", 20.0, 2.0)]
     assert "does not switch" in result["dropped"][0]
 
 

@@ -22,8 +22,8 @@ CI_POINTS = dict(corners=("tt", "ss"), header_bodies=("va",), mp_bodies=("vddh",
                  ratios=(1, 20), temps=(27, 125))
 
 
-def wells_for(ratios):
-    path = OUT / "wells.json"
+def wells_for(ratios, name="wells.json"):
+    path = OUT / name
     wells = {"header": header_wells(sorted(set(ratios))), "mp_well": mp_well(SLICE_GDS)}
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(wells, indent=1) + "\n")
@@ -32,7 +32,7 @@ def wells_for(ratios):
 
 def ci(workers, write_expected):
     points = dc_points(**CI_POINTS)
-    wells = wells_for(CI_POINTS["ratios"])
+    wells = wells_for(CI_POINTS["ratios"], "ci_wells.json")
     rows = run_dc(points, OUT / "ci", wells, workers)
     write_csv(rows, OUT / "ci.csv", DC_COLUMNS)
     if write_expected:

@@ -35,10 +35,11 @@ def in_range(row):
 
 
 def noise_margin(row):
-    """The smaller input noise margin: the rising trip above 0 V, or VDDL above the falling trip."""
+    """The smaller switching margin of the input: a low input must fall under the falling trip
+    for Y to return high, and a high one must pass the rising trip for Y to fall."""
     if row["vtrip_rise_v"] is None or row["vtrip_fall_v"] is None:
         return None
-    return min(row["vtrip_rise_v"], row["vddl_v"] - row["vtrip_fall_v"])
+    return min(row["vtrip_fall_v"], row["vddl_v"] - row["vtrip_rise_v"])
 
 
 def screen(rows, fits):
