@@ -36,17 +36,17 @@ First review
      - V_TRIP from a transient ramp measures the ramp. Each trip moves by 50 to 150 mV, and a trip below about 90 mV is never crossed.
      - serious
      - Transfer curves come from DC sweeps in both directions, each started in its own state, with .op spot checks. Ramps are kept for delay and one slow ramp at tt and 27 C.
-     - Not built yet. The V_TRIP study and its trip-point extractor test come next.
+     - make study (isoslice/study/dc.py): every transfer curve is two DC sweeps of A in 2 mV steps, upward from A = 0 and downward from A = VDDH, with an .op from each state as a spot check. tests/test_study_dc.py holds the trip-point extractor on a curve with a fold and on one with no crossing (none, not zero). One 100 s ramp at tt 27 C is kept as a cross-check, and doc/study_vtrip.rst states its lag.
    * - R5
      - ngspice's default gmin (1e-12 S) across every diode gives 13 pA of false VDDH leakage per isolbox and a gmin-driven rise, and it hides R1's leakage change.
      - serious
      - gmin = 1e-18 in signoff's [spice] options and in every deck of ours.
-     - tests/test_decks.py checks every committed deck, the deck writer and the signoff configuration. The bench that holds leakage against a sum of single-device leakages is not built yet.
+     - tests/test_decks.py checks every committed deck, the deck writer and the signoff configuration, and the study's runner refuses a deck without the option. The study's hand check (isoslice/study/hand.py) holds the A-low leakage at tt 125 C against the sum of its single-device leakages, with and without the junctions (doc/study_vtrip.rst).
    * - R6
      - The PSP model's fixed 1 fS drain-source conductance sets the output level at -40 C, where the header carries 0.1 to 4 fA.
      - serious
      - A floor bench reports the header's Vgs = 0 current over 1 fS x VDDH at each corner, with a minimum of 10. Below it the corner is not resolved.
-     - Not built yet (floor bench and make corners).
+     - make study prints the floor ratio for every r, corner and temperature, and marks a trip, level or leakage under it as not resolved (doc/study_tables.rst). At -40 C no header up to r = 200 reaches 10 at tt, ss or sf. The floor bench as a spec row at signoff's corners comes with characterisation, and make corners is not built yet.
    * - R7
      - After VDDH power-up or ISO_EN release a static input is read wrong for one rise delay, and nothing bounded that time.
      - serious
@@ -66,7 +66,7 @@ First review
      - The kit's junction and isolbox models state -40 to 125 C, so 150 C figures are extrapolation.
      - minor
      - Every 150 C row is a stretch row with that reason.
-     - Not built yet (the 150 C corner in make corners).
+     - The study's 150 C column is marked as a stretch in every table. make corners is not built yet.
 
 Second review
 -------------
@@ -126,7 +126,7 @@ After the first slice landed, its Metal2 was found over the pad pins' columns an
      - MP's body on VA puts an NWell-to-substrate junction on VA that no kit model names. Modelled with ddnwpsub at a 3.2 x 1.6 um well, the high level at 150 C falls to 1.45 V and the A-high leakage at 125 C grows from 0.23 pA to 43 pA.
      - serious
      - The study models that junction at the drawn well size and drops the variant unless it wins at every corner.
-     - Not built yet (the study's MP-body rows at 125 and 150 C).
+     - make study runs MP's body on VA with ddnwpsub at MP's drawn well (4.92 x 4.28 um) at every point. At tt 125 C, r = 20 and L(MN) = 10 um, VA with A high collapses to 0.06 V and the high level falls to 2.21 V (3.30 V with the body on VDDH), so the screen drops every MP-on-VA variant.
    * - R13
      - A second slice placed beside its pad's slice, over a filler and the next pad, puts that pad's p2c at slice x 69.83 to 70.12, under slot 70.
      - serious
@@ -136,7 +136,7 @@ After the first slice landed, its Metal2 was found over the pad pins' columns an
      - Inside MP's own well on VA, an ntap ring at VDDH would short VA to VDDH and bypass the header.
      - minor
      - A well on another net carries its own tie on that net, and any VDDH ring keeps NW.b1 and NBL.d from it.
-     - Not built yet. It applies only if the study picks MP's body on VA, and then lvs of that layout covers it.
+     - Not needed. The study dropped MP's body on VA (R12), so MP's well stays at VDDH with its VDDH ring.
    * - R15
      - OBS only over drawn metal leaves the Metal3 between the rails and the Metal1 over the stage open to the router. A wire 0.21 um beside Y for 10 um adds about 0.85 fF that no extraction sees.
      - minor

@@ -23,10 +23,14 @@ def millivolts(value):
     return "-" if value is None else f"{value * 1000:.0f}"
 
 
-def trip_cell(row):
+def trip_cell(row, bare=None):
+    """Rising / falling trip in mV. Where the sweep with the junctions did not start, the bare
+    sweep's trips are given with a b after them."""
     if row is None:
         return "not run"
     if row["status"] != "ok":
+        if row["status"].startswith("partial") and bare and bare["status"] == "ok":
+            return trip_cell(bare) + " b"
         return "fail" if row["status"].startswith("fail") else "no sweep"
     if not row["floor_resolved"]:
         return NOT_RESOLVED
@@ -58,16 +62,23 @@ def leak_cell(row, state):
 
 
 def grid(rows, corner, l_mn, cell, header_body="va", mp_body="vddh", junctions="isolbox",
-         ratios=RATIOS, temps=TEMPERATURES):
+         ratios=RATIOS, temps=TEMPERATURES, with_bare=False):
     table = index(rows, header_body=header_body, mp_body=mp_body, junctions=junctions)
-    body = [[f"{r:g}"] + [cell(table.get((corner, float(temp), float(r), float(l_mn)))) for temp in temps]
-            for r in ratios]
+    bare = index(rows, header_body=header_body, mp_body=mp_body, junctions="none")
+
+    def one(r, temp):
+        key = (corner, float(temp), float(r), float(l_mn))
+        return cell(table.get(key), bare.get(key)) if with_bare else cell(table.get(key))
+
+    body = [[f"{r:g}"] + [one(r, temp) for temp in temps] for r in ratios]
     return rst_table(["r", *map(temp_heading, temps)], body)
 
 
 def length_grid(rows, corner, temp, header_body="va", mp_body="vddh"):
     table = index(rows, header_body=header_body, mp_body=mp_body, junctions="isolbox")
-    body = [[f"{r:g}"] + [trip_cell(table.get((corner, float(temp), float(r), float(l_mn)))) for l_mn in MN_LENGTHS]
+    bare = index(rows, header_body=header_body, mp_body=mp_body, junctions="none")
+    body = [[f"{r:g}"] + [trip_cell(table.get((corner, float(temp), float(r), float(l_mn))),
+                                    bare.get((corner, float(temp), float(r), float(l_mn)))) for l_mn in MN_LENGTHS]
             for r in RATIOS]
     return rst_table(["r", *(f"L(MN) {l_mn:g} um" for l_mn in MN_LENGTHS)], body)
 
@@ -80,7 +91,7 @@ def dc_tables(rows, l_mn):
     parts = []
     for corner in CORNERS:
         parts.append(section(f"V_TRIP rising / falling (mV) at {corner}, L(MN) = {l_mn:g} um",
-                             grid(rows, corner, l_mn, trip_cell)))
+                             grid(rows, corner, l_mn, trip_cell, with_bare=True)))
     for corner in CORNERS:
         parts.append(section(f"High level (V) at {corner}, L(MN) = {l_mn:g} um", grid(rows, corner, l_mn, high_cell)))
     for corner in CORNERS:
