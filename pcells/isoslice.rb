@@ -526,11 +526,12 @@ module Isoslice
   end
 
   # DLS STAGE
-  # The stage sits between the feed-through channel and the right edge, beside its pin
-  # slots. MP (top) and MN (bottom) form a column next to the channel, each in its own tap
-  # ring, and MH lies in the isolated PWell to their right with its width along the slice.
-  # A and Y come straight down from the core edge on Metal2. VA is the one net that must
-  # cross the Y trunk, so it runs on Metal3 between the VDDL and VDDH rails.
+  # The stage sits beside its pin slots. MP is at the top of a column next to the channel,
+  # and MH lies in the isolated PWell to its right with its width along the slice. MN lies
+  # under MP with its gates vertical, so a long L runs left under the channel, and its drain
+  # sits right below MP's drain. A and Y come straight down from the core edge on Metal2.
+  # VA is the one net that must cross the Y trunk, so it runs on Metal3 between the VDDL
+  # and VDDH rails.
   module DlsStage
 
     module_function
@@ -577,12 +578,14 @@ module Isoslice
       space2 = t.rule('Mn_b')
 
       # COLUMN OUTLINE
-      # Both rings start one NWell enclosure right of the channel edge, so nothing of the
-      # stage lies under the channel.
-      column_left = t.up(Frame.channel(t)[1])
+      # MP's well starts at the channel edge. Only MN reaches into the channel, where it
+      # carries Metal1 and nothing above.
+      channel_right = Frame.channel(t)[1]
+      column_left = t.up(channel_right)
       ring_left = column_left + well_edge
       mp_body = body(t, 'p', params[:w_mp], params[:l_mp], 'top')
-      mn_body = body(t, 'n', params[:w_mn], params[:l_mn], 'bottom')
+      mn_body = body(t, 'n', params[:w_mn], params[:l_mn], 'top')
+      oxide_edge = [psd, t.rule('TGO_a')].max
 
       # PMOS IN ITS NWELL
       # At the top of the band, so VA leaves its source between the VDDL and VDDH rails.
@@ -599,20 +602,23 @@ module Isoslice
       canvas.box('NWell.drawing', mp_well.left, mp_well.bottom, mp_well.right, mp_well.top)
 
       # PULL-DOWN IN ITS PTAP RING
-      # Right under MP, which keeps the Y trunk short. The gate contact is below, so the
-      # drain meets Y at its top end and the source straps up to the ring.
-      mn_x = t.snap(ring_left + tw + margin - mn_body.left)
+      # Under MP with its drain column right below MP's drain, so one Metal2 riser joins the
+      # two drains. The gate contact is on top and the source straps down to the ring.
+      mn_columns = Mos.geometry(t, 'n', 'hv', params[:w_mn], params[:l_mn], 1)[:columns]
+      mn_x = t.snap(mp_drain.center.x - mn_columns.last)
       mn_y = t.snap(mp_well.bottom - well_space - tw - margin - mn_body.top)
       mn = Mos.draw(canvas.place(RBA::DCplxTrans.new(RBA::DVector.new(mn_x, mn_y))), 'n', 'hv',
-                    params[:w_mn], params[:l_mn], 1, 'bottom')
+                    params[:w_mn], params[:l_mn], 1, 'top')
       mn_source, mn_drain = mn[:columns]
-      mn_outline = mn_body.moved(mn_x, mn_y)
+      mn_bar = mn[:bar]
+      a_line = mp_ring[:centre].left
+      mn_outline = mn_body.moved(mn_x, mn_y) + RBA::DBox.new(a_line - pad / 2.0, mn_bar.bottom, a_line + pad / 2.0, mn_bar.top)
       mn_ring = Tap.ring(canvas, 'p', mn_outline.left - margin, mn_outline.bottom - margin,
                          mn_outline.right + margin, mn_outline.top + margin)
       mn_centre = mn_ring[:centre]
-      canvas.box('Metal1.drawing', mn_source.left, mn_source.bottom, mn_source.right, mn_centre.top)
-      mn_ring[:outer].bottom >= band_low + psd - 1e-9 or
-        raise "the MN ring reaches y #{mn_ring[:outer].bottom.round(3)}, under the #{band_low} um band"
+      canvas.box('Metal1.drawing', mn_source.left, mn_centre.bottom, mn_source.right, mn_source.top)
+      mn_ring[:outer].bottom >= band_low + oxide_edge - 1e-9 or
+        raise "the MN ring reaches y #{mn_ring[:outer].bottom.round(3)}, under the #{band_low} um band and its oxide edge"
 
       # HEADER IN THE ISOLATED PWELL
       # Its outer NWell reaches the top of the band, and its gate contacts face Y on the left.
@@ -624,12 +630,17 @@ module Isoslice
         raise "the isolated well ends at x #{iso[:well].right.round(3)}, past the side keep-out"
 
       # sources to the island ring, drains up to VDDH through the ntap ring
+      # A source between two drains (three or more fingers) runs right past the strip ends
+      # to the ring's side, because a strap up or down would cross a drain.
+      last = iso[:columns].size - 1
       iso[:columns].each_with_index do |strip, k|
         x = strip.left + d['strap'] / 2.0
-        if k.even?
+        if k.even? && (k.zero? || k == last)
           up = strip.center.y > island.center.y
           canvas.box('Metal1.drawing', x - d['strap'] / 2.0, up ? strip.top : island.bottom,
                      x + d['strap'] / 2.0, up ? island.top : strip.bottom)
+        elsif k.even?
+          canvas.box('Metal1.drawing', strip.left, strip.bottom, island.right, strip.top)
         else
           riser = strip.right - pad / 2.0
           Draw.via(canvas, riser, strip.center.y)
@@ -644,43 +655,49 @@ module Isoslice
       Draw.via(canvas, drop, mp_ring[:centre].top)
       Draw.wire(canvas, 'Metal2.drawing', drop, mp_ring[:centre].top, drop, vddh_y, m2)
       Draw.via2(canvas, drop, vddh_y)
-      [mn_centre.left, mn_centre.right].each do |x|
-        Draw.via(canvas, x, mn_centre.bottom)
-        Draw.wire(canvas, 'Metal2.drawing', x, mn_centre.bottom, x, vss_y, m2)
-        Draw.via2(canvas, x, vss_y)
-      end
+      # The MN ring drops to VSS from its right side only, because its left side lies under
+      # the channel.
+      vss_x = mn_centre.right
+      vss_x - pad / 2.0 >= channel_right - 1e-9 or
+        raise "the MN ring's VSS drop at x #{vss_x.round(3)} lies in the feed-through channel"
+      Draw.via(canvas, vss_x, mn_centre.bottom)
+      Draw.wire(canvas, 'Metal2.drawing', vss_x, mn_centre.bottom, vss_x, vss_y, m2)
+      Draw.via2(canvas, vss_x, vss_y)
 
       # Y
       _, y_pin_end = Frame.pin(canvas, 'Y', params[:y_slot], 'core')
-      mn_top = mn_drain.top - pad / 2.0
-      Draw.via(canvas, mn_drain.center.x, mn_top)
+      drain_x = mp_drain.center.x
+      mn_pad = mn_drain.bottom + pad / 2.0
+      Draw.via(canvas, drain_x, mn_pad)
       mp_pad = mp_drain.bottom + pad / 2.0
-      Draw.via(canvas, mp_drain.center.x, mp_pad)
+      Draw.via(canvas, drain_x, mp_pad)
       mp_jog = t.snap(mp_pad - pad / 2.0 - space2 - m2 / 2.0)
       gate = iso[:bar].center
       Draw.via(canvas, gate.x, gate.y)
-      [mn_drain.center.x, mp_drain.center.x].each do |x|
-        x < y_x - pad / 2.0 - space2 - m2 / 2.0 or raise "a drain at x #{x.round(3)} runs into the Y trunk at #{y_x}"
-      end
-      Draw.wire(canvas, 'Metal2.drawing', y_x, y_pin_end, y_x, mn_top, m2)
-      Draw.wire(canvas, 'Metal2.drawing', mn_drain.center.x, mn_top, y_x, mn_top, m2)
-      Draw.wire(canvas, 'Metal2.drawing', mp_drain.center.x, mp_pad, mp_drain.center.x, mp_jog, m2)
-      Draw.wire(canvas, 'Metal2.drawing', mp_drain.center.x, mp_jog, y_x, mp_jog, m2)
+      drain_x < y_x - pad / 2.0 - space2 - m2 / 2.0 or raise "a drain at x #{drain_x.round(3)} runs into the Y trunk at #{y_x}"
+      Draw.wire(canvas, 'Metal2.drawing', y_x, y_pin_end, y_x, [mp_jog, gate.y].min, m2)
+      Draw.wire(canvas, 'Metal2.drawing', drain_x, mn_pad, drain_x, mp_pad, m2)
+      Draw.wire(canvas, 'Metal2.drawing', drain_x, mp_jog, y_x, mp_jog, m2)
       Draw.wire(canvas, 'Metal2.drawing', y_x, gate.y, gate.x, gate.y, m2)
 
       # A
+      # MN's gate bar runs on Metal1 along its gate to the A line, so the via lands outside
+      # the channel whatever L(MN) is.
       _, a_pin_end = Frame.pin(canvas, 'A', params[:a_slot], 'core')
-      a_line = mp_ring[:centre].left
       a_jog = t.snap(vddh_y + pad / 2.0 + space2 + m2 / 2.0)
       mp_gate = mp[:bar].center
-      mn_gate = mn[:bar].center
+      a_line - pad / 2.0 >= channel_right - 1e-9 or
+        raise "the A line at x #{a_line.round(3)} lies in the feed-through channel"
+      a_line + pad / 2.0 + space2 <= drain_x - m2 / 2.0 + 1e-9 or
+        raise "the A line at x #{a_line.round(3)} runs into the drain riser at #{drain_x.round(3)}"
+      canvas.box('Metal1.drawing', [mn_bar.left, a_line - pad / 2.0].min, mn_bar.bottom,
+                 [mn_bar.right, a_line + pad / 2.0].max, mn_bar.top)
       Draw.via(canvas, mp_gate.x, mp_gate.y)
-      Draw.via(canvas, mn_gate.x, mn_gate.y)
+      Draw.via(canvas, a_line, mn_bar.center.y)
       Draw.wire(canvas, 'Metal2.drawing', a_x, a_pin_end, a_x, a_jog, m2)
       Draw.wire(canvas, 'Metal2.drawing', a_x, a_jog, a_line, a_jog, m2)
-      Draw.wire(canvas, 'Metal2.drawing', a_line, a_jog, a_line, mn_gate.y, m2)
+      Draw.wire(canvas, 'Metal2.drawing', a_line, a_jog, a_line, mn_bar.center.y, m2)
       Draw.wire(canvas, 'Metal2.drawing', a_line, mp_gate.y, mp_gate.x, mp_gate.y, m2)
-      Draw.wire(canvas, 'Metal2.drawing', a_line, mn_gate.y, mn_gate.x, mn_gate.y, m2)
 
       # VA
       # From MP's source up to Metal3 and across to the island ring's left side.
@@ -693,7 +710,8 @@ module Isoslice
       Draw.wire(canvas, 'Metal3.drawing', mp_source.center.x, va_y, island.left, va_y, d['signal_width'])
 
       # THICK OXIDE OVER THE DEVICES
-      canvas.box('ThickGateOx.drawing', mp_well.left, band_low, iso[:well].right, band_high)
+      oxide_left = [mp_well.left, mn_ring[:outer].left - t.rule('TGO_a')].min
+      canvas.box('ThickGateOx.drawing', oxide_left, band_low, iso[:well].right, band_high)
 
       Frame.check(cell, layout)
     end
@@ -845,11 +863,11 @@ module Isoslice
       super
       param(:w_mh, TypeDouble, 'MH width (um)', default: 6.0)
       param(:l_mh, TypeDouble, 'MH length (um)', default: 0.45)
-      param(:nf_mh, TypeInt, 'MH fingers', default: 2)
+      param(:nf_mh, TypeInt, 'MH fingers', default: 3)
       param(:w_mp, TypeDouble, 'MP width (um)', default: 0.30)
       param(:l_mp, TypeDouble, 'MP length (um)', default: 0.40)
       param(:w_mn, TypeDouble, 'MN width (um)', default: 0.30)
-      param(:l_mn, TypeDouble, 'MN length (um)', default: 2.00)
+      param(:l_mn, TypeDouble, 'MN length (um)', default: 10.00)
       param(:a_slot, TypeInt, 'A slot on the core edge', default: 0)
       param(:y_slot, TypeInt, 'Y slot on the core edge', default: 1)
     end

@@ -271,6 +271,35 @@ def test_metal1_in_channel_stays_under_obs(tmp_path):
     assert (obs_region(text, "Metal3") & db.Region(db.Box(20000, 0, 60000, HEIGHT))).is_empty()
 
 
+def test_pull_down_under_channel_edge(tmp_path):
+    layout, cell = new_slice()
+    metal1 = [(45000, 4000, 62000, 4300), (50000, 6000, 61000, 6400)]  # ring side and gate bar, into the channel
+    add_box(layout, cell, "Activ.drawing", 45000, 4000, 62000, 7000)
+    for box in metal1:
+        add_box(layout, cell, "Metal1.drawing", *box)
+    add_box(layout, cell, "NWell.drawing", 61000, 8000, 75000, 12000)
+    add_box(layout, cell, "Metal2.drawing", 60500, 2000, 60800, 12000)
+    add_pin(layout, cell, "Metal3", "VSS", 0, 1000, WIDTH, 3000)
+    add_pin(layout, cell, "Metal2", "A", 65750, 14120, 66250, HEIGHT)
+    text = write_lef(save(layout, tmp_path / "ls_test.gds"), tmp_path / "ls_test.lef", CHANNEL, pins=PINS)
+
+    channel = db.Region(db.Box(20000, 0, 60000, HEIGHT))
+    drawn = db.Region()
+    for box in metal1:
+        drawn.insert(db.Box(*box))
+    assert ((obs_region(text, "Metal1") & channel) ^ (drawn & channel)).is_empty()
+    assert (obs_region(text, "Metal2") & channel).is_empty()
+    assert (obs_region(text, "Metal3") & channel).is_empty()
+
+    pins = {"Metal2": db.Box(65750, 14120, 66250, HEIGHT), "Metal3": db.Box(0, 1000, WIDTH, 3000)}
+    for layer in ("Metal1", "Metal2", "Metal3"):
+        outside = db.Region(db.Box(60000, 2000, 75000, HEIGHT))
+        if layer in pins:
+            outside -= db.Region(pins[layer])
+        assert (outside - obs_region(text, layer)).is_empty(), layer
+        assert (obs_region(text, layer) - outside - channel).is_empty(), layer
+
+
 @pytest.mark.parametrize("box, kept", [
     ((15000, 4000, 25000, 10000), (15.0, 4.0, 20.0, 10.0)),
     ((55000, 4000, 65000, 10000), (60.0, 4.0, 65.0, 10.0)),

@@ -297,6 +297,37 @@ def test_slot_index(slot_runs, name, values, message):
     assert_outcome(slot_runs[name], message)
 
 
+
+# PULL-DOWN OF A SLICE
+# MN hangs below MP's well, so a wider MN reaches down towards the band edge, where the
+# oxide box must still enclose its ring by TGO.a.
+
+SLICE = {"w_mh": 6.0, "nf_mh": 3, "l_mn": 10.0}
+STAGES = [
+    ("slice_sizes", SLICE, None),
+    ("long_pull_down", SLICE | {"l_mn": 40.0}, None),
+    ("pull_down_at_band_edge", SLICE | {"w_mn": 1.43}, None),
+    ("pull_down_past_band_edge", SLICE | {"w_mn": 1.435}, "under the 3.0 um band and its oxide edge"),
+]
+
+
+@pytest.fixture(scope="module")
+def stage_runs(frame_file, tmp_path_factory):
+    snippet = SNIPPET.replace("pcell_declaration('mos_stack')", "pcell_declaration('ls_dls_inv')")
+    return run_snippets(tmp_path_factory.mktemp("stages"), snippet, STAGES, frame_file)
+
+
+@pytest.mark.parametrize("name, values, message", STAGES, ids=[case[0] for case in STAGES])
+def test_stage_limits(stage_runs, name, values, message):
+    assert_outcome(stage_runs[name], message)
+
+
+def test_pull_down_length_runs_along_the_slice(stage_runs):
+    returncode, stdout, stderr = stage_runs["slice_sizes"]
+    assert returncode == 0, stderr
+    assert "gates 0.4 2.0 2.0 2.0 10.0" in stdout
+
+
 # DRAWING CHOICES
 
 def copy_library(folder, choices):

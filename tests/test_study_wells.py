@@ -15,9 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT_FRAME = json.loads(frame.FRAME_FILE.read_text())
 NWELL = (31, 0)
 
-# the slice's well as drawn at W = 6.0 um, nf = 2
-SLICE_WELL = {"length_um": 9.84, "width_um": 8.08, "island_area_um2": 33.8, "island_perimeter_um": 23.52,
-              "buried_area_um2": 61.32, "buried_perimeter_um": 31.52}
+# the slice's well as drawn at W = 6.0 um, nf = 3
+SLICE_WELL = {"length_um": 8.84, "width_um": 8.91, "island_area_um2": 33.5808, "island_perimeter_um": 23.18,
+              "buried_area_um2": 60.7608, "buried_perimeter_um": 31.18}
 
 
 @pytest.fixture(scope="module")
@@ -77,13 +77,13 @@ def test_r1_is_one_minimum_finger(study):
                      "fits_slice": True}
 
 
-def test_r20_at_two_fingers_is_the_slice_well(study, slice_gds, table):
+def test_r20_at_three_fingers_is_the_slice_well(study, slice_gds, table):
     _, candidates, _ = study
-    two = next(found for found in candidates["20"] if found["nf_mh"] == 2)
+    three = next(found for found in candidates["20"] if found["nf_mh"] == 3)
     drawn = one_well(slice_gds, "ls_dls_inv_1", table)
-    assert drawn == SLICE_WELL
-    assert {key: two[key] for key in wells.MEASURES} == drawn
-    assert two["fits_slice"] is True
+    assert drawn == pytest.approx(SLICE_WELL)
+    assert {key: three[key] for key in wells.MEASURES} == drawn
+    assert three["fits_slice"] is True
 
 
 def test_r20_picks_three_fingers(study):
@@ -92,7 +92,9 @@ def test_r20_picks_three_fingers(study):
     assert entry["w_mh"] == 6.0
     assert entry["nf_mh"] == 3
     assert entry["buried_area_um2"] == pytest.approx(60.7608)
-    assert entry["buried_area_um2"] < SLICE_WELL["buried_area_um2"]
+    two = next(found for found in candidates["20"] if found["nf_mh"] == 2)
+    assert two["buried_area_um2"] == pytest.approx(61.32)
+    assert entry["buried_area_um2"] < two["buried_area_um2"]
     assert entry["width_um"] == pytest.approx(8.91)
     assert entry["fits_slice"] is True
     four = next(found for found in candidates["20"] if found["nf_mh"] == 4)

@@ -33,7 +33,7 @@ LEAK_FACTOR = 1.25
 
 # RISE
 RISE_CORNER, RISE_TEMP = "tt", 125
-STAGE = Sizes(20, 2.0)  # ls_dls_inv_1 as drawn
+STAGE = Sizes(20, 10.0)  # ls_dls_inv_1 as drawn
 LOAD = 5e-15  # F
 PHASE_BOUNDARY = 1.0  # V on Y between the MP-limited and the header-limited phase
 Y_STEP = 0.05
