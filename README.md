@@ -39,11 +39,11 @@ The other cells of the specification are listed in signoff/pending until they ar
 
 | device | model | W/L (um) | D | G | S | B |
 |---|---|---|---|---|---|---|
-| MH | sg13_hv_nmos | 6.00/0.45, drawn as two fingers of 3.00 | VDDH | Y | VA | VA (isolated PWell) |
+| MH | sg13_hv_nmos | 6.00/0.45, drawn as three fingers of 2.00 | VDDH | Y | VA | VA (isolated PWell) |
 | MP | sg13_hv_pmos | 0.30/0.40 | Y | A | VA | VDDH |
-| MN | sg13_hv_nmos | 0.30/2.00 | Y | A | VSS | VSS |
+| MN | sg13_hv_nmos | 0.30/10.00 | Y | A | VSS | VSS |
 
-The sizes are provisional until the V_TRIP study picks r = W(MH)/W(MN) and L(MN). MH sits in a PWell island over nBuLay, ringed by NWell at VDDH, with the island tied to VA. The schematic carries no isolbox device, because signoff's schematic reader refuses it and Magic extracts no well junctions. The junctions (VA to the VDDH NWell and nBuLay to the substrate) are therefore missing from the netlist that signoff simulates.
+L(MN) is 10 um because the V_TRIP study's DC sweeps put the falling trip at 0 V at ff 85 C with 2 um, so Y would never return high. W(MH) stays provisional within the study's range of r = 3 to 20, and the slice draws the top of it. MH sits in a PWell island over nBuLay, ringed by NWell at VDDH, with the island tied to VA. The schematic carries no isolbox device, because signoff's schematic reader refuses it and Magic extracts no well junctions. The junctions (VA to the VDDH NWell and nBuLay to the substrate) are therefore missing from the netlist that signoff simulates.
 
 | pin | edge | slot | x (um) | layer |
 |---|---|---|---|---|
@@ -52,21 +52,21 @@ The sizes are provisional until the V_TRIP study picks r = W(MH)/W(MN) and L(MN)
 | VSS | rail y 1.00 to 3.00 | | full width | Metal3 |
 | VDDH | rail y 12.12 to 14.12 | | full width | Metal3 |
 
-The VDDL rail (y 6.56 to 8.56) runs through as plain metal so a row of slices stays continuous. The stage sits right of the feed-through channel, next to its slots: MP over MN in a column from x 62.785 um, and MH in its isolated PWell from x 68.5 to 78.3 um. A and Y come straight down from their pins on Metal2. VA crosses the Y trunk on Metal3 between the VDDL and VDDH rails.
+The VDDL rail (y 6.56 to 8.56) runs through as plain metal so a row of slices stays continuous. The stage sits next to its slots at the right edge of the feed-through channel. MP is at the top of a column from x 62.785 um, and MH lies in its isolated PWell from x 68.325 to 77.165 um. MN lies under MP with its gate along the slice, so its length runs left under the channel (its ptap ring spans x 53.425 to 65.905 um and y 4.40 to 7.22 um). Under the channel MN carries Metal1 only. Its drain sits right below MP's drain, and one Metal2 riser joins the two. Its gate runs out on Metal1 to the A line just right of the channel edge, and its ring drops to VSS from its right side. A and Y come straight down from their pins on Metal2. VA crosses the Y trunk on Metal3 between the VDDL and VDDH rails.
 
 Wiring capacitance in signoff's extracted netlist, each capacitor counted at both of its nets:
 
-| net | first layout (a8e6c62) | relaid (f28b4af) |
-|---|---|---|
-| Y | 5.26 fF | 3.52 fF |
-| VA | 4.18 fF | 3.32 fF |
-| A | 3.60 fF | 2.66 fF |
+| net | first layout (a8e6c62) | relaid (f28b4af) | long MN, three fingers (30007c9) |
+|---|---|---|---|
+| Y | 5.26 fF | 3.52 fF | 3.96 fF |
+| VA | 4.18 fF | 3.32 fF | 3.65 fF |
+| A | 3.60 fF | 2.66 fF | 4.53 fF |
 
-Each column was made by building that commit, running `signoff extract signoff/isoslice.toml ls_dls_inv_1` and then `python -m isoslice.wiring build/extracted/ls_dls_inv_1.spice ls_dls_inv_1 Y va A`. Most of the first layout's Y wiring was the run from the devices to its pin on the pad edge. tests/test_wiring.py holds the Y-to-VDDL part of today's figure (0.56 fF) against a hand calculation from the drawn overlap and the Metal3-over-Metal2 coefficients of the kit's Magic rules (0.55 fF).
+Each column was made by building that commit, running `signoff extract signoff/isoslice.toml ls_dls_inv_1` and then `python -m isoslice.wiring build/extracted/ls_dls_inv_1.spice ls_dls_inv_1 Y va A`. Most of the first layout's Y wiring was the run from the devices to its pin on the pad edge. We also built 30007c9 at the old sizes (L(MN) = 2 um, two fingers), which gives 3.62, 3.29 and 2.47 fF. The new place of MN therefore costs 0.10 fF on Y, the third finger adds 0.34 fF on Y and 0.36 fF on VA, and the 10 um gate adds 2.06 fF on A, almost all of it to VSS. tests/test_wiring.py holds the Y-to-VDDL part of today's figure (0.61 fF) against a hand calculation from the drawn overlap and the Metal3-over-Metal2 coefficients of the kit's Magic rules (0.64 fF).
 
 ### Isolated header wells
 
-The V_TRIP study models MH's isolated PWell with the kit's isolbox at its drawn size, so every header width of the study needs its own well. The PCell `isolated_header` draws MH in its well with the same code as ls_dls_inv_1, and `python -m isoslice.study.wells OUT.json` builds it for every r of the study, with W(MN) = 0.30 um and L(MH) = 0.45 um from tech/slices.json. Every finger count whose finger width lies on the 0.005 um grid and at or above 0.30 um is drawn in one KLayout run and measured by isoslice/well.py. For each r we keep the count with the least nBuLay area among those whose outer NWell fits the 9.12 um front-end band, and fewer fingers win a tie. The kept blocks are written to build/study/wells/wells.gds, one cell per r, and every candidate is listed in build/study/wells/candidates.json. Each candidate is also built in the ls_dls_inv PCell with the slice's other parameters, and "fits the slice" says whether that build succeeded.
+The V_TRIP study models MH's isolated PWell with the kit's isolbox at its drawn size, so every header width of the study needs its own well. The PCell `isolated_header` draws MH in its well with the same code as ls_dls_inv_1, and `python -m isoslice.study.wells OUT.json` builds it for every r of the study, with W(MN) = 0.30 um and L(MH) = 0.45 um from tech/slices.json. Every finger count whose finger width lies on the 0.005 um grid and at or above 0.30 um is drawn in one KLayout run and measured by isoslice/well.py. For each r we keep the count with the least nBuLay area among those whose outer NWell fits the 9.12 um front-end band, and fewer fingers win a tie. The kept blocks are written to build/study/wells/wells.gds, one cell per r, and every candidate is listed in build/study/wells/candidates.json. Each candidate is also built in the ls_dls_inv PCell with the slice's other parameters, and "fits the slice" says whether that build succeeded. A build that succeeds has not been through drc or lvs, so we ran signoff's drc and lvs on the slice with L(MN) = 10 um at r = 3, 5, 7, 10, 14 and 20, each at the finger count of the table, and every one passed.
 
 | r | W(MH) (um) | nf | outer NWell (um) | island area (um2) | island perimeter (um) | nBuLay area (um2) | nBuLay perimeter (um) | fits the slice |
 |---|---|---|---|---|---|---|---|---|
@@ -82,7 +82,7 @@ The V_TRIP study models MH's isolated PWell with the kit's isolbox at its drawn 
 | 100 | 30.00 | 3 | 16.84 x 8.91 | 80.22 | 39.18 | 123.40 | 47.18 | no |
 | 200 | 60.00 | 3 | 26.84 x 8.91 | 138.52 | 59.18 | 201.70 | 67.18 | no |
 
-The outer NWell is given along the slice by across it. Each added finger makes the well 0.83 um taller, so no block of four or more fingers fits the band. At r = 20 three fingers take 60.76 um2 of nBuLay against the 61.32 um2 of the slice's two, and the slice has not been changed. From r = 50 up the well passes the 1.00 um side keep-out at every finger count that fits the band, so those headers cannot be built in this slice.
+The outer NWell is given along the slice by across it. Each added finger makes the well 0.83 um taller, so no block of four or more fingers fits the band. At r = 20 three fingers take 60.76 um2 of nBuLay against 61.32 um2 for two, and the slice draws three. From r = 50 up the well passes the 1.00 um side keep-out at every finger count that fits the band, so those headers cannot be built in this slice.
 
 MP's own NWell in ls_dls_inv_1 is 4.92 x 4.28 um (21.06 um2, 18.40 um perimeter). The study models an NWell on VA at that size with the kit's ddnwpsub diode.
 
