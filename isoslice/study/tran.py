@@ -1,0 +1,807 @@
+import bisect
+import math
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from isoslice.spice import OPTIONS
+from isoslice.study import netlist
+from isoslice.study.ngspice import SimulationError, error_lines, measures, read_table, run, temperatures
+from isoslice.study.points import CORNERS, Sizes, stretch
+
+ROOT = Path(__file__).resolve().parents[2]
+OUT = ROOT / "build" / "study" / "tran"
+
+# Whole wiring capacitance of Y and VA in the relaid ls_dls_inv_1, from the README wiring table
+# (signoff extract at commit 7ee75e0). The frame load puts each to VSS on every stage and nothing
+# on the output.
+FRAME_Y_WIRING = 3.52e-15  # F
+FRAME_VA_WIRING = 3.32e-15  # F
+
+EDGE = 100e-12  # s, 0 to 100 % of every input edge
+EDGE_START = 1e-9  # s
+SHORT_STEP = 0.5e-9  # s, maximum step of the short run
+SHORT_STEPS = 20000
+LONG_STEPS = 4000  # the long run's step is capped at tstop / LONG_STEPS
+HOLD_STEPS = 1000  # the history's step is capped at hold / HOLD_STEPS
+PRIOR_CYCLES = 3
+POWER_RAMP = 1e-6  # s, VDDH from 0 to its value
+PULSE = 20e-9  # s, glitch width between the 50 % points of A
+LANDING_TIME = 1e-6  # s after the edge
+SETTLED_TIME = 1e-3  # s after the glitch
+STEP_TOLERANCE = 2.0  # percent change with the step halved
+RAIL_MARGIN = 0.05  # V, a node outside the rails by more is a false operating point
+VA_HINT = 1.5  # V
+
+HOLDS = (1e-3, 1.0)  # s
+SHARE_LOADS = (5e-15, 10e-15, 15e-15, 20e-15, 30e-15)  # F
+RESERVOIRS = (0.0, 10e-15, 30e-15, 100e-15)  # F
+NOT_REACHED = "not reached by tstop"
+PAST = "past the level before the edge"
+TABLE = "wave.txt"
+
+# Long-run stop time after the edge, by temperature, so every long run has the same step count
+TSTOP = {150: 5e-3, 125: 20e-3, 85: 0.2, 27: 5.0, 0: 30.0, -40: 60.0}
+
+CELLS = {"inv": "ls_dls_inv_1", "buf": "ls_dls_buf_1"}
+STARTS = ("op", "periodic")
+
+
+class TranError(Exception):
+    pass
+
+
+# BENCH DESCRIPTION
+
+@dataclass(frozen=True)
+class Load:
+    output: float = 0.0  # F on the cell output
+    wiring: bool = False  # frame wiring on every stage's Y and VA
+
+    @property
+    def name(self):
+        parts = ([f"{self.output * 1e15:g}fF"] if self.output else []) + (["frame"] if self.wiring else [])
+        return "+".join(parts) or "none"
+
+    @property
+    def tag(self):
+        return self.name.replace("+", "_").replace(".", "p")
+
+
+FRAME = Load(wiring=True)
+
+
+def capacitive(farads):
+    return Load(output=farads)
+
+
+@dataclass(frozen=True)
+class Reservoir:
+    target: float  # F
+    w: float  # um
+    l: float  # um
+    simulated: float  # F at VA = 2 V, tt 27 C
+
+
+@dataclass(frozen=True, eq=False)
+class Bench:
+    cell: str
+    corner: str
+    temp: int
+    sizes: Sizes
+    header_body: str
+    mp_body: str
+    header_well: dict
+    mp_well: dict
+    load: Load
+    junctions: bool = True
+    reservoir: Reservoir = None
+
+    def __post_init__(self):
+        if self.cell not in CELLS:
+            raise TranError(f"cell must be one of {', '.join(CELLS)}, not {self.cell!r}")
+        if self.corner not in CORNERS:
+            raise TranError(f"unknown corner {self.corner!r}")
+
+    @property
+    def vddh(self):
+        return CORNERS[self.corner].vddh
+
+    @property
+    def vddl(self):
+        return CORNERS[self.corner].vddl
+
+    @property
+    def stages(self):
+        if self.cell == "inv":
+            return [("1", "a", "y", "va")]
+        return [("1", "a", "y1", "va1"), ("2", "y1", "y", "va2")]
+
+    @property
+    def nodes(self):
+        return [node for _, _, y, va in self.stages for node in (y, va)]
+
+    @property
+    def va_nodes(self):
+        return [va for *_, va in self.stages]
+
+    @property
+    def name(self):
+        temp = f"m{-self.temp}" if self.temp < 0 else f"{self.temp}"
+        name = (f"{self.cell}_{self.corner}_{temp}_h{self.header_body}_p{self.mp_body}_{self.sizes.tag}"
+                f"_{self.load.tag}_{'well' if self.junctions else 'bare'}")
+        if self.reservoir:
+            name += f"_cap{self.reservoir.target * 1e15:g}f"
+        return name
+
+    def row(self, kind):
+        if self.header_body == "va":
+            wells = "isolbox + MP NWell diode" if self.junctions else "none"
+        else:
+            wells = "MP NWell diode" if self.junctions else "none"
+        return {
+            "kind": kind, "cell": CELLS[self.cell], "netlist": "schematic", "junctions": wells,
+            "corner": self.corner, "temp_c": self.temp, "stretch": stretch(self.temp),
+            "vddh_v": self.vddh, "vddl_v": self.vddl, "r": self.sizes.r, "l_mn": self.sizes.l_mn,
+            "w_mh": self.sizes.w_mh, "header_body": self.header_body, "mp_body": self.mp_body,
+            "load": self.load.name, "reservoir_ff": self.reservoir.target * 1e15 if self.reservoir else 0.0,
+        }
+
+
+def long_stop(temp):
+    if temp not in TSTOP:
+        raise TranError(f"no long-run tstop for {temp} C")
+    return TSTOP[temp]
+
+
+# NETLIST
+
+def circuit(bench):
+    lines = [*netlist.models(bench.corner), *netlist.stage_subckt(bench.header_body, bench.mp_body), ""]
+    for index, a, y, va in bench.stages:
+        lines.append(netlist.stage_instance(f"S{index}", (a, y, va, "vddh", "0"), bench.sizes,
+                                            bench.header_body, bench.mp_body))
+        if bench.junctions:
+            lines += netlist.junctions(f"J{index}", va, "vddh", "0", bench.header_body, bench.mp_body,
+                                       bench.header_well, bench.mp_well)
+        if bench.reservoir:
+            lines.append(f"XR{index} 0 {va} 0 0 sg13_hv_nmos w={bench.reservoir.w:g}u"
+                         f" l={bench.reservoir.l:g}u ng=1")
+        if bench.load.wiring:
+            lines += [f"CWY{index} {y} 0 {FRAME_Y_WIRING:g}", f"CWA{index} {va} 0 {FRAME_VA_WIRING:g}"]
+    if bench.load.output:
+        lines.append(f"CL y 0 {bench.load.output:g}")
+    return lines
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.12g} {v:.12g}" for t, v in points) + ")"
+
+
+def vectors(bench):
+    return ["v(a)", "v(vddh)", *(f"v({node})" for node in bench.nodes)]
+
+
+def deck(bench, title, supply, source, initial, stop, step, uic=False):
+    lines = [f"* {title}", OPTIONS, *circuit(bench), f"Vdd vddh 0 {supply}", f"Vin a 0 {source}", *initial]
+    # wrdata keeps 9 digits by default, which merges nanosecond steps late in a run of seconds
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15", f"option temp={bench.temp}",
+               f"tran {step:.6g} {stop:.12g} 0 {step:.6g}" + (" uic" if uic else ""),
+               f"wrdata {TABLE} " + " ".join(vectors(bench)), ".endc"]
+    return "\n".join([*lines, *control, ".end"]) + "\n"
+
+
+def hints(bench):
+    return [".nodeset " + " ".join(f"v({va})={VA_HINT:g}" for va in bench.va_nodes)]
+
+
+def forced(state):
+    return [".ic " + " ".join(f"v({node})={value:.9g}" for node, value in state.items())]
+
+
+def input_levels(bench, edge):
+    """A's level before and after the edge that moves Y in the named direction."""
+    if edge not in ("rise", "fall"):
+        raise TranError(f"edge must be rise or fall, not {edge!r}")
+    a_falls = (edge == "rise") == (bench.cell == "inv")
+    return (bench.vddl, 0.0) if a_falls else (0.0, bench.vddl)
+
+
+def edge_deck(bench, edge, initial, stop, step):
+    before, after = input_levels(bench, edge)
+    source = pwl([(0, before), (EDGE_START, before), (EDGE_START + EDGE, after)])
+    return deck(bench, f"{CELLS[bench.cell]} {edge} edge", f"{bench.vddh:g}", source, initial, stop, step)
+
+
+def history_deck(bench, edge, hold, step, through=0.0):
+    """PRIOR_CYCLES full input cycles from the operating point, stopping where the measured edge
+    begins, or running on through that edge for the given time when through is set."""
+    before, after = input_levels(bench, edge)
+    points, level = [(0, before)], before
+    for k in range(2 * PRIOR_CYCLES):
+        start = EDGE_START + k * (EDGE + hold)
+        level = after if level == before else before
+        points += [(start, points[-1][1]), (start + EDGE, level)]
+    edge_start = EDGE_START + 2 * PRIOR_CYCLES * (EDGE + hold)
+    if through:
+        points += [(edge_start, before), (edge_start + EDGE, after)]
+    stop = edge_start + through
+    return deck(bench, f"{CELLS[bench.cell]} input history, {hold:g} s holds", f"{bench.vddh:g}",
+                pwl(points), hints(bench), stop, step), edge_start, stop
+
+
+def powerup_deck(bench, a_level, stop, step):
+    # Every node that no source drives starts at 0 V, the device-internal ones included under uic.
+    supply = pwl([(0, 0), (POWER_RAMP, bench.vddh)])
+    initial = [".ic " + " ".join(f"v({node})=0" for node in bench.nodes)]
+    return deck(bench, f"{CELLS[bench.cell]} power-up, A at {a_level:g} V", supply, f"{a_level:g}",
+                initial, stop, step, uic=True)
+
+
+def glitch_deck(bench, stop, step):
+    high = bench.vddl
+    source = pwl([(0, high), (EDGE_START, high), (EDGE_START + EDGE, 0),
+                  (EDGE_START + PULSE, 0), (EDGE_START + PULSE + EDGE, high)])
+    return deck(bench, f"{CELLS[bench.cell]} {PULSE * 1e9:g} ns low pulse on A", f"{bench.vddh:g}", source,
+                hints(bench), stop, step)
+
+
+# WAVEFORMS
+
+class WaveError(Exception):
+    pass
+
+
+def check_wave(times, values):
+    if len(times) != len(values) or len(times) < 2:
+        raise WaveError(f"a waveform needs two or more points, got {len(times)} and {len(values)}")
+    if not all(math.isfinite(value) for value in [*times, *values]):
+        raise WaveError("waveform holds a value that is not a number")
+    if any(b < a for a, b in zip(times, times[1:])):
+        raise WaveError("waveform time goes backwards")
+
+
+def crossing(times, values, level, direction, after=None):
+    """First time, not before after, at which values pass level going up ('rise') or down ('fall'),
+    interpolated. None when they do not pass it within the table."""
+    check_wave(times, values)
+    if direction not in ("rise", "fall"):
+        raise WaveError(f"direction must be rise or fall, not {direction!r}")
+    start = times[0] if after is None else after
+    for k in range(len(times) - 1):
+        if times[k + 1] < start or times[k + 1] == times[k]:
+            continue
+        before, next_value = values[k], values[k + 1]
+        passed = before < level <= next_value if direction == "rise" else before > level >= next_value
+        if passed:
+            point = times[k] + (level - before) / (next_value - before) * (times[k + 1] - times[k])
+            if point >= start:
+                return point
+    return None
+
+
+def value_at(times, values, when):
+    check_wave(times, values)
+    if not times[0] <= when <= times[-1]:
+        raise WaveError(f"{when:g} s lies outside the table ({times[0]:g} to {times[-1]:g} s)")
+    k = bisect.bisect_right(times, when) - 1
+    if k >= len(times) - 1 or times[k + 1] == times[k]:
+        return values[k]
+    return values[k] + (when - times[k]) / (times[k + 1] - times[k]) * (values[k + 1] - values[k])
+
+
+def settle(times, values, low, high, after):
+    """Time from which values stay within low..high to the end of the table, and not earlier than
+    after. None when the last value lies outside."""
+    check_wave(times, values)
+    if not low <= values[-1] <= high:
+        return None
+    k = len(values) - 1
+    while k > 0 and low <= values[k - 1] <= high:
+        k -= 1
+    if k == 0:
+        return max(times[0], after)
+    outside = values[k - 1]
+    level = low if outside < low else high
+    span = times[k] - times[k - 1]
+    point = times[k - 1] + ((level - outside) / (values[k] - outside) * span if span else 0.0)
+    return max(point, after)
+
+
+def minimum_after(times, values, after):
+    check_wave(times, values)
+    chosen = [value for t, value in zip(times, values) if t >= after]
+    if not chosen:
+        raise WaveError(f"no sample after {after:g} s")
+    return min(chosen)
+
+
+def figure(value):
+    return NOT_REACHED if value is None else value
+
+
+# RUNS
+
+def simulate(bench, folder, text, stop):
+    """One ngspice run and its table. Any error line, another temperature or a table that ends
+    short of the stop time fails the run."""
+    try:
+        log = run(folder, text)
+    except SimulationError as error:
+        written = Path(folder) / "ngspice.log"
+        lines = error_lines(written.read_text()) if written.is_file() else []
+        raise SimulationError(f"{error}: {lines[0]}" if lines else str(error)) from None
+    ran = temperatures(log)
+    if ran != [float(bench.temp)]:
+        raise SimulationError(f"ran at {ran} C, not {bench.temp} C")
+    return load_table(folder / TABLE, ["time", *vectors(bench)], stop)
+
+
+def load_table(path, columns, stop):
+    table = read_table(path, columns)
+    end = table["time"][-1]
+    if abs(end - stop) > 1e-6 * stop:
+        raise SimulationError(f"{Path(path).name} ends at {end:.6g} s, not {stop:.6g} s")
+    return table
+
+
+def check_rails(bench, table, when):
+    for node in bench.nodes:
+        value = value_at(table["time"], table[f"v({node})"], when)
+        if not -RAIL_MARGIN <= value <= bench.vddh + RAIL_MARGIN:
+            raise TranError(f"{node} at {value:.3g} V at the operating point, outside the rails")
+
+
+class Counter:
+    def __init__(self):
+        self.runs, self.points, self.started = 0, 0, time.monotonic()
+
+    def __call__(self, bench, folder, text, stop):
+        table = simulate(bench, folder, text, stop)
+        self.runs += 1
+        self.points += len(table["time"])
+        return table
+
+    def figures(self):
+        return {"runs": self.runs, "points": self.points, "seconds": round(time.monotonic() - self.started, 2)}
+
+
+def start_state(bench, folder, edge, start, hold, scale, count):
+    """Initial lines of the measured runs, and the last VA's level before each edge of that
+    direction in the history (periodic start only)."""
+    if start == "op":
+        return hints(bench), {}
+    if start != "periodic":
+        raise TranError(f"start must be one of {', '.join(STARTS)}, not {start!r}")
+    if not hold or hold <= 0:
+        raise TranError("a periodic start needs a positive hold")
+    text, _, stop = history_deck(bench, edge, hold, hold / HOLD_STEPS * scale)
+    table = count(bench, folder / "history", text, stop)
+    check_rails(bench, table, EDGE_START)
+    times, last_va = table["time"], table[f"v({bench.va_nodes[-1]})"]
+    cycles = [value_at(times, last_va, EDGE_START + 2 * k * (EDGE + hold)) for k in range(PRIOR_CYCLES)]
+    state = {node: table[f"v({node})"][-1] for node in bench.nodes}
+    return forced(state), {"va_cycles_v": " ".join(f"{value:.4g}" for value in [*cycles, last_va[-1]])}
+
+
+def edge_figures(bench, folder, edge, start, hold, scale, long_run, count):
+    initial, extra = start_state(bench, folder, edge, start, hold, scale, count)
+    short_stop = EDGE_START + EDGE + SHORT_STEPS * SHORT_STEP
+    short = count(bench, folder / "short", edge_deck(bench, edge, initial, short_stop, SHORT_STEP * scale),
+                  short_stop)
+    if start == "op":
+        check_rails(bench, short, EDGE_START)
+
+    before, after = input_levels(bench, edge)
+    a_edge = crossing(short["time"], short["v(a)"], bench.vddl / 2, "fall" if after < before else "rise")
+    if a_edge is None:
+        raise TranError("A does not cross VDDL/2 in the short run")
+    targets = {"t50": bench.vddh / 2, "t90": 0.9 * bench.vddh if edge == "rise" else 0.1 * bench.vddh}
+
+    values = {"edge": edge, "start": start, "hold_s": hold if start == "periodic" else None, **extra}
+    for node in ("y", *bench.va_nodes):
+        values[f"{node}_before_v"] = value_at(short["time"], short[f"v({node})"], EDGE_START)
+    values["y_1us_v"] = value_at(short["time"], short["v(y)"], a_edge + LANDING_TIME)
+    y_edge = value_at(short["time"], short["v(y)"], a_edge)
+    missing = []
+    for name, level in targets.items():
+        if (y_edge >= level) if edge == "rise" else (y_edge <= level):
+            values[f"{name}_s"], values[f"{name}_run"] = PAST, "short"
+            continue
+        found = crossing(short["time"], short["v(y)"], level, edge, a_edge)
+        values[f"{name}_s"], values[f"{name}_run"] = figure(None if found is None else found - a_edge), "short"
+        if found is None:
+            missing.append(name)
+    if not long_run:
+        return values | {"tstop_s": short_stop - EDGE_START}
+
+    if missing:
+        span = long_stop(bench.temp)
+        long_stop_time = EDGE_START + span
+        table = count(bench, folder / "long",
+                      edge_deck(bench, edge, initial, long_stop_time, span / LONG_STEPS * scale), long_stop_time)
+        long_edge = crossing(table["time"], table["v(a)"], bench.vddl / 2, "fall" if after < before else "rise")
+        if long_edge is None:
+            raise TranError("A does not cross VDDL/2 in the long run")
+        for name in missing:
+            found = crossing(table["time"], table["v(y)"], targets[name], edge, long_edge)
+            values[f"{name}_s"] = figure(None if found is None else found - long_edge)
+            values[f"{name}_run"] = "long"
+        values["y_end_v"] = table["v(y)"][-1]
+        values["tstop_s"] = span
+    return values
+
+
+# BENCHES
+
+def folder_of(out, bench, run_name, scale):
+    return Path(out) / bench.name / (run_name + ("" if scale == 1 else f"_step{scale:g}"))
+
+
+def guarded(bench, kind, work):
+    row = bench.row(kind)
+    count = Counter()
+    try:
+        row.update(work(count))
+        row["status"] = "ok"
+    except (SimulationError, TranError, WaveError, OSError) as error:
+        row["status"] = f"fail: {error}"
+    row.update(count.figures())
+    return row
+
+
+def delay(bench, out, edge, start, hold=None, scale=1.0):
+    """Rise or fall delay, 50 % and 90 %, timed from A crossing VDDL/2."""
+    run_name = f"delay_{edge}_{start}" + (f"_hold{hold:g}" if start == "periodic" and hold else "")
+    folder = folder_of(out, bench, run_name, scale)
+    row = guarded(bench, "delay", lambda count: edge_figures(bench, folder, edge, start, hold, scale, True, count))
+    return row | {"run": f"{bench.name}/{run_name}", "step_scale": scale}
+
+
+def landing(bench, out, start, hold=None, scale=1.0):
+    """Where the share lands the output, Y at LANDING_TIME after a rising output edge."""
+    run_name = f"landing_{start}" + (f"_hold{hold:g}" if start == "periodic" and hold else "")
+    folder = folder_of(out, bench, run_name, scale)
+    row = guarded(bench, "landing", lambda count: edge_figures(bench, folder, "rise", start, hold, scale, False,
+                                                                 count))
+    if row["status"] == "ok":
+        row["below_half"] = row["y_1us_v"] < bench.vddh / 2
+    return row | {"run": f"{bench.name}/{run_name}", "step_scale": scale}
+
+
+def powerup(bench, out, a_level, scale=1.0):
+    """Time-to-valid after VDDH ramps up with every node at 0 V and A held."""
+    run_name = f"powerup_a{a_level:g}".replace(".", "p")
+    folder = folder_of(out, bench, run_name, scale)
+
+    def work(count):
+        span = long_stop(bench.temp)
+        table = count(bench, folder, powerup_deck(bench, a_level, span, span / LONG_STEPS * scale), span)
+        good = crossing(table["time"], table["v(vddh)"], 0.9 * bench.vddh, "rise")
+        if good is None:
+            raise TranError("VDDH does not reach 90 %")
+        y_high = (a_level < bench.vddl / 2) == (bench.cell == "inv")
+        low, high = (0.9 * bench.vddh, math.inf) if y_high else (-math.inf, 0.1 * bench.vddh)
+        valid = settle(table["time"], table["v(y)"], low, high, good)
+        values = {"start": "power-up", "edge": f"VDDH ramp {POWER_RAMP * 1e6:g} us", "a_v": a_level,
+                  "final": "high" if y_high else "low",
+                  "valid_s": figure(None if valid is None else valid - good), "tstop_s": span,
+                  "y_end_v": table["v(y)"][-1]}
+        for va in bench.va_nodes:
+            values[f"{va}_end_v"] = table[f"v({va})"][-1]
+        return values
+
+    row = guarded(bench, "power-up", work)
+    return row | {"run": f"{bench.name}/{run_name}", "step_scale": scale}
+
+
+def glitch(bench, out, scale=1.0):
+    """A held high pulses low for PULSE; Y's dip, its level afterwards and its recovery above 90 %."""
+    run_name = "glitch"
+    folder = folder_of(out, bench, run_name, scale)
+
+    def work(count):
+        short_stop = EDGE_START + PULSE + EDGE + SHORT_STEPS * SHORT_STEP
+        short = count(bench, folder / "short", glitch_deck(bench, short_stop, SHORT_STEP * scale), short_stop)
+        check_rails(bench, short, EDGE_START)
+        span = long_stop(bench.temp)
+        if span <= SETTLED_TIME:
+            raise TranError(f"long run of {span:g} s ends before Y is read at {SETTLED_TIME:g} s")
+        long_stop_time = EDGE_START + span
+        table = count(bench, folder / "long", glitch_deck(bench, long_stop_time, span / LONG_STEPS * scale),
+                      long_stop_time)
+
+        ends = []
+        for wave in (short, table):
+            end = crossing(wave["time"], wave["v(a)"], bench.vddl / 2, "rise")
+            if end is None:
+                raise TranError("A does not return above VDDL/2")
+            ends.append(end)
+        high = (0.9 * bench.vddh, math.inf)
+        quick = settle(short["time"], short["v(y)"], *high, ends[0])
+        slow = settle(table["time"], table["v(y)"], *high, ends[1])
+        if slow is None:
+            recovery = None
+        elif quick is not None and slow <= short_stop:
+            recovery = quick - ends[0]
+        else:
+            recovery = slow - ends[1]
+        return {"start": "op", "edge": f"{PULSE * 1e9:g} ns low pulse",
+                "y_min_v": minimum_after(short["time"], short["v(y)"], EDGE_START),
+                "y_1us_v": value_at(short["time"], short["v(y)"], ends[0] + LANDING_TIME),
+                "y_1ms_v": value_at(table["time"], table["v(y)"], ends[1] + SETTLED_TIME),
+                "recovery_s": figure(recovery), "tstop_s": span}
+
+    row = guarded(bench, "glitch", work)
+    return row | {"run": f"{bench.name}/{run_name}", "step_scale": scale}
+
+
+# RESTART CHECK
+
+RESTART_TOLERANCE = 1e-3  # V
+RESTART_TIMES = (0.0, 1e-7, 1e-6, 1e-5, 1e-4)  # s after the edge starts, and every hold up to two
+
+
+def largest_difference(first, second, nodes, offsets, times):
+    """Largest difference of any node between two tables, each read at its own offset plus every
+    time. Returns (volts, node, time)."""
+    worst = None
+    for node in nodes:
+        for when in times:
+            a = value_at(first["time"], first[f"v({node})"], offsets[0] + when)
+            b = value_at(second["time"], second[f"v({node})"], offsets[1] + when)
+            if worst is None or abs(a - b) > worst[0]:
+                worst = (abs(a - b), node, when)
+    if worst is None:
+        raise TranError("no node or time to compare")
+    return worst
+
+
+def restart_check(bench, out, edge, hold):
+    """The periodic start restarts from the node voltages at the end of the history. This runs the
+    history on through the measured edge and compares it with the restarted run at the same step."""
+    folder = Path(out) / bench.name / f"restart_{edge}_hold{hold:g}"
+    step = hold / HOLD_STEPS
+
+    def work(count):
+        text, edge_start, stop = history_deck(bench, edge, hold, step, through=2 * hold)
+        whole = count(bench, folder / "whole", text, stop)
+        initial, _ = start_state(bench, folder, edge, "periodic", hold, 1.0, count)
+        restart_stop = EDGE_START + 2 * hold
+        again = count(bench, folder / "restart", edge_deck(bench, edge, initial, restart_stop, step), restart_stop)
+        times = [*RESTART_TIMES, hold, 2 * hold]
+        volts, node, when = largest_difference(whole, again, bench.nodes, (edge_start, EDGE_START), times)
+        if volts > RESTART_TOLERANCE:
+            raise TranError(f"{node} differs by {volts:.3g} V at {when:g} s after the restart")
+        return {"edge": edge, "start": "periodic", "hold_s": hold, "difference_v": volts, "worst_node": node,
+                "worst_time_s": when}
+
+    row = guarded(bench, "restart", work)
+    return row | {"run": f"{bench.name}/restart_{edge}_hold{hold:g}", "step_scale": 1.0}
+
+
+# STEP CHECK
+
+TIME_FIGURES = ("t50_s", "t90_s", "valid_s", "recovery_s")
+LEVEL_FIGURES = ("y_1us_v", "y_1ms_v", "y_min_v")
+
+
+def compare_step(row, halved, vddh):
+    """Change of each figure with the step halved, in percent of the figure for times and of VDDH
+    for levels. A change above STEP_TOLERANCE, or a figure that is a number in one run only, is
+    flagged."""
+    if row["status"] != "ok" or halved["status"] != "ok":
+        return {"step_check": f"fail: {row['status'] if row['status'] != 'ok' else halved['status']}"}
+    result, flags = {}, []
+    for name in (*TIME_FIGURES, *LEVEL_FIGURES):
+        if name not in row:
+            continue
+        first, second = row[name], halved.get(name)
+        result[f"{name}_halved"] = second
+        if isinstance(first, str) and first == second:
+            continue
+        if not all(isinstance(value, (int, float)) for value in (first, second)):
+            flags.append(f"{name} is {first} against {second} with the step halved")
+            continue
+        scale = vddh if name in LEVEL_FIGURES else abs(first)
+        change = 100 * (second - first) / scale if scale else (0.0 if second == first else math.inf)
+        result[f"{name}_change_pct"] = change
+        if abs(change) > STEP_TOLERANCE:
+            flags.append(f"{name} moved {change:+.2f} %")
+    result["step_check"] = "; ".join(flags) if flags else "ok"
+    return result
+
+
+def with_step_check(function, bench, *args):
+    row = function(bench, *args)
+    halved = function(bench, *args, scale=0.5)
+    spent = {f"{name}_halved": halved[name] for name in ("runs", "points", "seconds")}
+    return row | compare_step(row, halved, bench.vddh) | spent
+
+
+# SHARE FLOOR
+
+def share_floor(rows):
+    """For each corner, the highest temperature at which the share lands Y under VDDH/2, the
+    temperature below which the share gives nothing. None when Y lands above it at every
+    temperature run. Every row of a corner must be a landing row of one load, start and hold."""
+    cases, levels = {}, {}
+    for row in rows:
+        corner, temp = row.get("corner"), row.get("temp_c")
+        if row.get("kind") != "landing":
+            raise TranError(f"row {row.get('run')} is not a landing row")
+        if row.get("status") != "ok":
+            raise TranError(f"landing row {row.get('run')} did not run: {row.get('status')}")
+        level, vddh = row.get("y_1us_v"), row.get("vddh_v")
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (level, vddh, temp)):
+            raise TranError(f"landing row {row.get('run')} has no number for its level, VDDH or temperature")
+        case = (row.get("load"), row.get("start"), row.get("hold_s"), row.get("reservoir_ff"))
+        if cases.setdefault(corner, case) != case:
+            raise TranError(f"corner {corner} mixes landing cases {cases[corner]} and {case}")
+        if temp in levels.setdefault(corner, {}):
+            raise TranError(f"corner {corner} has two landing rows at {temp} C")
+        levels[corner][temp] = level < vddh / 2
+    return {corner: max((temp for temp, under in found.items() if under), default=None)
+            for corner, found in levels.items()}
+
+
+# VA RESERVOIR
+
+CAP_FREQUENCY = 1e6  # Hz
+CAP_BIAS = 2.0  # V on the gate
+CAP_REFERENCES = (2.0, 8.0)  # um, sides of the square devices the fit uses
+GRID = 0.005  # um
+
+
+def capacitance_deck(sides, bias=CAP_BIAS):
+    """Square sg13_hv_nmos capacitors, gate on its own source at bias, the rest on VSS, tt 27 C."""
+    lines = ["* gate capacitance of square sg13_hv_nmos devices", OPTIONS, *netlist.models("tt")]
+    for k, (w, l) in enumerate(sides):
+        lines += [f"VG{k} g{k} 0 dc {bias:g} ac 1", f"XC{k} 0 g{k} 0 0 sg13_hv_nmos w={w:g}u l={l:g}u ng=1"]
+    control = [".control", "option temp=27", f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}"]
+    for k in range(len(sides)):
+        control += [f"let cap{k} = -imag(i(vg{k}))/(2*pi*{CAP_FREQUENCY:g})", f"print cap{k}"]
+    control.append("op")
+    for k in range(len(sides)):
+        control += [f"let leak{k} = -i(vg{k})", f"print leak{k}"]
+    return "\n".join([*lines, *control, ".endc", ".end"]) + "\n"
+
+
+def gate_capacitances(folder, sides, bias=CAP_BIAS):
+    """Gate capacitance and DC gate current of each device at bias."""
+    return parse_capacitances(run(folder, capacitance_deck(sides, bias)), len(sides))
+
+
+def parse_capacitances(log, count):
+    found = measures(log, [f"cap{k}" for k in range(count)] + [f"leak{k}" for k in range(count)])
+    capacitances = [found[f"cap{k}"] for k in range(count)]
+    if not all(value > 0 for value in capacitances):
+        raise SimulationError(f"gate capacitance not positive: {capacitances}")
+    return capacitances, [found[f"leak{k}"] for k in range(count)]
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def size_reservoirs(out, targets=RESERVOIRS):
+    """W = L of an sg13_hv_nmos whose simulated gate capacitance at VA = 2 V meets each target, from
+    a fit C = a s^2 + b s over two reference devices, then checked by a run at the chosen sizes."""
+    folder = Path(out) / "reservoir"
+    found, _ = gate_capacitances(folder / "fit", [(side, side) for side in CAP_REFERENCES])
+    (s1, s2), (c1, c2) = CAP_REFERENCES, found
+    a = (c2 / s2 - c1 / s1) / (s2 - s1)
+    b = c1 / s1 - a * s1
+    if a <= 0:
+        raise TranError(f"gate capacitance does not grow with area ({c1:g} F, {c2:g} F)")
+
+    drawn = [target for target in targets if target]
+    sides = [snap((-b + math.sqrt(b * b + 4 * a * target)) / (2 * a)) for target in drawn]
+    checked = {}
+    for bias in (1.0, CAP_BIAS, 3.0):
+        if drawn:
+            checked[bias] = gate_capacitances(folder / f"check_{bias:g}v", [(s, s) for s in sides], bias)
+
+    reservoirs, rows = {}, []
+    for target in targets:
+        if not target:
+            reservoirs[target] = None
+            rows.append({"kind": "reservoir", "target_ff": 0.0, "status": "ok"})
+            continue
+        k = drawn.index(target)
+        simulated = checked[CAP_BIAS][0][k]
+        reservoirs[target] = Reservoir(target, sides[k], sides[k], simulated)
+        rows.append({"kind": "reservoir", "target_ff": target * 1e15, "w_um": sides[k], "l_um": sides[k],
+                     "c_2v_ff": simulated * 1e15, "error_pct": 100 * (simulated - target) / target,
+                     "c_1v_ff": checked[1.0][0][k] * 1e15, "c_3v_ff": checked[3.0][0][k] * 1e15,
+                     "gate_current_2v_a": checked[CAP_BIAS][1][k], "status": "ok"})
+    return reservoirs, rows
+
+
+# SMOKE RUN
+
+WORKERS = 3
+SMOKE_SIZES = Sizes(20, 2.0)
+
+# The isolated PWell and MP's NWell of the relaid ls_dls_inv_1, measured on its built GDS
+SMOKE_HEADER_WELL = {"length_um": 9.84, "width_um": 8.08, "island_area_um2": 33.8, "island_perimeter_um": 23.52,
+                     "buried_area_um2": 61.32, "buried_perimeter_um": 31.52}
+SMOKE_MP_WELL = {"length_um": 4.92, "width_um": 4.28, "area_um2": 21.0576, "perimeter_um": 18.4}
+
+
+def smoke_bench(cell, load, junctions=True, reservoir=None):
+    return Bench(cell, "tt", 27, SMOKE_SIZES, "va", "vddh", SMOKE_HEADER_WELL, SMOKE_MP_WELL, load,
+                 junctions, reservoir)
+
+
+def smoke_jobs(reservoirs):
+    five = capacitive(5e-15)
+    with_cap = smoke_bench("buf", five, reservoir=reservoirs[30e-15])
+    return [
+        (with_step_check, delay, smoke_bench("inv", five), "rise", "op"),
+        (delay, smoke_bench("inv", five, junctions=False), "rise", "op"),
+        (with_step_check, delay, smoke_bench("buf", FRAME), "rise", "periodic", 1e-3),
+        (with_step_check, powerup, smoke_bench("inv", five), 0.0),
+        (powerup, smoke_bench("inv", five), 1.2),
+        (with_step_check, landing, smoke_bench("buf", capacitive(15e-15)), "op"),
+        (with_step_check, glitch, smoke_bench("buf", five)),
+        (delay, with_cap, "rise", "op"),
+        (landing, with_cap, "periodic", 1e-3),
+        (restart_check, smoke_bench("buf", five), "rise", 1e-3),
+    ]
+
+
+def smoke_job(job, out):
+    first, *rest = job
+    if first is with_step_check:
+        function, bench, *arguments = rest
+        return with_step_check(function, bench, out, *arguments)
+    bench, *arguments = rest
+    return first(bench, out, *arguments)
+
+
+def show(row):
+    shown = []
+    for key, value in row.items():
+        if isinstance(value, float):
+            value = f"{value:.4g}"
+        shown.append(f"{key}={value}")
+    return "  ".join(shown)
+
+
+def smoke(out=OUT):
+    started = time.monotonic()
+    reservoirs, rows = size_reservoirs(out)
+    sized = time.monotonic() - started
+    jobs = smoke_jobs(reservoirs)
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        rows += list(pool.map(smoke_job, jobs, [out] * len(jobs)))
+    for row in rows:
+        print(show(row))
+
+    print(f"reservoir sizing: {sized:.2f} s")
+    for row in rows:
+        if "seconds" in row:
+            halved = row.get("seconds_halved")
+            print(f"{row['kind']} {row['run']}: {row['seconds']:.2f} s, {row['runs']} run(s)"
+                  + (f", {halved:.2f} s with the step halved" if halved is not None else ""))
+    print(f"wall time with {WORKERS} workers: {time.monotonic() - started:.1f} s")
+    failed = [row for row in rows if row["status"] != "ok" or row.get("step_check", "ok").startswith("fail")]
+    return 1 if failed else 0
+
+
+def main(argv):
+    if argv[1:] != ["--smoke"]:
+        print("usage: python -m isoslice.study.tran --smoke", file=sys.stderr)
+        return 2
+    try:
+        return smoke()
+    except (SimulationError, TranError, OSError) as error:
+        print(f"tran: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
