@@ -506,3 +506,13 @@ def test_restart_check_limit(monkeypatch, tmp_path, offset, fails):
     })
     row = tran.restart_check(subject, tmp_path, "rise", hold)
     assert row["status"].startswith("fail: va differs") if fails else row["status"] == "ok"
+
+
+# LISTED MISS
+
+@pytest.mark.xfail(strict=True, reason="the kit's doutcaparea_mod (inside ddnwpsub and the isolbox) has vj = 0.3357 V "
+                   "with tlevc = 0, and its scaled junction potential reaches zero between 130 and 135 C, so every "
+                   "transient with the well junctions stops at its first step at 150 C")
+def test_stretch_transient_with_the_junctions_runs(tmp_path):
+    row = tran.powerup(bench(temp=150), tmp_path, 0.0)
+    assert row["status"] == "ok", row["status"]
