@@ -194,6 +194,14 @@ def test_bad_capacitance_log_refused(old, new, message):
         tran.parse_capacitances(CAPACITANCE_LOG.replace(old, new), 2)
 
 
+def test_transient_fallback_for_the_operating_point_refused(monkeypatch, tmp_path):
+    log = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n" \
+          "Doing analysis at TEMP = 27.000000 and TNOM = 27\n"
+    monkeypatch.setattr(tran, "run", lambda folder, text: log)
+    with pytest.raises(SimulationError, match="transient fallback"):
+        tran.simulate(bench(), tmp_path, "deck", 1e-6)
+
+
 def test_simulation_at_another_temperature_refused(monkeypatch, tmp_path):
     monkeypatch.setattr(tran, "run", lambda folder, text: "Doing analysis at TEMP = 125.000000 and TNOM = 27\n")
     with pytest.raises(SimulationError, match="not 27 C"):
@@ -205,11 +213,12 @@ def test_simulation_at_another_temperature_refused(monkeypatch, tmp_path):
 def every_deck(subject):
     state = {node: 1.0 for node in subject.nodes}
     return [
-        tran.edge_deck(subject, "rise", tran.hints(subject), 1e-5, 0.5e-9),
+        tran.op_deck(subject, 1.2),
+        tran.held_deck(subject, 1.2, tran.forced(state), 5.0, 1.25e-3),
         tran.edge_deck(subject, "fall", tran.forced(state), 1e-5, 0.5e-9),
-        tran.history_deck(subject, "rise", 1e-3, 1e-6)[0],
+        tran.history_deck(subject, "rise", 1e-3, tran.forced(state), 1e-6)[0],
         tran.powerup_deck(subject, 0.0, 5.0, 1.25e-3),
-        tran.glitch_deck(subject, 5.0, 1.25e-3),
+        tran.glitch_deck(subject, tran.forced(state), 5.0, 1.25e-3),
     ]
 
 
@@ -220,6 +229,8 @@ def test_every_deck_has_gmin_and_the_junctions_when_asked(cell, junctions):
     stages = len(subject.stages)
     for text in every_deck(subject):
         assert has_gmin(text)
+        lines = text.splitlines()
+        assert (tran.OP_TOLERANCE if "\nop\n" in text else ".option reltol=0.0001") in lines
         lines = text.splitlines()
         isolboxes = [line for line in lines if line.startswith("XJ") and " isolbox " in line]
         diodes = [line for line in lines if line.startswith("XJ") and " ddnwpsub " in line]
@@ -273,14 +284,14 @@ def test_powerup_starts_every_node_at_zero():
 
 def test_history_toggles_three_cycles_and_stops_at_the_edge():
     subject = bench("buf")
-    text, edge_start, stop = tran.history_deck(subject, "rise", 1e-3, 1e-6)
+    text, edge_start, stop = tran.history_deck(subject, "rise", 1e-3, [], 1e-6)
     source = next(line for line in text.splitlines() if line.startswith("Vin"))
     numbers = [float(value) for value in source[source.index("(") + 1:-1].split()]
     levels = numbers[1::2]
     assert levels[0] == levels[-1] == 0.0
     assert sum(1 for a, b in zip(levels, levels[1:]) if a != b) == 2 * tran.PRIOR_CYCLES
     assert edge_start == stop == pytest.approx(tran.EDGE_START + 6 * (tran.EDGE + 1e-3))
-    _, edge_start, stop = tran.history_deck(subject, "rise", 1e-3, 1e-6, through=2e-3)
+    _, edge_start, stop = tran.history_deck(subject, "rise", 1e-3, [], 1e-6, through=2e-3)
     assert stop == pytest.approx(edge_start + 2e-3)
 
 
@@ -309,17 +320,33 @@ def table(times, **waves):
     return {"time": times, **{f"v({name})": values for name, values in waves.items()}}
 
 
-def fake_runs(monkeypatch, tables):
-    """Replaces ngspice: each run folder's last name picks its synthetic table."""
+def settled(stop, state=None):
+    state = state or {"y": 0.0, "va": 1.7}
+    return table([0.0, stop], a=[1.2, 1.2], vddh=[3.3, 3.3], **{node: [v, v] for node, v in state.items()})
+
+
+def fake_runs(monkeypatch, tables, state=None, retry=None):
+    """Replaces ngspice: each run folder's last name picks its synthetic table, and every operating
+    point is state, or retry when solved from hints by logic state. A settle run that is not named
+    holds the state."""
     calls = []
+    solved = [state or {"y": 0.0, "va": 1.7}]
 
     def simulate(subject, folder, text, stop):
         calls.append(folder.name)
+        if folder.name == "settle" and "settle" not in tables:
+            return settled(stop, solved[-1])
         if folder.name not in tables:
             raise SimulationError(f"no run {folder.name}")
         return tables[folder.name]
 
+    def solve(subject, folder, level, by_logic=False):
+        calls.append("op by logic" if by_logic else "op")
+        solved.append(dict(retry if by_logic and retry else solved[0]))
+        return dict(solved[-1])
+
     monkeypatch.setattr(tran, "simulate", simulate)
+    monkeypatch.setattr(tran, "solve", solve)
     return calls
 
 
@@ -336,7 +363,7 @@ def test_delay_takes_the_long_run_when_the_short_one_ends_low(monkeypatch, tmp_p
         "long": edge_table(tran.EDGE_START + 5.0, [0.0, 0.0, 1.0, 2.0]),
     })
     row = tran.delay(bench(), tmp_path, "rise", "op")
-    assert calls == ["short", "long"]
+    assert calls == ["op", "settle", "short", "long"]
     assert row["status"] == "ok"
     assert row["t50_run"] == row["t90_run"] == "long"
     assert row["t50_s"] == pytest.approx(tran.EDGE_START + tran.EDGE + 0.65 * 5.0 - a_edge, rel=1e-6)
@@ -347,7 +374,7 @@ def test_delay_from_the_short_run_alone(monkeypatch, tmp_path):
     short_stop = tran.EDGE_START + tran.EDGE + tran.SHORT_STEPS * tran.SHORT_STEP
     calls = fake_runs(monkeypatch, {"short": edge_table(short_stop, [0.0, 0.0, 1.0, 3.3])})
     row = tran.delay(bench(), tmp_path, "rise", "op")
-    assert calls == ["short"]
+    assert calls == ["op", "settle", "short"]
     assert row["t50_run"] == row["t90_run"] == "short"
     assert 0 < row["t50_s"] < row["t90_s"] < short_stop
 
@@ -356,7 +383,7 @@ def test_edge_with_the_output_already_past_both_levels(monkeypatch, tmp_path):
     short_stop = tran.EDGE_START + tran.EDGE + tran.SHORT_STEPS * tran.SHORT_STEP
     calls = fake_runs(monkeypatch, {"short": edge_table(short_stop, [0.2, 0.2, 0.1, 0.0], a=(0.0, 0.0, 1.2, 1.2))})
     row = tran.delay(bench(), tmp_path, "fall", "op")
-    assert calls == ["short"]
+    assert calls == ["op", "settle", "short"]
     assert row["t50_s"] == row["t90_s"] == tran.PAST
     assert row["y_before_v"] == 0.2
 
@@ -385,13 +412,43 @@ def test_ngspice_error_line_reaches_the_row(monkeypatch, tmp_path):
 
 
 def test_false_operating_point_fails_the_row(monkeypatch, tmp_path):
-    short_stop = tran.EDGE_START + tran.EDGE + tran.SHORT_STEPS * tran.SHORT_STEP
-    wave = edge_table(short_stop, [0.0, 0.0, 1.0, 3.3])
-    wave["v(va)"] = [-1.9] * 4
-    fake_runs(monkeypatch, {"short": wave})
+    calls = fake_runs(monkeypatch, {}, state={"y": 0.0, "va": -1.9})
     row = tran.delay(bench(), tmp_path, "rise", "op")
-    assert row["status"].startswith("fail: va at -1.9 V")
+    assert calls == ["op", "op by logic"]
+    assert row["status"] == ("fail: va at -1.9 V at the operating point, outside the rails, and from hints by "
+                             "logic state va at -1.9 V")
     assert "t50_s" not in row
+
+
+def test_false_operating_point_solved_again_from_the_logic_state(monkeypatch, tmp_path):
+    short_stop = tran.EDGE_START + tran.EDGE + tran.SHORT_STEPS * tran.SHORT_STEP
+    calls = fake_runs(monkeypatch, {"short": edge_table(short_stop, [0.0, 0.0, 1.0, 3.3])},
+                      state={"y": 0.0, "va": -1.2}, retry={"y": 0.0, "va": 1.7})
+    row = tran.delay(bench(), tmp_path, "rise", "op")
+    assert calls == ["op", "op by logic", "settle", "short"]
+    assert row["status"] == "ok"
+
+
+@pytest.mark.parametrize("cell, level, expected", [
+    ("inv", 1.2, ".nodeset v(va)=1.7"), ("inv", 0.0, ".nodeset v(va)=3.1"),
+    ("buf", 1.2, ".nodeset v(va1)=1.7 v(va2)=3.1"), ("buf", 0.0, ".nodeset v(va1)=3.1 v(va2)=2.8"),
+    ("buf", None, ".nodeset v(va1)=1.5 v(va2)=1.5"),
+])
+def test_operating_point_hints(cell, level, expected):
+    assert tran.hints(bench(cell), level) == [expected]
+
+
+@pytest.mark.parametrize("move, fails", [(tran.OP_DRIFT * 0.99, False), (tran.OP_DRIFT * 1.01, True)])
+def test_operating_point_that_drifts_fails(monkeypatch, tmp_path, move, fails):
+    span = tran.long_stop(27)
+    drifting = table([0.0, span / 2, span], a=[1.2] * 3, vddh=[3.3] * 3, y=[0.0] * 3, va=[1.7, 1.7 - move, 1.7])
+    short_stop = tran.EDGE_START + tran.EDGE + tran.SHORT_STEPS * tran.SHORT_STEP
+    fake_runs(monkeypatch, {"settle": drifting, "short": edge_table(short_stop, [0.0, 0.0, 1.0, 3.3])})
+    row = tran.delay(bench(), tmp_path, "rise", "op")
+    if fails:
+        assert row["status"].startswith("fail: operating point is no DC state: va moves")
+    else:
+        assert row["status"] == "ok" and row["op_drift_v"] == pytest.approx(move)
 
 
 def test_failed_run_leaves_no_figures(monkeypatch, tmp_path):
@@ -431,43 +488,59 @@ def test_time_to_valid_not_reached(monkeypatch, tmp_path):
     assert tran.powerup(bench(), tmp_path, 0.0)["valid_s"] == NOT_REACHED
 
 
-# STEP CHECK AND RESTART CHECK
+# STEP, TOLERANCE AND RESTART CHECKS
 
 def checked(first, second, name="t50_s"):
     row = {"status": "ok", name: first}
-    return tran.compare_step(row, {"status": "ok", name: second}, 3.3)
+    return tran.compare(row, {"status": "ok", name: second}, 3.3, "halved", "with the step halved")
 
 
 @pytest.mark.parametrize("first, second", [(1.0, 1.0201), (1.0, 0.9799)])
-def test_step_change_just_past_the_limit_is_flagged(first, second):
-    assert checked(first, second)["step_check"].startswith("t50_s moved")
+def test_change_just_past_the_limit_is_flagged(first, second):
+    assert checked(first, second)["halved_check"].startswith("t50_s moved")
 
 
 @pytest.mark.parametrize("first, second", [(1.0, 1.0199), (1.0, 0.9801)])
-def test_step_change_just_inside_the_limit_passes(first, second):
+def test_change_just_inside_the_limit_passes(first, second):
     result = checked(first, second)
-    assert result["step_check"] == "ok"
-    assert abs(result["t50_s_change_pct"]) < tran.STEP_TOLERANCE
+    assert result["halved_check"] == "ok"
+    assert abs(result["t50_s_halved_change_pct"]) < tran.CHECK_TOLERANCE
 
 
-def test_step_change_of_a_level_is_in_percent_of_vddh():
-    assert checked(1.60, 1.60 + 0.021 * 3.3, "y_1us_v")["step_check"].startswith("y_1us_v moved")
-    assert checked(1.60, 1.60 + 0.019 * 3.3, "y_1us_v")["step_check"] == "ok"
+def test_change_of_a_level_is_in_percent_of_vddh():
+    assert checked(1.60, 1.60 + 0.021 * 3.3, "y_1us_v")["halved_check"].startswith("y_1us_v moved")
+    assert checked(1.60, 1.60 + 0.019 * 3.3, "y_1us_v")["halved_check"] == "ok"
 
 
 @pytest.mark.parametrize("first, second", [(NOT_REACHED, 0.5), (0.5, NOT_REACHED), (tran.PAST, 0.5),
                                            (NOT_REACHED, tran.PAST), (0.5, None)])
 def test_figure_in_one_run_only_is_flagged(first, second):
-    assert checked(first, second)["step_check"] == f"t50_s is {first} against {second} with the step halved"
+    assert checked(first, second)["halved_check"] == f"t50_s is {first} against {second} with the step halved"
 
 
 def test_same_marker_in_both_runs_passes():
-    assert checked(NOT_REACHED, NOT_REACHED)["step_check"] == "ok"
+    assert checked(NOT_REACHED, NOT_REACHED)["halved_check"] == "ok"
 
 
-def test_step_check_of_a_failed_run_fails():
-    result = tran.compare_step({"status": "ok", "t50_s": 1.0}, {"status": "fail: ngspice is not on PATH"}, 3.3)
-    assert result["step_check"] == "fail: fail: ngspice is not on PATH"
+def test_check_of_a_failed_run_fails():
+    result = tran.compare({"status": "ok", "t50_s": 1.0}, {"status": "fail: ngspice is not on PATH"}, 3.3,
+                          "tight", "at reltol 1e-05")
+    assert result["tight_check"] == "fail: fail: ngspice is not on PATH"
+
+
+def test_checks_run_half_step_and_tight_tolerance(monkeypatch, tmp_path):
+    seen = []
+
+    def fake(subject, out, edge, accuracy=tran.NORMAL):
+        seen.append(accuracy)
+        figure = {tran.NORMAL: 1.0, tran.HALF_STEP: 1.001, tran.TIGHT: 1.05}[accuracy]
+        return {"status": "ok", "t50_s": figure, "runs": 1, "points": 10, "seconds": 0.1}
+
+    row = tran.with_checks(fake, bench(), tmp_path, "rise")
+    assert seen == [tran.NORMAL, tran.HALF_STEP, tran.TIGHT]
+    assert row["halved_check"] == "ok"
+    assert row["tight_check"] == "t50_s moved +5.00 % at reltol 1e-05"
+    assert row["t50_s"] == 1.0
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -483,12 +556,11 @@ def test_largest_difference_picks_the_worst_node(order, y_late, va_late, worst):
 @pytest.mark.parametrize("va, fails", [(-tran.RAIL_MARGIN + 1e-6, False), (-tran.RAIL_MARGIN - 1e-6, True),
                                        (3.3 + tran.RAIL_MARGIN - 1e-6, False), (3.3 + tran.RAIL_MARGIN + 1e-6, True)])
 def test_rail_margin(va, fails):
-    wave = table([0.0, 1.0], y=[0.0, 0.0], va=[va, va])
     if fails:
         with pytest.raises(TranError, match="outside the rails"):
-            tran.check_rails(bench(), wave, 0.5)
+            tran.check_rails(bench(), {"y": 0.0, "va": va})
     else:
-        tran.check_rails(bench(), wave, 0.5)
+        tran.check_rails(bench(), {"y": 0.0, "va": va})
 
 
 @pytest.mark.parametrize("offset, fails", [(tran.RESTART_TOLERANCE * 0.99, False),
@@ -496,7 +568,7 @@ def test_rail_margin(va, fails):
 def test_restart_check_limit(monkeypatch, tmp_path, offset, fails):
     hold = 1e-3
     subject = bench()
-    _, edge_start, stop = tran.history_deck(subject, "rise", hold, hold / tran.HOLD_STEPS, through=2 * hold)
+    _, edge_start, stop = tran.history_deck(subject, "rise", hold, [], hold / tran.HOLD_STEPS, through=2 * hold)
     restart_stop = tran.EDGE_START + 2 * hold
     fake_runs(monkeypatch, {
         "whole": table([0.0, edge_start, stop], a=[1.2] * 3, vddh=[3.3] * 3, y=[0.0, 0.0, 3.3], va=[1.7] * 3),

@@ -31,7 +31,7 @@ POWER_RAMP = 1e-6  # s, VDDH from 0 to its value
 PULSE = 20e-9  # s, glitch width between the 50 % points of A
 LANDING_TIME = 1e-6  # s after the edge
 SETTLED_TIME = 1e-3  # s after the glitch
-STEP_TOLERANCE = 2.0  # percent change with the step halved
+CHECK_TOLERANCE = 2.0  # percent change with the step halved or the tighter reltol
 RAIL_MARGIN = 0.05  # V, a node outside the rails by more is a false operating point
 VA_HINT = 1.5  # V
 
@@ -45,12 +45,41 @@ TABLE = "wave.txt"
 # Long-run stop time after the edge, by temperature, so every long run has the same step count
 TSTOP = {150: 5e-3, 125: 20e-3, 85: 0.2, 27: 5.0, 0: 30.0, -40: 60.0}
 
+# At ngspice's default reltol (1e-3) a long run lands the share on the buffer's output 0.13 V low
+# and leaves Y and VA2 millivolts apart through an open MP for seconds, which shortens t90 by 10 to
+# 26 %. Halving the step does not show it, so the checked case is also run at CHECK_RELTOL.
+RELTOL = 1e-4
+CHECK_RELTOL = 1e-5
+
+# The operating point is solved at the default reltol and then held by .ic, because at 1e-4 the
+# solver accepts false states where every current is femtoamperes (Y1 at 3.05 V instead of 1.95 V,
+# buffer at tt -40 C) or falls back to a pseudo-transient. A settle run with A held checks it.
+OP_TOLERANCE = ".option reltol=1e-3"
+OP_DRIFT = 0.02  # V, largest move of any node while A is held for the long tstop
+FALLBACK = "Transient op started"
+
 CELLS = {"inv": "ls_dls_inv_1", "buf": "ls_dls_buf_1"}
 STARTS = ("op", "periodic")
 
 
 class TranError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Accuracy:
+    step: float = 1.0  # scale on every maximum step
+    reltol: float = RELTOL
+
+    @property
+    def tag(self):
+        return ("" if self.step == 1 else f"_step{self.step:g}") + ("" if self.reltol == RELTOL else
+                                                                     f"_reltol{self.reltol:g}")
+
+
+NORMAL = Accuracy()
+HALF_STEP = Accuracy(step=0.5)
+TIGHT = Accuracy(reltol=CHECK_RELTOL)
 
 
 # BENCH DESCRIPTION
@@ -184,8 +213,9 @@ def vectors(bench):
     return ["v(a)", "v(vddh)", *(f"v({node})" for node in bench.nodes)]
 
 
-def deck(bench, title, supply, source, initial, stop, step, uic=False):
-    lines = [f"* {title}", OPTIONS, *circuit(bench), f"Vdd vddh 0 {supply}", f"Vin a 0 {source}", *initial]
+def deck(bench, title, supply, source, initial, stop, step, uic=False, reltol=RELTOL):
+    lines = [f"* {title}", OPTIONS, f".option reltol={reltol:g}", *circuit(bench), f"Vdd vddh 0 {supply}",
+             f"Vin a 0 {source}", *initial]
     # wrdata keeps 9 digits by default, which merges nanosecond steps late in a run of seconds
     control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15", f"option temp={bench.temp}",
                f"tran {step:.6g} {stop:.12g} 0 {step:.6g}" + (" uic" if uic else ""),
@@ -193,8 +223,31 @@ def deck(bench, title, supply, source, initial, stop, step, uic=False):
     return "\n".join([*lines, *control, ".end"]) + "\n"
 
 
-def hints(bench):
-    return [".nodeset " + " ".join(f"v({va})={VA_HINT:g}" for va in bench.va_nodes)]
+def hints(bench, level=None):
+    """VA_HINT on every VA, or with level given, each VA near where its stage's logic state puts it:
+    an input at VDDL or VDDH leaves VA about a threshold above it, a low input lets VA follow Y up."""
+    if level is None:
+        guesses = [VA_HINT] * len(bench.stages)
+    else:
+        guesses, high = [], level > bench.vddl / 2
+        for index in range(len(bench.stages)):
+            swing = bench.vddl if index == 0 else bench.vddh
+            guesses.append(min(swing + 0.5, bench.vddh - 0.5) if high else bench.vddh - 0.2)
+            high = not high
+    return [".nodeset " + " ".join(f"v({va})={guess:g}" for va, guess in zip(bench.va_nodes, guesses))]
+
+
+def op_deck(bench, level, by_logic=False):
+    lines = [f"* {CELLS[bench.cell]} operating point, A at {level:g} V", OPTIONS, OP_TOLERANCE, *circuit(bench),
+             f"Vdd vddh 0 {bench.vddh:g}", f"Vin a 0 {level:g}", *hints(bench, level if by_logic else None)]
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15", f"option temp={bench.temp}",
+               "op", f"wrdata {TABLE} " + " ".join(vectors(bench)), ".endc"]
+    return "\n".join([*lines, *control, ".end"]) + "\n"
+
+
+def held_deck(bench, level, initial, stop, step, reltol=RELTOL):
+    return deck(bench, f"{CELLS[bench.cell]} A held at {level:g} V", f"{bench.vddh:g}", f"{level:g}", initial,
+                stop, step, reltol=reltol)
 
 
 def forced(state):
@@ -209,13 +262,14 @@ def input_levels(bench, edge):
     return (bench.vddl, 0.0) if a_falls else (0.0, bench.vddl)
 
 
-def edge_deck(bench, edge, initial, stop, step):
+def edge_deck(bench, edge, initial, stop, step, reltol=RELTOL):
     before, after = input_levels(bench, edge)
     source = pwl([(0, before), (EDGE_START, before), (EDGE_START + EDGE, after)])
-    return deck(bench, f"{CELLS[bench.cell]} {edge} edge", f"{bench.vddh:g}", source, initial, stop, step)
+    return deck(bench, f"{CELLS[bench.cell]} {edge} edge", f"{bench.vddh:g}", source, initial, stop, step,
+                reltol=reltol)
 
 
-def history_deck(bench, edge, hold, step, through=0.0):
+def history_deck(bench, edge, hold, initial, step, through=0.0, reltol=RELTOL):
     """PRIOR_CYCLES full input cycles from the operating point, stopping where the measured edge
     begins, or running on through that edge for the given time when through is set."""
     before, after = input_levels(bench, edge)
@@ -229,23 +283,23 @@ def history_deck(bench, edge, hold, step, through=0.0):
         points += [(edge_start, before), (edge_start + EDGE, after)]
     stop = edge_start + through
     return deck(bench, f"{CELLS[bench.cell]} input history, {hold:g} s holds", f"{bench.vddh:g}",
-                pwl(points), hints(bench), stop, step), edge_start, stop
+                pwl(points), initial, stop, step, reltol=reltol), edge_start, stop
 
 
-def powerup_deck(bench, a_level, stop, step):
+def powerup_deck(bench, a_level, stop, step, reltol=RELTOL):
     # Every node that no source drives starts at 0 V, the device-internal ones included under uic.
     supply = pwl([(0, 0), (POWER_RAMP, bench.vddh)])
     initial = [".ic " + " ".join(f"v({node})=0" for node in bench.nodes)]
     return deck(bench, f"{CELLS[bench.cell]} power-up, A at {a_level:g} V", supply, f"{a_level:g}",
-                initial, stop, step, uic=True)
+                initial, stop, step, uic=True, reltol=reltol)
 
 
-def glitch_deck(bench, stop, step):
+def glitch_deck(bench, initial, stop, step, reltol=RELTOL):
     high = bench.vddl
     source = pwl([(0, high), (EDGE_START, high), (EDGE_START + EDGE, 0),
                   (EDGE_START + PULSE, 0), (EDGE_START + PULSE + EDGE, high)])
     return deck(bench, f"{CELLS[bench.cell]} {PULSE * 1e9:g} ns low pulse on A", f"{bench.vddh:g}", source,
-                hints(bench), stop, step)
+                initial, stop, step, reltol=reltol)
 
 
 # WAVEFORMS
@@ -324,15 +378,24 @@ def figure(value):
 
 # RUNS
 
-def simulate(bench, folder, text, stop):
-    """One ngspice run and its table. Any error line, another temperature or a table that ends
-    short of the stop time fails the run."""
+def run_deck(folder, text):
+    """ngspice's log of one run. A failed run names its first error line, and an operating point
+    found only by the pseudo-transient fallback fails."""
     try:
         log = run(folder, text)
     except SimulationError as error:
         written = Path(folder) / "ngspice.log"
         lines = error_lines(written.read_text()) if written.is_file() else []
         raise SimulationError(f"{error}: {lines[0]}" if lines else str(error)) from None
+    if FALLBACK in log:
+        raise SimulationError("the operating point came only from ngspice's transient fallback")
+    return log
+
+
+def simulate(bench, folder, text, stop):
+    """One ngspice run and its table. Any error line, another temperature or a table that ends
+    short of the stop time fails the run."""
+    log = run_deck(folder, text)
     ran = temperatures(log)
     if ran != [float(bench.temp)]:
         raise SimulationError(f"ran at {ran} C, not {bench.temp} C")
@@ -347,11 +410,45 @@ def load_table(path, columns, stop):
     return table
 
 
-def check_rails(bench, table, when):
-    for node in bench.nodes:
-        value = value_at(table["time"], table[f"v({node})"], when)
+def solve(bench, folder, level, by_logic=False):
+    """Node voltages of the DC operating point with A at level."""
+    log = run_deck(folder, op_deck(bench, level, by_logic))
+    if temperatures(log) != [float(bench.temp)]:
+        raise SimulationError(f"operating point not solved at {bench.temp} C")
+    table = read_table(Path(folder) / TABLE, vectors(bench))
+    if len(table["v(a)"]) != 1:
+        raise SimulationError(f"operating point table has {len(table['v(a)'])} rows, not one")
+    return {node: table[f"v({node})"][0] for node in bench.nodes}
+
+
+def check_rails(bench, state):
+    for node, value in state.items():
         if not -RAIL_MARGIN <= value <= bench.vddh + RAIL_MARGIN:
             raise TranError(f"{node} at {value:.3g} V at the operating point, outside the rails")
+
+
+def operating_point(bench, folder, level, accuracy, count):
+    """Node voltages at the DC operating point with A at level, and the largest move of any node
+    when A is then held there for the long tstop. A move above OP_DRIFT fails the start."""
+    # A hint of 1.5 V can land VA1 at -1.2 V (buffer, fs 125 C, A high), so a state outside the
+    # rails is solved again from hints that follow the logic state.
+    state, how = solve(bench, folder / "op", level), f"{VA_HINT:g} V on every VA"
+    try:
+        check_rails(bench, state)
+    except TranError as first:
+        how = "by logic state"
+        state = solve(bench, folder / "op_by_logic", level, by_logic=True)
+        try:
+            check_rails(bench, state)
+        except TranError as second:
+            raise TranError(f"{first}, and from hints by logic state {str(second).split(' at the ')[0]}") from None
+    span = long_stop(bench.temp)
+    held = count(bench, folder / "settle", held_deck(bench, level, forced(state), span,
+                                                     span / LONG_STEPS * accuracy.step, accuracy.reltol), span)
+    drift, node = max((max(abs(value - state[node]) for value in held[f"v({node})"]), node) for node in bench.nodes)
+    if drift > OP_DRIFT:
+        raise TranError(f"operating point is no DC state: {node} moves {drift:.3g} V in {span:g} s with A held")
+    return state, {"op_hints": how, "op_drift_v": drift}
 
 
 class Counter:
@@ -368,31 +465,32 @@ class Counter:
         return {"runs": self.runs, "points": self.points, "seconds": round(time.monotonic() - self.started, 2)}
 
 
-def start_state(bench, folder, edge, start, hold, scale, count):
-    """Initial lines of the measured runs, and the last VA's level before each edge of that
-    direction in the history (periodic start only)."""
-    if start == "op":
-        return hints(bench), {}
-    if start != "periodic":
+def start_state(bench, folder, edge, start, hold, accuracy, count):
+    """Initial lines of the measured runs, the operating point's drift and, for the periodic start,
+    the last VA's level before each edge of that direction in the history."""
+    if start not in STARTS:
         raise TranError(f"start must be one of {', '.join(STARTS)}, not {start!r}")
-    if not hold or hold <= 0:
+    if start == "periodic" and (not hold or hold <= 0):
         raise TranError("a periodic start needs a positive hold")
-    text, _, stop = history_deck(bench, edge, hold, hold / HOLD_STEPS * scale)
+    before, _ = input_levels(bench, edge)
+    state, checked = operating_point(bench, folder, before, accuracy, count)
+    if start == "op":
+        return forced(state), checked
+
+    text, _, stop = history_deck(bench, edge, hold, forced(state), hold / HOLD_STEPS * accuracy.step,
+                                 reltol=accuracy.reltol)
     table = count(bench, folder / "history", text, stop)
-    check_rails(bench, table, EDGE_START)
     times, last_va = table["time"], table[f"v({bench.va_nodes[-1]})"]
     cycles = [value_at(times, last_va, EDGE_START + 2 * k * (EDGE + hold)) for k in range(PRIOR_CYCLES)]
     state = {node: table[f"v({node})"][-1] for node in bench.nodes}
-    return forced(state), {"va_cycles_v": " ".join(f"{value:.4g}" for value in [*cycles, last_va[-1]])}
+    return forced(state), checked | {"va_cycles_v": " ".join(f"{value:.4g}" for value in [*cycles, last_va[-1]])}
 
 
-def edge_figures(bench, folder, edge, start, hold, scale, long_run, count):
-    initial, extra = start_state(bench, folder, edge, start, hold, scale, count)
+def edge_figures(bench, folder, edge, start, hold, accuracy, long_run, count):
+    initial, extra = start_state(bench, folder, edge, start, hold, accuracy, count)
     short_stop = EDGE_START + EDGE + SHORT_STEPS * SHORT_STEP
-    short = count(bench, folder / "short", edge_deck(bench, edge, initial, short_stop, SHORT_STEP * scale),
-                  short_stop)
-    if start == "op":
-        check_rails(bench, short, EDGE_START)
+    short = count(bench, folder / "short", edge_deck(bench, edge, initial, short_stop, SHORT_STEP * accuracy.step,
+                                                     accuracy.reltol), short_stop)
 
     before, after = input_levels(bench, edge)
     a_edge = crossing(short["time"], short["v(a)"], bench.vddl / 2, "fall" if after < before else "rise")
@@ -421,7 +519,8 @@ def edge_figures(bench, folder, edge, start, hold, scale, long_run, count):
         span = long_stop(bench.temp)
         long_stop_time = EDGE_START + span
         table = count(bench, folder / "long",
-                      edge_deck(bench, edge, initial, long_stop_time, span / LONG_STEPS * scale), long_stop_time)
+                      edge_deck(bench, edge, initial, long_stop_time, span / LONG_STEPS * accuracy.step,
+                                accuracy.reltol), long_stop_time)
         long_edge = crossing(table["time"], table["v(a)"], bench.vddl / 2, "fall" if after < before else "rise")
         if long_edge is None:
             raise TranError("A does not cross VDDL/2 in the long run")
@@ -436,8 +535,12 @@ def edge_figures(bench, folder, edge, start, hold, scale, long_run, count):
 
 # BENCHES
 
-def folder_of(out, bench, run_name, scale):
-    return Path(out) / bench.name / (run_name + ("" if scale == 1 else f"_step{scale:g}"))
+def folder_of(out, bench, run_name, accuracy):
+    return Path(out) / bench.name / (run_name + accuracy.tag)
+
+
+def labels(bench, run_name, accuracy):
+    return {"run": f"{bench.name}/{run_name}", "step_scale": accuracy.step, "reltol": accuracy.reltol}
 
 
 def guarded(bench, kind, work):
@@ -452,33 +555,35 @@ def guarded(bench, kind, work):
     return row
 
 
-def delay(bench, out, edge, start, hold=None, scale=1.0):
+def delay(bench, out, edge, start, hold=None, accuracy=NORMAL):
     """Rise or fall delay, 50 % and 90 %, timed from A crossing VDDL/2."""
     run_name = f"delay_{edge}_{start}" + (f"_hold{hold:g}" if start == "periodic" and hold else "")
-    folder = folder_of(out, bench, run_name, scale)
-    row = guarded(bench, "delay", lambda count: edge_figures(bench, folder, edge, start, hold, scale, True, count))
-    return row | {"run": f"{bench.name}/{run_name}", "step_scale": scale}
+    folder = folder_of(out, bench, run_name, accuracy)
+    row = guarded(bench, "delay", lambda count: edge_figures(bench, folder, edge, start, hold, accuracy, True,
+                                                               count))
+    return row | labels(bench, run_name, accuracy)
 
 
-def landing(bench, out, start, hold=None, scale=1.0):
+def landing(bench, out, start, hold=None, accuracy=NORMAL):
     """Where the share lands the output, Y at LANDING_TIME after a rising output edge."""
     run_name = f"landing_{start}" + (f"_hold{hold:g}" if start == "periodic" and hold else "")
-    folder = folder_of(out, bench, run_name, scale)
-    row = guarded(bench, "landing", lambda count: edge_figures(bench, folder, "rise", start, hold, scale, False,
+    folder = folder_of(out, bench, run_name, accuracy)
+    row = guarded(bench, "landing", lambda count: edge_figures(bench, folder, "rise", start, hold, accuracy, False,
                                                                  count))
     if row["status"] == "ok":
         row["below_half"] = row["y_1us_v"] < bench.vddh / 2
-    return row | {"run": f"{bench.name}/{run_name}", "step_scale": scale}
+    return row | labels(bench, run_name, accuracy)
 
 
-def powerup(bench, out, a_level, scale=1.0):
+def powerup(bench, out, a_level, accuracy=NORMAL):
     """Time-to-valid after VDDH ramps up with every node at 0 V and A held."""
     run_name = f"powerup_a{a_level:g}".replace(".", "p")
-    folder = folder_of(out, bench, run_name, scale)
+    folder = folder_of(out, bench, run_name, accuracy)
 
     def work(count):
         span = long_stop(bench.temp)
-        table = count(bench, folder, powerup_deck(bench, a_level, span, span / LONG_STEPS * scale), span)
+        table = count(bench, folder, powerup_deck(bench, a_level, span, span / LONG_STEPS * accuracy.step,
+                                                  accuracy.reltol), span)
         good = crossing(table["time"], table["v(vddh)"], 0.9 * bench.vddh, "rise")
         if good is None:
             raise TranError("VDDH does not reach 90 %")
@@ -494,23 +599,26 @@ def powerup(bench, out, a_level, scale=1.0):
         return values
 
     row = guarded(bench, "power-up", work)
-    return row | {"run": f"{bench.name}/{run_name}", "step_scale": scale}
+    return row | labels(bench, run_name, accuracy)
 
 
-def glitch(bench, out, scale=1.0):
+def glitch(bench, out, accuracy=NORMAL):
     """A held high pulses low for PULSE; Y's dip, its level afterwards and its recovery above 90 %."""
     run_name = "glitch"
-    folder = folder_of(out, bench, run_name, scale)
+    folder = folder_of(out, bench, run_name, accuracy)
 
     def work(count):
+        state, checked = operating_point(bench, folder, bench.vddl, accuracy, count)
+        initial = forced(state)
         short_stop = EDGE_START + PULSE + EDGE + SHORT_STEPS * SHORT_STEP
-        short = count(bench, folder / "short", glitch_deck(bench, short_stop, SHORT_STEP * scale), short_stop)
-        check_rails(bench, short, EDGE_START)
+        short = count(bench, folder / "short", glitch_deck(bench, initial, short_stop, SHORT_STEP * accuracy.step,
+                                                           accuracy.reltol), short_stop)
         span = long_stop(bench.temp)
         if span <= SETTLED_TIME:
             raise TranError(f"long run of {span:g} s ends before Y is read at {SETTLED_TIME:g} s")
         long_stop_time = EDGE_START + span
-        table = count(bench, folder / "long", glitch_deck(bench, long_stop_time, span / LONG_STEPS * scale),
+        table = count(bench, folder / "long", glitch_deck(bench, initial, long_stop_time,
+                                                          span / LONG_STEPS * accuracy.step, accuracy.reltol),
                       long_stop_time)
 
         ends = []
@@ -528,14 +636,14 @@ def glitch(bench, out, scale=1.0):
             recovery = quick - ends[0]
         else:
             recovery = slow - ends[1]
-        return {"start": "op", "edge": f"{PULSE * 1e9:g} ns low pulse",
+        return checked | {"start": "op", "edge": f"{PULSE * 1e9:g} ns low pulse",
                 "y_min_v": minimum_after(short["time"], short["v(y)"], EDGE_START),
                 "y_1us_v": value_at(short["time"], short["v(y)"], ends[0] + LANDING_TIME),
                 "y_1ms_v": value_at(table["time"], table["v(y)"], ends[1] + SETTLED_TIME),
                 "recovery_s": figure(recovery), "tstop_s": span}
 
     row = guarded(bench, "glitch", work)
-    return row | {"run": f"{bench.name}/{run_name}", "step_scale": scale}
+    return row | labels(bench, run_name, accuracy)
 
 
 # RESTART CHECK
@@ -566,9 +674,13 @@ def restart_check(bench, out, edge, hold):
     step = hold / HOLD_STEPS
 
     def work(count):
-        text, edge_start, stop = history_deck(bench, edge, hold, step, through=2 * hold)
+        before, _ = input_levels(bench, edge)
+        state, _ = operating_point(bench, folder, before, NORMAL, count)
+        text, edge_start, stop = history_deck(bench, edge, hold, forced(state), step, through=2 * hold)
         whole = count(bench, folder / "whole", text, stop)
-        initial, _ = start_state(bench, folder, edge, "periodic", hold, 1.0, count)
+        text, _, stop = history_deck(bench, edge, hold, forced(state), step)
+        history = count(bench, folder / "history", text, stop)
+        initial = forced({node: history[f"v({node})"][-1] for node in bench.nodes})
         restart_stop = EDGE_START + 2 * hold
         again = count(bench, folder / "restart", edge_deck(bench, edge, initial, restart_stop, step), restart_stop)
         times = [*RESTART_TIMES, hold, 2 * hold]
@@ -579,46 +691,52 @@ def restart_check(bench, out, edge, hold):
                 "worst_time_s": when}
 
     row = guarded(bench, "restart", work)
-    return row | {"run": f"{bench.name}/restart_{edge}_hold{hold:g}", "step_scale": 1.0}
+    return row | labels(bench, f"restart_{edge}_hold{hold:g}", NORMAL)
 
 
-# STEP CHECK
+# STEP AND TOLERANCE CHECK
 
 TIME_FIGURES = ("t50_s", "t90_s", "valid_s", "recovery_s")
 LEVEL_FIGURES = ("y_1us_v", "y_1ms_v", "y_min_v")
 
 
-def compare_step(row, halved, vddh):
-    """Change of each figure with the step halved, in percent of the figure for times and of VDDH
-    for levels. A change above STEP_TOLERANCE, or a figure that is a number in one run only, is
-    flagged."""
-    if row["status"] != "ok" or halved["status"] != "ok":
-        return {"step_check": f"fail: {row['status'] if row['status'] != 'ok' else halved['status']}"}
+def compare(row, other, vddh, suffix, change):
+    """Change of each figure in the other run, in percent of the figure for times and of VDDH for
+    levels. A change above CHECK_TOLERANCE, or a figure that is a number in one run only, is flagged."""
+    check = f"{suffix}_check"
+    if row["status"] != "ok" or other["status"] != "ok":
+        return {check: f"fail: {row['status'] if row['status'] != 'ok' else other['status']}"}
     result, flags = {}, []
     for name in (*TIME_FIGURES, *LEVEL_FIGURES):
         if name not in row:
             continue
-        first, second = row[name], halved.get(name)
-        result[f"{name}_halved"] = second
+        first, second = row[name], other.get(name)
+        result[f"{name}_{suffix}"] = second
         if isinstance(first, str) and first == second:
             continue
         if not all(isinstance(value, (int, float)) for value in (first, second)):
-            flags.append(f"{name} is {first} against {second} with the step halved")
+            flags.append(f"{name} is {first} against {second} {change}")
             continue
         scale = vddh if name in LEVEL_FIGURES else abs(first)
-        change = 100 * (second - first) / scale if scale else (0.0 if second == first else math.inf)
-        result[f"{name}_change_pct"] = change
-        if abs(change) > STEP_TOLERANCE:
-            flags.append(f"{name} moved {change:+.2f} %")
-    result["step_check"] = "; ".join(flags) if flags else "ok"
+        moved = 100 * (second - first) / scale if scale else (0.0 if second == first else math.inf)
+        result[f"{name}_{suffix}_change_pct"] = moved
+        if abs(moved) > CHECK_TOLERANCE:
+            flags.append(f"{name} moved {moved:+.2f} % {change}")
+    result[check] = "; ".join(flags) if flags else "ok"
     return result
 
 
-def with_step_check(function, bench, *args):
+def with_checks(function, bench, *args):
+    """The row at normal accuracy, with every figure compared against a run at half the step and
+    one at CHECK_RELTOL."""
     row = function(bench, *args)
-    halved = function(bench, *args, scale=0.5)
-    spent = {f"{name}_halved": halved[name] for name in ("runs", "points", "seconds")}
-    return row | compare_step(row, halved, bench.vddh) | spent
+    checked = dict(row)
+    for other, suffix, change in ((HALF_STEP, "halved", "with the step halved"),
+                                  (TIGHT, "tight", f"at reltol {CHECK_RELTOL:g}")):
+        again = function(bench, *args, accuracy=other)
+        checked |= compare(row, again, bench.vddh, suffix, change)
+        checked |= {f"{name}_{suffix}": again[name] for name in ("runs", "points", "seconds")}
+    return checked
 
 
 # SHARE FLOOR
@@ -740,13 +858,13 @@ def smoke_jobs(reservoirs):
     five = capacitive(5e-15)
     with_cap = smoke_bench("buf", five, reservoir=reservoirs[30e-15])
     return [
-        (with_step_check, delay, smoke_bench("inv", five), "rise", "op"),
+        (with_checks, delay, smoke_bench("inv", five), "rise", "op"),
         (delay, smoke_bench("inv", five, junctions=False), "rise", "op"),
-        (with_step_check, delay, smoke_bench("buf", FRAME), "rise", "periodic", 1e-3),
-        (with_step_check, powerup, smoke_bench("inv", five), 0.0),
+        (with_checks, delay, smoke_bench("buf", FRAME), "rise", "periodic", 1e-3),
+        (with_checks, powerup, smoke_bench("inv", five), 0.0),
         (powerup, smoke_bench("inv", five), 1.2),
-        (with_step_check, landing, smoke_bench("buf", capacitive(15e-15)), "op"),
-        (with_step_check, glitch, smoke_bench("buf", five)),
+        (with_checks, landing, smoke_bench("buf", capacitive(15e-15)), "op"),
+        (with_checks, glitch, smoke_bench("buf", five)),
         (delay, with_cap, "rise", "op"),
         (landing, with_cap, "periodic", 1e-3),
         (restart_check, smoke_bench("buf", five), "rise", 1e-3),
@@ -755,9 +873,9 @@ def smoke_jobs(reservoirs):
 
 def smoke_job(job, out):
     first, *rest = job
-    if first is with_step_check:
+    if first is with_checks:
         function, bench, *arguments = rest
-        return with_step_check(function, bench, out, *arguments)
+        return with_checks(function, bench, out, *arguments)
     bench, *arguments = rest
     return first(bench, out, *arguments)
 
@@ -784,11 +902,13 @@ def smoke(out=OUT):
     print(f"reservoir sizing: {sized:.2f} s")
     for row in rows:
         if "seconds" in row:
-            halved = row.get("seconds_halved")
-            print(f"{row['kind']} {row['run']}: {row['seconds']:.2f} s, {row['runs']} run(s)"
-                  + (f", {halved:.2f} s with the step halved" if halved is not None else ""))
+            checks = ""
+            if "seconds_halved" in row:
+                checks = f", {row['seconds_halved']:.2f} s with the step halved, {row['seconds_tight']:.2f} s tight"
+            print(f"{row['kind']} {row['run']}: {row['seconds']:.2f} s, {row['runs']} run(s)" + checks)
     print(f"wall time with {WORKERS} workers: {time.monotonic() - started:.1f} s")
-    failed = [row for row in rows if row["status"] != "ok" or row.get("step_check", "ok").startswith("fail")]
+    failed = [row for row in rows if row["status"] != "ok"
+              or any(str(row.get(check, "ok")).startswith("fail") for check in ("halved_check", "tight_check"))]
     return 1 if failed else 0
 
 
