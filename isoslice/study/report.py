@@ -103,3 +103,218 @@ def dc_tables(rows, l_mn):
                                      grid(rows, corner, l_mn, lambda row, s=state: leak_cell(row, s),
                                           junctions=junctions)))
     return "\n".join(parts)
+
+
+# TRANSIENT TABLES
+
+def seconds(value):
+    if value is None:
+        return "-"
+    if isinstance(value, str):
+        return "not reached" if value.startswith("not reached") else value
+    return engineering(value, "s")
+
+
+def tran_index(rows, job, **match):
+    found = {}
+    for row in rows:
+        if row.get("job") == job and all(row.get(key) == value for key, value in match.items()):
+            found.setdefault((row["corner"], row["temp_c"]), []).append(row)
+    return found
+
+
+def delay_text(row, figures=("t50_s", "t90_s")):
+    if row is None:
+        return "not run"
+    if row["status"] != "ok":
+        return "fail"
+    text = " / ".join(seconds(row.get(name)) for name in figures)
+    return text + (" b" if row.get("junctions") == "none" else "")
+
+
+def corner_temp_table(rows, pick_row, temps=TEMPERATURES):
+    """Rows of corners, columns of temperatures, cells from pick_row(corner, temp)."""
+    body = [[corner] + [pick_row(corner, temp) for temp in temps] for corner in CORNERS]
+    return rst_table(["corner", *map(temp_heading, temps)], body)
+
+
+def one(rows, **match):
+    found = [row for row in rows if all(row.get(key) == value for key, value in match.items())]
+    return found[0] if len(found) == 1 else None
+
+
+def tran_tables(tran_rows, chosen):
+    inv, buf = "ls_dls_inv_1", "ls_dls_buf_1"
+    parts = []
+
+    def rise_r(corner):
+        body = []
+        for r in RATIOS:
+            cells = [delay_text(one(tran_rows, job="rise_r", corner=corner, temp_c=temp, r=r, edge="rise"))
+                     for temp in TEMPERATURES]
+            body.append([f"{r:g}", *cells])
+        return rst_table(["r", *map(temp_heading, TEMPERATURES)], body)
+
+    for corner in CORNERS:
+        parts.append(section(f"One stage, rise t50 / t90 into 5 fF from the operating point, at {corner}, "
+                             f"L(MN) = {chosen.l_mn:g} um", rise_r(corner)))
+
+    cases = [
+        ("One stage, rise t50 / t90 from the operating point", dict(job="chosen", cell=inv, edge="rise", start="op")),
+        ("One stage without the junctions, rise t50 / t90 from the operating point",
+         dict(job="bare", cell=inv, edge="rise", start="op")),
+        ("One stage, fall t50 / t90 from the operating point", dict(job="chosen", cell=inv, edge="fall", start="op")),
+        ("6T buffer, rise t50 / t90 from the operating point", dict(job="chosen", cell=buf, edge="rise", start="op")),
+        ("6T buffer, rise t50 / t90 in the periodic steady state, 1 ms holds",
+         dict(job="chosen", cell=buf, edge="rise", start="periodic", hold_s=1e-3)),
+        ("6T buffer, rise t50 / t90 in the periodic steady state, 1 s holds",
+         dict(job="chosen", cell=buf, edge="rise", start="periodic", hold_s=1.0)),
+        ("One stage, rise t50 / t90 in the periodic steady state, 1 s holds",
+         dict(job="chosen", cell=inv, edge="rise", start="periodic", hold_s=1.0)),
+        ("6T buffer, fall t50 / t90 from the operating point", dict(job="chosen", cell=buf, edge="fall", start="op")),
+    ]
+    for title, match in cases:
+        parts.append(section(f"{title}, 5 fF, {chosen.label}", corner_temp_table(
+            tran_rows, lambda corner, temp, m=match: delay_text(one(tran_rows, corner=corner, temp_c=temp, **m)))))
+
+    for cell in (inv, buf):
+        for a_name, low in (("A low", True), ("A high", False)):
+            def valid(corner, temp, cell=cell, low=low):
+                found = [row for row in tran_rows if row.get("job") == "chosen" and row.get("kind") == "power-up"
+                         and row["cell"] == cell and row["corner"] == corner and row["temp_c"] == temp
+                         and (row.get("a_v") == 0.0) == low]
+                return delay_text(found[0] if len(found) == 1 else None, ("valid_s",))
+            parts.append(section(f"Time-to-valid of {cell} after VDDH power-up from 0 V, {a_name}, 5 fF",
+                                 corner_temp_table(tran_rows, valid)))
+    return "\n".join(parts)
+
+
+def share_tables(tran_rows, floors):
+    parts = []
+    from isoslice.study.tran import SHARE_LOADS
+    for start, hold in (("op", None), ("periodic", 1e-3)):
+        for corner in CORNERS:
+            body = []
+            for load in SHARE_LOADS:
+                cells = []
+                for temp in TEMPERATURES:
+                    row = one(tran_rows, job="share", corner=corner, temp_c=temp, load=f"{load * 1e15:g}fF",
+                              start=start, **({"hold_s": hold} if hold else {}))
+                    if row is None:
+                        cells.append("not run")
+                    elif row["status"] != "ok":
+                        cells.append("fail")
+                    else:
+                        cells.append(f"{row['y_1us_v']:.2f}" + (" b" if row.get("junctions") == "none" else ""))
+                body.append([f"{load * 1e15:g} fF", *cells])
+            name = "from the operating point" if start == "op" else "in the periodic steady state, 1 ms holds"
+            parts.append(section(f"6T buffer output 1 us after the input edge (V), {name}, at {corner}",
+                                 rst_table(["load", *map(temp_heading, TEMPERATURES)], body)))
+    if floors:
+        body = [[case, corner, "-" if temp is None else f"{temp:g} C"] for (case, corner), temp in sorted(floors.items())]
+        parts.append(section("Highest temperature at which the share lands under VDDH/2",
+                             rst_table(["case", "corner", "temperature"], body)))
+    glitch_rows = [row for row in tran_rows if row.get("job") == "glitch"]
+    body = []
+    for row in sorted(glitch_rows, key=lambda row: (row["corner"], row["temp_c"])):
+        if row["status"] != "ok":
+            body.append([row["corner"], temp_heading(row["temp_c"]), "fail", "", "", ""])
+            continue
+        body.append([row["corner"], temp_heading(row["temp_c"]), f"{row['y_min_v']:.2f}", f"{row['y_1us_v']:.2f}",
+                     f"{row['y_1ms_v']:.2f}", seconds(row["recovery_s"])])
+    parts.append(section("6T buffer output after a 20 ns low pulse on A, 5 fF, from the operating point",
+                         rst_table(["corner", "temperature", "Y min (V)", "Y at 1 us (V)", "Y at 1 ms (V)",
+                                    "back above 90 %"], body)))
+    return "\n".join(parts)
+
+
+# PICK, CHECKS AND VARIANTS
+
+def pick_section(screened, chosen, steps, tran_rows, rows):
+    alive = sorted(((result["margin_v"], variant) for variant, result in screened.items() if not result["dropped"]),
+                   key=lambda item: (-item[0], -item[1].r))
+    body = []
+    for margin, variant in alive:
+        rise = one(tran_rows, job="pick", r=variant.r, l_mn=variant.l_mn)
+        leak = [max(row["leak_a_low_a"], row["leak_a_high_a"]) for row in rows
+                if row["r"] == variant.r and row["l_mn"] == variant.l_mn and row["header_body"] == variant.header_body
+                and row["mp_body"] == variant.mp_body and row["temp_c"] == 125 and row["junctions"] == "isolbox"
+                and row["status"] == "ok"]
+        body.append([f"{variant.r:g}", f"{variant.l_mn:g}", variant.mp_body, f"{margin * 1000:.0f}",
+                     screened[variant]["where"], delay_text(rise) if rise else "not run",
+                     engineering(max(leak), "A") if leak else "-"])
+    table = rst_table(["r", "L(MN) um", "MP body", "margin mV", "worst at", "buffer rise 27 C, 1 s holds",
+                       "leakage 125 C"], body)
+    dropped = sum(1 for result in screened.values() if result["dropped"])
+    lines = [f"{len(screened)} variants were screened and {dropped} dropped. The survivors, best margin first:",
+             "", table, ""]
+    for name, kept in steps:
+        lines.append(f"* {name}: " + ", ".join(f"r = {variant.r:g}, L(MN) = {variant.l_mn:g}" for variant in kept))
+    lines += ["", f"Chosen: {chosen.label}."]
+    return section("Pick", "\n".join(lines))
+
+
+def body_section(rows, chosen):
+    body = []
+    for header_body in ("va", "vss"):
+        for mp_body in ("vddh", "va"):
+            for temp in (27.0, 125.0, 150.0):
+                row = one(rows, corner="tt", temp_c=temp, r=chosen.r, l_mn=chosen.l_mn, header_body=header_body,
+                          mp_body=mp_body, junctions="isolbox")
+                if row is None:
+                    continue
+                body.append([header_body, mp_body, temp_heading(temp), f"{row['high_v']:.2f}",
+                             trip_cell(row), f"{row['va_high_state_v']:.2f}",
+                             leak_cell(row, "low"), leak_cell(row, "high")])
+    return section(f"Header and MP bodies at tt, r = {chosen.r:g}, L(MN) = {chosen.l_mn:g} um, with the junctions",
+                   rst_table(["header body", "MP body", "temperature", "high (V)", "trip mV", "VA, A high (V)",
+                              "leak A low", "leak A high"], body))
+
+
+def variant_section(tran_rows, reservoir_rows):
+    body = []
+    for row in tran_rows:
+        if row.get("job") not in ("frame", "reservoir"):
+            continue
+        figure = (delay_text(row) if row["kind"] == "delay" else
+                  f"{row['y_1us_v']:.2f} V" if row["kind"] == "landing" and row["status"] == "ok" else
+                  f"min {row['y_min_v']:.2f} V, back {seconds(row['recovery_s'])}"
+                  if row["kind"] == "glitch" and row["status"] == "ok" else "fail")
+        body.append([row["cell"], row["corner"], f"{row['temp_c']:g} C", row["load"],
+                     f"{row.get('reservoir_ff', 0):g}", row["kind"], row.get("start", ""),
+                     "" if row.get("hold_s") in (None, "") else f"{row['hold_s']:g}", figure])
+    sizes = rst_table(["target fF", "W = L um", "C at VA = 2 V fF", "error %"],
+                      [[f"{row['target_ff']:g}", f"{row['w_um']:g}", f"{row['c_2v_ff']:.1f}", f"{row['error_pct']:.1f}"]
+                       for row in reservoir_rows if row.get("target_ff")])
+    return section("Frame load and VA reservoir variants", sizes + "\n\n" + rst_table(
+        ["cell", "corner", "temp", "load", "reservoir fF", "kind", "start", "hold s", "figure"], body))
+
+
+def checks_section(tran_rows):
+    body = []
+    for row in tran_rows:
+        if row.get("job") != "check":
+            continue
+        body.append([row["run"], row.get("halved_check", row["status"]), row.get("tight_check", "-")])
+    return section("Step and tolerance checks", rst_table(["run", "step halved", "reltol 1e-5"], body))
+
+
+def hand_section(ramp, checks):
+    lines = [f"The slow ramp ({ramp['ramp_s']:g} s each way, tt 27 C, r = {ramp['r']:g}, L(MN) = {ramp['l_mn']:g} um) "
+             f"crosses at {ramp['ramp_rise_v'] * 1000:.0f} mV rising and {ramp['ramp_fall_v'] * 1000:.0f} mV falling, "
+             f"against {ramp['dc_rise_v'] * 1000:.0f} and {ramp['dc_fall_v'] * 1000:.0f} mV from the DC sweeps, a lag of "
+             f"{ramp['lag_rise_v'] * 1000:.1f} and {ramp['lag_fall_v'] * 1000:.1f} mV.", ""]
+    verdicts = checks.get("verdicts", {})
+    for name, status in verdicts.items():
+        listed = " (listed miss)" if name in checks.get("listed_misses", {}) else ""
+        lines.append(f"* {name}: {status}{listed}")
+    return section("Ramp cross-check and hand checks", "\n".join(lines))
+
+
+def write(path, rows, tran_rows, reservoir_rows, screened, chosen, steps, ramp, checks, floors):
+    parts = [GENERATED, pick_section(screened, chosen, steps, tran_rows, rows), body_section(rows, chosen),
+             dc_tables(rows, chosen.l_mn),
+             section(f"V_TRIP rising / falling (mV) against L(MN) at ff 85 C", length_grid(rows, "ff", 85)),
+             tran_tables(tran_rows, chosen), share_tables(tran_rows, floors), variant_section(tran_rows, reservoir_rows),
+             checks_section(tran_rows), hand_section(ramp, checks)]
+    path.write_text("\n".join(parts))
