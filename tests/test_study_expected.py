@@ -76,3 +76,30 @@ def test_engineering_prefixes():
 def test_rst_table_shape():
     text = rst_table(["r", "27 C"], [["1", "96 / 35"]])
     assert text.splitlines()[0] == text.splitlines()[2] == text.splitlines()[-1]
+
+
+# TRANSIENT ROWS
+
+from isoslice.study.expected import compare_tran  # noqa: E402
+
+
+def tran_row(**changes):
+    return {"run": "inv_tt_125/delay_rise_op", "status": "ok", "t50_s": 1.0e-3, "t90_s": 3.0e-3} | changes
+
+
+@pytest.mark.parametrize("changes, differs", [
+    ({}, False),
+    ({"t50_s": 1.019e-3}, False),
+    ({"t50_s": 1.021e-3}, True),
+    ({"t90_s": 2.939e-3}, True),
+    ({"t90_s": "not reached by tstop"}, True),
+    ({"status": "fail: x"}, True),
+])
+def test_tran_rows_just_inside_and_past(changes, differs):
+    assert bool(compare_tran([tran_row(**changes)], [tran_row()])) == differs
+
+
+def test_tran_missing_row_and_no_expected():
+    assert "not run" in compare_tran([], [tran_row()])[0]
+    with pytest.raises(TableError):
+        compare_tran([tran_row()], [])

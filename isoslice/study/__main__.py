@@ -1,4 +1,5 @@
 import argparse
+from concurrent.futures import ProcessPoolExecutor
 import json
 import os
 import sys
@@ -14,12 +15,17 @@ ROOT = Path(__file__).resolve().parents[2]
 OUT = ROOT / "build" / "study"
 SLICE_GDS = ROOT / "build" / "gds" / "ls_dls_inv_1.gds"
 CI_EXPECTED = ROOT / "tests" / "cases" / "study_ci_expected.csv"
+CI_TRAN_EXPECTED = ROOT / "tests" / "cases" / "study_ci_tran_expected.csv"
 
 # CI SUBSET
-# The two signoff corners at their own temperatures and 27 C, the smallest header and today's
-# slice, with and without the well junctions.
-CI_POINTS = dict(corners=("tt", "ss"), header_bodies=("va",), mp_bodies=("vddh",), lengths=(2.0,),
+# The two signoff corners at their own temperatures and 27 C, the smallest header and the
+# drawn one, at the first slice's L(MN) and the chosen one, with and without the well junctions.
+CI_POINTS = dict(corners=("tt", "ss"), header_bodies=("va",), mp_bodies=("vddh",), lengths=(2.0, 10.0),
                  ratios=(1, 20), temps=(27, 125))
+CI_TRAN = [("inv", "tt", 125, "rise", "op"), ("inv", "ss", 125, "rise", "op"), ("buf", "tt", 125, "rise", "op"),
+           ("inv", "tt", 125, "fall", "op")]
+CI_TRAN_SIZES = (20, 10.0)
+TRAN_COLUMNS = ["run", "status", "t50_s", "t90_s"]
 
 
 def wells_for(ratios, name="wells.json"):
@@ -30,19 +36,45 @@ def wells_for(ratios, name="wells.json"):
     return wells
 
 
+def ci_tran(wells, workers):
+    from isoslice.study import tran
+    from isoslice.study.points import Sizes
+    r, l_mn = CI_TRAN_SIZES
+    jobs = []
+    for cell, corner, temp, edge, start in CI_TRAN:
+        bench = tran.Bench(cell, corner, temp, Sizes(r, l_mn), "va", "vddh", wells["header"][f"{r:g}"],
+                           wells["mp_well"], tran.capacitive(5e-15))
+        jobs.append((bench, edge, start))
+    with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
+        rows = list(pool.map(_tran_job, jobs))
+    return [{column: row.get(column) for column in TRAN_COLUMNS} for row in rows]
+
+
+def _tran_job(job):
+    from isoslice.study import tran
+    bench, edge, start = job
+    return tran.delay(bench, OUT / "ci_tran", edge, start)
+
+
 def ci(workers, write_expected):
     points = dc_points(**CI_POINTS)
     wells = wells_for(CI_POINTS["ratios"], "ci_wells.json")
     rows = run_dc(points, OUT / "ci", wells, workers)
     write_csv(rows, OUT / "ci.csv", DC_COLUMNS)
+    tran_rows = ci_tran(wells, workers)
+    write_csv(tran_rows, OUT / "ci_tran.csv", TRAN_COLUMNS)
     if write_expected:
         write_csv(rows, CI_EXPECTED, DC_COLUMNS)
-        print(f"study: wrote {CI_EXPECTED.relative_to(ROOT)}")
+        write_csv(tran_rows, CI_TRAN_EXPECTED, TRAN_COLUMNS)
+        print(f"study: wrote {CI_EXPECTED.relative_to(ROOT)} and {CI_TRAN_EXPECTED.relative_to(ROOT)}")
         return 0
     problems = expected_rows.compare(read_rows(OUT / "ci.csv", DC_COLUMNS), read_rows(CI_EXPECTED, DC_COLUMNS))
+    problems += expected_rows.compare_tran(read_rows(OUT / "ci_tran.csv", TRAN_COLUMNS),
+                                           read_rows(CI_TRAN_EXPECTED, TRAN_COLUMNS))
     for line in problems:
         print(f"study: {line}")
-    print(f"study: {len(rows)} CI rows against {CI_EXPECTED.relative_to(ROOT)}, {len(problems)} differences")
+    print(f"study: {len(rows)} DC and {len(tran_rows)} transient CI rows against tests/cases, "
+          f"{len(problems)} differences")
     return 1 if problems else 0
 
 

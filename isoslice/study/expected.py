@@ -44,3 +44,31 @@ def compare(rows, expected):
             if abs(value - reference) > limit:
                 problems.append(f"{key}: {column} = {value:.6g}, expected {reference:.6g} within {limit:.3g}")
     return problems
+
+
+TRAN_TOLERANCE = 0.02  # relative, as the step check allows
+
+
+def compare_tran(rows, expected):
+    """Differences of the CI transient rows against the committed ones, by run name."""
+    if not expected:
+        raise TableError("no expected transient rows")
+    found = {row["run"]: row for row in rows}
+    problems = []
+    for want in expected:
+        got = found.get(want["run"])
+        if got is None:
+            problems.append(f"{want['run']}: not run")
+            continue
+        if got["status"] != want["status"]:
+            problems.append(f"{want['run']}: status {got['status']!r}, expected {want['status']!r}")
+            continue
+        for column in ("t50_s", "t90_s"):
+            value, reference = got.get(column), want.get(column)
+            if isinstance(value, float) and isinstance(reference, float):
+                if abs(value - reference) > TRAN_TOLERANCE * abs(reference):
+                    problems.append(f"{want['run']}: {column} = {value:.6g} s, expected {reference:.6g} s "
+                                    f"within {TRAN_TOLERANCE:.0%}")
+            elif value != reference:
+                problems.append(f"{want['run']}: {column} is {value!r}, expected {reference!r}")
+    return problems

@@ -311,10 +311,33 @@ def hand_section(ramp, checks):
     return section("Ramp cross-check and hand checks", "\n".join(lines))
 
 
-def write(path, rows, tran_rows, reservoir_rows, screened, chosen, steps, ramp, checks, floors):
+def write(path, rows, tran_rows, reservoir_rows, screened, chosen, steps, ramp, checks, floors,
+          extracted_rows=None, drawn=None):
     parts = [GENERATED, pick_section(screened, chosen, steps, tran_rows, rows), body_section(rows, chosen),
+             extracted_section(rows, extracted_rows, chosen, drawn),
              dc_tables(rows, chosen.l_mn),
              section(f"V_TRIP rising / falling (mV) against L(MN) at ff 85 C", length_grid(rows, "ff", 85)),
              tran_tables(tran_rows, chosen), share_tables(tran_rows, floors), variant_section(tran_rows, reservoir_rows),
              checks_section(tran_rows), hand_section(ramp, checks)]
     path.write_text("\n".join(parts))
+
+
+def extracted_section(rows, extracted_rows, chosen, drawn):
+    if extracted_rows is None:
+        return section("Extracted slice", "Not run.")
+    schematic = index(rows, header_body=chosen.header_body, mp_body=chosen.mp_body, junctions="isolbox")
+    body = []
+    for row in extracted_rows:
+        if row["junctions"] != "isolbox":
+            continue
+        other = schematic.get((row["corner"], float(row["temp_c"]), float(chosen.r), float(chosen.l_mn)))
+        bare = None
+        body.append([row["corner"], temp_heading(row["temp_c"]), trip_cell(other), trip_cell(row, bare),
+                     high_cell(other), high_cell(row), leak_cell(other, "high") if other else "-",
+                     leak_cell(row, "high")])
+    text = (f"signoff's extracted ls_dls_inv_1 (drawn at W(MH) = {drawn['w_mh']:g} um, L(MN) = {drawn['l_mn']:g} um, "
+            f"{drawn['nf_mh']} header fingers) against the schematic at the chosen point, both with the junctions. "
+            "Trips in mV, levels in V, leakage with A high.\n\n")
+    return section("Extracted slice", text + rst_table(
+        ["corner", "temperature", "trip schematic", "trip extracted", "high schematic", "high extracted",
+         "leak schematic", "leak extracted"], body))

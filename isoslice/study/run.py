@@ -3,7 +3,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from isoslice.study import hand, plots, report, tran
+from isoslice.study import extracted, hand, plots, report, tran
 from isoslice.study import pick as picking
 from isoslice.study.dc import Point, simulate as dc_simulate
 from isoslice.study.points import CORNERS, MODEL_RANGE_C, RATIOS, TEMPERATURES, Sizes
@@ -184,6 +184,7 @@ def main(out, workers):
     timing["tran"] = time.monotonic() - started - timing["dc"]
     (out / "tran.json").write_text(json.dumps(tran_rows + reservoir_rows, indent=1, default=str) + "\n")
 
+    extracted_rows, drawn = extracted_stage(out, chosen, well_sizes)
     ramp = ramp_stage(rows, chosen, well_sizes, out)
     checks = hand_stage(out, well_sizes, tran_rows, chosen)
     summary = {"chosen": chosen.label, "variant": chosen.__dict__, "steps": [(name, [v.label for v in kept])
@@ -193,12 +194,27 @@ def main(out, workers):
 
     made = plots.dc_plots(rows, out / "dc", chosen, out / "plots")
     report.write(DOC / "study_tables.rst", rows, tran_rows, reservoir_rows, screened, chosen, steps, ramp, checks,
-                 share_floors(tran_rows))
+                 share_floors(tran_rows), extracted_rows, drawn)
     print(f"study: wrote {len(made)} plots under {(out / 'plots').relative_to(ROOT)} and "
           f"{(DOC / 'study_tables.rst').relative_to(ROOT)}")
     failed = [row for row in tran_rows if row["status"] != "ok"]
     print(f"study: {len(rows)} DC rows, {len(tran_rows)} transient rows, {len(failed)} transient rows failed")
     return 0
+
+
+def extracted_stage(out, variant, well_sizes):
+    """The chosen point's DC rows again on signoff's extraction of the built slice. The slice must be
+    drawn at the chosen sizes, else the rows would belong to another point."""
+    drawn = json.loads((ROOT / "tech" / "slices.json").read_text())["ls_dls_inv_1"]["params"]
+    if (drawn["w_mh"], drawn["l_mn"]) != (Sizes(variant.r, variant.l_mn).w_mh, variant.l_mn):
+        print(f"study: the slice is drawn at W(MH) = {drawn['w_mh']} um, L(MN) = {drawn['l_mn']} um, not at the "
+              f"chosen {variant.label}; the extracted rows are not run")
+        return None, drawn
+    netlist = extracted.extract()
+    rows = extracted.dc_rows(variant, netlist, out / "extracted", well_sizes["header"][f"{variant.r:g}"],
+                             well_sizes["mp_well"])
+    write_csv(rows, out / "extracted.csv", DC_COLUMNS + ["netlist"])
+    return rows, drawn
 
 
 def share_floors(tran_rows):
