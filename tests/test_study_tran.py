@@ -415,8 +415,8 @@ def test_false_operating_point_fails_the_row(monkeypatch, tmp_path):
     calls = fake_runs(monkeypatch, {}, state={"y": 0.0, "va": -1.9})
     row = tran.delay(bench(), tmp_path, "rise", "op")
     assert calls == ["op", "op by logic"]
-    assert row["status"] == ("fail: va at -1.9 V at the operating point, outside the rails, and from hints by "
-                             "logic state va at -1.9 V")
+    assert row["status"] == ("fail: operating point outside the rails: va at -1.9 V, and va at -1.9 V from hints "
+                             "by logic state")
     assert "t50_s" not in row
 
 
@@ -556,11 +556,8 @@ def test_largest_difference_picks_the_worst_node(order, y_late, va_late, worst):
 @pytest.mark.parametrize("va, fails", [(-tran.RAIL_MARGIN + 1e-6, False), (-tran.RAIL_MARGIN - 1e-6, True),
                                        (3.3 + tran.RAIL_MARGIN - 1e-6, False), (3.3 + tran.RAIL_MARGIN + 1e-6, True)])
 def test_rail_margin(va, fails):
-    if fails:
-        with pytest.raises(TranError, match="outside the rails"):
-            tran.check_rails(bench(), {"y": 0.0, "va": va})
-    else:
-        tran.check_rails(bench(), {"y": 0.0, "va": va})
+    found = tran.outside_rails(bench(), {"y": 0.0, "va": va})
+    assert found == (f"va at {va:.3g} V" if fails else None)
 
 
 @pytest.mark.parametrize("offset, fails", [(tran.RESTART_TOLERANCE * 0.99, False),

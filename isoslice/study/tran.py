@@ -421,10 +421,12 @@ def solve(bench, folder, level, by_logic=False):
     return {node: table[f"v({node})"][0] for node in bench.nodes}
 
 
-def check_rails(bench, state):
+def outside_rails(bench, state):
+    """The first node of a state that lies outside the rails, as text, or None."""
     for node, value in state.items():
         if not -RAIL_MARGIN <= value <= bench.vddh + RAIL_MARGIN:
-            raise TranError(f"{node} at {value:.3g} V at the operating point, outside the rails")
+            return f"{node} at {value:.3g} V"
+    return None
 
 
 def operating_point(bench, folder, level, accuracy, count):
@@ -433,15 +435,12 @@ def operating_point(bench, folder, level, accuracy, count):
     # A hint of 1.5 V can land VA1 at -1.2 V (buffer, fs 125 C, A high), so a state outside the
     # rails is solved again from hints that follow the logic state.
     state, how = solve(bench, folder / "op", level), f"{VA_HINT:g} V on every VA"
-    try:
-        check_rails(bench, state)
-    except TranError as first:
-        how = "by logic state"
-        state = solve(bench, folder / "op_by_logic", level, by_logic=True)
-        try:
-            check_rails(bench, state)
-        except TranError as second:
-            raise TranError(f"{first}, and from hints by logic state {str(second).split(' at the ')[0]}") from None
+    first = outside_rails(bench, state)
+    if first:
+        state, how = solve(bench, folder / "op_by_logic", level, by_logic=True), "by logic state"
+        second = outside_rails(bench, state)
+        if second:
+            raise TranError(f"operating point outside the rails: {first}, and {second} from hints by logic state")
     span = long_stop(bench.temp)
     held = count(bench, folder / "settle", held_deck(bench, level, forced(state), span,
                                                      span / LONG_STEPS * accuracy.step, accuracy.reltol), span)
