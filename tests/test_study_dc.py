@@ -227,3 +227,12 @@ def test_missing_sweep_falls_back_on_op_levels_without_trips(tmp_path):
     assert "vtrip_rise_v" not in levels
     assert levels["high_v"] == pytest.approx(3.29)
     assert levels["leak_a_low_a"] == pytest.approx(7e-15)
+
+
+@pytest.mark.parametrize("value, false", [(-0.049, False), (-0.051, True), (3.349, False), (3.351, True)])
+def test_state_past_a_rail_is_false(value, false):
+    if false:
+        with pytest.raises(SimulationError, match="false operating point"):
+            dc.check_rails(3.3, va_high_state=value)
+    else:
+        dc.check_rails(3.3, va_high_state=value)

@@ -124,6 +124,11 @@ def test_share_floor_just_under_and_at_half(order):
     assert tran.share_floor(rows) == {"tt": 0}
 
 
+def test_share_floor_when_the_share_never_helps():
+    rows = [landing_row("tt", -40, 1.2), landing_row("tt", 125, 1.6)]
+    assert tran.share_floor(rows) == {"tt": tran.EVERY}
+
+
 def test_share_floor_none_when_the_share_always_helps():
     assert tran.share_floor([landing_row("ff", -40, 2.0), landing_row("ff", 27, 2.4)]) == {"ff": None}
 

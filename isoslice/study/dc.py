@@ -10,6 +10,7 @@ STEP = 0.002  # V, input step of every transfer sweep
 FLOOR_CONDUCTANCE = 1e-15  # S, the PSP model's fixed drain-source conductance
 RESOLVED_RATIO = 10
 VA_START = 1.5  # V, operating point hint for VA
+RAIL_MARGIN = 0.05  # V
 OP_TOLERANCE = 0.01  # V between an .op spot check and the sweep point it repeats
 VECTORS = ("v(y)", "vva", "i(vh)", "i(vf)")
 
@@ -90,6 +91,14 @@ def va_node(point):
     return "xs.va" if point.extracted else "va"
 
 
+def check_rails(vddh, **nodes):
+    """A DC state with a node past a rail by more than RAIL_MARGIN is a false solution: no path can
+    hold Y or VA there."""
+    for name, value in nodes.items():
+        if not -RAIL_MARGIN <= value <= vddh + RAIL_MARGIN:
+            raise SimulationError(f"false operating point, {name} at {value:.3g} V")
+
+
 def floor_sum(vddh, y, va):
     """Sum of the three devices' PSP floor currents at one operating point."""
     return FLOOR_CONDUCTANCE * (abs(vddh - va) + abs(y - va) + abs(y))
@@ -127,6 +136,7 @@ def measure(point, folder, temp):
     floor_current = -up["i(vf)"][0]
     ratio = floor_current / (FLOOR_CONDUCTANCE * corner.vddh)
 
+    check_rails(corner.vddh, high=high, low=low, va_low_state=va_low, va_high_state=va_high)
     return {
         "vtrip_rise_v": rising[0] if rising else None,
         "vtrip_fall_v": falling[0] if falling else None,
@@ -153,6 +163,7 @@ def op_levels(point, folder, temp):
     high_state = read_table(folder / f"op_high_{tag}.txt", VECTORS)
     high, va_low, leak_low = low_state["v(y)"][0], low_state["vva"][0], -low_state["i(vh)"][0]
     low, va_high, leak_high = high_state["v(y)"][0], high_state["vva"][0], -high_state["i(vh)"][0]
+    check_rails(corner.vddh, high=high, low=low, va_low_state=va_low, va_high_state=va_high)
     floor_current = -low_state["i(vf)"][0]
     ratio = floor_current / (FLOOR_CONDUCTANCE * corner.vddh)
     return {

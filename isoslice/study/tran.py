@@ -39,6 +39,7 @@ HOLDS = (1e-3, 1.0)  # s
 SHARE_LOADS = (5e-15, 10e-15, 15e-15, 20e-15, 30e-15)  # F
 RESERVOIRS = (0.0, 10e-15, 30e-15, 100e-15)  # F
 NOT_REACHED = "not reached by tstop"
+EVERY = "every temperature run"  # the share lands under VDDH/2 at all of them
 PAST = "past the level before the edge"
 TABLE = "wave.txt"
 
@@ -760,7 +761,8 @@ def share_floor(rows):
         if temp in levels.setdefault(corner, {}):
             raise TranError(f"corner {corner} has two landing rows at {temp} C")
         levels[corner][temp] = level < vddh / 2
-    return {corner: max((temp for temp, under in found.items() if under), default=None)
+    return {corner: EVERY if all(found.values()) else max((temp for temp, under in found.items() if under),
+                                                            default=None)
             for corner, found in levels.items()}
 
 
