@@ -9,6 +9,8 @@ from pathlib import Path
 from isoslice.study import expected as expected_rows
 from isoslice.study.sweep import DC_COLUMNS, dc_points, run_dc, write_csv
 from isoslice.study.tables import TableError, read_rows
+from isoslice.study.extracted import ExtractError
+from isoslice.study.pick import PickError
 from isoslice.study.wells import StudyError, header_wells, mp_well
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -92,7 +94,7 @@ def main(argv):
     started = time.time()
     try:
         status = ci(args.workers, args.write_expected) if args.ci else full(args.workers)
-    except (StudyError, TableError, KeyError, OSError, RuntimeError) as error:
+    except (StudyError, TableError, ExtractError, PickError, KeyError, OSError, RuntimeError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
     print(f"study: {time.time() - started:.0f} s with {args.workers} workers")

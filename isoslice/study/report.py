@@ -211,7 +211,8 @@ def share_tables(tran_rows, floors):
             parts.append(section(f"6T buffer output 1 us after the input edge (V), {name}, at {corner}",
                                  rst_table(["load", *map(temp_heading, TEMPERATURES)], body)))
     if floors:
-        body = [[case, corner, "-" if temp is None else f"{temp:g} C"] for (case, corner), temp in sorted(floors.items())]
+        body = [[case, corner, "none run" if temp is None else temp if isinstance(temp, str) else f"{temp:g} C"]
+                for (case, corner), temp in sorted(floors.items())]
         parts.append(section("Highest temperature at which the share lands under VDDH/2",
                              rst_table(["case", "corner", "temperature"], body)))
     glitch_rows = [row for row in tran_rows if row.get("job") == "glitch"]
