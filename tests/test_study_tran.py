@@ -590,3 +590,26 @@ def test_restart_check_limit(monkeypatch, tmp_path, offset, fails):
 def test_stretch_transient_with_the_junctions_runs(tmp_path):
     row = tran.powerup(bench(temp=150), tmp_path, 0.0)
     assert row["status"] == "ok", row["status"]
+
+
+# EXTRACTED STAGE
+
+def extracted_bench(cell="inv", load=None):
+    return tran.Bench(cell, "tt", 27, Sizes(20, 10.0), "va", "vddh", WELL, MP_WELL,
+                      load or tran.capacitive(5e-15), True, None, "/x/ls_dls_inv_1.spice")
+
+
+def test_extracted_stage_reaches_its_inner_va():
+    lines = tran.circuit(extracted_bench())
+    assert ".include /x/ls_dls_inv_1.spice" in lines
+    assert "XS1 a y vddh 0 ls_dls_inv_1" in lines
+    assert any(line.startswith("XJ1_iso xs1.va vddh 0 isolbox") for line in lines)
+    assert not any("dls_stage" in line for line in lines)
+    assert extracted_bench().name.endswith("_extracted")
+    assert extracted_bench().row("delay")["netlist"] == "extracted"
+
+
+@pytest.mark.parametrize("cell, load", [("buf", None), ("inv", tran.FRAME)])
+def test_extracted_stage_refuses_a_buffer_or_added_wiring(cell, load):
+    with pytest.raises(TranError, match="extracted"):
+        extracted_bench(cell, load)

@@ -315,7 +315,7 @@ def hand_section(ramp, checks):
 def write(path, rows, tran_rows, reservoir_rows, screened, chosen, steps, ramp, checks, floors,
           extracted_rows=None, drawn=None):
     parts = [GENERATED, pick_section(screened, chosen, steps, tran_rows, rows), body_section(rows, chosen),
-             extracted_section(rows, extracted_rows, chosen, drawn),
+             extracted_section(rows, extracted_rows, chosen, drawn), extracted_delay_section(tran_rows),
              dc_tables(rows, chosen.l_mn),
              section(f"V_TRIP rising / falling (mV) against L(MN) at ff 85 C", length_grid(rows, "ff", 85)),
              tran_tables(tran_rows, chosen), share_tables(tran_rows, floors), variant_section(tran_rows, reservoir_rows),
@@ -339,6 +339,30 @@ def extracted_section(rows, extracted_rows, chosen, drawn):
     text = (f"signoff's extracted ls_dls_inv_1 (drawn at W(MH) = {drawn['w_mh']:g} um, L(MN) = {drawn['l_mn']:g} um, "
             f"{drawn['nf_mh']} header fingers) against the schematic at the chosen point, both with the junctions. "
             "Trips in mV, levels in V, leakage with A high.\n\n")
-    return section("Extracted slice", text + rst_table(
-        ["corner", "temperature", "trip schematic", "trip extracted", "high schematic", "high extracted",
-         "leak schematic", "leak extracted"], body))
+    dc_table = rst_table(["corner", "temperature", "trip schematic", "trip extracted", "high schematic",
+                          "high extracted", "leak schematic", "leak extracted"], body)
+    return section("Extracted slice", text + dc_table)
+
+
+def extracted_delay_section(tran_rows):
+    inv = "ls_dls_inv_1"
+    body = []
+    for corner in CORNERS:
+        for temp in (27, 125):
+            def pick(job, netlist, edge, start, hold=None, junctions=True):
+                found = [row for row in tran_rows if row.get("job") == job and row["corner"] == corner
+                         and row["temp_c"] == temp and row["cell"] == inv and row.get("netlist") == netlist
+                         and row.get("edge") == edge and row.get("start") == start
+                         and (hold is None or row.get("hold_s") == hold)
+                         and (row.get("junctions") != "none") == junctions]
+                return delay_text(found[0]) if len(found) == 1 else "not run"
+            body.append([corner, f"{temp} C",
+                         pick("chosen", "schematic", "rise", "op"), pick("extracted", "extracted", "rise", "op"),
+                         pick("extracted", "extracted", "rise", "op", junctions=False),
+                         pick("chosen", "schematic", "rise", "periodic", 1.0),
+                         pick("extracted", "extracted", "rise", "periodic", 1.0),
+                         pick("chosen", "schematic", "fall", "op"), pick("extracted", "extracted", "fall", "op")])
+    return section("Extracted slice, one stage into 5 fF (t50 / t90)", rst_table(
+        ["corner", "temp", "rise op, schematic", "rise op, extracted", "rise op, extracted, no junctions",
+         "rise 1 s holds, schematic", "rise 1 s holds, extracted", "fall op, schematic", "fall op, extracted"],
+        body))

@@ -178,13 +178,15 @@ def main(out, workers):
     chosen, steps = pick_stage(screened, rows, pick_rows, well_sizes)
     print(f"study: chosen {chosen.label}")
 
+    extracted_rows, drawn, netlist = extracted_stage(out, chosen, well_sizes)
     reservoirs, reservoir_rows = tran.size_reservoirs(tran_out)
     jobs = rise_jobs(chosen, well_sizes) + chosen_jobs(chosen, well_sizes, reservoirs)
+    if netlist:
+        jobs += extracted_jobs(chosen, well_sizes, netlist)
     tran_rows = pick_rows + run_jobs(jobs, tran_out, workers)
     timing["tran"] = time.monotonic() - started - timing["dc"]
     (out / "tran.json").write_text(json.dumps(tran_rows + reservoir_rows, indent=1, default=str) + "\n")
 
-    extracted_rows, drawn = extracted_stage(out, chosen, well_sizes)
     ramp = ramp_stage(rows, chosen, well_sizes, out)
     checks = hand_stage(out, well_sizes, tran_rows, chosen)
     summary = {"chosen": chosen.label, "variant": chosen.__dict__, "steps": [(name, [v.label for v in kept])
@@ -209,12 +211,29 @@ def extracted_stage(out, variant, well_sizes):
     if (drawn["w_mh"], drawn["l_mn"]) != (Sizes(variant.r, variant.l_mn).w_mh, variant.l_mn):
         print(f"study: the slice is drawn at W(MH) = {drawn['w_mh']} um, L(MN) = {drawn['l_mn']} um, not at the "
               f"chosen {variant.label}; the extracted rows are not run")
-        return None, drawn
+        return None, drawn, None
     netlist = extracted.extract()
     rows = extracted.dc_rows(variant, netlist, out / "extracted", well_sizes["header"][f"{variant.r:g}"],
                              well_sizes["mp_well"])
     write_csv(rows, out / "extracted.csv", DC_COLUMNS + ["netlist"])
-    return rows, drawn
+    return rows, drawn, str(netlist)
+
+
+def extracted_jobs(variant, well_sizes, netlist):
+    """The chosen point's single-stage benches again on signoff's extracted slice, at 27 and 125 C."""
+    jobs = []
+    for corner in CORNERS:
+        for temp in (27, 125):
+            for junctions in (True, False):
+                target = tran.Bench("inv", corner, temp, Sizes(variant.r, variant.l_mn), variant.header_body,
+                                    variant.mp_body, well_sizes["header"][f"{variant.r:g}"], well_sizes["mp_well"],
+                                    FIVE, junctions, None, netlist)
+                jobs += [("extracted", "delay", target, "rise", "op"), ("extracted", "delay", target, "fall", "op")]
+                if junctions:
+                    jobs += [("extracted", "delay", target, "rise", "periodic", 1.0),
+                             ("extracted", "powerup", target, 0.0),
+                             ("extracted", "powerup", target, CORNERS[corner].vddl)]
+    return jobs
 
 
 def share_floors(tran_rows):

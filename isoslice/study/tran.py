@@ -128,10 +128,13 @@ class Bench:
     load: Load
     junctions: bool = True
     reservoir: Reservoir = None
+    extracted: str = ""  # signoff's extracted ls_dls_inv_1 in place of the schematic stage
 
     def __post_init__(self):
         if self.cell not in CELLS:
             raise TranError(f"cell must be one of {', '.join(CELLS)}, not {self.cell!r}")
+        if self.extracted and (self.cell != "inv" or self.load.wiring or self.reservoir):
+            raise TranError("an extracted netlist stands for one stage with its own wiring, and nothing added")
         if self.corner not in CORNERS:
             raise TranError(f"unknown corner {self.corner!r}")
 
@@ -145,6 +148,8 @@ class Bench:
 
     @property
     def stages(self):
+        if self.extracted:
+            return [("1", "a", "y", "xs1.va")]
         if self.cell == "inv":
             return [("1", "a", "y", "va")]
         return [("1", "a", "y1", "va1"), ("2", "y1", "y", "va2")]
@@ -164,7 +169,7 @@ class Bench:
                 f"_{self.load.tag}_{'well' if self.junctions else 'bare'}")
         if self.reservoir:
             name += f"_cap{self.reservoir.target * 1e15:g}f"
-        return name
+        return name + ("_extracted" if self.extracted else "")
 
     def row(self, kind):
         if self.header_body == "va":
@@ -172,7 +177,8 @@ class Bench:
         else:
             wells = "MP NWell diode" if self.junctions else "none"
         return {
-            "kind": kind, "cell": CELLS[self.cell], "netlist": "schematic", "junctions": wells,
+            "kind": kind, "cell": CELLS[self.cell], "netlist": "extracted" if self.extracted else "schematic",
+            "junctions": wells,
             "corner": self.corner, "temp_c": self.temp, "stretch": stretch(self.temp),
             "vddh_v": self.vddh, "vddl_v": self.vddl, "r": self.sizes.r, "l_mn": self.sizes.l_mn,
             "w_mh": self.sizes.w_mh, "header_body": self.header_body, "mp_body": self.mp_body,
@@ -189,10 +195,17 @@ def long_stop(temp):
 # NETLIST
 
 def circuit(bench):
-    lines = [*netlist.models(bench.corner), *netlist.stage_subckt(bench.header_body, bench.mp_body), ""]
+    if bench.extracted:
+        lines = [*netlist.models(bench.corner), f".include {bench.extracted}", ""]
+    else:
+        lines = [*netlist.models(bench.corner), *netlist.stage_subckt(bench.header_body, bench.mp_body), ""]
     for index, a, y, va in bench.stages:
-        lines.append(netlist.stage_instance(f"S{index}", (a, y, va, "vddh", "0"), bench.sizes,
-                                            bench.header_body, bench.mp_body))
+        if bench.extracted:
+            # the cell has no VA port, so the well models reach it by its flattened name
+            lines.append(f"XS{index} {a} {y} vddh 0 ls_dls_inv_1")
+        else:
+            lines.append(netlist.stage_instance(f"S{index}", (a, y, va, "vddh", "0"), bench.sizes,
+                                                bench.header_body, bench.mp_body))
         if bench.junctions:
             lines += netlist.junctions(f"J{index}", va, "vddh", "0", bench.header_body, bench.mp_body,
                                        bench.header_well, bench.mp_well)

@@ -8,7 +8,8 @@ Every slice is drawn by Ruby PCells in KLayout and checked with the kit's DRC, M
 
 ```
 make          # builds every slice and its views at tt_027 (GDS and LEF in build/)
-make test     # rebuilds, runs pytest, then signoff run signoff/isoslice.toml
+make test     # rebuilds, runs pytest, the study's CI subset, then signoff run signoff/isoslice.toml
+make study    # the whole DLS study on every core, about 25 minutes on 8
 ```
 
 `make` creates a Python venv in .venv from requirements.txt on its first run. `make views` copies rebuilt LEF files over the committed ones, and `make review` reruns the simulations behind the second design review (doc/design_review.rst), which `make test` also runs. `bash .ci/run` is what CI runs on a clean clone: it installs what is missing, runs `make test` and prints signoff/pending.
@@ -21,6 +22,7 @@ make test     # rebuilds, runs pytest, then signoff run signoff/isoslice.toml
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, logic and the rebuilt views |
 | Magic, netgen, ngspice 45 | run by `signoff` |
 | IHP SG13G2 PDK under PDK_ROOT | rules, layers, models and the pad LEF |
+| matplotlib | the DLS study's plots |
 
 Sign-off is the command `signoff`, which the project needs installed. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, and that list also holds every cell, view, bench and fault of the specification that is not built yet. No release is cut while it holds a row.
 
@@ -43,7 +45,7 @@ The other cells of the specification are listed in signoff/pending until they ar
 | MP | sg13_hv_pmos | 0.30/0.40 | Y | A | VA | VDDH |
 | MN | sg13_hv_nmos | 0.30/10.00 | Y | A | VSS | VSS |
 
-L(MN) is 10 um because the V_TRIP study's DC sweeps put the falling trip at 0 V at ff 85 C with 2 um, so Y would never return high. W(MH) stays provisional within the study's range of r = 3 to 20, and the slice draws the top of it. MH sits in a PWell island over nBuLay, ringed by NWell at VDDH, with the island tied to VA. The schematic carries no isolbox device, because signoff's schematic reader refuses it and Magic extracts no well junctions. The junctions (VA to the VDDH NWell and nBuLay to the substrate) are therefore missing from the netlist that signoff simulates.
+The sizes are the DLS study's pick (doc/study_vtrip.rst): r = W(MH)/W(MN) = 20, L(MN) = 10 um and MP's body on VDDH. With L(MN) of 2 um or less the falling trip is gone at ff 85 C, so Y would never return high, and r = 20 is the largest header that fits the slice. MH sits in a PWell island over nBuLay, ringed by NWell at VDDH, with the island tied to VA. The schematic carries no isolbox device, because signoff's schematic reader refuses it and Magic extracts no well junctions. The junctions (VA to the VDDH NWell and nBuLay to the substrate) are therefore missing from the netlist that signoff simulates.
 
 | pin | edge | slot | x (um) | layer |
 |---|---|---|---|---|
@@ -87,6 +89,19 @@ The outer NWell is given along the slice by across it. Each added finger makes t
 MP's own NWell in ls_dls_inv_1 is 4.92 x 4.28 um (21.06 um2, 18.40 um perimeter). The study models an NWell on VA at that size with the kit's ddnwpsub diode.
 
 Drawn alone, the block carries ThickGateOx over its whole outer NWell, as it has in the slice. The header's own oxide would end 0.26 um from the island's ptap ring, under the 0.27 um of TGO.b.
+
+## DLS study
+
+`make study` sweeps one DLS stage over r, L(MN), the header's and MP's bodies, five corners and six temperatures on the schematic, with the well junctions at their drawn sizes, then runs the delay, power-up, charge-sharing and glitch benches for the chosen point and reruns its DC rows on signoff's extracted slice. It writes doc/study_tables.rst (generated, committed) and plots under build/study/plots. doc/study_vtrip.rst gives the method, the findings and the choice. `make study-ci`, part of `make test`, runs a fixed subset against tests/cases/study_ci_expected.csv and tests/cases/study_ci_tran_expected.csv, which `python -m isoslice.study --ci --write-expected` writes.
+
+| module | does |
+|---|---|
+| isoslice/study/dc.py | transfer curves from DC sweeps in both directions, levels, leakage, floor ratio |
+| isoslice/study/tran.py | delay from three start states, time-to-valid, share landing, glitch, VA capacitor variant |
+| isoslice/study/pick.py | the screen and the pick |
+| isoslice/study/hand.py | equation (2), the leakage sum and the two-phase rise against hand calculations |
+| isoslice/study/wells.py | the isolated well of every header width, built and measured |
+| isoslice/study/report.py, plots.py | the generated tables and plots |
 
 ## Placement
 
