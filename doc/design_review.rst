@@ -51,7 +51,7 @@ First review
      - After VDDH power-up or ISO_EN release a static input is read wrong for one rise delay, and nothing bounded that time.
      - serious
      - Power-up and ISO_EN-release benches with a time-to-valid row at every corner.
-     - Not built yet.
+     - make study measures time-to-valid of the stage and the 6T buffer from every node at 0 V at every corner and temperature (23 ms at tt 27 C, 141 ms at ss 27 C, 1.77 s at sf 0 C, not resolved at -40 C; doc/study_vtrip.rst). The spec rows and the ISO_EN-release benches are not built yet.
    * - R8
      - A DLS edge into a conventional hv CMOS input draws 0.4 to 1.2 uJ of crossover charge per edge, which Liberty cannot see.
      - serious
@@ -66,7 +66,7 @@ First review
      - The kit's junction and isolbox models state -40 to 125 C, so 150 C figures are extrapolation.
      - minor
      - Every 150 C row is a stretch row with that reason.
-     - The study's 150 C column is marked as a stretch in every table. make corners is not built yet.
+     - The study's 150 C column is marked as a stretch in every table. ngspice 45 starts no DC sweep and no transient with the kit's isolbox or ddnwpsub above about 130 C, so the study's 150 C trips and delays are taken without the junctions and marked, and the item stands in signoff/pending. make corners is not built yet.
 
 Second review
 -------------
@@ -151,6 +151,47 @@ After the first slice landed, its Metal2 was found over the pad pins' columns an
      - The plan's delay figures disagreed (44 us and 1.7 ms at 125 C into 5 fF) because they came from different netlists, loads and start states of VA.
      - minor
      - Each figure names its netlist, load, edge and start state, and every delay bench starts from the operating point of the previous input level.
-     - make review names all four for its runs (schematic, 5 fF, A falling, operating point with A high). The study's delay rows are not built yet.
+     - make review names all four for its runs (schematic, 5 fF, A falling, operating point with A high). Every transient row of make study carries its netlist (schematic or signoff's extraction), load, edge and start state, and its run folder is named after them (doc/study_tables.rst).
 
 The relayout also moved Y's and VA's wiring. In signoff's extracted netlist Y went from 5.26 fF to 3.52 fF and VA from 4.18 fF to 3.32 fF. The README gives the runs.
+
+Review of the charge-sharing change
+-----------------------------------
+
+A first look showed the 6T buffer's 50% delay falling to about 20 ns at 27 C when each VA carries capacitance. A review of that change gave R18 to R22. The plan keeps the share as a property to measure and state, and a drawn VA capacitor as a study variant only. The figures named here come from make study at commit 32d7a4d (doc/study_vtrip.rst), at r = 20 and L(MN) = 10 um, with the well junctions, into 5 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - R18
+     - The nanosecond rise holds only from the operating point. In toggling VA2 refills through femtoamperes, so the next share lands under VDDH/2, and a delay from the operating point is 10^5 to 10^6 too small in use. A 20 ns low pulse on A left Y at 1.57 V for 13.5 ms.
+     - serious
+     - Delays are measured in the periodic steady state as well as from the operating point, and the datasheet states the hold each delay needs and the glitch response.
+     - make study: at tt 27 C the buffer's rise is 210 ns from the operating point, 83.7 ms with 1 ms holds and 56.1 ms with 1 s holds. With L(MN) = 10 um the 20 ns pulse leaves Y above 3.27 V from 0 to 125 C at tt. The datasheet is not built yet.
+   * - R19
+     - An empty VA after power-up makes every header-limited figure slower.
+     - serious
+     - Power-up with every node at 0 V is a bench at every corner.
+     - make study's power-up rows at every corner and temperature (R7).
+   * - R20
+     - The share's landing level falls off a cliff with load, so a Liberty load axis across the cliff cannot re-simulate within 5%.
+     - serious
+     - max_capacitance sits below the cliff at the worst corner on the extracted netlist, or the share stays out of Liberty, which is junction-free anyway (R11).
+     - make study's load sweep: from the operating point at tt 27 C Y lands at 1.72 V with 5 fF and 1.53 V with 10 fF, under VDDH/2. The Liberty max_capacitance row comes with characterisation.
+   * - R21
+     - At -40 C the share lands Y under VDDH/2 and gives nothing, and no table had a -40 C or ff row.
+     - serious
+     - The study states the temperature below which the share gives nothing, per corner.
+     - make study: with 5 fF from the operating point it lands under VDDH/2 at 0 C and below at tt and fs, at -40 C at ss, at 125 C and below at sf, and at every temperature at ff (doc/study_tables.rst).
+   * - R22
+     - The share's 20 to 40 ns delay moves by 17 to 25% with the simulator's maximum step, while the same run must reach a t90 of 0.26 to 0.4 s.
+     - moderate
+     - Delay is measured in a short run with a step of 0.5 ns or less, and the 90% point in a separate long run bounded by step count. Each figure names its run.
+     - make study: one case of each kind at tt 27 C run again with the step halved and at reltol 1e-5 moves no figure by more than 2%. ngspice's default reltol of 1e-3 put the share's landing 0.13 V low and t90 10% short, so every transient runs at 1e-4.
+

@@ -36,7 +36,7 @@ The study sets r, L(MN) and MP's body. We chose r = 20, L(MN) = 10 um and MP's b
 Method
 ------
 
-`make study` runs the study (isoslice/study). Every figure below comes from its run at commit 987ae7e on 7 workers, one ngspice thread each, unless a line names another run. The run folders are under build/study, named as in the tables (for example ``dc/dc_ff_hva_pvddh_r20_l10_well`` or ``tran/buf_tt_27_hva_pvddh_r20_l10_5fF_well/delay_rise_periodic_hold1``). `make study-ci` runs a fixed subset (tt and ss at 27 and 125 C, r = 1 and 20, L(MN) = 2 and 10 um, and four transient rows) against tests/cases/study_ci_expected.csv and tests/cases/study_ci_tran_expected.csv, which `python -m isoslice.study --ci --write-expected` writes, and `make test` runs it in CI.
+`make study` runs the study (isoslice/study). Every figure below comes from its run at commit 32d7a4d on 8 workers, one ngspice thread each, which took 1236 s (DC sweeps 12 minutes, transients 8 minutes). doc/study_tables.rst was rewritten from that run's files by `python -m isoslice.study --report` after the report code changed, with no simulation. The run folders are under build/study, named as in the tables (for example ``dc/dc_ff_hva_pvddh_r20_l10_well`` or ``tran/buf_tt_27_hva_pvddh_r20_l10_5fF_well/delay_rise_periodic_hold1``). `make study-ci` runs a fixed subset (tt and ss at 27 and 125 C, r = 1 and 20, L(MN) = 2 and 10 um, and four transient rows) against tests/cases/study_ci_expected.csv and tests/cases/study_ci_tran_expected.csv, which `python -m isoslice.study --ci --write-expected` writes, and `make test` runs it in CI.
 
 * **Points.** r in {1, 2, 3, 5, 7, 10, 14, 20, 50, 100, 200}, L(MN) in {0.45, 1, 2, 5, 10} um, header body on VA and on VSS, MP body on VDDH and on VA, at tt, ss, ff, sf and fs with VDDH at 3.3, 3.0, 3.6, 3.3 and 3.3 V and VDDL at 1.20, 1.08, 1.32, 1.20 and 1.20 V, and at -40, 0, 27, 85, 125 and 150 C. That is 2,200 schematic decks of one stage, each run at six temperatures, with and without the well junctions.
 * **Junctions.** The header's isolated PWell is the kit's isolbox at the size of its own drawn block: `python -m isoslice.study.wells` builds the `isolated_header` PCell for every r and measures island and nBuLay on the GDS (README, isolated header wells). MP's NWell is the kit's ddnwpsub at MP's drawn well in ls_dls_inv_1 (4.92 x 4.28 um), on VDDH or on VA as the variant has it. The isolbox and ddnwpsub models read no corner parameter, so dio_tt serves every MOS corner. Every V_TRIP, level and delay figure carries the junctions, and leakage is given with and without them.
@@ -61,9 +61,55 @@ The generated tables are in doc/study_tables.rst and the plots in build/study/pl
 Choice
 ------
 
-After the screen, 16 of 220 variants survive, all with MP's body on VDDH and L(MN) of 5 or 10 um. r = 20 with L(MN) = 10 um has the best margin that fits the slice (53 mV at ff 85 C), and r = 5 to 14 at 10 um lie within 10 mV of it. In the periodic steady state with 1 s holds at tt 27 C the buffer's 50% rise is 56 ms at r = 20 against 65 ms at r = 14, 69 ms at r = 10 and 134 ms at r = 5, so r = 20 stays alone. Larger headers would switch with more margin (101 mV at r = 200) but do not fit the slice beside the channel. The pick is therefore r = 20, L(MN) = 10 um, MP's body on VDDH, which ls_dls_inv_1 carries (README). signoff's extraction of that layout has been rerun through the study's DC rows, below.
+After the screen, 16 of 220 variants survive, all with MP's body on VDDH and L(MN) of 5 or 10 um. r = 20 with L(MN) = 10 um has the best margin that fits the slice (53 mV at ff 85 C), and r = 5 to 14 at 10 um lie within 10 mV of it. In the periodic steady state with 1 s holds at tt 27 C the buffer's 50% rise is 56 ms at r = 20 against 65 ms at r = 14, 69 ms at r = 10 and 134 ms at r = 5, so r = 20 stays alone. Larger headers would switch with more margin (101 mV at r = 200) but do not fit the slice beside the channel. The pick is therefore r = 20, L(MN) = 10 um, MP's body on VDDH, which ls_dls_inv_1 carries (README). The study reruns the chosen point's DC rows and single-stage delays on signoff's extraction of that slice. Its rising trips lie 10 to 18 mV above the schematic's, its falling trips within 24 mV of them except at sf 27 C (77 against 145 mV), its worst-corner margin is 51 mV at ff 85 C (53 mV on the schematic), and its rise at tt 27 C is 22% faster (42.6 ms against 54.5 ms). MH is drawn as three fingers of 2 um, and the three narrower devices carry more Vgs = 0 current than one 6 um device.
 
-.. include:: study_delay.rst
+Delay and charge sharing
+------------------------
+
+Figures here are at the chosen point, with the junctions, into 5 fF, timed from A crossing VDDL/2 (run folders under build/study/tran, one per row of doc/study_tables.rst). The fall is MN's and takes 0.1 to 0.5 us everywhere. The rise is the header's, apart from the share from VA.
+
+.. list-table:: Rise at tt 27 C, t50 / t90
+   :header-rows: 1
+
+   * - netlist
+     - operating point
+     - 1 ms holds
+     - 1 s holds
+   * - one stage
+     - 54.5 ms / 397 ms
+     - 679 ms / 1.02 s
+     - 54.6 ms / 397 ms
+   * - one stage, no junctions
+     - 689 ms / 771 ms
+     - not run
+     - not run
+   * - 6T buffer
+     - 210 ns / 331 ms
+     - 83.7 ms / 426 ms
+     - 56.1 ms / 398 ms
+   * - one stage, signoff's extracted slice
+     - 42.6 ms / 291 ms
+     - not run
+     - 42.7 ms / 291 ms
+
+* **Start state.** From the operating point the buffer's VA2 holds 2.65 V, and the share puts Y over VDDH/2 in 210 ns. In toggling VA2 does not refill: with 1 ms holds it sits near 1.0 V before each rise, and with 1 s holds at 1.65 V, so the buffer's t50 is 84 ms and 56 ms, the header's own time. The single stage shares too (Y lands at 1.27 V 1 us after the edge), but never reaches VDDH/2 that way. A delay from the operating point is therefore not a delay in use, and the datasheet must state the hold each figure needs (R18).
+* **Temperature.** The one-stage rise from the operating point is 442 ms at tt 0 C, 54.5 ms at 27 C, 1.23 ms at 85 C and 134 us at 125 C, and at ss 250 ms at 27 C and 376 us at 125 C. Nothing at -40 C is resolved. Ten times the header (r = 20 to 200) buys 2.9 times the speed at tt 27 C (54.5 ms to 19.1 ms), and r = 2 to 20 buys 6 times.
+* **Power-up.** From every node at 0 V with VDDH ramped in 1 us, Y of the stage with A low (and of the buffer with A high) is valid after 23 ms at tt 27 C, 141 ms at ss 27 C, 311 ms at tt 0 C and 1.77 s at sf 0 C, and after 26 to 78 us at 125 C. The other input level is valid at once, because MN holds Y low from the start (R7, R19).
+* **Frame load.** With the frame's own wiring on Y and VA (no external load) the stage rises in 45.3 ms / 403 ms and the buffer with 1 s holds in 49.1 ms / 407 ms at tt 27 C.
+* **Landing against load.** From the operating point at tt 27 C the share lands the buffer's Y at 1.72, 1.53, 1.38, 1.25 and 0.98 V 1 us after the edge for 5, 10, 15, 20 and 30 fF, so it falls under VDDH/2 already at 10 fF (R20). With 5 fF it lands under VDDH/2 at 0 C and below at tt and fs, at -40 C at ss, at 125 C and below at sf, and at every temperature at ff, where VDDH/2 is 1.8 V (R21). In the periodic steady state with 1 ms holds it lands under VDDH/2 at every load and temperature at tt except 85 C with 5 and 10 fF.
+* **Glitch.** A 20 ns low pulse on A leaves the buffer's Y above 3.27 V at tt from 0 to 125 C and within 5 mV of its level at every corner at 27 C, because the second stage's 10 um MN cannot pull Y down in 20 ns. At -40 C Y sits at its unresolved floor level (1.93 V) before and after the pulse.
+* **VA capacitor.** A drawn sg13_hv_nmos on each VA of 10, 30 and 100 fF (1.44, 2.555 and 4.74 um square, sized from the model's own gate capacitance at 2 V) raises the landing from the operating point but slows t90 (378, 464 and 722 ms at tt 27 C), and with 1 ms holds the buffer's t50 is 72.5, 124 and 88.6 ms against 83.7 ms without. No size makes the share dependable in toggling, so the variant stays a study variant.
+* **Checks.** The step halved and reltol at 1e-5 move no checked figure by more than 2% (one case of each kind at tt 27 C), and a periodic run restarted from its saved node voltages matches the continuous run (R22).
+* **Slow ramp.** A 100 s ramp of A each way at tt 27 C crosses at 242 mV rising and 97 mV falling, against 238 and 123 mV from the DC sweeps. The rising crossing lags by 4.3 mV and the falling one by 26 mV, because Y's rise waits for the header (R4).
+
+Hand checks
+-----------
+
+isoslice/study/hand.py holds three kinds of figure against hand calculations, in the same run.
+
+* **Equation (2).** Id against Vgs at Vds = VDDH/2 for MH and MN at tt 27 C gives n = 1.46 for MH and 1.39 for MN (least squares of ln Id over Vgs = 0 to 0.3 V, threshold on the fitted line at 100 nA x W/L). With I0 proportional to W/L, equation (2) becomes V_TRIP = Vth(MN) - Vth(MH) + m vT ln(r L(MN)/L(MH)). At L(MN) = 2 um and r = 5, 10, 20 and 50 the simulated rising trips (no junctions) are 149, 174, 185 and 212 mV. Equation (2) with one m, the mean of the two, gives 119, 147, 159 and 187 mV, 26 to 30 mV low, which is about a factor of 2 in r and outside the 12 mV tolerance. This is a listed miss: the letter takes one slope factor for both devices, and the 5% difference, carried from the thresholds six decades down to the operating currents, is what it costs. The same balance with each device's own n gives 145, 170, 181 and 209 mV, within 4 mV. r halved and the falling trip in place of the rising one both fail the comparison, as they must.
+* **Leakage sum.** At tt 125 C with A low (r = 20, L(MN) = 10 um) the stage draws 0.4427 pA without the junctions and 231.0 pA with them. MN alone at Vgs = 0 and Vds = Y, plus the isolbox and ddnwpsub alone at the stage's node voltages, add up to the same figures within 0.01%.
+* **Two-phase rise.** At tt 125 C into 5 fF without the junctions, from the operating point with A high, C dV / I in two phases gives t50 = 1.40 ms against 1.61 ms simulated (ratio 0.87, tolerance a factor of 1.5). In the first phase (Y from 0 to 1 V) VA sits about 0.8 V above Y, where the header's current into VA equals MP's current out of it, and MP carries a reverse body bias of about 2.5 V, so only a few picoamperes reach Y. The second phase (the header at Vgs = 0 charging Y and VA together to VDDH/2) takes 55 us. The one-phase estimate (the header at Vgs = 0 from Y = 0) gives 0.11 ms, 14 times short, because it ignores the first phase. Capacitance comes from a small AC run of the stage at each bias point, with the Y-to-VA capacitance left out because its charge stays between the two nodes.
 
 Not resolved and not run
 ------------------------

@@ -89,11 +89,16 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="python -m isoslice.study")
     parser.add_argument("--ci", action="store_true", help="run the fixed CI subset against its expected rows")
     parser.add_argument("--write-expected", action="store_true", help="with --ci, rewrite the expected rows")
+    parser.add_argument("--report", action="store_true", help="rewrite the tables and plots from the last run")
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv[1:])
     started = time.time()
     try:
-        status = ci(args.workers, args.write_expected) if args.ci else full(args.workers)
+        if args.report:
+            from isoslice.study import run as study_run
+            status = study_run.report_only(OUT)
+        else:
+            status = ci(args.workers, args.write_expected) if args.ci else full(args.workers)
     except (StudyError, TableError, ExtractError, PickError, KeyError, OSError, RuntimeError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1

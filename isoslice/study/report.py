@@ -1,3 +1,5 @@
+from functools import partial
+
 from isoslice.study.points import CORNERS, RATIOS, TEMPERATURES, MN_LENGTHS
 from isoslice.study.tables import engineering, rst_table
 
@@ -143,9 +145,25 @@ def one(rows, **match):
     return found[0] if len(found) == 1 else None
 
 
-def tran_tables(tran_rows, chosen):
+def floor_ratios(rows):
+    """Header floor ratio by (corner, temperature, r), from the DC rows."""
+    return {(row["corner"], row["temp_c"], row["r"]): row["floor_ratio"] for row in rows
+            if row.get("floor_ratio") is not None}
+
+
+def resolved_delay(row, figures=("t50_s", "t90_s"), floors=None):
+    """A delay whose header lies under the floor ratio of 10 is printed as not resolved."""
+    if row is not None and row.get("status") == "ok":
+        ratio = (floors or {}).get((row["corner"], float(row["temp_c"]), float(row["r"])))
+        if ratio is None or ratio < 10:
+            return NOT_RESOLVED
+    return delay_text(row, figures)
+
+
+def tran_tables(tran_rows, chosen, floors):
     inv, buf = "ls_dls_inv_1", "ls_dls_buf_1"
     parts = []
+    delay_text = partial(resolved_delay, floors=floors)
 
     def rise_r(corner):
         body = []
@@ -297,7 +315,8 @@ def checks_section(tran_rows):
         if row.get("job") != "check":
             continue
         body.append([row["run"], row.get("halved_check", row["status"]), row.get("tight_check", "-")])
-    return section("Step and tolerance checks", rst_table(["run", "step halved", "reltol 1e-5"], body))
+    from isoslice.study.tran import CHECK_RELTOL
+    return section("Step and tolerance checks", rst_table(["run", "step halved", f"reltol {CHECK_RELTOL:g}"], body))
 
 
 def hand_section(ramp, checks):
@@ -315,10 +334,11 @@ def hand_section(ramp, checks):
 def write(path, rows, tran_rows, reservoir_rows, screened, chosen, steps, ramp, checks, floors,
           extracted_rows=None, drawn=None):
     parts = [GENERATED, pick_section(screened, chosen, steps, tran_rows, rows), body_section(rows, chosen),
-             extracted_section(rows, extracted_rows, chosen, drawn), extracted_delay_section(tran_rows),
+             extracted_section(rows, extracted_rows, chosen, drawn), extracted_delay_section(tran_rows, floor_ratios(rows)),
              dc_tables(rows, chosen.l_mn),
              section(f"V_TRIP rising / falling (mV) against L(MN) at ff 85 C", length_grid(rows, "ff", 85)),
-             tran_tables(tran_rows, chosen), share_tables(tran_rows, floors), variant_section(tran_rows, reservoir_rows),
+             tran_tables(tran_rows, chosen, floor_ratios(rows)), share_tables(tran_rows, floors),
+             variant_section(tran_rows, reservoir_rows),
              checks_section(tran_rows), hand_section(ramp, checks)]
     path.write_text("\n".join(parts))
 
@@ -344,8 +364,9 @@ def extracted_section(rows, extracted_rows, chosen, drawn):
     return section("Extracted slice", text + dc_table)
 
 
-def extracted_delay_section(tran_rows):
+def extracted_delay_section(tran_rows, floors):
     inv = "ls_dls_inv_1"
+    delay_text = partial(resolved_delay, floors=floors)
     body = []
     for corner in CORNERS:
         for temp in (27, 125):

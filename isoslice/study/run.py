@@ -194,13 +194,38 @@ def main(out, workers):
                "timing_s": timing, "ramp": ramp, "hand": checks}
     (out / "pick.json").write_text(json.dumps(summary, indent=1, default=str) + "\n")
 
+    write_report(out, rows, tran_rows, reservoir_rows, screened, chosen, steps, ramp, checks, extracted_rows, drawn)
+    failed = [row for row in tran_rows if row["status"] != "ok"]
+    print(f"study: {len(rows)} DC rows, {len(tran_rows)} transient rows, {len(failed)} transient rows failed")
+    return 0
+
+
+def write_report(out, rows, tran_rows, reservoir_rows, screened, chosen, steps, ramp, checks, extracted_rows, drawn):
     made = plots.dc_plots(rows, out / "dc", chosen, out / "plots")
     report.write(DOC / "study_tables.rst", rows, tran_rows, reservoir_rows, screened, chosen, steps, ramp, checks,
                  share_floors(tran_rows), extracted_rows, drawn)
     print(f"study: wrote {len(made)} plots under {(out / 'plots').relative_to(ROOT)} and "
           f"{(DOC / 'study_tables.rst').relative_to(ROOT)}")
-    failed = [row for row in tran_rows if row["status"] != "ok"]
-    print(f"study: {len(rows)} DC rows, {len(tran_rows)} transient rows, {len(failed)} transient rows failed")
+
+
+def report_only(out):
+    """The tables and plots again from the files of the last whole run, with no simulation."""
+    out = Path(out)
+    well_sizes = json.loads((out / "wells.json").read_text())
+    rows = read_rows(out / "dc.csv", DC_COLUMNS)
+    screened = screen_stage(rows, well_sizes, out)
+    saved = json.loads((out / "tran.json").read_text())
+    tran_rows = [row for row in saved if row.get("kind") != "reservoir"]
+    reservoir_rows = [row for row in saved if row.get("kind") == "reservoir"]
+    chosen, steps = pick_stage(screened, rows, [row for row in tran_rows if row.get("job") == "pick"], well_sizes)
+    summary = json.loads((out / "pick.json").read_text())
+    if summary["chosen"] != chosen.label:
+        raise picking.PickError(f"the saved pick is {summary['chosen']}, the files give {chosen.label}")
+    drawn = json.loads((ROOT / "tech" / "slices.json").read_text())["ls_dls_inv_1"]["params"]
+    extracted_rows = (read_rows(out / "extracted.csv", DC_COLUMNS + ["netlist"])
+                      if (out / "extracted.csv").is_file() else None)
+    write_report(out, rows, tran_rows, reservoir_rows, screened, chosen, steps, summary["ramp"], summary["hand"],
+                 extracted_rows, drawn)
     return 0
 
 
@@ -237,13 +262,15 @@ def extracted_jobs(variant, well_sizes, netlist):
 
 
 def share_floors(tran_rows):
-    """The temperature below which the share gives nothing, per corner, load and start."""
+    """The temperature below which the share gives nothing, per corner, load and start. The 150 C
+    rows run without the junctions, so VA holds no charge to share there, and they are left out."""
     floors = {}
     cases = {(row["load"], row["start"]) for row in tran_rows if row.get("job") == "share"}
     for load, start in sorted(cases):
         for corner in CORNERS:
             chosen = [row for row in tran_rows if row.get("job") == "share" and row["load"] == load
-                      and row["start"] == start and row["corner"] == corner and row["status"] == "ok"]
+                      and row["start"] == start and row["corner"] == corner and row["status"] == "ok"
+                      and row["junctions"] != "none"]
             try:
                 floors[(f"{load} {start}", corner)] = tran.share_floor(chosen).get(corner)
             except tran.TranError as error:
