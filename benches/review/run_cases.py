@@ -1,6 +1,5 @@
 import csv
 import json
-import math
 import os
 import re
 import shutil
@@ -15,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from isoslice.frame import FrameError, kit_root  # noqa: E402
 from isoslice.spice import has_gmin  # noqa: E402
+from isoslice.study.ngspice import SimulationError, check_log, measures  # noqa: E402
 from isoslice.well import WellError, one_well  # noqa: E402
 
 KIT = "ihp-sg13g2"
@@ -25,9 +25,6 @@ OUT = ROOT / "build" / "review"
 WORKERS = 4
 TIMEOUT = 900  # seconds; a run that hits it has failed
 
-MEASURE_LINE = re.compile(r"^(\w+)\s+=\s+(\S+)((?:\s+\w+=\s*\S+)*)\s*$", re.MULTILINE)
-ERROR_LINE = re.compile(r"^\s*(?:error|fatal)\b|\bfailed!|timestep too small|simulation\(s\) aborted",
-                        re.IGNORECASE | re.MULTILINE)
 TIMEPOINTS = re.compile(r"^Accepted timepoints\s*=\s*(\d+)\s*$", re.MULTILINE)
 TEMPERATURE = re.compile(r"^Operating temperature\s*=\s*(\S+)\s*$", re.MULTILINE)
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
@@ -136,23 +133,11 @@ def spiceinit():
 
 def parse_output(text, wanted):
     """Measures named in wanted, the accepted timepoints and the temperature from an ngspice log."""
-    if not text.strip():
-        raise ReviewError("empty ngspice output")
-    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
-    if errors:
-        raise ReviewError("ngspice error: " + " | ".join(errors[:3]))
-
-    found = {}
-    for name, value, _ in MEASURE_LINE.findall(text):
-        if name in wanted:
-            if name in found:
-                raise ReviewError(f"measure {name} appears twice")
-            if not NUMBER.fullmatch(value) or not math.isfinite(float(value)):
-                raise ReviewError(f"measure {name} has no number: {value!r}")
-            found[name] = float(value)
-    missing = [name for name in wanted if name not in found]
-    if missing:
-        raise ReviewError(f"missing measure(s): {', '.join(missing)}")
+    try:
+        check_log(text)
+        found = measures(text, wanted)
+    except SimulationError as error:
+        raise ReviewError(str(error)) from None
 
     for label, pattern in [("timepoints", TIMEPOINTS), ("temperature", TEMPERATURE)]:
         values = pattern.findall(text)
