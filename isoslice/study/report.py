@@ -68,11 +68,11 @@ def grid(rows, corner, l_mn, cell, header_body="va", mp_body="vddh", junctions="
     table = index(rows, header_body=header_body, mp_body=mp_body, junctions=junctions)
     bare = index(rows, header_body=header_body, mp_body=mp_body, junctions="none")
 
-    def one(r, temp):
+    def cell_at(r, temp):
         key = (corner, float(temp), float(r), float(l_mn))
         return cell(table.get(key), bare.get(key)) if with_bare else cell(table.get(key))
 
-    body = [[f"{r:g}"] + [one(r, temp) for temp in temps] for r in ratios]
+    body = [[f"{r:g}"] + [cell_at(r, temp) for temp in temps] for r in ratios]
     return rst_table(["r", *map(temp_heading, temps)], body)
 
 
@@ -370,7 +370,7 @@ def extracted_delay_section(tran_rows, floors):
     body = []
     for corner in CORNERS:
         for temp in (27, 125):
-            def pick(job, netlist, edge, start, hold=None, junctions=True):
+            def figure(job, netlist, edge, start, hold=None, junctions=True):
                 found = [row for row in tran_rows if row.get("job") == job and row["corner"] == corner
                          and row["temp_c"] == temp and row["cell"] == inv and row.get("netlist") == netlist
                          and row.get("edge") == edge and row.get("start") == start
@@ -378,11 +378,11 @@ def extracted_delay_section(tran_rows, floors):
                          and (row.get("junctions") != "none") == junctions]
                 return delay_text(found[0]) if len(found) == 1 else "not run"
             body.append([corner, f"{temp} C",
-                         pick("chosen", "schematic", "rise", "op"), pick("extracted", "extracted", "rise", "op"),
-                         pick("extracted", "extracted", "rise", "op", junctions=False),
-                         pick("chosen", "schematic", "rise", "periodic", 1.0),
-                         pick("extracted", "extracted", "rise", "periodic", 1.0),
-                         pick("chosen", "schematic", "fall", "op"), pick("extracted", "extracted", "fall", "op")])
+                         figure("chosen", "schematic", "rise", "op"), figure("extracted", "extracted", "rise", "op"),
+                         figure("extracted", "extracted", "rise", "op", junctions=False),
+                         figure("chosen", "schematic", "rise", "periodic", 1.0),
+                         figure("extracted", "extracted", "rise", "periodic", 1.0),
+                         figure("chosen", "schematic", "fall", "op"), figure("extracted", "extracted", "fall", "op")])
     return section("Extracted slice, one stage into 5 fF (t50 / t90)", rst_table(
         ["corner", "temp", "rise op, schematic", "rise op, extracted", "rise op, extracted, no junctions",
          "rise 1 s holds, schematic", "rise 1 s holds, extracted", "fall op, schematic", "fall op, extracted"],

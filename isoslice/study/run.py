@@ -5,7 +5,6 @@ from pathlib import Path
 
 from isoslice.study import extracted, hand, plots, report, tran
 from isoslice.study import pick as picking
-from isoslice.study.dc import Point, simulate as dc_simulate
 from isoslice.study.points import CORNERS, MODEL_RANGE_C, RATIOS, TEMPERATURES, Sizes
 from isoslice.study.ramp import lag
 from isoslice.study.sweep import DC_COLUMNS, dc_points, run_dc, write_csv
