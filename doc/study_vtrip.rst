@@ -53,9 +53,10 @@ The generated tables are in doc/study_tables.rst and the plots in build/study/pl
 * **The header body must be VA.** With MH's body on VSS the body effect stops Y at 0.83 V at tt 27 C (it reaches only 2.93 V at 125 C), so the reference variant fails, as the plan's first look found.
 * **MP's body stays on VDDH.** With MP in its own NWell on VA, ddnwpsub drains VA. At tt 125 C with A high VA collapses to 0.06 V, and the high level falls to 2.21 V at 125 C and 0.05 V at 150 C (3.30 V with the body on VDDH). Every MP-on-VA variant is dropped (R12).
 * **L(MN) must be long.** The worst corner of every survivor is ff 85 C, where MN's leakage holds Y low against the header at a negative Vgs. With L(MN) of 2 um or less the falling trip is gone there for every r that fits: the downward sweep keeps Y low down to A = 0, so the stage would never return high. At L(MN) = 5 um the falling trip is 5 to 19 mV over r = 1 to 20, and at 10 um it is 41 to 53 mV.
-* **V_TRIP stays far below VDDL/2.** Both devices are the same kind, so equation (2) of the letter gives V_TRIP = n vT ln(r L(MN)/L(MH)) plus a small threshold difference, and r L(MN)/L(MH) would have to be about 10^7 for 0.6 V. At r = 20 and L(MN) = 10 um the rising trip lies between 0.21 and 0.30 V and the falling trip between 0.05 and 0.23 V over every resolved point from -40 to 125 C, with hysteresis of 31 to 227 mV. The input's high level has more than 0.9 V of margin, but its low level must stay under the falling trip (53 mV at ff 85 C) for Y to return high.
+* **V_TRIP stays far below VDDL/2.** Both devices are the same kind, so equation (2) of the letter gives V_TRIP = n vT ln(r L(MN)/L(MH)) plus a small threshold difference, and r L(MN)/L(MH) would have to be about 10^7 for 0.6 V. At r = 20 and L(MN) = 10 um the rising trip lies between 0.21 and 0.30 V and the falling trip between 0.05 and 0.19 V over every resolved point from -40 to 125 C, with hysteresis of 31 to 227 mV. The input's high level has more than 0.9 V of margin, but its low level must stay under the falling trip (53 mV at ff 85 C) for Y to return high.
 * **Levels.** At r = 20 and L(MN) = 10 um the high level stays above 96.6% of VDDH at every resolved point (lowest at sf 0 C), and the low level stays under 3.1 uV.
 * **Floors.** No header up to r = 200 reaches a floor ratio of 10 at -40 C at tt, ss or sf, so nothing at -40 C is resolved there. At r = 20 the unresolved points are every corner at -40 C and ss at 0 C (ratio 5.5). At 27 C every leakage is within ten times the devices' floors, so 27 C leakage is printed as not resolved.
+* **Spot checks.** The .op at A = 0 and at A = VDDL agrees with its sweep within 10 mV at 11,917 of the 12,287 points whose sweeps ran. 367 of the 370 that disagree have MP's body on VA, where .op lands on a state with Y below VSS, and the sweep's own branch is kept. A state past a rail by more than 50 mV is a false solution and fails its row: 71 rows failed, all at 85 C and above, 53 of them at 150 C with the junctions, where only .op could run.
 * **Leakage.** At r = 20, L(MN) = 10 um and tt 125 C the stage draws 0.44 pA (A low) and 3.56 pA (A high) without the junctions, and 231 pA and 235 pA with them. The junctions are the isolbox's nBuLay and MP's NWell, both from VDDH to the substrate. At 150 C with the junctions it is 2.1 nA.
 
 Choice
@@ -66,7 +67,7 @@ After the screen, 16 of 220 variants survive, all with MP's body on VDDH and L(M
 Delay and charge sharing
 ------------------------
 
-Figures here are at the chosen point, with the junctions, into 5 fF, timed from A crossing VDDL/2 (run folders under build/study/tran, one per row of doc/study_tables.rst). The fall is MN's and takes 0.1 to 0.5 us everywhere. The rise is the header's, apart from the share from VA.
+Figures here are at the chosen point, with the junctions, into 5 fF, timed from A crossing VDDL/2 (run folders under build/study/tran, one per row of doc/study_tables.rst). The stage's fall is MN's, with t90 under 0.28 us from -40 to 125 C. The buffer's output falls when its first stage rises, and from the operating point the first stage's share makes that fall take under 0.64 us from -40 to 125 C, but 0.22 to 0.26 ms at 150 C, where the runs carry no junctions. The buffer's fall was not run in the periodic steady state. The rise is the header's, apart from the share from VA.
 
 .. list-table:: Rise at tt 27 C, t50 / t90
    :header-rows: 1
@@ -118,3 +119,5 @@ Not resolved and not run
 * At 150 C with the well junctions ngspice 45 does not start a DC transfer sweep or a transient: a single ddnwpsub in a DC sweep fails at 135 C and runs at 130 C, although .op converges. The 150 C rows with the junctions therefore give levels and leakage from .op only, and their trips and delays are taken without the junctions and marked b. Every 150 C figure lies outside the junction models' stated range of -40 to 125 C (R10).
 * Equation (2) of the letter with one slope factor misses the simulated rising trip by 26 to 30 mV (listed miss, below).
 * The 6T buffer here is two equal stages. Its second stage is sized on its own with ls_dls_buf_1.
+* Only the chosen point has the full set of delay benches. The other candidates have the one-stage rise from the operating point at every corner and temperature and the buffer's rise with 1 s holds at tt 27 C, which decided the pick.
+* On signoff's extracted slice only the single stage runs (DC rows, delay from the operating point and with 1 s holds, power-up), at every corner at 27 and 125 C.

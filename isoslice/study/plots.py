@@ -33,7 +33,8 @@ def trips_against_r(rows, l_mn, temp, out):
     for corner in CORNERS:
         chosen = sorted((row for row in rows if row["corner"] == corner and row["temp_c"] == temp
                          and row["l_mn"] == l_mn and row["header_body"] == "va" and row["mp_body"] == "vddh"
-                         and row["junctions"] == "isolbox" and row["status"] == "ok"), key=lambda row: row["r"])
+                         and row["junctions"] == "isolbox" and row["status"] == "ok" and row["floor_resolved"]),
+                        key=lambda row: row["r"])
         rising = [(row["r"], row["vtrip_rise_v"]) for row in chosen if row["vtrip_rise_v"] is not None]
         falling = [(row["r"], row["vtrip_fall_v"]) for row in chosen if row["vtrip_fall_v"] is not None]
         line, = axes.semilogx(*zip(*rising), "o-", label=f"{corner} rising") if rising else (None,)
@@ -42,7 +43,7 @@ def trips_against_r(rows, l_mn, temp, out):
     axes.set_xticks(RATIOS, [f"{r:g}" for r in RATIOS], fontsize=7)
     axes.set_xlabel("r = W(MH) / W(MN)")
     axes.set_ylabel("V_TRIP (V)")
-    axes.set_title(f"{temp} C, L(MN) = {l_mn:g} um, well junctions")
+    axes.set_title(f"{temp} C, L(MN) = {l_mn:g} um, well junctions, resolved points only")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
@@ -57,7 +58,7 @@ def leakage_against_temperature(rows, variant, out):
             chosen = sorted((row for row in rows if row["corner"] == "tt" and row["r"] == variant.r
                              and row["l_mn"] == variant.l_mn and row["header_body"] == variant.header_body
                              and row["mp_body"] == variant.mp_body and row["junctions"] == junctions
-                             and row["status"] != "" and row.get(f"leak_a_{state}_a") is not None),
+                             and row.get(f"leak_a_{state}_a") is not None and row.get(f"leak_a_{state}_resolved")),
                             key=lambda row: row["temp_c"])
             if chosen:
                 axes.semilogy([row["temp_c"] for row in chosen], [row[f"leak_a_{state}_a"] for row in chosen],
@@ -65,7 +66,7 @@ def leakage_against_temperature(rows, variant, out):
     axes.set_xticks(TEMPERATURES)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("VDDH leakage (A)")
-    axes.set_title(f"tt, {variant.label}")
+    axes.set_title(f"tt, {variant.label}, resolved points only", fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
