@@ -116,7 +116,7 @@ Not resolved and not run
 ------------------------
 
 * Every point at -40 C at tt, ss and sf, and at ss 0 C for r up to 20, lies under the floor ratio of 10. Its trips, levels and delays are those of the PSP model's 1 fS floor, not of the devices.
-* At 150 C with the well junctions ngspice 45 does not start a DC transfer sweep or a transient: a single ddnwpsub in a DC sweep fails at 135 C and runs at 130 C, although .op converges. The 150 C rows with the junctions therefore give levels and leakage from .op only, and their trips and delays are taken without the junctions and marked b. Every 150 C figure lies outside the junction models' stated range of -40 to 125 C (R10).
+* At 150 C with the well junctions ngspice 45 does not start a DC transfer sweep or a transient. The capacitance model inside ddnwpsub and the isolbox (doutcaparea_mod, vj = 0.3357 V) reaches a junction potential of zero near 132 C, and a single ddnwpsub in a DC sweep fails at 135 C and runs at 130 C, although .op converges. The 150 C rows with the junctions therefore give levels and leakage from .op only, and their trips and delays are taken without the junctions and marked b. Every 150 C figure lies outside the junction models' stated range of -40 to 125 C (R10).
 * Equation (2) of the letter with one slope factor misses the simulated rising trip by 26 to 30 mV (listed miss, below).
 * The 6T buffer here is two equal stages. Its second stage is sized on its own with ls_dls_buf_1.
 * Only the chosen point has the full set of delay benches. The other candidates have the one-stage rise from the operating point at every corner and temperature and the buffer's rise with 1 s holds at tt 27 C, which decided the pick.
