@@ -40,7 +40,7 @@ Method
 
 * **Points.** r in {1, 2, 3, 5, 7, 10, 14, 20, 50, 100, 200}, L(MN) in {0.45, 1, 2, 5, 10} um, header body on VA and on VSS, MP body on VDDH and on VA, at tt, ss, ff, sf and fs with VDDH at 3.3, 3.0, 3.6, 3.3 and 3.3 V and VDDL at 1.20, 1.08, 1.32, 1.20 and 1.20 V, and at -40, 0, 27, 85, 125 and 150 C. That is 2,200 schematic decks of one stage, each run at six temperatures, with and without the well junctions.
 * **Junctions.** The header's isolated PWell is the kit's isolbox at the size of its own drawn block: `python -m isoslice.study.wells` builds the `isolated_header` PCell for every r and measures island and nBuLay on the GDS (README, isolated header wells). MP's NWell is the kit's ddnwpsub at MP's drawn well in ls_dls_inv_1 (4.92 x 4.28 um), on VDDH or on VA as the variant has it. The isolbox and ddnwpsub models read no corner parameter, so dio_tt serves every MOS corner. Every V_TRIP, level and delay figure carries the junctions, and leakage is given with and without them.
-* **Transfer curves.** Two DC sweeps of A in 2 mV steps, upward from A = 0 (Y high) and downward from A = VDDH (Y low), each following its own branch, with an .op at A = 0 and at A = VDDL as a spot check. The rising trip is where Y falls through VDDH/2 on the upward sweep, the falling trip where it rises through VDDH/2 on the downward one, interpolated between the two points around the crossing. A sweep that never crosses gives no trip, never a zero. The sweeps span 0 to VDDH, so a trip above VDDL is still found.
+* **Transfer curves.** Two DC sweeps of A in 2 mV steps, upward from A = 0 (Y high) and downward from A = VDDH (Y low), each following its own branch, with an .op at A = 0 and at A = VDDL as a spot check. The rising trip is where Y falls through VDDH/2 on the upward sweep, the falling trip where it rises through VDDH/2 on the downward one, interpolated between the two points around the crossing. A sweep that never crosses gives no trip, never a zero. The sweeps span 0 to VDDH, so a trip above VDDL is still found. The DC decks keep ngspice's default abstol and reltol. The deck of ``dc_ff_hva_pvddh_r20_l10_well``, run once outside make study with abstol = 1e-18 A and reltol = 1e-5 added, gave the same trips, high level and leakage to four digits from 0 to 125 C.
 * **Floors.** Every deck sets gmin = 1e-18. The floor ratio is the header's current at Vgs = 0 and Vds = VDDH over 1 fS x VDDH. A point whose ratio is under 10 prints its trips and high level as n.r. (not resolved), and a leakage under ten times the sum of the three devices' floors at that operating point prints as n.r. too.
 * **Delay.** isoslice/study/tran.py runs one stage (ls_dls_inv_1) and the 6T buffer (two equal stages, ls_dls_buf_1 here) into 5 fF, and into the frame's own wiring (3.52 fF on Y and 3.32 fF on VA of each stage, signoff's extraction of the first relaid slice). Each edge starts from the operating point of the previous input level, from the periodic steady state after three prior cycles with holds of 1 ms and 1 s, or, for time-to-valid, from every node at 0 V with VDDH ramped in 1 us. The 50% and 90% times come from a short run of 20,000 steps of at most 0.5 ns after the edge, or, where Y has not crossed by then, from a long run capped at 4,000 steps. One case of each kind is run again with the step halved and at reltol 1e-5.
 * **Pick.** Variants are screened on their DC rows with the junctions, from -40 to 125 C at every resolved point. A variant is dropped when its high level falls under 90% of VDDH, when it does not switch between 0 V and VDDL (no rising trip under VDDL or no falling trip above 0 V), when any of its runs failed, when its header does not fit the slice, or, for MP's body on VA, when it loses high level or leakage to MP's body on VDDH anywhere. The survivors are ranked by their worst-corner switching margin (the falling trip above 0 V, or VDDL above the rising trip), keeping every variant within 10 mV of the best. Then the buffer's 50% rise at tt 27 C in the periodic steady state with 1 s holds keeps those within 10% of the fastest, then leakage at 125 C with the junctions within 10% of the least, then the least nBuLay area.
