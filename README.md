@@ -9,7 +9,7 @@ Every slice is drawn by Ruby PCells in KLayout and checked with the kit's DRC, M
 ```
 make          # builds every slice and its views at tt_027 (GDS and LEF in build/)
 make test     # rebuilds, runs pytest, the study's CI subset, then signoff run signoff/isoslice.toml
-make study    # the whole DLS study on every core, about 25 minutes on 8
+make study    # the whole DLS study on every core, 21 minutes on 8 (1236 s at 32d7a4d)
 ```
 
 `make` creates a Python venv in .venv from requirements.txt on its first run. `make views` copies rebuilt LEF files over the committed ones, and `make review` reruns the simulations behind the second design review (doc/design_review.rst), which `make test` also runs. `bash .ci/run` is what CI runs on a clean clone: it installs what is missing, runs `make test` and prints signoff/pending.
