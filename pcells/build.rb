@@ -25,15 +25,7 @@ cell.flatten(true)
 layout.cleanup
 raise "#{name}: the PCell drew nothing" if cell.bbox.empty?
 
-# MERGE EACH LAYER
-layout.layer_indexes.each do |index|
-  shapes = cell.shapes(index)
-  texts = shapes.each.select(&:is_text?).map(&:dtext)
-  region = RBA::Region.new(shapes)
-  shapes.clear
-  shapes.insert(region.merged)
-  texts.each { |text| shapes.insert(text) }
-end
+Isoslice.merge_layers(cell)
 
 layout.write(out)
 puts "wrote #{out}"

@@ -718,6 +718,18 @@ module Isoslice
 
   end
 
+  # Every layer of a flattened cell merged into plain polygons, its texts kept
+  def self.merge_layers(cell)
+    cell.layout.layer_indexes.each do |index|
+      shapes = cell.shapes(index)
+      texts = shapes.each.select(&:is_text?).map(&:dtext)
+      region = RBA::Region.new(shapes)
+      shapes.clear
+      shapes.insert(region.merged)
+      texts.each { |text| shapes.insert(text) }
+    end
+  end
+
   # PCELL DECLARATIONS
   # KLayout reports a PCell's exception and goes on, so each one is kept here for the batch
   # build to fail on.

@@ -48,14 +48,7 @@ end
 cells = results.map { |result| layout.cell(result['cell']) }
 cells.each { |cell| cell.flatten(true) }
 layout.cleanup
-cells.each do |cell|
-  layout.layer_indexes.each do |index|
-    shapes = cell.shapes(index)
-    region = RBA::Region.new(shapes)
-    shapes.clear
-    shapes.insert(region.merged)
-  end
-end
+cells.each { |cell| Isoslice.merge_layers(cell) }
 
 layout.write(out)
 File.write(report, JSON.pretty_generate(results))

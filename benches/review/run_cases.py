@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 from isoslice.frame import FrameError, kit_root  # noqa: E402
 from isoslice.spice import has_gmin  # noqa: E402
 from isoslice.study.ngspice import SimulationError, check_log, measures  # noqa: E402
+from isoslice.study.ngspice import spiceinit as kit_spiceinit  # noqa: E402
 from isoslice.well import WellError, one_well  # noqa: E402
 
 KIT = "ihp-sg13g2"
@@ -121,12 +122,9 @@ def settings(run, well):
 
 def spiceinit():
     try:
-        path = kit_root(KIT) / "libs.tech" / "ngspice" / ".spiceinit"
-    except FrameError as error:
-        raise ReviewError(str(error)) from error
-    if not path.is_file():
-        raise ReviewError(f"kit {KIT} has no ngspice .spiceinit")
-    return path.read_text() + "\nset num_threads=1\n"
+        return kit_spiceinit()
+    except SimulationError as error:
+        raise ReviewError(str(error)) from None
 
 
 # OUTPUT PARSING

@@ -110,12 +110,7 @@ gallery.flatten(true)
 layout.cleanup
 raise "gallery: #{Isoslice.errors.join('; ')}" unless Isoslice.errors.empty?
 
-layout.layer_indexes.each do |index|
-  shapes = gallery.shapes(index)
-  region = RBA::Region.new(shapes)
-  shapes.clear
-  shapes.insert(region.merged)
-end
+Isoslice.merge_layers(gallery)
 
 layout.write(out)
 File.write(manifest, JSON.pretty_generate('top' => gallery.name, 'entries' => entries))
