@@ -3,16 +3,25 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all views test pytest signoff review study study-ci clean
+.PHONY: all layout characterise views test pytest signoff review study study-ci clean
 
 # LIBRARY
-all: $(VENV)/ready
+all: layout characterise
+
+layout: $(VENV)/ready
 	$(PYTHON) -m isoslice.build
 	$(PYTHON) -m isoslice.array
 
-# Copy the rebuilt abstracts over the committed ones after a layout change
+# Liberty and Verilog from ngspice on signoff's extraction, into build/lib and build/verilog
+characterise: layout
+	$(SIGNOFF) extract signoff/isoslice.toml ls_dls_inv_1
+	$(PYTHON) -m isoslice.characterise
+
+# Copy the rebuilt views over the committed ones after a layout or circuit change
 views: all
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 $(VENV)/ready: requirements.txt
 	$(SYSTEM_PYTHON) -m venv $(VENV)
@@ -22,6 +31,7 @@ $(VENV)/ready: requirements.txt
 # TESTS
 test: all
 	$(MAKE) pytest
+	$(PYTHON) -m isoslice.characterise.hand
 	$(MAKE) review
 	$(MAKE) study-ci
 	$(MAKE) signoff

@@ -1,0 +1,154 @@
+import json
+import os
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from isoslice.characterise import liberty, measure, runs
+from isoslice.characterise.setup import ROOT
+from isoslice.study.ngspice import SimulationError
+
+# Liberty axes. signoff's re-simulation of an input edge faster than about 3 ns aborts at tt_027
+# (timestep too small at the input source), so the slew axis starts at 5 ns and our own runs at
+# 0.1 and 1 ns are reported beside the table instead.
+SLEWS = (5e-9, 20e-9, 100e-9, 500e-9, 2000e-9)
+LOADS = (1e-15, 5e-15, 10e-15, 20e-15)
+MAX_CAPACITANCE = 20e-15
+FAST_SLEWS = (0.1e-9, 1e-9)
+REFERENCE = (20e-9, 5e-15)   # slew and load of the pin capacitance and the Verilog delays
+AGREEMENT = 0.01             # energy and leakage, ngspice measure against our own integral
+INTRINSIC = 10e-15           # rough own capacitance of Y, for the first window of each point
+PROBE_WINDOW = 1e-6
+PROBE_ATTEMPTS = 12
+
+CELLS = {
+    "ls_dls_inv_1": {"input": "A", "output": "Y", "function": "!A"},
+}
+
+
+def workers():
+    return max(1, int(os.environ.get("ISOSLICE_WORKERS", os.cpu_count() or 1)))
+
+
+def probe(cell, corner, config, folder, edge):
+    """Settling time of the smallest load at the largest slew, found by growing the window."""
+    point = runs.Point(cell, corner, edge, SLEWS[-1], LOADS[0])
+    found = runs.arc(point, config, folder / f"probe_{edge}", PROBE_WINDOW, liberty.THRESHOLDS,
+                     attempts=PROBE_ATTEMPTS)
+    return found["settle"]
+
+
+def first_window(settle, load):
+    return 2.5 * settle * (load + INTRINSIC) / (LOADS[0] + INTRINSIC)
+
+
+def characterise(cell, corner, config, folder, area, pool=None):
+    folder = Path(folder)
+    if cell not in CELLS:
+        raise SimulationError(f"no characterisation set up for {cell}")
+    settles = {edge: probe(cell, corner, config, folder, edge) for edge in ("rise", "fall")}
+    points = [runs.Point(cell, corner, edge, slew, load)
+              for edge in ("rise", "fall") for slew in SLEWS + FAST_SLEWS for load in LOADS]
+
+    def one(point):
+        window = first_window(settles[point.edge], point.load)
+        return point, runs.arc(point, config, folder / point.name, window, liberty.THRESHOLDS)
+
+    def hold(level):
+        return runs.leakage(cell, corner, config, folder / f"hold_{level:g}", level, leakage_hold(settles))
+
+    own_pool = pool is None
+    pool = pool or ThreadPoolExecutor(workers())
+    try:
+        arcs = {(point.edge, point.slew, point.load): found for point, found in pool.map(one, points)}
+        states = dict(zip(("!A", "A"), pool.map(hold, (0.0, corner.vddl))))
+    finally:
+        if own_pool:
+            pool.shutdown()
+    return summarise(cell, corner, arcs, states, area)
+
+
+def leakage_hold(settles):
+    return 20 * max(settles.values())
+
+
+def summarise(cell, corner, arcs, states, area):
+    for when, state in states.items():
+        measure.agree(state["power"], state["power_own"], AGREEMENT)
+    check_states(corner, states)
+    leakage = {when: state["power"] for when, state in states.items()}
+    leakage_own = {when: state["power_own"] for when, state in states.items()}
+    final = {"rise": leakage["!A"], "fall": leakage["A"]}
+
+    rows = []
+    tables = {kind: [] for kind in ("cell_rise", "rise_transition", "rise_power",
+                                    "cell_fall", "fall_transition", "fall_power")}
+    for edge in ("rise", "fall"):
+        for slew in SLEWS + FAST_SLEWS:
+            line = {kind: [] for kind in ("cell", "transition", "power")}
+            for load in LOADS:
+                found = arcs[(edge, slew, load)]
+                energy = internal_energy(found, "supply_charge", corner, edge, load, final[edge])
+                energy_own = internal_energy(found, "supply_charge_own", corner, edge, load, final[edge])
+                measure.agree(energy, energy_own, AGREEMENT)
+                rows.append({"corner": corner.name, "edge": edge, "slew_s": slew, "load_f": load,
+                             "delay_s": found["delay"], "transition_s": found["transition"],
+                             "energy_j": energy, "energy_own_j": energy_own,
+                             "window_s": found["window"], "settle_s": found["settle"],
+                             "input_charge_c": found["input_charge"],
+                             "input_charge_own_c": found["input_charge_own"]})
+                line["cell"].append(found["delay"])
+                line["transition"].append(found["transition"])
+                line["power"].append(energy)
+            if slew in SLEWS:
+                tables[f"cell_{edge}"].append(line["cell"])
+                tables[f"{edge}_transition"].append(line["transition"])
+                tables[f"{edge}_power"].append(line["power"])
+
+    reference = {edge: arcs[(edge, *REFERENCE)] for edge in ("rise", "fall")}
+    for found in reference.values():
+        measure.agree(found["input_charge"], found["input_charge_own"], AGREEMENT)
+    # A rising is Y falling
+    rise_capacitance = reference["fall"]["input_charge"] / corner.vddl
+    fall_capacitance = reference["rise"]["input_charge"] / corner.vddl
+    pins = CELLS[cell]
+    return {
+        "name": cell, "area": area, "function": pins["function"], "vdd": corner.vdd, "vddl": corner.vddl,
+        "input": pins["input"], "output": pins["output"],
+        "vddl_range": (round(0.9 * corner.vddl, 4), round(1.1 * corner.vddl, 4)),
+        "vddh_range": (round(0.9 * corner.vdd, 4), round(1.1 * corner.vdd, 4)),
+        "capacitance": max(rise_capacitance, fall_capacitance),
+        "rise_capacitance": rise_capacitance, "fall_capacitance": fall_capacitance,
+        "max_capacitance": MAX_CAPACITANCE,
+        "leakage": leakage, "leakage_own": leakage_own,
+        "levels": {when: {"y": state["y"], "va": state["va"]} for when, state in states.items()},
+        "worst_state": measure.worst_state(leakage),
+        "tables": tables, "rows": rows,
+    }
+
+
+def check_states(corner, states):
+    """A hold must end in the state its input sets, or the leakage belongs to another state."""
+    high, low = states["!A"]["y"], states["A"]["y"]
+    if high < 0.9 * corner.vdd:
+        raise SimulationError(f"with A low Y ends at {high:.4g} V, not high, at {corner.name}")
+    if low > 0.1 * corner.vdd:
+        raise SimulationError(f"with A high Y ends at {low:.4g} V, not low, at {corner.name}")
+
+
+def internal_energy(found, key, corner, edge, load, leakage):
+    """Energy drawn from VDDH over the edge's window, less the leakage of the state it ends in
+    and, for a rising output, the load's C V^2."""
+    energy = found[key] * corner.vdd - leakage * found["window"]
+    if edge == "rise":
+        energy -= load * corner.vdd ** 2
+    return energy
+
+
+def write_report(path, summaries):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(summaries, indent=1, default=str) + "\n")
+
+
+def relative(path):
+    return Path(path).resolve().relative_to(ROOT)

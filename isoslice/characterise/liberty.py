@@ -1,0 +1,267 @@
+import re
+
+THRESHOLDS = {"input": 0.5, "output": 0.5, "lower": 0.2, "upper": 0.8}
+
+
+class LibertyError(Exception):
+    pass
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def row(values):
+    return '"' + ", ".join(number(value) for value in values) + '"'
+
+
+def table(name, template, rows, indent):
+    pad = " " * indent
+    lines = [f"{pad}{name} ({template}) {{", f"{pad}  values ( \\"]
+    for index, values in enumerate(rows):
+        end = ", \\" if index < len(rows) - 1 else " \\"
+        lines.append(f"{pad}    {row(values)}{end}")
+    lines += [f"{pad}  );", f"{pad}}}"]
+    return lines
+
+
+def write(library, corner, cells, slews, loads, comments):
+    """Liberty text for one corner. Times in ns, loads in fF, energies in fJ, leakage in pW.
+    cells: [{name, area, function, input, output, vddl_range, vddh_range, capacitance,
+    rise_capacitance, fall_capacitance, max_capacitance, leakage: {when: W}, tables: {kind:
+    [[s]]}}], table values in SI units."""
+    if sorted(slews) != list(slews) or sorted(loads) != list(loads):
+        raise LibertyError("table indices must rise")
+    slew_index = ", ".join(number(value * 1e9) for value in slews)
+    load_index = ", ".join(number(value * 1e15) for value in loads)
+    lines = [f"/* {line} */" for line in comments]
+    lines += [
+        f"library ({library}) {{",
+        "  delay_model : table_lookup;",
+        "  time_unit : \"1ns\";",
+        "  voltage_unit : \"1V\";",
+        "  current_unit : \"1uA\";",
+        "  pulling_resistance_unit : \"1kohm\";",
+        "  leakage_power_unit : \"1pW\";",
+        "  capacitive_load_unit (1, ff);",
+        "  nom_process : 1;",
+        f"  nom_voltage : {number(corner.vdd)};",
+        f"  nom_temperature : {number(corner.temp)};",
+        f"  operating_conditions ({corner.name}) {{",
+        f"    process : 1;",
+        f"    voltage : {number(corner.vdd)};",
+        f"    temperature : {number(corner.temp)};",
+        "  }",
+        f"  default_operating_conditions : {corner.name};",
+        f"  voltage_map (VDDH, {number(corner.vdd)});",
+        f"  voltage_map (VDDL, {number(corner.vddl)});",
+        "  voltage_map (VSS, 0);",
+        f"  input_threshold_pct_rise : {number(100 * THRESHOLDS['input'])};",
+        f"  input_threshold_pct_fall : {number(100 * THRESHOLDS['input'])};",
+        f"  output_threshold_pct_rise : {number(100 * THRESHOLDS['output'])};",
+        f"  output_threshold_pct_fall : {number(100 * THRESHOLDS['output'])};",
+        f"  slew_lower_threshold_pct_rise : {number(100 * THRESHOLDS['lower'])};",
+        f"  slew_upper_threshold_pct_rise : {number(100 * THRESHOLDS['upper'])};",
+        f"  slew_lower_threshold_pct_fall : {number(100 * THRESHOLDS['lower'])};",
+        f"  slew_upper_threshold_pct_fall : {number(100 * THRESHOLDS['upper'])};",
+        "  slew_derate_from_library : 1;",
+        "  lu_table_template (delay_template) {",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 (\"{slew_index}\");",
+        f"    index_2 (\"{load_index}\");",
+        "  }",
+        "  power_lut_template (energy_template) {",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 (\"{slew_index}\");",
+        f"    index_2 (\"{load_index}\");",
+        "  }",
+    ]
+    for cell in cells:
+        if loads[-1] > cell["max_capacitance"] * (1 + 1e-9):
+            raise LibertyError(f"{cell['name']}: load {loads[-1] * 1e15:g} fF lies past max_capacitance "
+                               f"{cell['max_capacitance'] * 1e15:g} fF")
+        for kind, rows in cell["tables"].items():
+            if len(rows) != len(slews) or any(len(values) != len(loads) for values in rows):
+                raise LibertyError(f"{cell['name']}: table {kind} does not match the indices")
+        lines += cell_lines(cell, corner)
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def cell_lines(cell, corner):
+    pin, out = cell["input"], cell["output"]
+    leakage = cell["leakage"]
+    tables = cell["tables"]
+    lines = [
+        f"  cell ({cell['name']}) {{",
+        f"    area : {number(cell['area'])};",
+        "    is_level_shifter : true;",
+        "    level_shifter_type : LH;",
+        f"    input_voltage_range ({number(cell['vddl_range'][0])}, {number(cell['vddl_range'][1])});",
+        f"    output_voltage_range ({number(cell['vddh_range'][0])}, {number(cell['vddh_range'][1])});",
+        f"    cell_leakage_power : {number(max(leakage.values()) * 1e12)};",
+    ]
+    for when, value in leakage.items():
+        lines.append(f"    leakage_power () {{ when : \"{when}\"; value : {number(value * 1e12)}; }}")
+    lines += [
+        "    pg_pin (VDDH) { pg_type : primary_power; voltage_name : VDDH; }",
+        "    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }",
+        f"    pin ({pin}) {{",
+        "      direction : input;",
+        "      level_shifter_data_pin : true;",
+        "      input_signal_level : VDDL;",
+        f"      input_voltage_range ({number(cell['vddl_range'][0])}, {number(cell['vddl_range'][1])});",
+        "      related_power_pin : VDDH;",
+        "      related_ground_pin : VSS;",
+        f"      capacitance : {number(cell['capacitance'] * 1e15)};",
+        f"      rise_capacitance : {number(cell['rise_capacitance'] * 1e15)};",
+        f"      fall_capacitance : {number(cell['fall_capacitance'] * 1e15)};",
+        "    }",
+        f"    pin ({out}) {{",
+        "      direction : output;",
+        f"      function : \"{cell['function']}\";",
+        f"      max_capacitance : {number(cell['max_capacitance'] * 1e15)};",
+        f"      output_voltage_range ({number(cell['vddh_range'][0])}, {number(cell['vddh_range'][1])});",
+        "      related_power_pin : VDDH;",
+        "      related_ground_pin : VSS;",
+        "      timing () {",
+        f"        related_pin : \"{pin}\";",
+        "        timing_sense : negative_unate;",
+        "        timing_type : combinational;",
+    ]
+    scale = {"cell_rise": 1e9, "rise_transition": 1e9, "cell_fall": 1e9, "fall_transition": 1e9,
+             "rise_power": 1e15, "fall_power": 1e15}
+    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        lines += table(kind, "delay_template", scaled(tables[kind], scale[kind]), 8)
+    lines += ["      }", "      internal_power () {", f"        related_pin : \"{pin}\";"]
+    for kind in ("rise_power", "fall_power"):
+        lines += table(kind, "energy_template", scaled(tables[kind], scale[kind]), 8)
+    lines += ["      }", "    }", "  }"]
+    return lines
+
+
+def scaled(rows, factor):
+    return [[value * factor for value in values] for values in rows]
+
+
+# READING BACK
+
+TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|(\\\n)|([^\s{}();:,"]+))', re.DOTALL)
+
+
+def tokens(text):
+    position, found = 0, []
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match or match.end() == position:
+            if text[position:].strip():
+                raise LibertyError(f"unreadable Liberty text at offset {position}")
+            break
+        position = match.end()
+        comment, string, mark, _, word = match.groups()
+        if comment:
+            continue
+        if string is not None:
+            found.append(("string", string[1:-1]))
+        elif mark:
+            found.append(("mark", mark))
+        elif word:
+            found.append(("word", word))
+    return found
+
+
+def parse(text):
+    """The group tree of a Liberty file: {"type", "names", "attributes": {name: [values]},
+    "groups": [...]}. Enough for the files this package writes; anything malformed raises."""
+    items = tokens(text)
+    group, position = parse_statement(items, 0)
+    if group is None or position != len(items):
+        raise LibertyError("text after the library group")
+    return group
+
+
+def parse_statement(items, position):
+    if position >= len(items) or items[position][0] != "word":
+        raise LibertyError("expected a name")
+    name = items[position][1]
+    position += 1
+    if position < len(items) and items[position] == ("mark", ":"):
+        position += 1
+        if position >= len(items) or items[position][0] not in ("word", "string"):
+            raise LibertyError(f"attribute {name} has no value")
+        value = items[position][1]
+        position += 1
+        if position >= len(items) or items[position] != ("mark", ";"):
+            raise LibertyError(f"attribute {name} is not closed by ;")
+        return ("simple", name, value), position + 1
+    if position >= len(items) or items[position] != ("mark", "("):
+        raise LibertyError(f"{name} is neither an attribute nor a group")
+    arguments, position = parse_arguments(items, position + 1)
+    if position < len(items) and items[position] == ("mark", ";"):
+        return ("complex", name, arguments), position + 1
+    if position < len(items) and items[position] == ("mark", "{"):
+        group = {"type": name, "names": arguments, "attributes": {}, "groups": []}
+        position += 1
+        while position < len(items) and items[position] != ("mark", "}"):
+            statement, position = parse_statement(items, position)
+            kind = statement[0] if isinstance(statement, tuple) else "group"
+            if kind == "group":
+                group["groups"].append(statement)
+            else:
+                group["attributes"].setdefault(statement[1], []).append(statement[2])
+        if position >= len(items):
+            raise LibertyError(f"group {name} is not closed")
+        return group, position + 1
+    raise LibertyError(f"{name}(...) is followed by neither ; nor {{")
+
+
+def parse_arguments(items, position):
+    arguments = []
+    while position < len(items) and items[position] != ("mark", ")"):
+        kind, value = items[position]
+        if kind in ("word", "string"):
+            arguments.append(value)
+        elif value != ",":
+            raise LibertyError(f"unexpected {value!r} in an argument list")
+        position += 1
+    if position >= len(items):
+        raise LibertyError("argument list is not closed")
+    return arguments, position + 1
+
+
+def find(group, kind, name=None):
+    found = [child for child in group["groups"]
+             if child["type"] == kind and (name is None or name in child["names"])]
+    return found
+
+
+def one(group, kind, name=None):
+    found = find(group, kind, name)
+    if len(found) != 1:
+        label = f"{kind} {name}" if name else kind
+        raise LibertyError(f"expected one {label} in {group['type']}, found {len(found)}")
+    return found[0]
+
+
+def values(group):
+    """A table's values as rows of floats."""
+    rows = group["attributes"].get("values")
+    if not rows or len(rows) != 1:
+        raise LibertyError(f"table {group['type']} has no values")
+    try:
+        return [[float(field) for field in text.split(",")] for text in rows[0]]
+    except ValueError:
+        raise LibertyError(f"table {group['type']} holds a value that is no number") from None
+
+
+def index(library, template, which):
+    group = one(library, "lu_table_template", template)
+    found = group["attributes"].get(which)
+    if not found:
+        raise LibertyError(f"template {template} has no {which}")
+    try:
+        return [float(field) for field in found[0][0].split(",")]
+    except ValueError:
+        raise LibertyError(f"template {template} {which} is no list of numbers") from None

@@ -1,0 +1,185 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+from isoslice.characterise import measure, rawfile
+from isoslice.characterise.setup import ROOT, header
+from isoslice.study.ngspice import SimulationError, measures, run
+
+NETLIST = ROOT / "build" / "extracted" / "{cell}.spice"
+
+# Transient settings of our own runs. Gear, because the trapezoidal rule rings on the supply
+# current at every step and the energy is integrated from it; reltol 1e-4, because 1e-3 moved the
+# study's share landing by 0.13 V.
+TRAN_OPTIONS = ".option method=gear reltol=1e-4"
+STEPS = 4000             # at least this many steps over the window after the edge
+MAX_POINTS = 200000      # a run that writes more points than this is refused
+ATTEMPTS = 7             # window growths by GROWTH before a point is given up
+GROWTH = 4.0
+SETTLED = 0.99           # share of the swing the output must reach before half the window
+LEAD = 0.02              # share of the window before the input edge
+SPAN = 1.25              # the energy window ends this many settling times after the edge
+RAMP_SEGMENTS = 40
+
+
+@dataclass(frozen=True)
+class Point:
+    cell: str
+    corner: object
+    edge: str             # "rise" or "fall", of the output Y
+    slew: float           # input transition, 20 to 80 percent, s
+    load: float           # F
+
+    @property
+    def name(self):
+        return f"{self.edge}_s{self.slew * 1e9:g}ns_c{self.load * 1e15:g}ff".replace(".", "p")
+
+
+def netlist(cell):
+    path = Path(str(NETLIST).format(cell=cell))
+    if not path.is_file():
+        raise SimulationError(f"no extracted netlist {path}; run signoff extract first")
+    return path
+
+
+def ramp(slew, lower=0.2, upper=0.8):
+    """Full-swing time of a straight ramp whose lower to upper threshold time is the slew."""
+    if slew <= 0:
+        raise ValueError(f"slew {slew} is not positive")
+    return slew / (upper - lower)
+
+
+def ramp_points(start, full, before, after):
+    """A straight ramp cut into RAMP_SEGMENTS pieces. Each corner is a breakpoint, so the edge
+    gets enough time points for the supply and input charge to be integrated to 0.1%."""
+    points = []
+    for index in range(RAMP_SEGMENTS + 1):
+        share = index / RAMP_SEGMENTS
+        points.append(f"{start + share * full:.12g} {before + share * (after - before):.6g}")
+    return " ".join(points)
+
+
+def arc_deck(point, config, window):
+    corner = point.corner
+    vddl = corner.vddl
+    start = LEAD * window
+    full = ramp(point.slew)
+    before, after = (0.0, vddl) if point.edge == "fall" else (vddl, 0.0)
+    stop = start + full + window
+    lines = [f"* {point.cell} {point.name} at {corner.name}", *header(corner, config),
+             f".include {netlist(point.cell)}",
+             f"xdut a y vddh vss {point.cell}",
+             f"vvddh vddh 0 {corner.vdd:g}",
+             "vvss vss 0 0",
+             f"vin a 0 pwl(0 {before:g} {ramp_points(start, full, before, after)})",
+             f"cload y 0 {point.load:.6g}",
+             TRAN_OPTIONS,
+             ".control",
+             "set filetype=binary",
+             f"tran {window / STEPS:.6g} {stop:.12g} 0 {window / STEPS:.6g}",
+             "write arc.raw v(a) v(y) i(vvddh) i(vin)",
+             "quit",
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n", start, stop
+
+
+def arc(point, config, folder, window, thresholds, attempts=ATTEMPTS):
+    """One edge, with its window grown until the output settles in the first half of it."""
+    vdd = point.corner.vdd
+    rising = point.edge == "rise"
+    for _ in range(attempts):
+        text, start, stop = arc_deck(point, config, window)
+        run(folder, text)
+        plot = single_plot(folder / "arc.raw")
+        time = rawfile.vector(plot, "time")
+        if len(time) > MAX_POINTS:
+            raise SimulationError(f"{point.name} wrote {len(time)} points, more than {MAX_POINTS}")
+        output = rawfile.vector(plot, "v(y)")
+        try:
+            settle = measure.crossing(time, output, SETTLED * vdd if rising else (1 - SETTLED) * vdd,
+                                      rising, after=start)
+        except measure.MeasureError:
+            settle = None
+        if settle is not None and settle - start <= 0.5 * (stop - start):
+            end = start + SPAN * (settle - start)
+            log = run(folder / "measure", measure_deck(folder / "arc.raw", start, end))
+            return result(point, plot, log, start, end, settle, thresholds)
+        window *= GROWTH
+    raise SimulationError(f"{point.name} at {point.corner.name} did not settle within {attempts} windows")
+
+
+def measure_deck(raw, start, end):
+    """ngspice's own integrals of the supply and input current over the edge, on the saved run."""
+    lines = ["* charge measures on a saved run", ".option gmin=1e-18", ".control",
+             f"load {Path(raw).resolve()}",
+             f"meas tran q_supply integ i(vvddh) from={start:.12g} to={end:.12g}",
+             f"meas tran q_input integ i(vin) from={start:.12g} to={end:.12g}",
+             "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def single_plot(path):
+    plots = rawfile.read(path)
+    if len(plots) != 1:
+        raise SimulationError(f"{path.name} holds {len(plots)} plots, not one")
+    return plots[0]
+
+
+def result(point, plot, log, start, end, settle, thresholds):
+    corner = point.corner
+    time = rawfile.vector(plot, "time")
+    rising = point.edge == "rise"
+    input_times = measure.edge_times(time, rawfile.vector(plot, "v(a)"), 0.0, corner.vddl, not rising,
+                                     [thresholds["input"]], after=start)
+    output_times = measure.edge_times(time, rawfile.vector(plot, "v(y)"), 0.0, corner.vdd, rising,
+                                      [thresholds["output"], thresholds["lower"], thresholds["upper"]],
+                                      after=start)
+    found = measures(log, ["q_supply", "q_input"])
+    supply = rawfile.vector(plot, "i(vvddh)")
+    own_supply = measure.integral(time, supply, start, end)
+    own_input = measure.integral(time, rawfile.vector(plot, "i(vin)"), start, end)
+    return {
+        "delay": output_times[0] - input_times[0],
+        "transition": output_times[2] - output_times[1],
+        "settle": settle - start,
+        "window": end - start,
+        "supply_charge": -found["q_supply"],
+        "supply_charge_own": -own_supply,
+        "input_charge": abs(found["q_input"]),
+        "input_charge_own": abs(own_input),
+    }
+
+
+def hold_deck(cell, corner, config, level, hold):
+    lines = [f"* {cell} hold with A at {level:g} V at {corner.name}", *header(corner, config),
+             f".include {netlist(cell)}",
+             f"xdut a y vddh vss {cell}",
+             f"vvddh vddh 0 {corner.vdd:g}",
+             "vvss vss 0 0",
+             f"vin a 0 {level:g}",
+             TRAN_OPTIONS,
+             ".control",
+             "set filetype=binary",
+             "op",
+             "print i(vvddh) v(y)",
+             f"tran {hold / STEPS:.6g} {hold:.6g} 0 {hold / STEPS:.6g}",
+             f"meas tran i_average avg i(vvddh) from={hold / 2:.6g} to={hold:.6g}",
+             f"meas tran y_end find v(y) at={hold:.6g}",
+             f"meas tran va_end find v(xdut.va) at={hold:.6g}",
+             "write hold.raw v(y) i(vvddh)",
+             "quit",
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def leakage(cell, corner, config, folder, level, hold):
+    """Supply current of one static input state over the second half of a hold that starts
+    from the operating point."""
+    log = run(folder, hold_deck(cell, corner, config, level, hold))
+    found = measures(log, ["i_average", "y_end", "va_end"])
+    plot = single_plot(folder / "hold.raw")
+    time = rawfile.vector(plot, "time")
+    own = measure.integral(time, rawfile.vector(plot, "i(vvddh)"), hold / 2, hold) / (hold / 2)
+    return {"power": -found["i_average"] * corner.vdd, "power_own": -own * corner.vdd,
+            "y": found["y_end"], "va": found["va_end"]}

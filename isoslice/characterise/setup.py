@@ -1,0 +1,107 @@
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from isoslice.frame import FrameError, kit_root
+
+ROOT = Path(__file__).resolve().parents[2]
+CONFIG = ROOT / "signoff" / "isoslice.toml"
+KIT = "ihp-sg13g2"
+
+# Model sections as signoff writes them for a corner of this kit. Resistors, capacitors and
+# bipolars are typical at every MOS corner, diodes follow it.
+SECTIONS = (("cornerMOSlv.lib", "mos_{process}"), ("cornerMOShv.lib", "mos_{process}"),
+            ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"),
+            ("cornerDIO.lib", "dio_{process}"))
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+
+class SetupError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    params: dict = field(default_factory=dict)
+
+    @property
+    def vddl(self):
+        if "vddl" not in self.params:
+            raise SetupError(f"corner {self.name} has no vddl parameter")
+        return float(self.params["vddl"])
+
+
+def load(path=CONFIG):
+    """The configuration with its included files merged, as signoff reads it."""
+    path = Path(path)
+    if not path.is_file():
+        raise SetupError(f"no configuration {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SetupError(f"{path.name}: {error}") from None
+    include = data.pop("include", None)
+    if include is None:
+        return data
+    included = load(ROOT / include if not Path(include).is_absolute() else Path(include))
+    for key, value in data.items():
+        if isinstance(value, list) and isinstance(included.get(key), list):
+            included[key] = included[key] + value
+        elif isinstance(value, dict) and isinstance(included.get(key), dict):
+            included[key] = included[key] | value
+        else:
+            included[key] = value
+    return included
+
+
+def corners(config):
+    """Corners by name, with entries of the same name merged."""
+    merged = {}
+    for entry in config.get("corner", []):
+        name = entry.get("name")
+        if not name:
+            raise SetupError("a corner has no name")
+        merged.setdefault(name, {}).update(entry)
+    found = {}
+    for name, entry in merged.items():
+        missing = [key for key in ("process", "vdd", "temp") if key not in entry]
+        if missing:
+            raise SetupError(f"corner {name} lacks {', '.join(missing)}")
+        if entry["process"] not in PROCESSES:
+            raise SetupError(f"corner {name} has unknown process {entry['process']!r}")
+        found[name] = Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                             dict(entry.get("params", {})))
+    if not found:
+        raise SetupError("the configuration has no corner")
+    return found
+
+
+def options(config):
+    text = config.get("spice", {}).get("options", "")
+    if "gmin=1e-18" not in text.replace(" ", ""):
+        raise SetupError(f"[spice] options {text!r} do not set gmin=1e-18")
+    return text
+
+
+def header(corner, config):
+    """Model lines, options, temperature and parameters, as in signoff's decks."""
+    try:
+        models = kit_root(KIT) / "libs.tech" / "ngspice" / "models"
+    except FrameError as error:
+        raise SetupError(str(error)) from None
+    lines = [f".lib {models / name} {section.format(process=corner.process)}" for name, section in SECTIONS]
+    lines.append(f".include {models / 'sg13g2_bondpad.lib'}")
+    for path in lines:
+        file = Path(path.split()[1])
+        if not file.is_file():
+            raise SetupError(f"kit model file {file} is missing")
+    lines.append(f".option seed=1 {options(config)}")
+    lines.append(f".temp {corner.temp:g}")
+    lines.append(f".param vdd={corner.vdd:g}")
+    for name, value in sorted(corner.params.items()):
+        lines.append(f".param {name}={value:g}")
+    return lines

@@ -1,0 +1,53 @@
+import re
+from pathlib import Path
+
+from isoslice.characterise import liberty
+
+SPECIFY = re.compile(r"\n\s*specify\b.*?\bendspecify\b[^\n]*", re.DOTALL)
+END = re.compile(r"\n\s*endmodule\b")
+
+
+def reference_delay(library, cell, kind, slew, load):
+    """The delay table entry at the reference slew and load, in the library's time unit."""
+    group = liberty.one(library, "cell", cell)
+    slews = liberty.index(library, "delay_template", "index_1")
+    loads = liberty.index(library, "delay_template", "index_2")
+    if slew not in slews or load not in loads:
+        raise liberty.LibertyError(f"reference {slew:g} ns, {load:g} fF is no grid point")
+    timings = [timing for pin in liberty.find(group, "pin") for timing in liberty.find(pin, "timing")]
+    if len(timings) != 1:
+        raise liberty.LibertyError(f"{cell} has {len(timings)} timing groups, not one")
+    table = liberty.values(liberty.one(timings[0], kind))
+    return table[slews.index(slew)][loads.index(load)]
+
+
+def specify(typical, others, cell, pin, out, slew, load):
+    """A specify block whose min and max are the least and greatest delay over the Liberty
+    files and whose typ is the typical file's."""
+    triples = []
+    for kind in ("cell_rise", "cell_fall"):
+        middle = reference_delay(typical, cell, kind, slew, load)
+        every = [middle] + [reference_delay(library, cell, kind, slew, load) for library in others]
+        triples.append(":".join(f"{value:.6g}" for value in (min(every), middle, max(every))))
+    return ["  specify",
+            f"    // {pin} to {out} at a {slew:g} ns input slew into {load:g} fF, min:typ:max over the",
+            "    // Liberty files, without the isolated well's junctions. Written by isoslice.characterise.",
+            f"    ({pin} => {out}) = ({triples[0]}, {triples[1]});",
+            "  endspecify"]
+
+
+def rewrite(source, block):
+    """The Verilog module with its specify block replaced or added before endmodule."""
+    text = SPECIFY.sub("", source)
+    matches = list(END.finditer(text))
+    if len(matches) != 1:
+        raise liberty.LibertyError(f"expected one endmodule, found {len(matches)}")
+    cut = matches[0].start()
+    return text[:cut].rstrip("\n") + "\n\n" + "\n".join(block) + text[cut:]
+
+
+def write(source_path, target_path, block):
+    source = Path(source_path).read_text()
+    target = Path(target_path)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(rewrite(source, block))

@@ -1,0 +1,329 @@
+import math
+import struct
+
+import pytest
+
+from isoslice.characterise import cell, liberty, measure, rawfile, runs, verilog
+from isoslice.characterise.setup import Corner, SetupError, corners, options
+from isoslice.study.ngspice import SimulationError, measures
+
+CORNER = Corner("tt_027", "tt", 3.3, 27, {"vddl": 1.2})
+
+
+# RAW FILES
+
+def raw_header(names, points, flags="real"):
+    lines = ["Title: test", "Date: now", "Plotname: Transient Analysis", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    return "\n".join(lines) + "\n"
+
+
+def binary_raw(path, columns):
+    names = list(columns)
+    points = len(columns[names[0]])
+    data = raw_header(names, points).encode() + b"Binary:\n"
+    for index in range(points):
+        data += struct.pack(f"<{len(names)}d", *(columns[name][index] for name in names))
+    path.write_bytes(data)
+    return path
+
+
+def ascii_raw(path, columns):
+    names = list(columns)
+    points = len(columns[names[0]])
+    text = raw_header(names, points) + "Values:\n"
+    for index in range(points):
+        text += f" {index}\t{columns[names[0]][index]!r}\n"
+        text += "".join(f"\t{columns[name][index]!r}\n" for name in names[1:])
+    path.write_text(text)
+    return path
+
+
+COLUMNS = {"time": [0.0, 1e-9, 2e-9], "v(y)": [0.0, 1.5, 3.3], "i(vvddh)": [-1e-15, -2e-15, -1e-15]}
+
+
+def test_binary_raw_reads(tmp_path):
+    plot = rawfile.read(binary_raw(tmp_path / "a.raw", COLUMNS))[0]
+    assert rawfile.vector(plot, "V(Y)") == COLUMNS["v(y)"]
+    assert rawfile.vector(plot, "i(vvddh)") == COLUMNS["i(vvddh)"]
+
+
+def test_ascii_raw_reads(tmp_path):
+    plot = rawfile.read(ascii_raw(tmp_path / "a.raw", COLUMNS))[0]
+    assert rawfile.vector(plot, "time") == COLUMNS["time"]
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(rawfile.RawError):
+        rawfile.read(tmp_path / "none.raw")
+
+
+def test_truncated_binary_raw_fails(tmp_path):
+    path = binary_raw(tmp_path / "a.raw", COLUMNS)
+    path.write_bytes(path.read_bytes()[:-5])
+    with pytest.raises(rawfile.RawError, match="binary block"):
+        rawfile.read(path)
+
+
+def test_garbled_ascii_raw_fails(tmp_path):
+    path = ascii_raw(tmp_path / "a.raw", COLUMNS)
+    path.write_text(path.read_text().replace(repr(1.5), "1.5x"))
+    with pytest.raises(rawfile.RawError):
+        rawfile.read(path)
+
+
+def test_garbled_header_fails(tmp_path):
+    path = binary_raw(tmp_path / "a.raw", COLUMNS)
+    path.write_bytes(path.read_bytes().replace(b"No. Points: 3", b"No. Points: three"))
+    with pytest.raises(rawfile.RawError):
+        rawfile.read(path)
+
+
+def test_complex_plot_refused(tmp_path):
+    path = tmp_path / "a.raw"
+    path.write_bytes(raw_header(["frequency"], 1, flags="complex").encode() + b"Binary:\n" + bytes(16))
+    with pytest.raises(rawfile.RawError, match="only real"):
+        rawfile.read(path)
+
+
+def test_nan_in_raw_fails(tmp_path):
+    columns = dict(COLUMNS, **{"v(y)": [0.0, math.nan, 3.3]})
+    with pytest.raises(rawfile.RawError, match="not finite"):
+        rawfile.read(binary_raw(tmp_path / "a.raw", columns))
+
+
+def test_missing_vector_fails(tmp_path):
+    plot = rawfile.read(binary_raw(tmp_path / "a.raw", COLUMNS))[0]
+    with pytest.raises(rawfile.RawError):
+        rawfile.vector(plot, "v(va)")
+
+
+# MEASURES
+
+def test_missing_measure_fails():
+    with pytest.raises(SimulationError, match="q_input"):
+        measures("q_supply = -1.0e-14\n", ["q_supply", "q_input"])
+
+
+def test_crossing_interpolates_and_keeps_direction():
+    time, values = [0.0, 1.0, 2.0], [0.0, 2.0, 0.0]
+    assert measure.crossing(time, values, 1.0, rising=True) == pytest.approx(0.5)
+    assert measure.crossing(time, values, 1.0, rising=False) == pytest.approx(1.5)
+
+
+def test_level_just_past_the_peak_is_never_crossed():
+    with pytest.raises(measure.MeasureError):
+        measure.crossing([0.0, 1.0], [0.0, 2.0], 2.0 + 1e-9, rising=True)
+
+
+def test_integral_of_a_ramp():
+    assert measure.integral([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], 0.5, 1.5) == pytest.approx(1.0)
+
+
+def test_integral_outside_the_run_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.integral([0.0, 1.0], [1.0, 1.0], 0.0, 1.1)
+
+
+def test_agreement_just_inside_and_just_past_one_percent():
+    measure.agree(100.0, 99.01, 0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.agree(100.0, 98.99, 0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.agree(98.99, 100.0, 0.01)
+
+
+def test_worst_state_in_both_orders():
+    assert measure.worst_state({"A": 2e-12, "!A": 1e-12}) == "A"
+    assert measure.worst_state({"A": 1e-12, "!A": 2e-12}) == "!A"
+
+
+def test_worst_state_refuses_nan_and_nothing():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_state({"A": math.nan, "!A": 1e-12})
+    with pytest.raises(measure.MeasureError):
+        measure.worst_state({})
+
+
+def test_ramp_full_swing_from_slew():
+    assert runs.ramp(6e-9) == pytest.approx(10e-9)
+    with pytest.raises(ValueError):
+        runs.ramp(0.0)
+
+
+def test_ramp_points_lie_on_one_line():
+    fields = [float(value) for value in runs.ramp_points(1e-6, 10e-9, 1.2, 0.0).split()]
+    times, levels = fields[0::2], fields[1::2]
+    assert len(times) == runs.RAMP_SEGMENTS + 1
+    for time, level in zip(times, levels):
+        assert level == pytest.approx(1.2 - 1.2 * (time - 1e-6) / 10e-9, abs=1e-6)
+
+
+def test_internal_energy_takes_off_leakage_and_the_load():
+    found = {"supply_charge": 100e-15, "window": 2.0}
+    rise = cell.internal_energy(found, "supply_charge", CORNER, "rise", 5e-15, 1e-15)
+    fall = cell.internal_energy(found, "supply_charge", CORNER, "fall", 5e-15, 1e-15)
+    assert rise == pytest.approx(330e-15 - 2e-15 - 5e-15 * 3.3 ** 2)
+    assert fall == pytest.approx(330e-15 - 2e-15)
+
+
+def test_hold_states_just_past_their_levels_fail():
+    good = {"!A": {"y": 0.9 * 3.3 + 1e-6}, "A": {"y": 0.1 * 3.3 - 1e-6}}
+    cell.check_states(CORNER, good)
+    with pytest.raises(SimulationError):
+        cell.check_states(CORNER, {"!A": {"y": 0.9 * 3.3 - 1e-6}, "A": good["A"]})
+    with pytest.raises(SimulationError):
+        cell.check_states(CORNER, {"!A": good["!A"], "A": {"y": 0.1 * 3.3 + 1e-6}})
+
+
+# CONFIGURATION
+
+def test_corners_merge_by_name():
+    found = corners({"corner": [{"name": "tt_027", "process": "tt", "vdd": 3.3, "temp": 27,
+                                 "params": {"vddl": 1.2}},
+                                {"name": "tt_027", "lib": ["lib/x.lib"]}]})
+    assert found["tt_027"].vddl == 1.2
+
+
+def test_corner_with_unknown_process_fails():
+    with pytest.raises(SetupError):
+        corners({"corner": [{"name": "x", "process": "nokit", "vdd": 3.3, "temp": 27}]})
+
+
+def test_options_without_the_gmin_floor_fail():
+    with pytest.raises(SetupError):
+        options({"spice": {"options": "reltol=1e-4"}})
+
+
+# LIBERTY
+
+SLEWS = (5e-9, 20e-9)
+LOADS = (1e-15, 20e-15)
+
+
+def summary(**changes):
+    tables = {kind: [[1e-9, 2e-9], [3e-9, 4e-9]] for kind in
+              ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+    tables |= {"rise_power": [[1e-14, 2e-14], [3e-14, 4e-14]], "fall_power": [[1e-14, 2e-14], [3e-14, 4e-14]]}
+    found = {"name": "ls_dls_inv_1", "area": 1209.6, "function": "!A", "input": "A", "output": "Y",
+             "vddl_range": (1.08, 1.32), "vddh_range": (2.97, 3.63), "capacitance": 16e-15,
+             "rise_capacitance": 16e-15, "fall_capacitance": 15e-15, "max_capacitance": 20e-15,
+             "leakage": {"!A": 1e-14, "A": 3e-14}, "tables": tables}
+    return found | changes
+
+
+def test_liberty_round_trip():
+    text = liberty.write("isoslice_tt_027", CORNER, [summary()], SLEWS, LOADS, ["test"])
+    library = liberty.parse(text)
+    assert liberty.index(library, "delay_template", "index_1") == [5.0, 20.0]
+    cell_group = liberty.one(library, "cell", "ls_dls_inv_1")
+    assert cell_group["attributes"]["cell_leakage_power"] == ["0.03"]
+    assert verilog.reference_delay(library, "ls_dls_inv_1", "cell_fall", 20.0, 1.0) == pytest.approx(3.0)
+
+
+def test_load_just_past_max_capacitance_fails():
+    with pytest.raises(liberty.LibertyError, match="max_capacitance"):
+        liberty.write("x", CORNER, [summary(max_capacitance=19.99e-15)], SLEWS, LOADS, [])
+
+
+def test_table_that_misses_a_point_fails():
+    broken = summary()
+    broken["tables"]["cell_rise"] = [[1e-9], [3e-9]]
+    with pytest.raises(liberty.LibertyError):
+        liberty.write("x", CORNER, [broken], SLEWS, LOADS, [])
+
+
+def test_garbled_liberty_fails():
+    text = liberty.write("x", CORNER, [summary()], SLEWS, LOADS, [])
+    with pytest.raises(liberty.LibertyError):
+        liberty.parse(text.replace("timing_sense : negative_unate;", "timing_sense negative_unate;"))
+    with pytest.raises(liberty.LibertyError):
+        liberty.parse(text[:-3])
+
+
+def test_reference_off_the_grid_fails():
+    library = liberty.parse(liberty.write("x", CORNER, [summary()], SLEWS, LOADS, []))
+    with pytest.raises(liberty.LibertyError):
+        verilog.reference_delay(library, "ls_dls_inv_1", "cell_rise", 10.0, 1.0)
+
+
+# VERILOG
+
+MODULE = "module m (input A, output Y);\n  assign Y = ~A;\nendmodule\n"
+
+
+def library_with(rise):
+    tables = summary()["tables"] | {"cell_rise": [[rise, rise], [rise, rise]]}
+    return liberty.parse(liberty.write("x", CORNER, [summary(tables=tables)], SLEWS, LOADS, []))
+
+
+def test_specify_takes_least_and_greatest_in_both_orders():
+    slow, fast = library_with(8e-9), library_with(2e-9)
+    line = verilog.specify(slow, [fast], "ls_dls_inv_1", "A", "Y", 5.0, 1.0)[-2]
+    assert "(2:8:8," in line
+    line = verilog.specify(fast, [slow], "ls_dls_inv_1", "A", "Y", 5.0, 1.0)[-2]
+    assert "(2:2:8," in line
+
+
+def test_generated_block_is_replaced_whole():
+    library = library_with(2e-9)
+    block = verilog.specify(library, [], "ls_dls_inv_1", "A", "Y", 5.0, 1.0)
+    once = verilog.rewrite(MODULE, block)
+    assert verilog.rewrite(once, block) == once
+
+
+def test_specify_is_replaced_not_added_twice():
+    block = ["  specify", "    (A => Y) = (1, 2);", "  endspecify"]
+    once = verilog.rewrite(MODULE, block)
+    twice = verilog.rewrite(once, ["  specify", "    (A => Y) = (3, 4);", "  endspecify"])
+    lines = [line.strip() for line in twice.splitlines()]
+    assert lines.count("specify") == 1 and "(3, 4)" in twice and "(1, 2)" not in twice
+
+
+def test_module_without_endmodule_fails():
+    with pytest.raises(liberty.LibertyError):
+        verilog.rewrite("module m;\n", ["  specify", "  endspecify"])
+
+
+# HAND CHECK OF THE RISE ENERGY
+
+from isoslice.characterise import hand  # noqa: E402
+
+
+def test_supply_charge_counts_the_header_and_the_vddh_plates():
+    capacitors = [("c1", "Y", "VSS", 2e-15), ("c2", "Y", "VDDH", 1e-15), ("c3", "Y", "va", 5e-15),
+                  ("c4", "va", "A", 1e-15), ("c5", "A", "VDDH", 3e-15)]
+    steps = {"Y": 3.0, "va": 1.0, "A": -1.0}
+    # c1 2f*3, c2 none net, c3 inside, c4 1f*(1+1), c5 plate 3f*1
+    assert hand.supply_charge(capacitors, steps) == pytest.approx(6e-15 + 2e-15 + 3e-15)
+
+
+def summary_for_hand(energy, load=5e-15):
+    row = dict(hand.POINT, energy_j=energy)
+    return {"tt_027": [{"vdd": 3.3, "vddl": 1.2, "rows": [row],
+                        "levels": {"!A": {"y": 3.3, "va": 3.3}, "A": {"y": 0.0, "va": 1.7}}}]}
+
+
+CAPACITORS = [("c1", "Y", "VSS", 1e-15)]
+
+
+def hand_energy():
+    steps = {"Y": 3.3, "va": 1.6, "A": -1.2}
+    return 3.3 * hand.supply_charge(CAPACITORS + [("load", "Y", "VSS", 5e-15)], steps)
+
+
+def test_rise_energy_just_inside_and_just_past_the_band():
+    load_energy = 5e-15 * 3.3 ** 2
+    for ratio, passed in ((0.95 + 1e-6, True), (0.95 - 1e-6, False), (1.5 - 1e-6, True), (1.5 + 1e-6, False)):
+        energy = ratio * hand_energy() - load_energy
+        assert hand.rise_check(summary_for_hand(energy), CAPACITORS)["passed"] is passed
+
+
+def test_missing_corner_or_point_fails():
+    with pytest.raises(hand.HandError):
+        hand.rise_check({}, CAPACITORS)
+    broken = summary_for_hand(1e-14)
+    broken["tt_027"][0]["rows"] = []
+    with pytest.raises(hand.HandError):
+        hand.rise_check(broken, CAPACITORS)
