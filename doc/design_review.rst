@@ -21,7 +21,7 @@ First review
      - Moving the header gate from Y to VA leaves the function unchanged. With A low MH sits at Vgs = 0 either way, and with A high MN holds Y at VSS, so a fault entry judged by the logic check would be missed.
      - serious
      - The fault is caught by lvs and by an A-high VDDH leakage row whose limit lies between the clean and the patched figure. The logic check cannot see it.
-     - Not built yet. The fault entries (lvs and the leakage row) come with characterisation of ls_dls_inv_1.
+     - Three fault entries for ls_dls_inv_1. tests/faults/header_gate_to_va.patch moves the gate in the layout only and fails lvs and the row inv_leak_a_high. tests/faults/header_gate_to_va_schematic_and_layout.patch moves it in both, so lvs matches, and fails inv_leak_a_high. The row's max of 10 pA lies between the clean and the patched figure at ss_125 only (3.02 and 29.8 pA). At tt_027 the patched figure (0.318 pA) lies under the clean one at ss_125, so no single max serves both corners. The logic check passes on both patched copies. tests/test_fault_patches.py checks that each patch applies cleanly and says that it is a deliberate test bug. The entries for ls_dls_buf_1 wait for that cell.
    * - R2
      - Pin slots at x = 46, 48 and 50 um land on the bare pad Metal2 that sg13g2_IOPadAnalog brings to its core edge (x 26.105 to 50.875 um), and mirrored all four do.
      - serious
@@ -41,7 +41,7 @@ First review
      - ngspice's default gmin (1e-12 S) across every diode gives 13 pA of false VDDH leakage per isolbox and a gmin-driven rise, and it hides R1's leakage change.
      - serious
      - gmin = 1e-18 in signoff's [spice] options and in every deck of ours.
-     - tests/test_decks.py checks every committed deck, the deck writer and the signoff configuration, and the study's runner refuses a deck without the option. The study's hand check (isoslice/study/hand.py) holds the A-low leakage at tt 125 C against the sum of its single-device leakages, with and without the junctions (doc/study_vtrip.rst).
+     - tests/test_decks.py checks every committed deck, the deck writer and the signoff configuration, and the study's runner refuses a deck without the option. The study's hand check (isoslice/study/hand.py) holds the A-low leakage at tt 125 C against the sum of its single-device leakages, with and without the junctions (doc/study_vtrip.rst). The signoff bench inv_leakage states the VDDH leakage of the extracted slice in each input state with and without the junctions at tt_027 and ss_125 (README, leakage bench).
    * - R6
      - The PSP model's fixed 1 fS drain-source conductance sets the output level at -40 C, where the header carries 0.1 to 4 fA.
      - serious

@@ -90,6 +90,35 @@ MP's own NWell in ls_dls_inv_1 is 4.92 x 4.28 um (21.06 um2, 18.40 um perimeter)
 
 Drawn alone, the block carries ThickGateOx over its whole outer NWell, as it has in the slice. The header's own oxide would end 0.26 um from the island's ptap ring, under the 0.27 um of TGO.b.
 
+### Leakage bench
+
+benches/ls_dls_inv_1/leakage.sp measures the VDDH supply current of signoff's extracted ls_dls_inv_1 with A low and with A high, each without and with the well junctions. Four stages, each on its own VDDH source, share one operating point. Two carry no junctions, and these are the figures that Liberty carries. The other two carry the kit's isolbox on the header's VA at the drawn island and nBuLay, and a ddnwpsub for MP's NWell on VDDH, which is what the datasheet states. The cell has no VA port, so the isolbox reaches it as xdut.va. The sizes come from isoslice/well.py and isoslice/study/wells.py on build/gds/ls_dls_inv_1.gds, and `python -m isoslice.junctions` (tests/test_junctions.py) holds the deck to the built slice within 5e-5 um and um2.
+
+A fifth stage has its VA tied to VSS through the same flattened name. Its Y falls only when that element lands on the cell's own va net, so every run shows that the junctions are connected and not merely probed. Without a hint the operating point at tt_027 lands with VA at -2.1 V and the isolbox's inner diode in breakdown, so VA starts from a .nodeset at 1.5 V. The deck prints no figure for a state with Y on the wrong side of VDDH/2 or with Y or VA more than 50 mV past a rail. ngspice's transient fallback for a failed .op is switched off, because its 10 us leaves charging current in the supply, and a failed .op is then an error.
+
+| row | figure | tt_027 (pA) | ss_125 (pA) | max (pA) |
+|---|---|---|---|---|
+| inv_leak_a_low | A low, no junctions | 0.0056 | 0.227 | 1 |
+| inv_leak_a_high | A high, no junctions | 0.0082 | 3.02 | 10 |
+| inv_leak_a_low_well | A low, with junctions | 0.0099 | 231 | 500 |
+| inv_leak_a_high_well | A high, with junctions | 0.0128 | 235 | 500 |
+
+At 27 C every figure lies within ten times the PSP floor of its three devices (1 fS each), so these figures bound the leakage from above and do not resolve it. At ss_125 with A high, 2.87 pA of the 3.02 pA flows through MP's body into its NWell on VDDH, and 0.15 pA through the header. The nBuLay junction sets the figures with junctions, and the A-high one agrees with the study's extracted row (235 pA).
+
+### Header gate fault
+
+tests/faults/header_gate_to_va.patch moves MH's gate from Y to VA in the PCell only. The gate bar is strapped to the island's ptap ring on Metal1, and the Metal2 wire from Y is dropped. tests/faults/header_gate_to_va_schematic_and_layout.patch makes the same change in the schematic as well, so that lvs matches. Each [[fault]] build redraws the slice with KLayout alone, because a copy may not carry .venv.
+
+| fault | lvs | inv_leak_a_high at tt_027 | inv_leak_a_high at ss_125 |
+|---|---|---|---|
+| none | match | 0.0082 pA | 3.02 pA |
+| layout only | fails (Y lacks a gate, VA is extracted as well_69_865_4_75) | 0.318 pA | 29.8 pA |
+| schematic and layout | match | 0.318 pA | 29.8 pA |
+
+The function does not change, so signoff's logic check passes on both patched copies at both corners, and so does drc on the patched slice. Note that no single max separates the clean figure from the patched one at both corners, because the patched figure at tt_027 lies below the clean one at ss_125. The row's max of 10 pA sits between them at ss_125 (3.3 times above the clean figure and 3.0 times below the patched one), so both faults are caught there only. The patch raises the A-high current 39 times at tt_027 and 9.9 times at ss_125, because MP's junction carries most of the clean current at 125 C.
+
+Under the layout-only patch the VA net carries no label, so xdut.va reaches nothing and the bench prints no figure with junctions. The rows without junctions do not need that name, and they still catch the fault.
+
 ## DLS study
 
 `make study` sweeps one DLS stage over r, L(MN), the header's and MP's bodies, five corners and six temperatures on the schematic, with the well junctions at their drawn sizes, then runs the delay, power-up, charge-sharing and glitch benches for the chosen point and reruns its DC rows on signoff's extracted slice. It writes doc/study_tables.rst (generated, committed) and plots under build/study/plots. doc/study_vtrip.rst gives the method, the findings and the choice. `make study-ci`, part of `make test`, runs a fixed subset against tests/cases/study_ci_expected.csv and tests/cases/study_ci_tran_expected.csv, which `python -m isoslice.study --ci --write-expected` writes.
@@ -132,6 +161,7 @@ The array has no LEF, because no router takes it as a macro. A DC bench (benches
 | isoslice/well.py | measures the isolated PWell of a built slice for the isolbox model |
 | isoslice/study/wells.py, pcells/wells.rb | the isolated header wells of the DLS study, built and measured for every r |
 | isoslice/wiring.py | sums wiring capacitance per net in signoff's extracted netlist |
+| isoslice/junctions.py | holds the well sizes written in the leakage bench to those of the built slice |
 | isoslice/array.py, isoslice/padcdl.py | the tiling array and the pad netlist it includes |
 
 Rule values come from the kit's DRC table (sg13g2_tech_default.json) and layer numbers from the kit's sg13g2.lyp, both read when the library loads. The PCells derive their pad, strip, tap and wire sizes from kit rules. tech/layout.json holds only the two values that are choices, each with its reason, and the library refuses an entry without one. A W, L or finger width off the 0.005 um grid and a slot index outside the frame's list are refused with a message.
