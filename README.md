@@ -7,12 +7,12 @@ Every slice is drawn by Ruby PCells in KLayout and checked with the kit's DRC, M
 ## Commands
 
 ```
-make          # builds every slice and its views at tt_027 (GDS and LEF in build/)
-make test     # rebuilds, runs pytest, the study's CI subset, then signoff run signoff/isoslice.toml
+make          # builds every slice and its views (GDS, LEF, Liberty at tt_027 and ss_125, Verilog in build/)
+make test     # rebuilds, runs pytest and the hand checks, the study's CI subset, then signoff run signoff/isoslice.toml
 make study    # the whole DLS study on every core, 21 minutes on 8 (1236 s at 32d7a4d)
 ```
 
-`make` creates a Python venv in .venv from requirements.txt on its first run. `make views` copies rebuilt LEF files over the committed ones, and `make review` reruns the simulations behind the second design review (doc/design_review.rst), which `make test` also runs. `bash .ci/run` is what CI runs on a clean clone: it installs what is missing, runs `make test` and prints signoff/pending.
+`make` creates a Python venv in .venv from requirements.txt on its first run. `make views` copies the rebuilt LEF, Liberty and Verilog files over the committed ones, and `make review` reruns the simulations behind the second design review (doc/design_review.rst), which `make test` also runs. `bash .ci/run` is what CI runs on a clean clone: it installs what is missing, runs `make test` and prints signoff/pending.
 
 ## Tools
 
@@ -26,13 +26,13 @@ make study    # the whole DLS study on every core, 21 minutes on 8 (1236 s at 32
 
 Sign-off is the command `signoff`, which the project needs installed. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, and that list also holds every cell, view, bench and fault of the specification that is not built yet. No release is cut while it holds a row.
 
-The specification names klayout-pex and liberty-parser, which are not used yet.
+The specification names klayout-pex and liberty-parser, which are not used yet. The Verilog writer reads the Liberty files with a small reader of its own (isoslice/characterise/liberty.py), which reads only what the characteriser writes.
 
 ## Cells
 
 | cell | function | supplies | schematic | layout | LEF | Verilog | Liberty | datasheet |
 |---|---|---|---|---|---|---|---|---|
-| ls_dls_inv_1 | Y = !A, A at 1.2 V, Y at 3.3 V | VDDH, VSS | cells/ls_dls_inv_1.cdl | PCell `ls_dls_inv` | lef/ls_dls_inv_1.lef | verilog/ls_dls_inv_1.v | not yet | not yet |
+| ls_dls_inv_1 | Y = !A, A at 1.2 V, Y at 3.3 V | VDDH, VSS | cells/ls_dls_inv_1.cdl | PCell `ls_dls_inv` | lef/ls_dls_inv_1.lef | verilog/ls_dls_inv_1.v | lib/isoslice_tt_027.lib, lib/isoslice_ss_125.lib | not yet |
 | tiling_array | test structure, no logic | vdd, vss, iovdd, iovss, VDDH | cells/tiling_array.cdl | built by isoslice/array.py | none | none | none | none |
 
 The other cells of the specification are listed in signoff/pending until they are built.
@@ -90,6 +90,59 @@ MP's own NWell in ls_dls_inv_1 is 4.92 x 4.28 um (21.06 um2, 18.40 um perimeter)
 
 Drawn alone, the block carries ThickGateOx over its whole outer NWell, as it has in the slice. The header's own oxide would end 0.26 um from the island's ptap ring, under the 0.27 um of TGO.b.
 
+### Leakage bench
+
+benches/ls_dls_inv_1/leakage.sp measures the VDDH supply current of signoff's extracted ls_dls_inv_1 with A low and with A high, each without and with the well junctions. Four stages, each on its own VDDH source, share one operating point. Two carry no junctions, and these are the figures that Liberty carries. The other two carry the kit's isolbox on the header's VA at the drawn island and nBuLay, and a ddnwpsub for MP's NWell on VDDH, which is what the datasheet states. The cell has no VA port, so the isolbox reaches it as xdut.va. The sizes come from isoslice/well.py and isoslice/study/wells.py on build/gds/ls_dls_inv_1.gds, and `python -m isoslice.junctions` (tests/test_junctions.py) holds the deck to the built slice within 5e-5 um and um2.
+
+A fifth stage has its VA tied to VSS through the same flattened name. Its Y falls only when that element lands on the cell's own va net, so every run shows that the junctions are connected and not merely probed. Without a hint the operating point at tt_027 lands with VA at -2.1 V and the isolbox's inner diode in breakdown, so VA starts from a .nodeset at 1.5 V. The deck prints no figure for a state with Y on the wrong side of VDDH/2 or with Y or VA more than 50 mV past a rail. ngspice's transient fallback for a failed .op is switched off, because its 10 us leaves charging current in the supply, and a failed .op is then an error.
+
+| row | figure | tt_027 (pA) | ss_125 (pA) | max (pA) |
+|---|---|---|---|---|
+| inv_leak_a_low | A low, no junctions | 0.0056 | 0.227 | 1 |
+| inv_leak_a_high_027, inv_leak_a_high_125 | A high, no junctions | 0.0082 | 3.02 | 0.05 at tt_027, 10 at ss_125 |
+| inv_leak_a_low_well | A low, with junctions | 0.0099 | 231 | 500 |
+| inv_leak_a_high_well | A high, with junctions | 0.0128 | 235 | 500 |
+
+At 27 C every figure lies within ten times the PSP floor of its three devices (1 fS each), so these figures bound the leakage from above and do not resolve it. At ss_125 with A high, 2.87 pA of the 3.02 pA flows through MP's body into its NWell on VDDH, and 0.15 pA through the header. The nBuLay junction sets the figures with junctions, and the A-high one agrees with the study's extracted row (235 pA).
+
+### Header gate fault
+
+tests/faults/header_gate_to_va.patch moves MH's gate from Y to VA in the PCell only. The gate bar is strapped to the island's ptap ring on Metal1, and the Metal2 wire from Y is dropped. tests/faults/header_gate_to_va_schematic_and_layout.patch makes the same change in the schematic as well, so that lvs matches. Each [[fault]] build redraws the slice with KLayout alone, because a copy may not carry .venv.
+
+| fault | lvs | inv_leak_a_high_027 | inv_leak_a_high_125 |
+|---|---|---|---|
+| none | match | 0.0082 pA | 3.02 pA |
+| layout only | fails (Y lacks a gate, VA is extracted as well_69_865_4_75) | 0.318 pA | 29.8 pA |
+| schematic and layout | match | 0.318 pA | 29.8 pA |
+
+The function does not change, so signoff's logic check passes on both patched copies at both corners, and so does drc on the patched slice. The A-high leakage spans three decades between 27 and 125 C, and the patched figure at tt_027 lies below the clean one at ss_125, so no single max separates the two at both corners. Each corner therefore has its own row, and each max lies between the clean and the patched figure: 0.05 pA at tt_027 (6 times above the clean figure and 6 times below the patched one) and 10 pA at ss_125 (3.3 and 3.0 times). Both patches fail both rows, and the layout-only patch also fails lvs. The patch raises the A-high current 39 times at tt_027 and 9.9 times at ss_125, not the 100 to 1000 times the plan expected, because MP's junction carries most of the clean current at 125 C.
+
+Under the layout-only patch the VA net carries no label, so xdut.va reaches nothing and the bench prints no figure with junctions. The rows without junctions do not need that name, and they still catch the fault.
+
+## Characterisation
+
+`make characterise`, part of `make`, runs `signoff extract` on ls_dls_inv_1 and then `python -m isoslice.characterise`. The characteriser drives ngspice 45 on build/extracted/ls_dls_inv_1.spice at tt_027 and ss_125, with the model sections, temperature, parameters and [spice] options that signoff uses. Each run has its own folder under build/characterise/ and one ngspice thread, and as many runs go at once as there are cores (ISOSLICE_WORKERS sets fewer). It writes build/lib/isoslice_CORNER.lib and build/verilog/ls_dls_inv_1.v, and `make views` copies them to lib/ and verilog/, which are committed and compared by signoff's rebuilt check.
+
+Every edge starts from the operating point of the previous input level, with a straight input ramp. The transient window grows by four, up to seven times, until Y settles to 99% of its swing within the first half of the window, and each window holds at least 4,000 steps. The runs use gear integration at reltol 1e-4. The tables are indexed by input slew (5, 20, 100, 500 and 2000 ns, 20 to 80%) and load (1, 5, 10 and 20 fF), and max_capacitance on Y is 20 fF. Delays are taken at 50% of each pin's swing (A swings to VDDL, Y to VDDH).
+
+Energy per edge is the VDDH energy from the start of the input ramp to 1.25 settling times, less the leakage of the state the edge ends in over that window and, for a rising output, the load's C V^2. It is computed twice, by ngspice's `meas integ` on the saved run and by our own trapezoidal integral of i(vvddh) read from the binary raw file (isoslice/characterise/rawfile.py), and the characteriser fails if the two differ by more than 1% at any table point. Leakage in each state is the mean VDDH current over the second half of a hold that starts from the operating point, again by `meas avg` and by our own integral, within 1%. Pin capacitance is the input source's charge over the edge divided by VDDL. The Liberty files carry is_level_shifter, level_shifter_type LH, input_signal_level VDDL, input and output voltage ranges (the corner's VDDL and VDDH within 10%), and pg_pin groups for VDDH and VSS.
+
+The Verilog specify delays are read back from the Liberty files at 20 ns and 5 fF, with min and max over the two corners and typ from tt_027.
+
+| figure (20 ns, 5 fF) | tt_027 | ss_125 |
+|---|---|---|
+| Y rise delay / slew | 527 ms / 139 ms | 2.28 ms / 1.15 ms |
+| Y fall delay / slew | 57.4 ns / 46.4 ns | 84.3 ns / 74.2 ns |
+| energy, Y rising / falling | 24.0 fJ / 50.2 fJ | 27.1 fJ / 42.6 fJ |
+| leakage, A low / A high | 0.0185 pW / 0.0270 pW | 0.681 pW / 9.07 pW |
+| A capacitance | 16.0 fF | 15.8 fF |
+
+The figures come from `make characterise` at baab5da. The energy and leakage pairs agreed within 0.07%. The rise from the operating point shortens with a slower input (at tt_027 into 5 fF, 590 ms at 5 ns and 400 ms at 500 ns), because a fast fall of A kicks VA and Y down through MP's and MN's gate capacitance.
+
+Liberty leaves out the isolated well's junctions, because signoff simulates its own extraction, which has none, and re-simulates Liberty within 5% on it. With the junctions the rise at tt 27 C into 5 fF is 42.6 ms (the study's extracted slice, doc/study_vtrip.rst) against 617 ms without, and the datasheet will print both. At 125 C the junctions dominate the leakage (235 pA with A high, against 3.02 pA in Liberty at ss_125, benches/ls_dls_inv_1/leakage.sp). The Liberty slew axis starts at 5 ns, because signoff's own re-simulation of an A fall of 2 ns or faster aborts at tt_027. Our runs at 0.1 and 1 ns lie about 1% above what the table extrapolates to (signoff/pending, library:liberty:fast_slews).
+
+`python -m isoslice.characterise.hand`, part of `make test`, holds the rise energy at tt_027, 20 ns and 5 fF against the charge that VDDH delivers to the extracted wiring and the load as Y and VA switch (C dV from the extracted capacitors, the node swings from the hold runs). It gives 58.4 fJ against 78.4 fJ simulated. The hand figure leaves out the devices' own charge, so it must lie below the simulation, and the check passes for a ratio of 0.95 to 1.5. A factor of 2 either way, or the fall energy in place of the rise's, lies outside.
+
 ## DLS study
 
 `make study` sweeps one DLS stage over r, L(MN), the header's and MP's bodies, five corners and six temperatures on the schematic, with the well junctions at their drawn sizes, then runs the delay, power-up, charge-sharing and glitch benches for the chosen point and reruns its DC rows on signoff's extracted slice. It writes doc/study_tables.rst (generated, committed) and plots under build/study/plots. doc/study_vtrip.rst gives the method, the findings and the choice. `make study-ci`, part of `make test`, runs a fixed subset against tests/cases/study_ci_expected.csv and tests/cases/study_ci_tran_expected.csv, which `python -m isoslice.study --ci --write-expected` writes.
@@ -132,6 +185,7 @@ The array has no LEF, because no router takes it as a macro. A DC bench (benches
 | isoslice/well.py | measures the isolated PWell of a built slice for the isolbox model |
 | isoslice/study/wells.py, pcells/wells.rb | the isolated header wells of the DLS study, built and measured for every r |
 | isoslice/wiring.py | sums wiring capacitance per net in signoff's extracted netlist |
+| isoslice/junctions.py | holds the well sizes written in the leakage bench to those of the built slice |
 | isoslice/array.py, isoslice/padcdl.py | the tiling array and the pad netlist it includes |
 
 Rule values come from the kit's DRC table (sg13g2_tech_default.json) and layer numbers from the kit's sg13g2.lyp, both read when the library loads. The PCells derive their pad, strip, tap and wire sizes from kit rules. tech/layout.json holds only the two values that are choices, each with its reason, and the library refuses an entry without one. A W, L or finger width off the 0.005 um grid and a slot index outside the frame's list are refused with a message.
