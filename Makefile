@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all views test pytest signoff review study study-ci clean
+.PHONY: all views test pytest signoff hand review study study-ci clean
 
 # LIBRARY
 all: $(VENV)/ready
@@ -31,6 +31,10 @@ pytest: $(VENV)/ready
 
 signoff:
 	$(SIGNOFF) run signoff/isoslice.toml
+
+# ls_dls_inv_1 bench figures of the last signoff run against hand calculations at tt_027
+hand: $(VENV)/ready
+	$(PYTHON) -m isoslice.handcheck
 
 # Second review of the plan: rise delay with and without the isolated well, and over temperature at ss
 review: $(VENV)/ready

@@ -816,7 +816,8 @@ def floor_check(setup, values):
     corner = setup.corner
     vds = corner.vddh / 2
     low, high = FIT_WINDOW
-    vgs, current = header_sweep(setup.out, corner, setup.header, f"dc Vg 0 {high:g} {FIT_STEP:g}", "floor_fit", "g", vds)
+    vgs, current = header_sweep(setup.out, corner, setup.header, f"dc Vg 0 {high:g} {FIT_STEP:g}", "floor_fit",
+                                "g", vds)
     points = [(v, math.log(i)) for v, i in zip(vgs, current) if low - 1e-9 <= v <= high + 1e-9 and i > 0]
     if len(points) < 10:
         raise HandError(f"only {len(points)} positive points in the fit window")
@@ -827,7 +828,7 @@ def floor_check(setup, values):
     hand = (law + floor) / (FLOOR_CONDUCTANCE * corner.vddh)
     bench = bench_figure(values, "floor_ratio")
     one_finger = (law / fingers + floor) / (FLOOR_CONDUCTANCE * corner.vddh)
-    return {"hand_ratio": hand, "fitted_current_a": law, "floor_current_a": floor, "fingers": fingers,
+    return {"unit": "", "hand_ratio": hand, "fitted_current_a": law, "floor_current_a": floor, "fingers": fingers,
             "slope_per_v": slope, "comparison": compare(hand, bench, FLOOR_FACTOR),
             "controls": {"one_finger": compare(one_finger, bench, FLOOR_FACTOR)},
             "method": f"ln Id of MH's {fingers} extracted fingers fitted over Vgs {low:g} to {high:g} V at "
@@ -887,7 +888,7 @@ def load_check(setup, values):
     level = level_under_load(drains, header, supply, ys, pmos, pulldown, load)
     doubled = level_under_load(drains, header, supply, ys, pmos, pulldown, 2 * load)
     bench_level = bench_figure(values, "load_level") / 100 * supply
-    return {"hand_level_v": level, "bench_level_v": bench_level, "load_a": load,
+    return {"unit": "V under VDDH", "hand_level_v": level, "bench_level_v": bench_level, "load_a": load,
             "comparison": compare(supply - level, supply - bench_level, LOAD_FACTOR),
             "controls": {"load_doubled": compare(supply - doubled, supply - bench_level, LOAD_FACTOR)},
             "method": "VDDH - Y compared, Y solved from MH's fingers at Vgs = 0 against Vds, MP with drain and "
@@ -951,12 +952,16 @@ def valid_check(setup, values):
     def model(capacitance):
         return ChargeModel(stage, capacitance, bench.load_current, ramp, Wave([(0.0, 0.0)]))
 
-    # The junction capacitances change by tens of percent over the ramp, and the share of VDDH
-    # that the ramp couples onto Y and VA sets where the slow rise starts, so each pass takes
-    # the capacitance along the trajectory of the one before.
+    def valid_ms(length, points):
+        settled = settled_from([p[0] for p in points], [p[1] for p in points], good)
+        return length * 1e3 if settled is None else max(settled - 0.9 * bench.ramp, 0.0) * 1e3
+
+    # MH's gate capacitance moves by about 30 % between the ramp and mid-rise, and the share of
+    # VDDH that the ramp couples onto Y and VA sets where the slow rise starts, so each pass
+    # takes the capacitance along the trajectory of the one before.
     middle = add(setup.capacitance([held | {"Y": supply / 2, "va": supply / 2}])[0], load)
     length, points = window_of(model(middle), (0.0, 0.0), bench.power_up_runs, good)
-    passes = [length]
+    passes = [valid_ms(length, points)]
     for _ in range(REFINEMENTS):
         ramp_keys = [(k + 0.5) / RAMP_STATES * supply for k in range(RAMP_STATES)]
         states = []
@@ -969,15 +974,12 @@ def valid_check(setup, values):
         matrices = [add(matrix, load) for matrix in setup.capacitance(states)]
         track = Track(keys, matrices, lambda y, va, t: ramp(t) if t < bench.ramp else supply + y)
         length, points = window_of(model(track), (0.0, 0.0), bench.power_up_runs, good)
-        passes.append(length)
+        passes.append(valid_ms(length, points))
 
-    times, ys = [p[0] for p in points], [p[1] for p in points]
-    supply_good = 0.9 * bench.ramp
-    settled = settled_from(times, ys, good)
-    hand_ms = length * 1e3 if settled is None else max(settled - supply_good, 0.0) * 1e3
+    hand_ms = passes[-1]
     kicked = state_at(points, bench.ramp)
-    return {"hand_ms": hand_ms, "run_length_s": length, "steps": len(points) - 1,
-            "after_ramp_v": {"Y": kicked[0], "VA": kicked[1]},
+    return {"unit": "ms", "hand_ms": hand_ms, "passes_ms": passes, "run_length_s": length,
+            "steps": len(points) - 1, "after_ramp_v": {"Y": kicked[0], "VA": kicked[1]},
             "comparison": compare(hand_ms, bench_figure(values, "valid_low"), VALID_FACTOR),
             "controls": {"a_held_high": compare(hand_ms, bench_figure(values, "valid_high"), VALID_FACTOR)},
             "method": "backward Euler on the charges of Y and VA, with MH, MP and MN currents from their own DC "
@@ -1019,22 +1021,26 @@ def charge_check(setup, values):
     if max(abs(a - b) for a, b in zip(settled[-2][1:], start)) > 1e-6:
         raise HandError("the operating point with A high did not settle")
 
+    def charge_pc(length, points):
+        times = [p[0] for p in points]
+        drawn = [balance(p[1])[1] for p in points]
+        return (integrate_current(times, drawn) - drawn[-1] * length) * 1e12, drawn[-1]
+
     edge = Wave([(0.0, corner.vddl), (1e-9, corner.vddl), (1.1e-9, 0.0)])
     length, points = window_of(ChargeModel(stage, middle, 0.0, flat, edge), start, bench.receiver_runs, good)
+    passes = [charge_pc(length, points)[0]]
     for _ in range(REFINEMENTS):
         levels = rise_states(points, RISE_STATES, 0.0)
         states = [{"Y": y, "va": va, "VDDH": supply, "A": 0.0, "VSS": 0.0, "Z": balance(y)[0]} for y, va in levels]
         track = Track([y for y, _ in levels], matrices(states), lambda y, va, t: y)
         length, points = window_of(ChargeModel(stage, track, 0.0, flat, edge), start, bench.receiver_runs, good)
+        passes.append(charge_pc(length, points)[0])
 
-    times = [p[0] for p in points]
-    drawn = [balance(p[1])[1] for p in points]
-    leakage = drawn[-1]
-    charge_pc = (integrate_current(times, drawn) - leakage * length) * 1e12
-    return {"hand_pc": charge_pc, "run_length_s": length, "start_y_v": start[0], "start_va_v": start[1],
-            "leakage_a": leakage, "steps": len(points) - 1,
-            "comparison": compare(charge_pc, bench_figure(values, "charge_rise"), CHARGE_FACTOR),
-            "controls": {"falling_edge": compare(charge_pc, bench_figure(values, "charge_fall"), CHARGE_FACTOR)},
+    hand_pc, leakage = charge_pc(length, points)
+    return {"unit": "pC", "hand_pc": hand_pc, "passes_pc": passes, "run_length_s": length, "start_y_v": start[0],
+            "start_va_v": start[1], "leakage_a": leakage, "steps": len(points) - 1,
+            "comparison": compare(hand_pc, bench_figure(values, "charge_rise"), CHARGE_FACTOR),
+            "controls": {"falling_edge": compare(hand_pc, bench_figure(values, "charge_fall"), CHARGE_FACTOR)},
             "method": "Y(t) from the charge model after A falls from the settled A-high state, with the "
                       "receiver's gate capacitance added; the receiver's current at each Y where its "
                       "devices' DC currents into Z balance, integrated over the bench's window less the "
@@ -1074,7 +1080,8 @@ def summary(name, result):
     comparison = result["comparison"]
     ratio = "n/a" if comparison["ratio"] is None else f"{comparison['ratio']:.3f}"
     listed = " (listed)" if name in LISTED_MISSES and result["status"] != "pass" else ""
-    return (f"{name}: hand {comparison['hand']:.4g} against bench {comparison['bench']:.4g}, ratio {ratio} "
+    unit = f" {result['unit']}" if result.get("unit") else ""
+    return (f"{name}: hand {comparison['hand']:.4g} against bench {comparison['bench']:.4g}{unit}, ratio {ratio} "
             f"(within {comparison['factor']:g}); {result['status']}{listed}")
 
 

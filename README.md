@@ -66,6 +66,52 @@ Wiring capacitance in signoff's extracted netlist, each capacitor counted at bot
 
 Each column was made by building that commit, running `signoff extract signoff/isoslice.toml ls_dls_inv_1` and then `python -m isoslice.wiring build/extracted/ls_dls_inv_1.spice ls_dls_inv_1 Y va A`. Most of the first layout's Y wiring was the run from the devices to its pin on the pad edge. We also built 30007c9 at the old sizes (L(MN) = 2 um, two fingers), which gives 3.62, 3.29 and 2.47 fF. The new place of MN therefore costs 0.10 fF on Y, the third finger adds 0.34 fF on Y and 0.36 fF on VA, and the 10 um gate adds 2.06 fF on A, almost all of it to VSS. tests/test_wiring.py holds the Y-to-VDDL part of today's figure (0.61 fF) against a hand calculation from the drawn overlap and the Metal3-over-Metal2 coefficients of the kit's Magic rules (0.64 fF).
 
+### ls_dls_inv_1 benches
+
+The specification rows of ls_dls_inv_1 are [[bench]] decks in benches/ls_dls_inv_1, judged by `signoff run` at tt_027 and ss_125 on signoff's own extraction. That netlist has no well junctions, so every figure here is junction-free. At 27 C the junctions charge VA and speed the rise, so time-to-valid and receiver charge without them are the slower case.
+
+The output is specified for gate loads within max_capacitance (20 fF, the Liberty value) and a DC load current of 10 fA from Y to VSS. That current is a tenth of the header's Vgs = 0 current at sf 27 C (137 fA at Vds = VDDH/2), the weakest corner of the plan that the PSP floor resolves.
+
+| row | what is measured | limit | tt_027 | ss_125 |
+|---|---|---|---|---|
+| inv_vtrip_rise | A swept up from 0 V, Y through VDDH/2 | at most 400 mV | 251.8 mV | 258.4 mV |
+| inv_vtrip_fall | A swept down from vddl | at least 30 mV | 131.6 mV | 146.6 mV |
+| inv_hysteresis | rising less falling trip | at least 20 mV | 120.2 mV | 111.8 mV |
+| inv_high_level | Y with A at 0 V | at least 95 % of VDDH | 99.97 % | 99.99 % |
+| inv_low_level | Y with A at vddl | at most 10 mV | 3.6 nV | 2.2 uV |
+| inv_floor_ratio | MH alone at Vgs = 0 and Vds = VDDH/2, over 1 fS x VDDH | at least 10 | 104 | 9716 |
+| inv_load_high_level | Y with A at 0 V, 20 fF and 10 fA | at least 95 % of VDDH | 99.91 % | 99.99 % |
+| inv_time_to_valid_a_low | VDDH ramped in 1 us from every node at 0 V, A at 0 V, 20 fF and 10 fA | at most 2000 ms | 598 ms | 3.14 ms |
+| inv_time_to_valid_a_high | the same with A at vddl | at most 1 ms | 0 ms | 0 ms |
+| inv_receiver_charge_rise | charge a minimum hv inverter on Y draws from VDDH, less its leakage | at most 5e6 pC | 6.87e5 pC | 3.27e3 pC |
+| inv_receiver_charge_fall | the same on the falling Y | at most 2 pC | 0.36 pC | 0.17 pC |
+
+Time-to-valid counts from VDDH reaching 90 % of its level, and Y is valid once it stays within 10 % of its rail. ISO_EN must stay asserted that long after power-up. An output that is still wrong at the end of the 20 s run prints 20000 ms, which fails the row, and a receiver run whose Y never settles is voided. A rising DLS edge costs a conventional hv input 0.69 uC at tt 27 C, which is why DLS outputs drive header-limited inputs only.
+
+Each limit holds with margin at every resolved point of the study's rows on the extracted slice and of our own runs of the same decks outside signoff at the plan's other corners (VDDH at the study's values):
+
+| corner | trips (mV) | hysteresis (mV) | floor ratio | level under load | time-to-valid, A low | receiver charge, rise |
+|---|---|---|---|---|---|---|
+| sf_027 | 240 / 154 | 87 | 41.6 | 99.75 % | 901 ms | 1.56e6 pC |
+| fs_027 | 263 / 109 | 154 | 269 | 99.97 % | 537 ms | 4.08e5 pC |
+| tt_150 | 298 / 141 | 157 | 1.2e5 | 99.99 % | 0.27 ms | 549 pC |
+| ff_m40 | 274 / 253 | 20 | 3.5 | -4.3 % | 20000 ms | 3.0e7 pC |
+| tt_m40 | 286 / 286 | 0 | 0.84 | -5.9 % | 20000 ms | void |
+| ss_m40 | 320 / 320 | 0 | 0.61 | -7.7 % | 20000 ms | void |
+
+At -40 C the header sits under the PSP floor, so the rows fail there as not resolved, and the figures in those lines are the floor's. The 10 fA load pulls Y under VSS. The lowest resolved falling trip is 44 mV at ff 85 C, and the lowest resolved hysteresis is 27 mV at sf 0 C. Away from the plan's corners time-to-valid grows fast as the header weakens. It is 6.9 s at ss 27 C and over 20 s at tt 0 C, where the floor ratio is still 12.8.
+
+`make hand` holds four of these figures at tt_027 against hand calculations from our own single-device runs (gmin = 1e-18) and signoff's extracted wiring. It reads build/signoff/isoslice/spec/values.csv, so it runs after `make signoff`, and fails on a missing or garbled file or row. Each check also compares a wrong figure that must fail (one header finger, twice the load current, the A-high time, the falling edge's charge).
+
+| figure | hand calculation | hand | bench | tolerance |
+|---|---|---|---|---|
+| floor ratio | MH's three extracted fingers, ln Id fitted over Vgs 0.05 to 0.30 V and taken at 0 V, plus 1 fS a finger | 92.2 | 104.3 | factor 1.25 |
+| high level under load | Y where MH at Vgs = 0 supplies the load and MN's and MP's own currents, as VDDH less Y | 2.93 mV | 2.94 mV | factor 1.25 |
+| time-to-valid, A low | charges of Y and VA stepped by backward Euler, with MH, MP and MN currents from their DC tables and capacitance from the extracted wiring and each device's AC runs along the trajectory | 595 ms | 598 ms | factor 1.5 |
+| receiver charge, rising Y | the same model from the A-high state, with the receiver's DC crossover current at each Y | 6.57e5 pC | 6.87e5 pC | factor 1.5 |
+
+The floating VDDL rail in the extraction couples VDDH onto Y and VA, and the time-to-valid check only agrees once that rail is folded in as a series capacitance. With the rail held at VSS the same model gave 800 ms. In signoff the DC benches take about a second at each corner, inv_power_up 5 s and inv_receiver 8 to 15 s. `make hand` takes about 45 s on one core.
+
 ### Isolated header wells
 
 The V_TRIP study models MH's isolated PWell with the kit's isolbox at its drawn size, so every header width of the study needs its own well. The PCell `isolated_header` draws MH in its well with the same code as ls_dls_inv_1, and `python -m isoslice.study.wells OUT.json` builds it for every r of the study, with W(MN) = 0.30 um and L(MH) = 0.45 um from tech/slices.json. Every finger count whose finger width lies on the 0.005 um grid and at or above 0.30 um is drawn in one KLayout run and measured by isoslice/well.py. For each r we keep the count with the least nBuLay area among those whose outer NWell fits the 9.12 um front-end band, and fewer fingers win a tie. The kept blocks are written to build/study/wells/wells.gds, one cell per r, and every candidate is listed in build/study/wells/candidates.json. Each candidate is also built in the ls_dls_inv PCell with the slice's other parameters, and "fits the slice" says whether that build succeeded. A build that succeeds has not been through drc or lvs, so we ran signoff's drc and lvs on the slice with L(MN) = 10 um at r = 3, 5, 7, 10, 14 and 20, each at the finger count of the table, and every one passed.
