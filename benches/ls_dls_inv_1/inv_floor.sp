@@ -10,7 +10,8 @@ Xheader drain 0 0 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=3
 
 * CELL
 * The same current as the cell delivers it, with A low and Y held at VDDH/2. MP is fully on, so
-* VA sits on Y and the header works at Vgs = 0, less MN's leakage.
+* VA sits on Y and the header works at Vgs = 0, less MN's leakage. This figure is printed for
+* comparison and no row judges it.
 Vhigh VDDH 0 {vdd}
 Vin A 0 0
 Vout Y 0 {vdd/2}

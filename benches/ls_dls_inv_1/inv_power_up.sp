@@ -21,8 +21,8 @@ let good = 0.9 * supply
 let band = 0.1 * supply
 
 * RUNS
-* A short run resolves hot corners and a long one the slow ones, each capped at 20,000 steps'
-* worth of maximum step. Every node starts at 0 V under uic, the cells' own VA included.
+* A short run resolves hot corners and a long one the slow ones. Each run's maximum step is a
+* 20,000th of its length. Every node starts at 0 V under uic, the cells' own VA included.
 set finished = 0
 foreach run_length 20m 20
   if $finished = 0

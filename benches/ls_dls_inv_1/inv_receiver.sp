@@ -42,8 +42,8 @@ let good = 0.9 * supply
 let band = 0.1 * supply
 
 * RUNS
-* A short run resolves hot corners and a long one the slow ones, each capped at 20,000 steps'
-* worth of maximum step. The window is the whole run, and both outputs must be valid at its end.
+* A short run resolves hot corners and a long one the slow ones. Each run's maximum step is a
+* 20,000th of its length. The window is the whole run, and both outputs must be valid at its end.
 set finished = 0
 foreach run_length 20m 20
   if $finished = 0
