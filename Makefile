@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all layout characterise views test pytest signoff review study study-ci clean
+.PHONY: all layout characterise views test pytest signoff hand review study study-ci clean
 
 # LIBRARY
 all: layout characterise
@@ -35,12 +35,17 @@ test: all
 	$(MAKE) review
 	$(MAKE) study-ci
 	$(MAKE) signoff
+	$(MAKE) hand
 
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q
 
 signoff:
 	$(SIGNOFF) run signoff/isoslice.toml
+
+# ls_dls_inv_1 bench figures of the last signoff run against hand calculations at tt_027
+hand: $(VENV)/ready
+	$(PYTHON) -m isoslice.handcheck
 
 # Second review of the plan: rise delay with and without the isolated well, and over temperature at ss
 review: $(VENV)/ready
