@@ -31,7 +31,7 @@ First review
      - A DLS output cannot hold the analog pad high, because its ESD diodes and 20 x 4.4/0.6 um clamp out-sink any header.
      - serious
      - DLS outputs drive gate loads only, within a Liberty max_capacitance and a stated DC load current. Pads are driven by ls_xc_1.
-     - Not built yet. The spec row for the high level at max_capacitance and the load current comes with characterisation.
+     - The signoff bench inv_load holds Y of ls_dls_inv_1 with A low at 20 fF (Liberty's max_capacitance) and a stated DC load current of 10 fA, a tenth of the header's Vgs = 0 current at sf 27 C. The row inv_load_high_level asks for 95% of VDDH and gets 99.91% at tt_027 and 99.99% at ss_125. isoslice/handcheck.py holds the drop below VDDH at tt_027 against the header's single-device current (2.93 against 2.94 mV). ls_dls_buf_1 is not built.
    * - R4
      - V_TRIP from a transient ramp measures the ramp. Each trip moves by 50 to 150 mV, and a trip below about 90 mV is never crossed.
      - serious
@@ -46,17 +46,17 @@ First review
      - The PSP model's fixed 1 fS drain-source conductance sets the output level at -40 C, where the header carries 0.1 to 4 fA.
      - serious
      - A floor bench reports the header's Vgs = 0 current over 1 fS x VDDH at each corner, with a minimum of 10. Below it the corner is not resolved.
-     - make study prints the floor ratio for every r, corner and temperature, and marks a trip, level or leakage under it as not resolved (doc/study_tables.rst). At -40 C no header up to r = 200 reaches 10 at tt, ss or sf. The floor bench as a spec row at signoff's corners comes with characterisation, and make corners is not built yet.
+     - make study prints the floor ratio for every r, corner and temperature, and marks a trip, level or leakage under it as not resolved (doc/study_tables.rst). At -40 C no header up to r = 200 reaches 10 at tt, ss or sf. The signoff bench inv_floor gives the ratio of MH's drawn size at Vds = VDDH/2 with a minimum of 10 (104 at tt_027, 9716 at ss_125), held against a hand calculation in isoslice/handcheck.py. make corners is not built yet.
    * - R7
      - After VDDH power-up or ISO_EN release a static input is read wrong for one rise delay, and nothing bounded that time.
      - serious
      - Power-up and ISO_EN-release benches with a time-to-valid row at every corner.
-     - make study measures time-to-valid of the stage and the 6T buffer from every node at 0 V at every corner and temperature (23 ms at tt 27 C, 141 ms at ss 27 C, 1.77 s at sf 0 C, not resolved at -40 C; doc/study_vtrip.rst). The spec rows and the ISO_EN-release benches are not built yet.
+     - make study measures time-to-valid of the stage and the 6T buffer from every node at 0 V at every corner and temperature (23 ms at tt 27 C, 141 ms at ss 27 C, 1.77 s at sf 0 C, not resolved at -40 C; doc/study_vtrip.rst). The signoff bench inv_power_up ramps VDDH in 1 us from every node at 0 V on ls_dls_inv_1 with 20 fF and 10 fA, without the junctions: Y is valid after 598 ms at tt_027 and 3.14 ms at ss_125 with A at 0 V (row inv_time_to_valid_a_low, at most 2 s) and at once with A at VDDL. isoslice/handcheck.py holds the 598 ms against C dV / I from the header's single-device current and the extracted capacitance (595 ms). The ISO_EN-release benches wait for the iso cells.
    * - R8
      - A DLS edge into a conventional hv CMOS input draws 0.4 to 1.2 uJ of crossover charge per edge, which Liberty cannot see.
      - serious
      - Every library input that a DLS output may feed is a DLS-style stage. The crossover charge into a minimum hv inverter is measured and printed.
-     - Not built yet (receiver-load bench).
+     - The signoff bench inv_receiver drives a minimum hv inverter on VDDH from ls_dls_inv_1's Y and prints the receiver's VDDH charge per edge, less its leakage: 6.87e5 pC (0.69 uC) while Y rises and 0.36 pC while it falls at tt_027, 3.27e3 pC and 0.17 pC at ss_125. The rows inv_receiver_charge_rise and inv_receiver_charge_fall bound them, and isoslice/handcheck.py holds the rising figure at tt_027 against the receiver's single-device crossover current over the time Y spends between its thresholds (6.57e5 pC).
    * - R9
      - A 1.00 um side keep-out lets nBuLay end 2.00 um from a neighbour's VDDL NWell or nBuLay, under NBL.d (2.20 um) and NBL.c (3.20 um).
      - minor
@@ -121,7 +121,7 @@ After the first slice landed, its Metal2 was found over the pad pins' columns an
      - Liberty must come from signoff's extracted netlist, which has no well junctions. At tt and 27 C the junctions move t50 from 0.62 s to 65 ms, so Liberty that carried them would fail its arcs, and a datasheet held against signoff would differ by construction.
      - serious
      - Liberty and the Verilog delays are junction-free and say so. A 'tool:' pending row carries the measured error, the datasheet prints both figures, and every cross-check compares like with like.
-     - Not built yet. The 'tool:' row and the datasheet columns come with Liberty. make review measures the error today (631 ms against 46 ms at tt 27 C).
+     - lib/isoslice_tt_027.lib and lib/isoslice_ss_125.lib come from python -m isoslice.characterise on signoff's extraction and say in their header that they carry no junctions. signoff's arcs check re-simulates them within 5%. The 'tool:' row library:review:isowell_in_benches carries the error (the rise at tt 27 C into 5 fF is 617 ms without the junctions and 42.6 ms with them, make study on the extracted slice), and make review measures it too (631 ms against 46 ms). inv_leakage states leakage both ways. The datasheet is not built yet.
    * - R12
      - MP's body on VA puts an NWell-to-substrate junction on VA that no kit model names. Modelled with ddnwpsub at a 3.2 x 1.6 um well, the high level at 150 C falls to 1.45 V and the A-high leakage at 125 C grows from 0.23 pA to 43 pA.
      - serious
