@@ -327,3 +327,13 @@ def test_missing_corner_or_point_fails():
     broken["tt_027"][0]["rows"] = []
     with pytest.raises(hand.HandError):
         hand.rise_check(broken, CAPACITORS)
+
+
+def test_worst_disagreement_in_both_orders():
+    first = {"rows": [{"energy_j": 100.0, "energy_own_j": 99.0}, {"energy_j": 10.0, "energy_own_j": 10.0}],
+             "leakage": {"A": 1.0}, "leakage_own": {"A": 1.0}}
+    second = {"rows": [{"energy_j": 10.0, "energy_own_j": 10.0}], "leakage": {"A": 2.0}, "leakage_own": {"A": 1.9}}
+    assert cell.worst_disagreement([first, second]) == pytest.approx(0.05)
+    assert cell.worst_disagreement([second, first]) == pytest.approx(0.05)
+    with pytest.raises(SimulationError):
+        cell.worst_disagreement([])

@@ -60,7 +60,8 @@ def main(argv=None):
                                      comments(corner, name))
                 (out / f"{LIBRARY}_{name}.lib").write_text(text)
                 summaries[name] = found
-                print(f"characterise: {name} written to {cell.relative(out / f'{LIBRARY}_{name}.lib')}")
+                print(f"characterise: {name} written to {cell.relative(out / f'{LIBRARY}_{name}.lib')}, "
+                      f"ngspice measure and own integral within {100 * cell.worst_disagreement(found):.3g}%")
         cell.write_report(BUILD / "characterise" / "summary.json", summaries)
         write_verilog(out)
     except (SimulationError, MeasureError, RawError, liberty.LibertyError, setup.SetupError) as error:

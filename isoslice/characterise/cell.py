@@ -144,6 +144,17 @@ def internal_energy(found, key, corner, edge, load, leakage):
     return energy
 
 
+def worst_disagreement(summaries):
+    """Largest relative difference between the two energy or leakage figures of any point."""
+    pairs = []
+    for found in summaries:
+        pairs += [(row["energy_j"], row["energy_own_j"]) for row in found["rows"]]
+        pairs += [(found["leakage"][when], found["leakage_own"][when]) for when in found["leakage"]]
+    if not pairs:
+        raise SimulationError("no energy or leakage figure to compare")
+    return max(abs(first - second) / max(abs(first), abs(second)) for first, second in pairs)
+
+
 def write_report(path, summaries):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
