@@ -183,7 +183,7 @@ The Verilog specify delays are read back from the Liberty files at 20 ns and 5 f
 | leakage, A low / A high | 0.0185 pW / 0.0270 pW | 0.681 pW / 9.07 pW |
 | A capacitance | 16.0 fF | 15.8 fF |
 
-The figures come from `make characterise` at baab5da. In the same run at a5065f9 the two energy and leakage figures of every point agreed within 0.08% at tt_027 and 0.04% at ss_125, as the characteriser prints. The rise from the operating point shortens with a slower input (at tt_027 into 5 fF, 590 ms at 5 ns and 400 ms at 500 ns), because a fast fall of A kicks VA and Y down through MP's and MN's gate capacitance.
+The figures come from `make characterise` at baab5da. At 898b8f3 the characteriser printed that the two energy and leakage figures of every point agree within 0.08% at tt_027 and 0.04% at ss_125. The rise from the operating point shortens with a slower input (at tt_027 into 5 fF, 590 ms at 5 ns and 400 ms at 500 ns), because a fast fall of A kicks VA and Y down through MP's and MN's gate capacitance.
 
 Liberty leaves out the isolated well's junctions, because signoff simulates its own extraction, which has none, and re-simulates Liberty within 5% on it. With the junctions the rise at tt 27 C into 5 fF is 42.6 ms (the study's extracted slice, doc/study_vtrip.rst) against 617 ms without, and the datasheet will print both. At 125 C the junctions dominate the leakage (235 pA with A high, against 3.02 pA in Liberty at ss_125, benches/ls_dls_inv_1/leakage.sp). The Liberty slew axis starts at 5 ns, because signoff's own re-simulation of an A fall of 2 ns or faster aborts at tt_027. Our runs at 0.1 and 1 ns lie about 1% above what the table extrapolates to (signoff/pending, library:liberty:fast_slews).
 
