@@ -31,7 +31,6 @@ $(VENV)/ready: requirements.txt
 # TESTS
 test: all
 	$(MAKE) pytest
-	$(PYTHON) -m isoslice.characterise.hand
 	$(MAKE) review
 	$(MAKE) study-ci
 	$(MAKE) signoff
@@ -43,8 +42,10 @@ pytest: $(VENV)/ready
 signoff:
 	$(SIGNOFF) run signoff/isoslice.toml
 
-# ls_dls_inv_1 bench figures of the last signoff run against hand calculations at tt_027
+# ls_dls_inv_1 figures against hand calculations at tt_027: the characteriser's rise energy, and
+# the bench figures of the last signoff run
 hand: $(VENV)/ready
+	$(PYTHON) -m isoslice.characterise.hand
 	$(PYTHON) -m isoslice.handcheck
 
 # Second review of the plan: rise delay with and without the isolated well, and over temperature at ss

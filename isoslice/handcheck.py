@@ -5,11 +5,13 @@ import math
 import re
 import sys
 import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from isoslice import wiring
+from isoslice import spice
+from isoslice.characterise import measure
+from isoslice.characterise import setup as config
 from isoslice.spice import OPTIONS
 from isoslice.study import netlist
 from isoslice.study.ngspice import SimulationError, read_table, run
@@ -124,32 +126,24 @@ class Corner:
 
 
 def read_corner(path=LIMITS, name=CORNER):
-    path = Path(path)
     try:
-        config = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise HandError(f"{path}: {error}") from None
-    chosen = [entry for entry in config.get("corner", []) if entry.get("name") == name]
-    if len(chosen) != 1:
-        raise HandError(f"{path.name} has {len(chosen)} corners named {name}")
-    entry = chosen[0]
+        found = config.corners(config.load(path))
+    except config.SetupError as error:
+        raise HandError(str(error)) from None
+    if name not in found:
+        raise HandError(f"{Path(path).name} has 0 corners named {name}")
+    corner = found[name]
     try:
-        return Corner(name, entry["process"], float(entry["temp"]), float(entry["vdd"]),
-                      float(entry["params"]["vddl"]))
-    except (KeyError, TypeError, ValueError) as error:
-        raise HandError(f"{path.name}: corner {name} lacks {error}") from None
-
-
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-            "f": 1e-15}
-SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+        return Corner(name, corner.process, corner.temp, corner.vdd, corner.vddl)
+    except config.SetupError:
+        raise HandError(f"{Path(path).name}: corner {name} lacks vddl") from None
 
 
 def spice_number(text):
-    found = SPICE_NUMBER.fullmatch(text.strip())
-    if not found:
-        raise HandError(f"{text!r} is not a SPICE number")
-    return float(found[1]) * SUFFIXES.get((found[2] or "").lower(), 1.0)
+    try:
+        return spice.number(text)
+    except ValueError as error:
+        raise HandError(str(error)) from None
 
 
 def deck_line(text, first_word):
@@ -685,7 +679,7 @@ def settled_from(times, values, level):
 def integrate_current(times, currents):
     if len(times) != len(currents) or len(times) < 2:
         raise HandError("a charge needs equal lists of two or more points")
-    return sum((times[k + 1] - times[k]) * (currents[k] + currents[k + 1]) / 2 for k in range(len(times) - 1))
+    return measure.integral(times, currents, times[0], times[-1])
 
 
 # SHARED SET-UP
@@ -855,11 +849,7 @@ def level_under_load(drain_volts, header, supply, ys, pmos, pulldown, load):
 def interpolate(xs, values, x):
     if not xs[0] <= x <= xs[-1]:
         raise HandError(f"{x:g} V lies outside the sweep ({xs[0]:g} to {xs[-1]:g} V)")
-    for k in range(len(xs) - 1):
-        if xs[k] <= x <= xs[k + 1]:
-            share = (x - xs[k]) / (xs[k + 1] - xs[k])
-            return values[k] + share * (values[k + 1] - values[k])
-    return values[-1]
+    return measure.interpolate(xs, values, x)
 
 
 def load_check(setup, values):

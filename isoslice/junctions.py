@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from isoslice import frame
+from isoslice import frame, spice
 from isoslice.spice import statements
 from isoslice.study.wells import StudyError, mp_well
 from isoslice.well import WellError, one_well
@@ -22,8 +22,6 @@ MODELS = {
     "ddnwpsub": {"l": ("length_um", 1e-6), "w": ("width_um", 1e-6),
                  "ab": ("area_um2", 1e-12), "pb": ("perimeter_um", 1e-6)},
 }
-SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([fpnum]?)")
 PAIR = re.compile(r"(\w+)\s*=\s*(\S+)")
 REFERENCE = re.compile(r"\{(\w+)\}")
 
@@ -33,10 +31,10 @@ class DeckError(Exception):
 
 
 def number(text):
-    found = NUMBER.fullmatch(text.lower())
-    if not found:
-        raise DeckError(f"{text!r} is not a number with a unit prefix")
-    return float(found[1]) * SCALES[found[2]]
+    try:
+        return spice.number(text)
+    except ValueError:
+        raise DeckError(f"{text!r} is not a number with a unit prefix") from None
 
 
 def pairs(words, where):

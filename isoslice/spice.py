@@ -7,6 +7,9 @@ OPTION_LINE = re.compile(r"\.opt(?:ion|ions)?(?=\s|$)(.*)", re.IGNORECASE)
 CONTROL_OPTION = re.compile(r"option(?=\s|$)(.*)", re.IGNORECASE)
 GMIN_SETTING = re.compile(r"(?<![\w.])gmin\s*=\s*(\S+)", re.IGNORECASE)
 PLAIN_NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+            "f": 1e-15}
+SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
 
 
 def deck(title, lines, options=OPTIONS):
@@ -56,3 +59,11 @@ def has_gmin(text):
     values = gmin_settings(text)
     return bool(values) and all(PLAIN_NUMBER.fullmatch(value) and float(value) == GMIN
                                 for value in values)
+
+
+def number(text):
+    """A SPICE number with an optional scale suffix (20f, 1meg); anything else raises ValueError."""
+    found = SPICE_NUMBER.fullmatch(text.strip())
+    if not found:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(found[1]) * SUFFIXES.get((found[2] or "").lower(), 1.0)

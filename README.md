@@ -187,7 +187,7 @@ The figures come from `make characterise` at baab5da. At 898b8f3 the characteris
 
 Liberty leaves out the isolated well's junctions, because signoff simulates its own extraction, which has none, and re-simulates Liberty within 5% on it. With the junctions the rise at tt 27 C into 5 fF is 42.6 ms (the study's extracted slice, doc/study_vtrip.rst) against 617 ms without, and the datasheet will print both. At 125 C the junctions dominate the leakage (235 pA with A high, against 3.02 pA in Liberty at ss_125, benches/ls_dls_inv_1/leakage.sp). The Liberty slew axis starts at 5 ns, because signoff's own re-simulation of an A fall of 2 ns or faster aborts at tt_027. Our runs at 0.1 and 1 ns lie about 1% above what the table extrapolates to (signoff/pending, library:liberty:fast_slews).
 
-`python -m isoslice.characterise.hand`, part of `make test`, holds the rise energy at tt_027, 20 ns and 5 fF against the charge that VDDH delivers to the extracted wiring and the load as Y and VA switch (C dV from the extracted capacitors, the node swings from the hold runs). It gives 58.4 fJ against 78.4 fJ simulated. The hand figure leaves out the devices' own charge, so it must lie below the simulation, and the check passes for a ratio of 0.95 to 1.5. A factor of 2 either way, or the fall energy in place of the rise's, lies outside.
+`python -m isoslice.characterise.hand`, the first step of `make hand` (which `make test` runs), holds the rise energy at tt_027, 20 ns and 5 fF against the charge that VDDH delivers to the extracted wiring and the load as Y and VA switch (C dV from the extracted capacitors, the node swings from the hold runs). It gives 58.4 fJ against 78.4 fJ simulated. The hand figure leaves out the devices' own charge, so it must lie below the simulation, and the check passes for a ratio of 0.95 to 1.5. A factor of 2 either way, or the fall energy in place of the rise's, lies outside.
 
 ## DLS study
 
