@@ -1,10 +1,10 @@
 import re
-import tomllib
 from pathlib import Path
 
 import pytest
 
 from isoslice import handcheck
+from isoslice.characterise import setup
 from isoslice.handcheck import run_lengths
 from isoslice.spice import has_gmin
 
@@ -14,8 +14,8 @@ CELL = "ls_dls_inv_1"
 
 
 def config():
-    with SIGNOFF.open("rb") as handle:
-        return tomllib.load(handle)
+    """The configuration with the locked limits file it includes, where the rows stand."""
+    return setup.load(SIGNOFF)
 
 
 def benches():
