@@ -4,10 +4,13 @@ import struct
 import pytest
 
 from isoslice.characterise import cell, liberty, measure, rawfile, runs, verilog
-from isoslice.characterise.setup import Corner, SetupError, corners, options
+from pathlib import Path
+
+from isoslice.characterise.setup import Corner, SetupError, corners, fixture, header, load, options
 from isoslice.study.ngspice import SimulationError, measures
 
 CORNER = Corner("tt_027", "tt", 3.3, 27, {"vddl": 1.2})
+ROOT = Path(__file__).resolve().parent.parent
 
 
 # RAW FILES
@@ -196,6 +199,101 @@ def test_options_without_the_gmin_floor_fail():
         options({"spice": {"options": "reltol=1e-4"}})
 
 
+SLOW = {"name": "ss_125", "process": "ss", "vdd": 3.0, "temp": 125, "res": "wcs", "cap": "wcs",
+        "params": {"vddl": 1.08}}
+GMIN = {"spice": {"options": "gmin=1e-18"}}
+
+
+def test_resistor_and_capacitor_sections_follow_the_corner():
+    found = corners({"corner": [SLOW, dict(SLOW, name="tt_027", process="tt", res="typ", cap="typ")]})
+    slow = "\n".join(header(found["ss_125"], GMIN))
+    typical = "\n".join(header(found["tt_027"], GMIN))
+    assert "cornerRES.lib res_wcs" in slow and "cornerCAP.lib cap_wcs" in slow and "hbt_typ" in slow
+    assert "cornerRES.lib res_typ" in typical and "cornerCAP.lib cap_typ" in typical
+    assert "cornerDIO.lib dio_ss" in slow
+
+
+def test_passives_default_to_typical_and_refuse_other_names():
+    plain = corners({"corner": [{"name": "x", "process": "tt", "vdd": 3.3, "temp": 27}]})["x"]
+    assert (plain.res, plain.cap, plain.hbt) == ("typ", "typ", "typ")
+    with pytest.raises(SetupError, match="res"):
+        corners({"corner": [dict(SLOW, res="worst")]})
+
+
+def test_the_locked_slow_corner_takes_worst_case_passives():
+    slow = corners(load())["ss_125"]
+    assert (slow.res, slow.cap) == ("wcs", "wcs")
+
+
+FIXTURE = "\nXNBL VDDH VSS ddnwpsub ab=1p pb=4u\n\nXMP VDDH VSS ddnwpsub ab=2p pb=6u\n"
+
+
+def test_fixture_lines_of_the_named_cell_only():
+    config = {"cell": [{"name": "ls_dls_inv_1", "fixture": FIXTURE}, {"name": "other", "fixture": "R1 A Y 1"}]}
+    assert fixture(config, "ls_dls_inv_1") == ["XNBL VDDH VSS ddnwpsub ab=1p pb=4u", "XMP VDDH VSS ddnwpsub ab=2p pb=6u"]
+    assert fixture(config, "none") == []
+    with pytest.raises(SetupError):
+        fixture({"cell": [{"name": "x", "fixture": ["R1 A Y 1"]}]}, "x")
+
+
+def test_every_characterisation_deck_carries_the_fixture():
+    config = {"cell": [{"name": "ls_dls_inv_1", "fixture": FIXTURE}]} | GMIN
+    point = runs.Point("ls_dls_inv_1", CORNER, "rise", 20e-9, 5e-15)
+    arc, _, _ = runs.arc_deck(point, config, 1e-3)
+    hold = runs.hold_deck("ls_dls_inv_1", CORNER, config, 0.0, 1e-3)
+    for text in (arc, hold):
+        lines = text.splitlines()
+        assert "XNBL VDDH VSS ddnwpsub ab=1p pb=4u" in lines and "XMP VDDH VSS ddnwpsub ab=2p pb=6u" in lines
+        assert lines.index("XNBL VDDH VSS ddnwpsub ab=1p pb=4u") > lines.index("xdut a y vddh vss ls_dls_inv_1")
+
+
+# INPUT LIMITS
+
+def limits_deck(tmp_path, line):
+    path = tmp_path / "limits.sp"
+    path.write_text(f"* limits\n.option gmin=1e-18\n{line}\n.end\n")
+    return path
+
+
+def test_input_limits_from_the_bench(tmp_path):
+    assert cell.input_limits(limits_deck(tmp_path, ".param vil=20m vih=0.5")) == pytest.approx((0.02, 0.5))
+
+
+@pytest.mark.parametrize("line, message", [
+    (".param vih=500m", "no vil"),
+    (".param vil=20m vil=30m vih=500m", "twice"),
+    (".param vil=20mm vih=500m", "not a number"),
+    (".param vil=500m vih=500m", "out of order"),
+    (".param vil=-1m vih=500m", "out of order"),
+])
+def test_garbled_input_limits_fail(tmp_path, line, message):
+    with pytest.raises(SimulationError, match=message):
+        cell.input_limits(limits_deck(tmp_path, line))
+
+
+def test_missing_input_limit_bench_fails(tmp_path):
+    with pytest.raises(SimulationError, match="no input limit bench"):
+        cell.input_limits(tmp_path / "none.sp")
+
+
+def test_input_limits_lie_inside_the_trip_rows():
+    rows = {row["name"]: row for row in load().get("spec", [])}
+    vil, vih = cell.input_limits(ROOT / cell.CELLS["ls_dls_inv_1"]["limits"])
+    assert vil * 1e3 < rows["inv_vtrip_fall"]["min"]
+    assert vih * 1e3 > rows["inv_vtrip_rise"]["max"]
+
+
+def test_committed_liberty_carries_the_bench_limits():
+    vil, vih = cell.input_limits(ROOT / cell.CELLS["ls_dls_inv_1"]["limits"])
+    for name in ("tt_027", "ss_125"):
+        library = liberty.parse((ROOT / "lib" / f"isoslice_{name}.lib").read_text())
+        group = liberty.one(library, "input_voltage", "ls_dls_inv_1_A")
+        assert float(group["attributes"]["vil"][0]) == pytest.approx(vil)
+        assert float(group["attributes"]["vih"][0]) == pytest.approx(vih)
+        pin = liberty.one(liberty.one(library, "cell", "ls_dls_inv_1"), "pin", "A")
+        assert pin["attributes"]["input_voltage"] == ["ls_dls_inv_1_A"]
+
+
 # LIBERTY
 
 SLEWS = (5e-9, 20e-9)
@@ -207,6 +305,7 @@ def summary(**changes):
               ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
     tables |= {"rise_power": [[1e-14, 2e-14], [3e-14, 4e-14]], "fall_power": [[1e-14, 2e-14], [3e-14, 4e-14]]}
     found = {"name": "ls_dls_inv_1", "area": 1209.6, "function": "!A", "input": "A", "output": "Y",
+             "vil": 0.02, "vih": 0.5,
              "vddl_range": (1.08, 1.32), "vddh_range": (2.97, 3.63), "capacitance": 16e-15,
              "rise_capacitance": 16e-15, "fall_capacitance": 15e-15, "max_capacitance": 20e-15,
              "leakage": {"!A": 1e-14, "A": 3e-14}, "tables": tables}
@@ -240,6 +339,23 @@ def test_garbled_liberty_fails():
         liberty.parse(text.replace("timing_sense : negative_unate;", "timing_sense negative_unate;"))
     with pytest.raises(liberty.LibertyError):
         liberty.parse(text[:-3])
+
+
+def test_input_voltage_round_trip():
+    library = liberty.parse(liberty.write("x", CORNER, [summary()], SLEWS, LOADS, []))
+    group = liberty.one(library, "input_voltage", "ls_dls_inv_1_A")
+    assert group["attributes"]["vil"] == ["0.02"] and group["attributes"]["vih"] == ["0.5"]
+    assert group["attributes"]["vimax"] == ["1.32"]
+
+
+@pytest.mark.parametrize("vil, vih", [(0.5, 0.5), (0.02, 1.08 + 1e-6), (-1e-6, 0.5)])
+def test_input_voltage_out_of_order_fails(vil, vih):
+    with pytest.raises(liberty.LibertyError, match="vil"):
+        liberty.write("x", CORNER, [summary(vil=vil, vih=vih)], SLEWS, LOADS, [])
+
+
+def test_input_voltage_at_the_edge_of_the_range_is_written():
+    liberty.write("x", CORNER, [summary(vil=0.0, vih=1.08)], SLEWS, LOADS, [])
 
 
 def test_reference_off_the_grid_fails():

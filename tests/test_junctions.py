@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from isoslice import junctions
+from isoslice.characterise import setup
 from isoslice.junctions import DeckError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -114,3 +115,91 @@ def test_missing_inputs_fail(tmp_path):
     other = tmp_path / "other.sp"
     other.write_text(deck(params=[PARAMS[0].replace("8.84u", "9u"), *PARAMS[1:]]))
     assert junctions.main(["junctions", str(other)]) == 1
+
+
+# NODES OF THE LEAKAGE BENCH
+
+STAGE = "Xwell a y vh 0 ls_dls_inv_1"
+
+
+def test_committed_deck_reaches_every_stage():
+    text = junctions.DECK.read_text()
+    assert junctions.unreached(junctions.junctions(text), junctions.stages(text)) == []
+
+
+def test_junctions_on_their_stage_are_reached():
+    text = deck(lines=(STAGE, ISOLBOX.replace("Xiso va ", "Xiso xwell.va "), NWELL))
+    assert junctions.unreached(junctions.junctions(text), junctions.stages(text)) == []
+
+
+@pytest.mark.parametrize("isolbox, nwell, culprit", [
+    (ISOLBOX.replace("Xiso va ", "Xiso xwell.y "), NWELL, "Xiso"),
+    (ISOLBOX.replace("Xiso va ", "Xiso xother.va "), NWELL, "Xiso"),
+    (ISOLBOX.replace("Xiso va vh 0", "Xiso xwell.va vh vh"), NWELL, "Xiso"),
+    (ISOLBOX.replace("Xiso va ", "Xiso xwell.va "), NWELL.replace("Xnw vh 0", "Xnw vl 0"), "Xnw"),
+    (ISOLBOX.replace("Xiso va ", "Xiso xwell.va "), NWELL.replace("Xnw vh 0", "Xnw 0 vh"), "Xnw"),
+])
+def test_junction_that_misses_its_node_fails(isolbox, nwell, culprit):
+    text = deck(lines=(STAGE, isolbox, nwell))
+    wrong = junctions.unreached(junctions.junctions(text), junctions.stages(text))
+    assert any(line.startswith(culprit) for line in wrong)
+
+
+def test_junction_with_too_few_nodes_fails():
+    with pytest.raises(DeckError, match="takes 2 nodes"):
+        junctions.junctions(deck(lines=(ISOLBOX, NWELL.replace("Xnw vh 0", "Xnw vh"))))
+
+
+# FIXTURE
+
+BURIED = "XNBL VDDH VSS ddnwpsub l=8.84u w=8.91u ab=60.7608p pb=31.18u"
+MP_LINE = "XMPWELL VDDH VSS ddnwpsub l=4.92u w=4.28u ab=21.0576p pb=18.4u"
+
+
+def test_committed_fixture_matches_the_built_slice():
+    header, mp = junctions.drawn()
+    lines = setup.fixture(setup.load(junctions.CONFIG), junctions.SLICE)
+    assert junctions.fixture_mismatches(junctions.fixture_junctions(lines), header, mp) == []
+
+
+def test_fixture_in_either_order():
+    for lines in ((BURIED, MP_LINE), (MP_LINE, BURIED)):
+        assert junctions.fixture_mismatches(junctions.fixture_junctions(lines), HEADER, MP) == []
+
+
+@pytest.mark.parametrize("step, wrong", [(6e-5, 1), (-6e-5, 1), (4e-5, 0), (-4e-5, 0)])
+def test_fixture_size_at_the_tolerance(step, wrong):
+    lines = (BURIED.replace("ab=60.7608p", f"ab={60.7608 + step:.6f}p"), MP_LINE)
+    found = junctions.fixture_mismatches(junctions.fixture_junctions(lines), HEADER, MP)
+    assert len(found) == wrong and all("nBuLay" in line for line in found)
+
+
+@pytest.mark.parametrize("lines", [(MP_LINE, MP_LINE), (BURIED, BURIED), (BURIED,), (BURIED, MP_LINE, MP_LINE)])
+def test_fixture_without_each_well_once_fails(lines):
+    assert junctions.fixture_mismatches(junctions.fixture_junctions(lines), HEADER, MP)
+
+
+@pytest.mark.parametrize("line, message", [
+    (MP_LINE.replace("VDDH VSS", "VDDH VDDH"), "not on VDDH and VSS"),
+    (MP_LINE.replace("VDDH VSS", "VSS VDDH"), "not on VDDH and VSS"),
+    (MP_LINE.replace("VDDH VSS", "A VSS"), "not on VDDH and VSS"),
+    ("XISO VDDH VDDH VSS isolbox l=8.84u w=8.91u aw=33.5808p pw=23.18u ab=60.7608p pb=31.18u", "takes no isolbox"),
+    (MP_LINE.replace(" pb=18.4u", ""), "lacks pb"),
+    (MP_LINE.replace("ab=21.0576p", "ab=big"), "not a number"),
+])
+def test_fixture_junction_that_misses_its_node_or_size_fails(line, message):
+    with pytest.raises(DeckError, match=message):
+        junctions.fixture_junctions((BURIED, line))
+
+
+def test_empty_fixture_fails():
+    with pytest.raises(DeckError, match="no ddnwpsub"):
+        junctions.fixture_junctions([])
+
+
+def test_check_fails_on_a_configuration_whose_fixture_is_off(tmp_path):
+    config = tmp_path / "isoslice.toml"
+    text = junctions.CONFIG.read_text().replace("ab=60.7608p", "ab=61.7608p")
+    config.write_text(text.replace('include = "signoff/', f'include = "{junctions.ROOT}/signoff/'))
+    wrong = junctions.check(junctions.DECK, junctions.SLICE_GDS, config)
+    assert len(wrong) == 1 and "nBuLay" in wrong[0]

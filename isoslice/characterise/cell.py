@@ -3,17 +3,17 @@ import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from isoslice import spice
 from isoslice.characterise import liberty, measure, runs
 from isoslice.characterise.setup import ROOT
 from isoslice.study.ngspice import SimulationError
 
-# Liberty axes. signoff's re-simulation of an input edge faster than about 3 ns aborts at tt_027
-# (timestep too small at the input source), so the slew axis starts at 5 ns and our own runs at
-# 0.1 and 1 ns are reported beside the table instead.
-SLEWS = (5e-9, 20e-9, 100e-9, 500e-9, 2000e-9)
+# Liberty axes. A core cell drives A with an edge of a nanosecond or less, so the slew axis starts
+# at 1 ns. The 0.1 ns runs are reported beside the table.
+SLEWS = (1e-9, 5e-9, 20e-9, 100e-9, 500e-9, 2000e-9)
 LOADS = (1e-15, 5e-15, 10e-15, 20e-15)
 MAX_CAPACITANCE = 20e-15
-FAST_SLEWS = (0.1e-9, 1e-9)
+FAST_SLEWS = (0.1e-9,)
 REFERENCE = (20e-9, 5e-15)   # slew and load of the pin capacitance and the Verilog delays
 AGREEMENT = 0.01             # energy and leakage, ngspice measure against our own integral
 INTRINSIC = 10e-15           # rough own capacitance of Y, for the first window of each point
@@ -21,8 +21,37 @@ PROBE_WINDOW = 1e-6
 PROBE_ATTEMPTS = 12
 
 CELLS = {
-    "ls_dls_inv_1": {"input": "A", "output": "Y", "function": "!A"},
+    "ls_dls_inv_1": {"input": "A", "output": "Y", "function": "!A",
+                     "limits": "benches/ls_dls_inv_1/inv_input_limits.sp"},
 }
+
+
+def input_limits(path):
+    """vil and vih in V from the .param line of the bench that holds Y at each of them."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no input limit bench {path}")
+    found = {}
+    for line in spice.statements(path.read_text()):
+        words = line.split()
+        if words[0].lower() != ".param":
+            continue
+        for word in words[1:]:
+            name, _, value = word.partition("=")
+            if name.lower() not in ("vil", "vih"):
+                continue
+            if name.lower() in found:
+                raise SimulationError(f"{path.name} sets {name} twice")
+            try:
+                found[name.lower()] = spice.number(value)
+            except ValueError:
+                raise SimulationError(f"{path.name}: {name} = {value!r} is not a number") from None
+    missing = [name for name in ("vil", "vih") if name not in found]
+    if missing:
+        raise SimulationError(f"{path.name} sets no {' or '.join(missing)}")
+    if not 0 <= found["vil"] < found["vih"]:
+        raise SimulationError(f"{path.name}: vil {found['vil']:g} V and vih {found['vih']:g} V are out of order")
+    return found["vil"], found["vih"]
 
 
 def workers():
@@ -111,9 +140,10 @@ def summarise(cell, corner, arcs, states, area):
     rise_capacitance = reference["fall"]["input_charge"] / corner.vddl
     fall_capacitance = reference["rise"]["input_charge"] / corner.vddl
     pins = CELLS[cell]
+    vil, vih = input_limits(ROOT / pins["limits"])
     return {
         "name": cell, "area": area, "function": pins["function"], "vdd": corner.vdd, "vddl": corner.vddl,
-        "input": pins["input"], "output": pins["output"],
+        "input": pins["input"], "output": pins["output"], "vil": vil, "vih": vih,
         "vddl_range": (round(0.9 * corner.vddl, 4), round(1.1 * corner.vddl, 4)),
         "vddh_range": (round(0.9 * corner.vdd, 4), round(1.1 * corner.vdd, 4)),
         "capacitance": max(rise_capacitance, fall_capacitance),

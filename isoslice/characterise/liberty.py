@@ -79,6 +79,8 @@ def write(library, corner, cells, slews, loads, comments):
         "  }",
     ]
     for cell in cells:
+        lines += input_voltage(cell)
+    for cell in cells:
         if loads[-1] > cell["max_capacitance"] * (1 + 1e-9):
             raise LibertyError(f"{cell['name']}: load {loads[-1] * 1e15:g} fF lies past max_capacitance "
                                f"{cell['max_capacitance'] * 1e15:g} fF")
@@ -88,6 +90,25 @@ def write(library, corner, cells, slews, loads, comments):
         lines += cell_lines(cell, corner)
     lines.append("}")
     return "\n".join(lines) + "\n"
+
+
+def input_voltage_name(cell):
+    return f"{cell['name']}_{cell['input']}"
+
+
+def input_voltage(cell):
+    """The input's logic levels. vil is the highest low level at which Y still returns high, so
+    A's driver and its ground drop must stay under it."""
+    low, high = cell["vddl_range"]
+    if not 0 <= cell["vil"] < cell["vih"] <= low:
+        raise LibertyError(f"{cell['name']}: vil {cell['vil']:g} V and vih {cell['vih']:g} V do not lie "
+                           f"in order under {low:g} V")
+    return [f"  input_voltage ({input_voltage_name(cell)}) {{",
+            f"    vil : {number(cell['vil'])};",
+            f"    vih : {number(cell['vih'])};",
+            "    vimin : 0;",
+            f"    vimax : {number(high)};",
+            "  }"]
 
 
 def cell_lines(cell, corner):
@@ -112,6 +133,7 @@ def cell_lines(cell, corner):
         "      direction : input;",
         "      level_shifter_data_pin : true;",
         "      input_signal_level : VDDL;",
+        f"      input_voltage : {input_voltage_name(cell)};",
         f"      input_voltage_range ({number(cell['vddl_range'][0])}, {number(cell['vddl_range'][1])});",
         "      related_power_pin : VDDH;",
         "      related_ground_pin : VSS;",

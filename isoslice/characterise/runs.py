@@ -2,7 +2,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from isoslice.characterise import measure, rawfile
-from isoslice.characterise.setup import ROOT, header
+from isoslice.characterise.setup import ROOT, fixture, header
 from isoslice.study.ngspice import SimulationError, measures, run
 
 NETLIST = ROOT / "build" / "extracted" / "{cell}.spice"
@@ -68,6 +68,7 @@ def arc_deck(point, config, window):
     lines = [f"* {point.cell} {point.name} at {corner.name}", *header(corner, config),
              f".include {netlist(point.cell)}",
              f"xdut a y vddh vss {point.cell}",
+             *fixture(config, point.cell),
              f"vvddh vddh 0 {corner.vdd:g}",
              "vvss vss 0 0",
              f"vin a 0 pwl(0 {before:g} {ramp_points(start, full, before, after)})",
@@ -154,6 +155,7 @@ def hold_deck(cell, corner, config, level, hold):
     lines = [f"* {cell} hold with A at {level:g} V at {corner.name}", *header(corner, config),
              f".include {netlist(cell)}",
              f"xdut a y vddh vss {cell}",
+             *fixture(config, cell),
              f"vvddh vddh 0 {corner.vdd:g}",
              "vvss vss 0 0",
              f"vin a 0 {level:g}",

@@ -9,11 +9,12 @@ CONFIG = ROOT / "signoff" / "isoslice.toml"
 KIT = "ihp-sg13g2"
 
 # Model sections as signoff writes them for a corner of this kit. Resistors, capacitors and
-# bipolars are typical at every MOS corner, diodes follow it.
+# bipolars take the corner's res, cap and hbt (typical unless set), diodes follow the MOS process.
 SECTIONS = (("cornerMOSlv.lib", "mos_{process}"), ("cornerMOShv.lib", "mos_{process}"),
-            ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"),
+            ("cornerRES.lib", "res_{res}"), ("cornerCAP.lib", "cap_{cap}"), ("cornerHBT.lib", "hbt_{hbt}"),
             ("cornerDIO.lib", "dio_{process}"))
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "bcs", "wcs")
 
 
 class SetupError(Exception):
@@ -27,6 +28,9 @@ class Corner:
     vdd: float
     temp: float
     params: dict = field(default_factory=dict)
+    res: str = "typ"
+    cap: str = "typ"
+    hbt: str = "typ"
 
     @property
     def vddl(self):
@@ -73,8 +77,12 @@ def corners(config):
             raise SetupError(f"corner {name} lacks {', '.join(missing)}")
         if entry["process"] not in PROCESSES:
             raise SetupError(f"corner {name} has unknown process {entry['process']!r}")
+        passives = {key: entry.get(key, "typ") for key in ("res", "cap", "hbt")}
+        for key, value in passives.items():
+            if value not in PASSIVES:
+                raise SetupError(f"corner {name} has unknown {key} {value!r}")
         found[name] = Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                             dict(entry.get("params", {})))
+                             dict(entry.get("params", {})), **passives)
     if not found:
         raise SetupError("the configuration has no corner")
     return found
@@ -93,7 +101,8 @@ def header(corner, config):
         models = kit_root(KIT) / "libs.tech" / "ngspice" / "models"
     except FrameError as error:
         raise SetupError(str(error)) from None
-    lines = [f".lib {models / name} {section.format(process=corner.process)}" for name, section in SECTIONS]
+    lines = [f".lib {models / name} {section.format(process=corner.process, res=corner.res, cap=corner.cap, hbt=corner.hbt)}"
+             for name, section in SECTIONS]
     lines.append(f".include {models / 'sg13g2_bondpad.lib'}")
     for path in lines:
         file = Path(path.split()[1])
@@ -104,4 +113,17 @@ def header(corner, config):
     lines.append(f".param vdd={corner.vdd:g}")
     for name, value in sorted(corner.params.items()):
         lines.append(f".param {name}={value:g}")
+    return lines
+
+
+def fixture(config, cell):
+    """The cell's fixture lines, which signoff puts around the cell in its logic and arcs decks.
+    Nodes are the cell's port names."""
+    entries = [entry for entry in config.get("cell", []) if entry.get("name") == cell]
+    lines = []
+    for entry in entries:
+        text = entry.get("fixture", "")
+        if not isinstance(text, str):
+            raise SetupError(f"fixture of {cell} is no text")
+        lines += [line.strip() for line in text.splitlines() if line.strip()]
     return lines

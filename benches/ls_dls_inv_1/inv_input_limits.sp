@@ -1,0 +1,47 @@
+* ls_dls_inv_1 output levels with A held at the input low and high limits
+.option gmin=1e-18
+
+* INPUT LIMITS
+* The vil and vih of the Liberty files, which the characteriser reads from this line. A driver
+* whose low level sits at vil must still let Y return high.
+.param vil=20m vih=500m
+
+.csparam supply={vdd}
+.csparam input_high={vddl}
+.csparam low_limit={vil}
+.csparam high_limit={vih}
+
+* SUPPLY AND INPUT
+Vhigh VDDH 0 {vdd}
+Vin A 0 0
+
+Xdut A Y VDDH 0 ls_dls_inv_1
+
+.control
+let step = 1e-3
+
+* DOWN TO VIL
+* The sweep starts on the Y-low branch at A = vddl and follows it, so Y is high at its end only
+* if the falling trip lies above vil.
+dc Vin $&input_high $&low_limit -$&step
+let last = length(v(A)) - 1
+let missed = abs(v(A)[last] - low_limit)
+if missed gt 1e-6
+  echo "Error: the downward sweep ends at $&v(A)[last] V, not at vil"
+end
+let high_pct = 100 * v(Y)[last] / supply
+
+* UP TO VIH
+dc Vin 0 $&high_limit $&step
+let last = length(v(A)) - 1
+let missed = abs(v(A)[last] - high_limit)
+if missed gt 1e-6
+  echo "Error: the upward sweep ends at $&v(A)[last] V, not at vih"
+end
+let low_mv = 1000 * abs(v(Y)[last])
+
+* FIGURES
+echo "vil_high_level_pct = $&dc1.high_pct"
+echo "vih_low_level_mv = $&low_mv"
+.endc
+.end
