@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all layout characterise views test pytest signoff hand review study study-ci clean
+.PHONY: all layout characterise views test pytest signoff hand periodic review study study-ci clean
 
 # LIBRARY
 all: layout characterise
@@ -35,6 +35,7 @@ test: all
 	$(MAKE) study-ci
 	$(MAKE) signoff
 	$(MAKE) hand
+	$(MAKE) periodic
 
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q
@@ -47,6 +48,11 @@ signoff:
 hand: $(VENV)/ready
 	$(PYTHON) -m isoslice.characterise.hand
 	$(PYTHON) -m isoslice.handcheck
+
+# Liberty's rise at tt_027 into 5 fF against the rise after three cycles of 1 ms holds on the same
+# netlist; a gap where Liberty is the shorter must stand in signoff/pending
+periodic: $(VENV)/ready
+	$(PYTHON) -m isoslice.characterise.periodic
 
 # Second review of the plan: rise delay with and without the isolated well, and over temperature at ss
 review: $(VENV)/ready
