@@ -66,7 +66,7 @@ First review
      - The kit's junction and isolbox models state -40 to 125 C, so 150 C figures are extrapolation.
      - minor
      - Every 150 C row is a stretch row with that reason.
-     - The study's 150 C column is marked as a stretch in every table. ngspice 45 starts no DC sweep and no transient with the kit's isolbox or ddnwpsub above about 130 C, so the study's 150 C trips and delays are taken without the junctions and marked, and the item stands in signoff/pending. make corners is not built yet.
+     - The study's 150 C column is marked as a stretch in every table. ngspice 45 runs DC sweeps and transients with the kit's isolbox or ddnwpsub up to 132 C and aborts them from 133 C, where the ddnwpsub's area capacitance reads NaN, so the study's 150 C trips and delays are taken without the junctions and marked, and the item stands in signoff/pending. make corners is not built yet.
 
 Second review
 -------------
@@ -96,7 +96,7 @@ The runs named here are the make review target (benches/review/run_cases.py), wh
      - The isolated well's junction capacitance is missing from delay and time-to-valid figures, and the case expected the rise to take about twice as long with it.
      - partly holds, still open
      - At tt the well lengthens t90 at 0 C from 2.38 s to 3.92 s (1.65 times), as the case says. It shortens t50 at 27 C from 631 ms to 46 ms, because the charge it holds on VA shares onto Y when A falls. Either way the signoff netlist is wrong by a large factor, so every DLS delay, time-to-valid and V_TRIP bench must add the isolbox at the drawn size, and Liberty must state its delay error.
-     - make review (runs c3_*). The benches are not built yet and the item stands in signoff/pending.
+     - make review (runs c3_*). inv_leakage adds the isolbox at the drawn size. The other benches of ls_dls_inv_1 run without VA's junction, and the item stands in signoff/pending (library:review:isowell_in_benches). Liberty's header says which junctions it carries, and make periodic lists where its rise falls short of toggling (R23).
    * - C4
      - The slow Liberty file made at 125 C holds nearly the shortest DLS delays, so maximum-delay timing with it is optimistic by orders of magnitude at 27 C and 0 C.
      - holds
@@ -120,8 +120,8 @@ After the first slice landed, its Metal2 was found over the pad pins' columns an
    * - R11
      - Liberty must come from signoff's extracted netlist, which has no well junctions. At tt and 27 C the junctions move t50 from 0.62 s to 65 ms, so Liberty that carried them would fail its arcs, and a datasheet held against signoff would differ by construction.
      - serious
-     - Liberty and the Verilog delays are junction-free and say so. A 'tool:' pending row carries the measured error, the datasheet prints both figures, and every cross-check compares like with like.
-     - lib/isoslice_tt_027.lib and lib/isoslice_ss_125.lib come from python -m isoslice.characterise on signoff's extraction and say in their header that they carry no junctions. signoff's arcs check re-simulates them within 5%. The 'tool:' row library:review:isowell_in_benches carries the error (the rise at tt 27 C into 5 fF is 617 ms without the junctions and 42.6 ms with them, make study on the extracted slice), and make review measures it too (631 ms against 46 ms). inv_leakage states leakage both ways. The datasheet is not built yet.
+     - Liberty and the Verilog delays carry no charge shared from VA and say so. The well's two substrate junctions (nBuLay and MP's NWell, VDDH to VSS) enter through the cell's fixture (R23). A 'tool:' pending row says what signoff cannot extract, the datasheet prints both figures, and every cross-check compares like with like.
+     - lib/isoslice_tt_027.lib and lib/isoslice_ss_125.lib come from python -m isoslice.characterise on signoff's extraction with the fixture, and their header says which junctions they carry. signoff's logic and arcs checks run with the same fixture and re-simulate them within 5%. The 'tool:' row library:review:magic_no_junctions quotes what signoff extract and lvs say about the well. The rise at tt 27 C into 5 fF is 617 ms without VA's junction and 42.6 ms with it (make study on the extracted slice), and make review measures it too (631 ms against 46 ms). inv_leakage states leakage both ways. The benches other than inv_leakage still lack VA's junction (library:review:isowell_in_benches). The datasheet is not built yet.
    * - R12
      - MP's body on VA puts an NWell-to-substrate junction on VA that no kit model names. Modelled with ddnwpsub at a 3.2 x 1.6 um well, the high level at 150 C falls to 1.45 V and the A-high leakage at 125 C grows from 0.23 pA to 43 pA.
      - serious
@@ -195,3 +195,42 @@ A first look showed the 6T buffer's 50% delay falling to about 20 ns at 27 C whe
      - Delay is measured in a short run with a step of 0.5 ns or less, and the 90% point in a separate long run bounded by step count. Each figure names its run.
      - make study: one case of each kind at tt 27 C run again with the step halved and at reltol 1e-5 moves no figure by more than 2%. ngspice's default reltol of 1e-3 put the share's landing 0.13 V low and t90 10% short, so every transient runs at 1e-4.
 
+Review of the third-review change
+---------------------------------
+
+A third review found that signoff's fixture can put the well's junctions into its own simulations, that the slice LEF misleads a router about its wide obstructions, and that the slow corner is not the slowest. The plan changed the characterisation, the corners and the LEF, and a review of the changed plan gave R23 to R27.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - R23
+     - With the whole isolbox on VA in the fixture, Liberty's rise from the operating point becomes the shared rise, 42.6 ms for the inverter and 210 ns for the buffer at tt 27 C into 5 fF, against 679 ms and 83.7 ms in toggling with 1 ms holds.
+     - serious
+     - The fixture carries only the diodes between ports, the ddnwpsub of the nBuLay and of MP's NWell from VDDH to VSS, which carry about 99% of the junction leakage. VA's junction stays out of Liberty, and a project check holds Liberty's rise against the periodic rise with 1 ms holds.
+     - The fixture of ls_dls_inv_1 in signoff/isoslice.toml, which the characteriser reads too, held to the built GDS by isoslice/junctions.py (tests/test_junctions.py). Liberty's leakage at ss_125 went from 0.681 to 692 pW with A low, and signoff's arcs re-simulate it. make periodic (isoslice/characterise/periodic.py): Liberty's rise is shorter than the rise after three cycles of 1 ms holds at every slew, on Liberty's netlist (527 against 650 ms at 20 ns) and with VA's junction added (527 against 624 ms), and both gaps stand in signoff/pending. The same script holds its figure against the study's periodic bench at the study's edge within a factor of 1.05.
+   * - R24
+     - The slowest resolved rise corner is not ss. ss 0 C is not resolved, and sf 0 C is resolved and slower (one-stage rise 1.17 s against 251 ms at ss 27 C).
+     - serious
+     - make corners runs every process at -40, 0 and 27 C, and the maximum-delay corner is picked from data by the largest resolved rise.
+     - Not built yet (make corners). The items library:corners:make_corners and library:liberty:max_delay stand in signoff/pending.
+   * - R25
+     - The falling trip at ff 85 C is 44 mV on the extracted slice, while a core block signed off at 5% static drop may hold A's low level 60 mV above the slice's VSS. Y would then never return high, and no row held A anywhere but at 0 V.
+     - serious
+     - Liberty carries an input low limit on every DLS input, the README and the datasheet state it with a placement rule for A's driver, and a bench holds Y's high level with A at that limit at every corner.
+     - Liberty's input_voltage on A of ls_dls_inv_1 (vil 20 mV, vih 500 mV), read by the characteriser from benches/ls_dls_inv_1/inv_input_limits.sp. That bench sweeps A down from VDDL to vil and up from 0 V to vih. Its rows inv_vil_high_level (99.97% at tt_027, 99.98% at ss_125) and inv_vih_low_level stand in signoff/isoslice.toml. With vil and vih moved to 200 mV, between the trips, both rows fail at tt_027. The README's Placement section gives the rule for A's driver. The datasheet is not built yet.
+   * - R26
+     - At 150 C every deck that carries the junctions aborts, so make corners would give the 150 C stretch target no figure at all.
+     - moderate
+     - Above 132 C decks run without the junctions and take leakage from .op, as stretch rows with that reason.
+     - ngspice 45 runs DC sweeps and transients with the junctions up to 132 C and aborts them from 133 C (library:study:junctions_150c). make corners is not built yet.
+   * - R27
+     - A third Liberty file under lib/ has no rebuilt twin in CI, and out of lib/ it is a committed view that nothing re-simulates.
+     - moderate
+     - The maximum-delay corner is a corner of our own configuration if CI's hour allows, else its Liberty lives in build/ only with a pending row.
+     - Not built yet (library:liberty:max_delay).

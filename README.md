@@ -8,7 +8,7 @@ Every slice is drawn by Ruby PCells in KLayout and checked with the kit's DRC, M
 
 ```
 make          # builds every slice and its views (GDS, LEF, Liberty at tt_027 and ss_125, Verilog in build/)
-make test     # rebuilds, runs pytest and the hand checks, the study's CI subset, then signoff run signoff/isoslice.toml
+make test     # rebuilds, runs pytest, the study's CI subset, signoff run signoff/isoslice.toml, the hand checks and the periodic-rise check
 make study    # the whole DLS study on every core, 21 minutes on 8 (1236 s at 32d7a4d)
 ```
 
@@ -45,7 +45,15 @@ The other cells of the specification are listed in signoff/pending until they ar
 | MP | sg13_hv_pmos | 0.30/0.40 | Y | A | VA | VDDH |
 | MN | sg13_hv_nmos | 0.30/10.00 | Y | A | VSS | VSS |
 
-The sizes are the DLS study's pick (doc/study_vtrip.rst): r = W(MH)/W(MN) = 20, L(MN) = 10 um and MP's body on VDDH. With L(MN) of 2 um or less the falling trip is gone at ff 85 C, so Y would never return high, and r = 20 is the largest header that fits the slice. MH sits in a PWell island over nBuLay, ringed by NWell at VDDH, with the island tied to VA. The schematic carries no isolbox device, because signoff's schematic reader refuses it and Magic extracts no well junctions. The junctions (VA to the VDDH NWell and nBuLay to the substrate) are therefore missing from the netlist that signoff simulates.
+The sizes are the DLS study's pick (doc/study_vtrip.rst): r = W(MH)/W(MN) = 20, L(MN) = 10 um and MP's body on VDDH. With L(MN) of 2 um or less the falling trip is gone at ff 85 C, so Y would never return high, and r = 20 is the largest header that fits the slice. MH sits in a PWell island over nBuLay, ringed by NWell at VDDH, with the island tied to VA. The schematic carries no isolbox device, because signoff's schematic reader refuses it and Magic extracts no well junctions (signoff/pending, library:review:magic_no_junctions). signoff's extraction therefore has none of the well's junctions. The cell's `fixture` in signoff/isoslice.toml adds two of them around the cell in every logic and arcs run, and the characteriser adds the same lines:
+
+| junction | between | model | drawn size | in Liberty |
+|---|---|---|---|---|
+| nBuLay to substrate | VDDH, VSS | ddnwpsub | 60.76 um2, 31.18 um | yes, from the fixture |
+| MP's NWell to substrate | VDDH, VSS | ddnwpsub | 21.06 um2, 18.40 um | yes, from the fixture |
+| island to NWell ring | VA, VDDH | dpwdnw (the isolbox's inner diode) | 33.58 um2, 23.18 um | no |
+
+The two substrate junctions carry about 99% of the well's leakage at 125 C. The island's junction stays out of Liberty on purpose. It would let the charge held on VA share onto Y at every edge that starts from the operating point, so Liberty's rise would become a long-hold figure (R23 of the design review). `python -m isoslice.junctions`, run by tests/test_junctions.py, holds the fixture's sizes and nodes to the built GDS within 5e-5 um and um2, and fails on a junction that is not on VDDH and VSS.
 
 | pin | edge | slot | x (um) | layer |
 |---|---|---|---|---|
@@ -68,7 +76,7 @@ Each column was made by building that commit, running `signoff extract signoff/i
 
 ### ls_dls_inv_1 benches
 
-The specification rows of ls_dls_inv_1 are [[bench]] decks in benches/ls_dls_inv_1, judged by `signoff run` at tt_027 and ss_125 on signoff's own extraction. That netlist has no well junctions, so every figure here is junction-free. At 27 C the junctions charge VA and speed the rise, so time-to-valid and receiver charge without them are the slower case.
+The specification rows of ls_dls_inv_1 are [[bench]] decks in benches/ls_dls_inv_1, judged by `signoff run` at tt_027 and ss_125 on signoff's own extraction. The rows stand in the locked signoff/isoslice.limits.toml, copied from ../shared/lock, apart from the input limit rows, which are our own and stand in signoff/isoslice.toml. Only inv_leakage adds the well's junctions, so every other figure here is without them. At 27 C the junctions charge VA and speed the rise, so time-to-valid and receiver charge without them are the slower case. The benches with the island's junction are still open (signoff/pending, library:review:isowell_in_benches).
 
 The output is specified for gate loads within max_capacitance (20 fF, the Liberty value) and a DC load current of 10 fA from Y to VSS. That current is a tenth of the header's Vgs = 0 current at sf 27 C (137 fA at Vds = VDDH/2), the weakest corner of the plan that the PSP floor resolves.
 
@@ -85,6 +93,8 @@ The output is specified for gate loads within max_capacitance (20 fF, the Libert
 | inv_time_to_valid_a_high | the same with A at vddl | at most 1 ms | 0 ms | 0 ms |
 | inv_receiver_charge_rise | charge a minimum hv inverter on Y draws from VDDH, less its leakage | at most 5e6 pC | 6.87e5 pC | 3.27e3 pC |
 | inv_receiver_charge_fall | the same on the falling Y | at most 2 pC | 0.36 pC | 0.17 pC |
+| inv_vil_high_level | Y with A swept down from vddl to vil (20 mV) | at least 95 % of VDDH | 99.97 % | 99.98 % |
+| inv_vih_low_level | Y with A swept up from 0 V to vih (500 mV) | at most 10 mV | 0.70 uV | 42 uV |
 
 Time-to-valid counts from VDDH reaching 90 % of its level, and Y is valid once it stays within 10 % of its rail. ISO_EN must stay asserted that long after power-up. An output that is still wrong at the end of the 20 s run prints 20000 ms, which fails the row, and a receiver run whose Y never settles is voided. A rising DLS edge costs a conventional hv input 0.69 uC at tt 27 C, which is why DLS outputs drive header-limited inputs only.
 
@@ -138,7 +148,7 @@ Drawn alone, the block carries ThickGateOx over its whole outer NWell, as it has
 
 ### Leakage bench
 
-benches/ls_dls_inv_1/leakage.sp measures the VDDH supply current of signoff's extracted ls_dls_inv_1 with A low and with A high, each without and with the well junctions. Four stages, each on its own VDDH source, share one operating point. Two carry no junctions, and these are the figures that Liberty carries. The other two carry the kit's isolbox on the header's VA at the drawn island and nBuLay, and a ddnwpsub for MP's NWell on VDDH, which is what the datasheet states. The cell has no VA port, so the isolbox reaches it as xdut.va. The sizes come from isoslice/well.py and isoslice/study/wells.py on build/gds/ls_dls_inv_1.gds, and `python -m isoslice.junctions` (tests/test_junctions.py) holds the deck to the built slice within 5e-5 um and um2.
+benches/ls_dls_inv_1/leakage.sp measures the VDDH supply current of signoff's extracted ls_dls_inv_1 with A low and with A high, each without and with the well junctions. Four stages, each on its own VDDH source, share one operating point. Two carry no junctions, so the header gate fault stands out in them. The other two carry the kit's isolbox on the header's VA at the drawn island and nBuLay, and a ddnwpsub for MP's NWell on VDDH, which is what the datasheet states. The cell has no VA port, so the isolbox reaches it as xdut.va. The sizes come from isoslice/well.py and isoslice/study/wells.py on build/gds/ls_dls_inv_1.gds, and `python -m isoslice.junctions` (tests/test_junctions.py) holds the deck to the built slice within 5e-5 um and um2, and fails on an isolbox that misses its stage's VA, VDDH or VSS and on an NWell diode that is not on the VDDH of a stage with an isolbox.
 
 A fifth stage has its VA tied to VSS through the same flattened name. Its Y falls only when that element lands on the cell's own va net, so every run shows that the junctions are connected and not merely probed. Without a hint the operating point at tt_027 lands with VA at -2.1 V and the isolbox's inner diode in breakdown, so VA starts from a .nodeset at 1.5 V. The deck prints no figure for a state with Y on the wrong side of VDDH/2 or with Y or VA more than 50 mV past a rail. ngspice's transient fallback for a failed .op is switched off, because its 10 us leaves charging current in the supply, and a failed .op is then an error.
 
@@ -149,7 +159,7 @@ A fifth stage has its VA tied to VSS through the same flattened name. Its Y fall
 | inv_leak_a_low_well | A low, with junctions | 0.0099 | 231 | 500 |
 | inv_leak_a_high_well | A high, with junctions | 0.0128 | 235 | 500 |
 
-At 27 C every figure lies within ten times the PSP floor of its three devices (1 fS each), so these figures bound the leakage from above and do not resolve it. At ss_125 with A high, 2.87 pA of the 3.02 pA flows through MP's body into its NWell on VDDH, and 0.15 pA through the header. The nBuLay junction sets the figures with junctions, and the A-high one agrees with the study's extracted row (235 pA).
+At 27 C every figure lies within ten times the PSP floor of its three devices (1 fS each), so these figures bound the leakage from above and do not resolve it. At ss_125 with A high, 2.87 pA of the 3.02 pA flows through MP's body into its NWell on VDDH, and 0.15 pA through the header. The nBuLay junction sets the figures with junctions, and the A-high one agrees with the study's extracted row (235 pA). Liberty at ss_125 carries the fixture's two substrate junctions and no island junction, and its A-low leakage (692.1 pW, 230.7 pA at 3 V) lies within 0.01 pA of this bench's figure with the whole isolbox.
 
 ### Header gate fault
 
@@ -167,11 +177,11 @@ Under the layout-only patch the VA net carries no label, so xdut.va reaches noth
 
 ## Characterisation
 
-`make characterise`, part of `make`, runs `signoff extract` on ls_dls_inv_1 and then `python -m isoslice.characterise`. The characteriser drives ngspice 45 on build/extracted/ls_dls_inv_1.spice at tt_027 and ss_125, with the model sections, temperature, parameters and [spice] options that signoff uses. Each run has its own folder under build/characterise/ and one ngspice thread, and as many runs go at once as there are cores (ISOSLICE_WORKERS sets fewer). It writes build/lib/isoslice_CORNER.lib and build/verilog/ls_dls_inv_1.v, and `make views` copies them to lib/ and verilog/, which are committed and compared by signoff's rebuilt check.
+`make characterise`, part of `make`, runs `signoff extract` on ls_dls_inv_1 and then `python -m isoslice.characterise`. The characteriser drives ngspice 45 on build/extracted/ls_dls_inv_1.spice with the cell's fixture, at tt_027 and ss_125, with the model sections, temperature, parameters and [spice] options that signoff uses. Resistors and capacitors take the corner's res and cap (worst case at ss_125), as signoff's decks do. Each run has its own folder under build/characterise/ and one ngspice thread, and as many runs go at once as there are cores (ISOSLICE_WORKERS sets fewer). It writes build/lib/isoslice_CORNER.lib and build/verilog/ls_dls_inv_1.v, and `make views` copies them to lib/ and verilog/, which are committed and compared by signoff's rebuilt check.
 
-Every edge starts from the operating point of the previous input level, with a straight input ramp. The transient window grows by four, up to seven times, until Y settles to 99% of its swing within the first half of the window, and each window holds at least 4,000 steps. The runs use gear integration at reltol 1e-4. The tables are indexed by input slew (5, 20, 100, 500 and 2000 ns, 20 to 80%) and load (1, 5, 10 and 20 fF), and max_capacitance on Y is 20 fF. Delays are taken at 50% of each pin's swing (A swings to VDDL, Y to VDDH).
+Every edge starts from the operating point of the previous input level, with a straight input ramp. The transient window grows by four, up to seven times, until Y settles to 99% of its swing within the first half of the window, and each window holds at least 4,000 steps. The runs use gear integration at reltol 1e-4. The tables are indexed by input slew (1, 5, 20, 100, 500 and 2000 ns, 20 to 80%) and load (1, 5, 10 and 20 fF), and max_capacitance on Y is 20 fF. The slew axis starts at 1 ns because a core cell drives A with an edge of a nanosecond or less, and a 0.1 ns run at each load is reported beside the tables (build/characterise/summary.json). At 5 fF it lies 0.8% above the 1 ns entry at tt_027 (617 against 613 ms) and 0.5% at ss_125. Delays are taken at 50% of each pin's swing (A swings to VDDL, Y to VDDH).
 
-Energy per edge is the VDDH energy from the start of the input ramp to 1.25 settling times, less the leakage of the state the edge ends in over that window and, for a rising output, the load's C V^2. It is computed twice, by ngspice's `meas integ` on the saved run and by our own trapezoidal integral of i(vvddh) read from the binary raw file (isoslice/characterise/rawfile.py), and the characteriser fails if the two differ by more than 1% at any table point. Leakage in each state is the mean VDDH current over the second half of a hold that starts from the operating point, again by `meas avg` and by our own integral, within 1%. Pin capacitance is the input source's charge over the edge divided by VDDL. The Liberty files carry is_level_shifter, level_shifter_type LH, input_signal_level VDDL, input and output voltage ranges (the corner's VDDL and VDDH within 10%), and pg_pin groups for VDDH and VSS.
+Energy per edge is the VDDH energy from the start of the input ramp to 1.25 settling times, less the leakage of the state the edge ends in over that window and, for a rising output, the load's C V^2. It is computed twice, by ngspice's `meas integ` on the saved run and by our own trapezoidal integral of i(vvddh) read from the binary raw file (isoslice/characterise/rawfile.py), and the characteriser fails if the two differ by more than 1% at any table point. Leakage in each state is the mean VDDH current over the second half of a hold that starts from the operating point, again by `meas avg` and by our own integral, within 1%. Pin capacitance is the input source's charge over the edge divided by VDDL. The Liberty files carry is_level_shifter, level_shifter_type LH, input_signal_level VDDL, input and output voltage ranges (the corner's VDDL and VDDH within 10%), pg_pin groups for VDDH and VSS, and an input_voltage group on A with vil = 20 mV and vih = 500 mV. The characteriser reads both limits from the .param line of benches/ls_dls_inv_1/inv_input_limits.sp, whose rows hold Y's levels there at every corner.
 
 The Verilog specify delays are read back from the Liberty files at 20 ns and 5 fF, with min and max over the two corners and typ from tt_027.
 
@@ -180,12 +190,29 @@ The Verilog specify delays are read back from the Liberty files at 20 ns and 5 f
 | Y rise delay / slew | 527 ms / 139 ms | 2.28 ms / 1.15 ms |
 | Y fall delay / slew | 57.4 ns / 46.4 ns | 84.3 ns / 74.2 ns |
 | energy, Y rising / falling | 24.0 fJ / 50.2 fJ | 27.1 fJ / 42.6 fJ |
-| leakage, A low / A high | 0.0185 pW / 0.0270 pW | 0.681 pW / 9.07 pW |
+| leakage, A low / A high | 0.0328 pW / 0.0413 pW | 692 pW / 700 pW |
 | A capacitance | 16.0 fF | 15.8 fF |
 
-The figures come from `make characterise` at baab5da. At 898b8f3 the characteriser printed that the two energy and leakage figures of every point agree within 0.08% at tt_027 and 0.04% at ss_125. The rise from the operating point shortens with a slower input (at tt_027 into 5 fF, 590 ms at 5 ns and 400 ms at 500 ns), because a fast fall of A kicks VA and Y down through MP's and MN's gate capacitance.
+The delays, slews, energies and capacitance come from `make characterise` at baab5da, and the leakage from the run with the fixture (this change), which left the delays within 0.01%. In that run the characteriser printed that the two energy and leakage figures of every point agree within 0.08% at tt_027 and 0.12% at ss_125. The rise from the operating point shortens with a slower input (at tt_027 into 5 fF, 590 ms at 5 ns and 400 ms at 500 ns), because a fast fall of A kicks VA and Y down through MP's and MN's gate capacitance.
 
-Liberty leaves out the isolated well's junctions, because signoff simulates its own extraction, which has none, and re-simulates Liberty within 5% on it. With the junctions the rise at tt 27 C into 5 fF is 42.6 ms (the study's extracted slice, doc/study_vtrip.rst) against 617 ms without, and the datasheet will print both. At 125 C the junctions dominate the leakage (235 pA with A high, against 3.02 pA in Liberty at ss_125, benches/ls_dls_inv_1/leakage.sp). The Liberty slew axis starts at 5 ns, because signoff's own re-simulation of an A fall of 2 ns or faster aborts at tt_027. Our runs at 0.1 and 1 ns lie about 1% above what the table extrapolates to (signoff/pending, library:liberty:fast_slews).
+Liberty carries the well's two substrate junctions and leaves out the island's, so its rise is the rise without a share from VA. With the whole isolbox the rise at tt 27 C into 5 fF from the operating point is 42.6 ms (the study's extracted slice, doc/study_vtrip.rst) against 617 ms without, and the datasheet will print both. At 125 C the substrate junctions set the leakage (692 pW with A low at ss_125, against 0.681 pW before the fixture).
+
+### Liberty's rise against toggling
+
+`make periodic` (isoslice/characterise/periodic.py) holds Liberty's rise at tt_027 into 5 fF, at every slew of the axis, against the rise after three cycles of 1 ms holds on the same netlist. Each run starts from the operating point with A high, toggles A with Liberty's own ramp, and times the fourth fall of A to Y at 50%. It runs on Liberty's netlist (the extraction with the fixture) and again with the island's junction added (the isolbox's dpwdnw at the drawn island). A slew where Liberty's rise is the shorter is a gap, and each netlist's gap must stand in signoff/pending, so the check fails on an unlisted gap and on a listed one that has closed.
+
+| slew | Liberty | periodic, Liberty's netlist | periodic, with the island's junction |
+|---|---|---|---|
+| 1 ns | 613 ms | 635 ms | 642 ms |
+| 5 ns | 590 ms | 639 ms | 638 ms |
+| 20 ns | 527 ms | 650 ms | 624 ms |
+| 100 ns | 437 ms | 660 ms | 583 ms |
+| 500 ns | 399 ms | 642 ms | 560 ms |
+| 2000 ns | 402 ms | 625 ms | 536 ms |
+
+The figures come from `make periodic` on this change. Liberty's rise is the shorter at every slew, by up to 38%, and both gaps are listed misses. From the operating point a slower fall of A kicks VA and Y down less, so Liberty's rise shortens with slew. In toggling VA has already drained to 0.75 to 0.97 V before the edge, and that advantage is gone. VA still drifts down after three cycles: with the island's junction at 20 ns the rise is 624 ms after 3 cycles, 667 ms after 10 and 688 ms after 20 (`python -m isoslice.characterise.periodic --cycles 10`, and 20), so the periodic figures are lower bounds.
+
+The same script runs the study's own periodic bench (isoslice/study/tran.py, which restarts its runs from saved node voltages) on the same extraction with the study's 100 ps edge, and fails unless the two agree within a factor of 1.05. They gave 634.2 against 635.2 ms on Liberty's netlist and 642.6 against 643.3 ms with the island's junction.
 
 `python -m isoslice.characterise.hand`, the first step of `make hand` (which `make test` runs), holds the rise energy at tt_027, 20 ns and 5 fF against the charge that VDDH delivers to the extracted wiring and the load as Y and VA switch (C dV from the extracted capacitors, the node swings from the hold runs). It gives 58.4 fJ against 78.4 fJ simulated. The hand figure leaves out the devices' own charge, so it must lie below the simulation, and the check passes for a ratio of 0.95 to 1.5. A factor of 2 either way, or the fall energy in place of the rise's, lies outside.
 
@@ -207,6 +234,8 @@ Liberty leaves out the isolated well's junctions, because signoff simulates its 
 A slice sits only over a pad cell, in R0 or MY, with its origin on the pad cell's origin. It never sits over a filler or across two pads, and a second slice for the same pad goes over another pad position. The feed-through channel below is derived for exactly that alignment. A slice shifted by 10 um (a filler between two pads) puts the next pad's p2c under slot 70, and the channel check reports it.
 
 The channel runs from the leftmost to the rightmost kit Metal2 or Metal3 pin shape that reaches a pad cell's core edge, over R0 and MY together, widened on each side by Mn.f + Mn.a + Mn.b from the kit's rule table (x 17.215 to 62.785 um today). A slice draws no Metal2 in it from y = 0 to 15.12, so a router reaches c2p, c2p_en, p2c, pad and padres straight down through the slice on Metal2. Metal4 and above stay free over the whole slice. Signal pins sit on the core edge only, because the pad edge abuts the pad cell with nothing to land on, and the kit's c2p pins take 1.2 V.
+
+A DLS input must see a low level of at most vil (20 mV, Liberty's input_voltage on A) against the slice's own VSS, or Y never returns high. The falling trip is 131.6 mV at tt_027, and the lowest resolved one is 44 mV (ff 85 C), while a core block signed off at 5% static drop may hold its ground 60 mV above the ring's vss. A DLS input draws only leakage, so the driver's own low level is microvolts, and the limit falls on the static drop between the driver's ground and the slice's VSS. A's driver must therefore sit in the core row next to the slice, on a ground strap that joins the slice's VSS with at most 20 mV of static drop at the block's full current. It must never sit in the interior of a block whose drop budget is larger. The high level must reach vih (500 mV), which every 1.2 V driver does with margin.
 
 ## Tiling array
 
@@ -231,7 +260,7 @@ The array has no LEF, because no router takes it as a macro. A DC bench (benches
 | isoslice/well.py | measures the isolated PWell of a built slice for the isolbox model |
 | isoslice/study/wells.py, pcells/wells.rb | the isolated header wells of the DLS study, built and measured for every r |
 | isoslice/wiring.py | sums wiring capacitance per net in signoff's extracted netlist |
-| isoslice/junctions.py | holds the well sizes written in the leakage bench to those of the built slice |
+| isoslice/junctions.py | holds the well sizes and nodes of the leakage bench and of the cell's fixture to the built slice |
 | isoslice/array.py, isoslice/padcdl.py | the tiling array and the pad netlist it includes |
 
 Rule values come from the kit's DRC table (sg13g2_tech_default.json) and layer numbers from the kit's sg13g2.lyp, both read when the library loads. The PCells derive their pad, strip, tap and wire sizes from kit rules. tech/layout.json holds only the two values that are choices, each with its reason, and the library refuses an entry without one. A W, L or finger width off the 0.005 um grid and a slot index outside the frame's list are refused with a message.
