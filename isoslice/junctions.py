@@ -167,9 +167,9 @@ def fixture_junctions(lines):
     found = junctions("\n".join(["* fixture", *lines]) + "\n", required=("ddnwpsub",))
     for entry in found:
         if entry["model"] != "ddnwpsub":
-            raise DeckError(f"{entry['instance']}: a fixture reaches only the cell's ports, so it takes no "
-                            f"{entry['model']}")
-        if [ground(node) for node in entry["nodes"]] != ["vddh", "vss"]:
+            raise DeckError(f"{entry['instance']}: the fixture carries only junctions between ports, so it "
+                            f"takes no {entry['model']}")
+        if entry["nodes"] != ["vddh", "vss"]:
             raise DeckError(f"{entry['instance']}: on {' '.join(entry['nodes'])}, not on VDDH and VSS")
     return found
 

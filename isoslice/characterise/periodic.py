@@ -4,6 +4,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from isoslice.build import slices
 from isoslice.characterise import liberty, measure, rawfile, runs, setup, verilog
 from isoslice.characterise.liberty import THRESHOLDS
 from isoslice.characterise.rawfile import RawError
@@ -32,7 +33,6 @@ ATTEMPTS = 4
 SETTLED = 0.99    # share of VDDH that Y must reach in the first half of the window
 AGREEMENT = 1.05  # factor between this bench and the study's at the same edge
 STUDY_SLEW = 0.06e-9  # 20 to 80 % of the study's 100 ps edge
-RATIO, MN_LENGTH = 20, 10.0  # the drawn slice, for the study's bench
 RAIL_MARGIN = 0.05  # V, a start state with VA further past a rail is a false operating point
 
 # Without a hint the operating point with the island's diode can land with VA under VSS and the
@@ -62,7 +62,6 @@ class Case:
     def name(self):
         return (f"{self.cell}_{self.corner.name}_{self.netlist}_hold{self.hold:g}_c{self.cycles}"
                 f"_s{self.slew * 1e9:g}ns").replace(".", "p")
-
 
 
 # INPUT HISTORY
@@ -226,7 +225,10 @@ def agrees(first, second, factor=AGREEMENT):
 def study_rise(corner, header, mp, load, netlist):
     """The study's own periodic bench on the same extraction: three cycles held by .ic across runs,
     100 ps input edges, the whole isolbox and MP's NWell diode, or no junction at all."""
-    bench = tran.Bench("inv", corner.process, round(corner.temp), Sizes(RATIO, MN_LENGTH), "va", "vddh", header, mp,
+    # the sizes only name the run, because the extraction stands in for the stage
+    drawn_sizes = slices()[CELL]["params"]
+    sizes = Sizes(round(drawn_sizes["w_mh"] / drawn_sizes["w_mn"], 4), drawn_sizes["l_mn"])
+    bench = tran.Bench("inv", corner.process, round(corner.temp), sizes, "va", "vddh", header, mp,
                        tran.capacitive(load), netlist == "island", None, str(runs.netlist(CELL)))
     row = tran.delay(bench, OUT / "study", "rise", "periodic", HOLD)
     if row["status"] != "ok" or not isinstance(row.get("t50_s"), float):
