@@ -193,7 +193,7 @@ The Verilog specify delays are read back from the Liberty files at 20 ns and 5 f
 | leakage, A low / A high | 0.0328 pW / 0.0413 pW | 692 pW / 700 pW |
 | A capacitance | 16.0 fF | 15.8 fF |
 
-The delays, slews, energies and capacitance come from `make characterise` at baab5da, and the leakage from the run with the fixture (this change), which left the delays within 0.01%. In that run the characteriser printed that the two energy and leakage figures of every point agree within 0.08% at tt_027 and 0.12% at ss_125. The rise from the operating point shortens with a slower input (at tt_027 into 5 fF, 590 ms at 5 ns and 400 ms at 500 ns), because a fast fall of A kicks VA and Y down through MP's and MN's gate capacitance.
+The delays, slews, energies and capacitance come from `make characterise` at baab5da, and the leakage from the same command at 725b680, the first run with the fixture. That run moved no delay, slew or energy of the tables by more than 0.11% from baab5da, and its characteriser printed that the two energy and leakage figures of every point agree within 0.08% at tt_027 and 0.12% at ss_125. The rise from the operating point shortens with a slower input (at tt_027 into 5 fF, 590 ms at 5 ns and 400 ms at 500 ns), because a fast fall of A kicks VA and Y down through MP's and MN's gate capacitance.
 
 Liberty carries the well's two substrate junctions and leaves out the island's, so its rise is the rise without a share from VA. With the whole isolbox the rise at tt 27 C into 5 fF from the operating point is 42.6 ms (the study's extracted slice, doc/study_vtrip.rst) against 617 ms without, and the datasheet will print both. At 125 C the substrate junctions set the leakage (692 pW with A low at ss_125, against 0.681 pW before the fixture).
 
@@ -210,7 +210,7 @@ Liberty carries the well's two substrate junctions and leaves out the island's, 
 | 500 ns | 399 ms | 642 ms | 560 ms |
 | 2000 ns | 402 ms | 625 ms | 536 ms |
 
-The figures come from `make periodic` on this change. Liberty's rise is the shorter at every slew, by up to 38%, and both gaps are listed misses. From the operating point a slower fall of A kicks VA and Y down less, so Liberty's rise shortens with slew. In toggling VA has already drained to 0.75 to 0.97 V before the edge, and that advantage is gone. VA still drifts down after three cycles: with the island's junction at 20 ns the rise is 624 ms after 3 cycles, 667 ms after 10 and 688 ms after 20 (`python -m isoslice.characterise.periodic --cycles 10`, and 20), so the periodic figures are lower bounds.
+The figures come from `make periodic` at f87dc43. Liberty's rise is the shorter at every slew, by up to 38%, and both gaps are listed misses. From the operating point a slower fall of A kicks VA and Y down less, so Liberty's rise shortens with slew. In toggling VA has already drained to 0.75 to 0.97 V before the edge, and that advantage is gone. VA still drifts down after three cycles: with the island's junction at 20 ns the rise is 624 ms after 3 cycles, 667 ms after 10 and 688 ms after 20 (`python -m isoslice.characterise.periodic --cycles 10`, and 20), so the periodic figures are lower bounds.
 
 The same script runs the study's own periodic bench (isoslice/study/tran.py, which restarts its runs from saved node voltages) on the same extraction with the study's 100 ps edge, and fails unless the two agree within a factor of 1.05. They gave 634.2 against 635.2 ms on Liberty's netlist and 642.6 against 643.3 ms with the island's junction.
 
