@@ -6,6 +6,7 @@ from pathlib import Path
 from isoslice import spice
 from isoslice.characterise import liberty, measure, runs
 from isoslice.characterise.setup import ROOT
+from isoslice.junctions import DeckError, parameters
 from isoslice.study.ngspice import SimulationError
 
 # Liberty axes. A core cell drives A with an edge of a nanosecond or less, so the slew axis starts
@@ -31,24 +32,19 @@ def input_limits(path):
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"no input limit bench {path}")
-    found = {}
-    for line in spice.statements(path.read_text()):
-        words = line.split()
-        if words[0].lower() != ".param":
-            continue
-        for word in words[1:]:
-            name, _, value = word.partition("=")
-            if name.lower() not in ("vil", "vih"):
-                continue
-            if name.lower() in found:
-                raise SimulationError(f"{path.name} sets {name} twice")
-            try:
-                found[name.lower()] = spice.number(value)
-            except ValueError:
-                raise SimulationError(f"{path.name}: {name} = {value!r} is not a number") from None
-    missing = [name for name in ("vil", "vih") if name not in found]
+    try:
+        params = parameters(path.read_text())
+    except DeckError as error:
+        raise SimulationError(f"{path.name}: {error}") from None
+    missing = [name for name in ("vil", "vih") if name not in params]
     if missing:
         raise SimulationError(f"{path.name} sets no {' or '.join(missing)}")
+    found = {}
+    for name in ("vil", "vih"):
+        try:
+            found[name] = spice.number(params[name])
+        except ValueError:
+            raise SimulationError(f"{path.name}: {name} = {params[name]!r} is not a number") from None
     if not 0 <= found["vil"] < found["vih"]:
         raise SimulationError(f"{path.name}: vil {found['vil']:g} V and vih {found['vih']:g} V are out of order")
     return found["vil"], found["vih"]

@@ -76,7 +76,7 @@ Each column was made by building that commit, running `signoff extract signoff/i
 
 ### ls_dls_inv_1 benches
 
-The specification rows of ls_dls_inv_1 are [[bench]] decks in benches/ls_dls_inv_1, judged by `signoff run` at tt_027 and ss_125 on signoff's own extraction. The rows stand in the locked signoff/isoslice.limits.toml, copied from ../shared/lock, apart from the input limit rows, which are our own and stand in signoff/isoslice.toml. Only inv_leakage adds the well's junctions, so every other figure here is without them. At 27 C the junctions charge VA and speed the rise, so time-to-valid and receiver charge without them are the slower case. The benches with the island's junction are still open (signoff/pending, library:review:isowell_in_benches).
+The specification rows of ls_dls_inv_1 are [[bench]] decks in benches/ls_dls_inv_1, judged by `signoff run` at tt_027 and ss_125 on signoff's own extraction. The rows stand in signoff/isoslice.limits.toml, our copy of the specification's locked limits, apart from the input limit rows, which are our own and stand in signoff/isoslice.toml. Only inv_leakage adds the well's junctions, so every other figure here is without them. At 27 C the junctions charge VA and speed the rise, so time-to-valid and receiver charge without them are the slower case. The benches with the island's junction are still open (signoff/pending, library:review:isowell_in_benches).
 
 The output is specified for gate loads within max_capacitance (20 fF, the Liberty value) and a DC load current of 10 fA from Y to VSS. That current is a tenth of the header's Vgs = 0 current at sf 27 C (137 fA at Vds = VDDH/2), the weakest corner of the plan that the PSP floor resolves.
 
