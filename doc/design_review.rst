@@ -223,7 +223,7 @@ A third review found that signoff's fixture can put the well's junctions into it
      - The falling trip at ff 85 C is 44 mV on the extracted slice, while a core block signed off at 5% static drop may hold A's low level 60 mV above the slice's VSS. Y would then never return high, and no row held A anywhere but at 0 V.
      - serious
      - Liberty carries an input low limit on every DLS input, the README and the datasheet state it with a placement rule for A's driver, and a bench holds Y's high level with A at that limit at every corner.
-     - Liberty's input_voltage on A of ls_dls_inv_1 (vil 20 mV, vih 500 mV), read by the characteriser from benches/ls_dls_inv_1/inv_input_limits.sp. That bench sweeps A down from VDDL to vil and up from 0 V to vih. Its rows inv_vil_high_level (99.97% at tt_027, 99.98% at ss_125) and inv_vih_low_level stand in signoff/isoslice.toml. With vil and vih moved to 200 mV, between the trips, both rows fail at tt_027. The README's Placement section gives the rule for A's driver. The datasheet is not built yet.
+     - Liberty's input_voltage on A of ls_dls_inv_1 (vil 20 mV, vih 500 mV), read by the characteriser from benches/ls_dls_inv_1/inv_input_limits.sp. That bench sweeps A down from VDDL to vil and up from 0 V to vih. Its rows inv_vil_high_level (99.97% at tt_027, 99.98% at ss_125) and inv_vih_low_level stand in signoff/isoslice.toml. A run of signoff sim with the deck's vil and vih set to 200 mV, between the trips, failed both rows at tt_027. The README's Placement section gives the rule for A's driver. The datasheet is not built yet.
    * - R26
      - At 150 C every deck that carries the junctions aborts, so make corners would give the 150 C stretch target no figure at all.
      - moderate
