@@ -10,7 +10,7 @@ from isoslice.characterise.liberty import THRESHOLDS
 from isoslice.characterise.rawfile import RawError
 from isoslice.junctions import DeckError, drawn
 from isoslice.study import tran
-from isoslice.study.ngspice import SimulationError, run
+from isoslice.study.ngspice import SimulationError
 from isoslice.study.points import Sizes
 from isoslice.study.wells import StudyError
 from isoslice.well import WellError
@@ -28,9 +28,6 @@ LOAD = 5e-15
 HOLD = 1e-3       # s, each input level before the measured edge
 CYCLES = 3        # full input cycles from the operating point before the measured edge
 WINDOW = 4.0      # first window after the measured edge, in Liberty rise delays
-GROWTH = 4.0
-ATTEMPTS = 4
-SETTLED = 0.99    # share of VDDH that Y must reach in the first half of the window
 AGREEMENT = 1.05  # factor between this bench and the study's at the same edge
 STUDY_SLEW = 0.06e-9  # 20 to 80 % of the study's 100 ps edge
 RAIL_MARGIN = 0.05  # V, a start state with VA further past a rail is a false operating point
@@ -118,23 +115,9 @@ def deck(case, config, window, island=None):
 
 def rise(case, config, folder, first_window, island=None):
     """The 50 % rise delay of the edge after the history, with the window grown until Y settles."""
-    vdd, window = case.corner.vdd, first_window
-    for _ in range(ATTEMPTS):
-        text, edge, stop = deck(case, config, window, island)
-        run(folder, text)
-        plot = runs.single_plot(Path(folder) / "periodic.raw")
-        time = rawfile.vector(plot, "time")
-        if len(time) > runs.MAX_POINTS:
-            raise PeriodicError(f"{case.name} wrote {len(time)} points, more than {runs.MAX_POINTS}")
-        output = rawfile.vector(plot, "v(y)")
-        try:
-            settle = measure.crossing(time, output, SETTLED * vdd, True, after=edge)
-        except measure.MeasureError:
-            settle = None
-        if settle is not None and settle - edge <= 0.5 * (stop - edge):
-            return figures(case, plot, edge)
-        window *= GROWTH
-    raise PeriodicError(f"{case.name}: Y did not settle within {ATTEMPTS} windows")
+    plot, edge, _, _ = runs.settled(folder, lambda window: deck(case, config, window, island), "periodic.raw",
+                                    runs.SETTLED * case.corner.vdd, True, first_window, case.name)
+    return figures(case, plot, edge)
 
 
 def figures(case, plot, edge):

@@ -84,29 +84,36 @@ def arc_deck(point, config, window):
     return "\n".join(lines) + "\n", start, stop
 
 
+def settled(folder, build, raw, level, rising, window, label, attempts=ATTEMPTS):
+    """Runs the deck that build(window) writes, growing the window until Y crosses level within
+    the first half of it after its start. Returns the plot, the start, the stop and the crossing."""
+    for _ in range(attempts):
+        text, start, stop = build(window)
+        run(folder, text)
+        plot = single_plot(Path(folder) / raw)
+        time = rawfile.vector(plot, "time")
+        if len(time) > MAX_POINTS:
+            raise SimulationError(f"{label} wrote {len(time)} points, more than {MAX_POINTS}")
+        try:
+            settle = measure.crossing(time, rawfile.vector(plot, "v(y)"), level, rising, after=start)
+        except measure.MeasureError:
+            settle = None
+        if settle is not None and settle - start <= 0.5 * (stop - start):
+            return plot, start, stop, settle
+        window *= GROWTH
+    raise SimulationError(f"{label} did not settle within {attempts} windows")
+
+
 def arc(point, config, folder, window, thresholds, attempts=ATTEMPTS):
     """One edge, with its window grown until the output settles in the first half of it."""
     vdd = point.corner.vdd
     rising = point.edge == "rise"
-    for _ in range(attempts):
-        text, start, stop = arc_deck(point, config, window)
-        run(folder, text)
-        plot = single_plot(folder / "arc.raw")
-        time = rawfile.vector(plot, "time")
-        if len(time) > MAX_POINTS:
-            raise SimulationError(f"{point.name} wrote {len(time)} points, more than {MAX_POINTS}")
-        output = rawfile.vector(plot, "v(y)")
-        try:
-            settle = measure.crossing(time, output, SETTLED * vdd if rising else (1 - SETTLED) * vdd,
-                                      rising, after=start)
-        except measure.MeasureError:
-            settle = None
-        if settle is not None and settle - start <= 0.5 * (stop - start):
-            end = start + SPAN * (settle - start)
-            log = run(folder / "measure", measure_deck(folder / "arc.raw", start, end))
-            return result(point, plot, log, start, end, settle, thresholds)
-        window *= GROWTH
-    raise SimulationError(f"{point.name} at {point.corner.name} did not settle within {attempts} windows")
+    level = SETTLED * vdd if rising else (1 - SETTLED) * vdd
+    plot, start, _, settle = settled(folder, lambda span: arc_deck(point, config, span), "arc.raw", level, rising,
+                                     window, f"{point.name} at {point.corner.name}", attempts)
+    end = start + SPAN * (settle - start)
+    log = run(Path(folder) / "measure", measure_deck(Path(folder) / "arc.raw", start, end))
+    return result(point, plot, log, start, end, settle, thresholds)
 
 
 def measure_deck(raw, start, end):
