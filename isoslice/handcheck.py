@@ -12,9 +12,9 @@ from isoslice import wiring
 from isoslice import spice
 from isoslice.characterise import measure
 from isoslice.characterise import setup as config
+from isoslice.ngspice import SimulationError, read_table, run
 from isoslice.spice import OPTIONS
 from isoslice.study import netlist
-from isoslice.study.ngspice import SimulationError, read_table, run
 
 ROOT = Path(__file__).resolve().parents[1]
 VALUES = ROOT / "build" / "signoff" / "isoslice" / "spec" / "values.csv"

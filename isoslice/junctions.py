@@ -6,8 +6,7 @@ from pathlib import Path
 from isoslice import frame, spice
 from isoslice.characterise import setup
 from isoslice.spice import statements
-from isoslice.study.wells import StudyError, mp_well
-from isoslice.well import WellError, one_well
+from isoslice.well import WellError, mp_well, one_well
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "ls_dls_inv_1" / "leakage.sp"
@@ -94,7 +93,7 @@ def instances(text):
 
 def junctions(text, required=tuple(MODELS)):
     """Every isolbox and ddnwpsub instance of a deck with its nodes and its sizes in um and um2,
-    by the keys of isoslice/well.py and isoslice/study/wells.py."""
+    by the keys of isoslice/well.py."""
     params = parameters(text)
     found = []
     for name, nodes, model, settings in instances(text):
@@ -230,7 +229,7 @@ def main(argv):
     paths = [Path(argument) for argument in argv[1:4]]
     try:
         wrong = check(*paths)
-    except (DeckError, WellError, StudyError, frame.FrameError, OSError) as error:
+    except (DeckError, WellError, frame.FrameError, OSError) as error:
         print(f"junctions: {error}", file=sys.stderr)
         return 1
     for line in wrong:

@@ -14,21 +14,28 @@ class WellError(Exception):
     pass
 
 
-def regions(gds_path, cell_name, layer_table):
+# LAYERS
+
+def merged_layers(gds_path, cell_name, layer_table, names):
+    """Each named layer of a cell as one merged region, and the layout's database unit."""
     try:
         layout, cell = read_cell(gds_path, cell_name)
-    except KitError as error:
-        raise WellError(str(error)) from None
-    try:
-        numbers = layer_numbers(layer_table, ["NWell.drawing", "nBuLay.drawing"])
+        numbers = layer_numbers(layer_table, names)
     except KitError as error:
         raise WellError(str(error)) from None
     found = {}
     for name, (layer, datatype) in numbers.items():
         index = layout.find_layer(layer, datatype)
         found[name] = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
-    return found["NWell.drawing"], found["nBuLay.drawing"], layout.dbu
+    return found, layout.dbu
 
+
+def regions(gds_path, cell_name, layer_table):
+    found, dbu = merged_layers(gds_path, cell_name, layer_table, ["NWell.drawing", "nBuLay.drawing"])
+    return found["NWell.drawing"], found["nBuLay.drawing"], dbu
+
+
+# ISOLATED PWELL
 
 def isolated_wells(gds_path, cell_name, layer_table):
     """Each isolated PWell of a cell: the NWell ring's outer size, the island (the ring's hole)
@@ -67,6 +74,19 @@ def one_well(gds_path, cell_name, layer_table):
     if len(wells) != 1:
         raise WellError(f"{cell_name} has {len(wells)} isolated wells, not one")
     return wells[0]
+
+
+# MP WELL
+
+def mp_well(gds_path, cell_name, layer_table):
+    """MP's own NWell, the one NWell shape of the cell without a hole (um, um2)."""
+    found, dbu = merged_layers(gds_path, cell_name, layer_table, ["NWell.drawing"])
+    plain = [shape for shape in found["NWell.drawing"].each() if shape.holes() == 0]
+    if len(plain) != 1:
+        raise WellError(f"{cell_name} has {len(plain)} NWell shapes without a hole, not one")
+    shape = plain[0]
+    return {"area_um2": round(shape.area() * dbu * dbu, 4), "perimeter_um": round(shape.perimeter() * dbu, 4),
+            "length_um": round(shape.bbox().width() * dbu, 4), "width_um": round(shape.bbox().height() * dbu, 4)}
 
 
 def main(argv):

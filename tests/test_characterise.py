@@ -1,4 +1,5 @@
 import math
+import re
 import struct
 
 import pytest
@@ -7,7 +8,7 @@ from isoslice.characterise import cell, liberty, measure, rawfile, runs, verilog
 from pathlib import Path
 
 from isoslice.characterise.setup import Corner, SetupError, corners, fixture, header, load, options
-from isoslice.study.ngspice import SimulationError, measures
+from isoslice.ngspice import SimulationError, measures
 
 CORNER = Corner("tt_027", "tt", 3.3, 27, {"vddl": 1.2})
 ROOT = Path(__file__).resolve().parent.parent
@@ -288,10 +289,10 @@ def test_committed_liberty_carries_the_bench_limits():
     for name in ("tt_027", "ss_125"):
         library = liberty.parse((ROOT / "lib" / f"isoslice_{name}.lib").read_text())
         group = liberty.one(library, "input_voltage", "ls_dls_inv_1_A")
-        assert float(group["attributes"]["vil"][0]) == pytest.approx(vil)
-        assert float(group["attributes"]["vih"][0]) == pytest.approx(vih)
+        assert group["vil"] == pytest.approx(vil)
+        assert group["vih"] == pytest.approx(vih)
         pin = liberty.one(liberty.one(library, "cell", "ls_dls_inv_1"), "pin", "A")
-        assert pin["attributes"]["input_voltage"] == ["ls_dls_inv_1_A"]
+        assert pin["input_voltage"] == "ls_dls_inv_1_A"
 
 
 # LIBERTY
@@ -317,7 +318,7 @@ def test_liberty_round_trip():
     library = liberty.parse(text)
     assert liberty.index(library, "delay_template", "index_1") == [5.0, 20.0]
     cell_group = liberty.one(library, "cell", "ls_dls_inv_1")
-    assert cell_group["attributes"]["cell_leakage_power"] == ["0.03"]
+    assert cell_group["cell_leakage_power"] == 0.03
     assert verilog.reference_delay(library, "ls_dls_inv_1", "cell_fall", 20.0, 1.0) == pytest.approx(3.0)
 
 
@@ -335,17 +336,34 @@ def test_table_that_misses_a_point_fails():
 
 def test_garbled_liberty_fails():
     text = liberty.write("x", CORNER, [summary()], SLEWS, LOADS, [])
-    with pytest.raises(liberty.LibertyError):
+    with pytest.raises(liberty.LibertyError, match="near line"):
         liberty.parse(text.replace("timing_sense : negative_unate;", "timing_sense negative_unate;"))
-    with pytest.raises(liberty.LibertyError):
+    with pytest.raises(liberty.LibertyError, match="end of the text"):
         liberty.parse(text[:-3])
+    with pytest.raises(liberty.LibertyError, match="end of the text"):
+        liberty.parse("")
+    with pytest.raises(liberty.LibertyError, match="the top groups are cell, not one library"):
+        liberty.parse("cell (x) { area : 1; }")
+    with pytest.raises(liberty.LibertyError, match="the top groups are library, library, not one library"):
+        liberty.parse(text + text)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('"1, 2", \\', '"1, 2x", \\', "table cell_rise holds a value that is no number"),
+    ('"1, 2", \\', '"1, nan", \\', "table cell_rise holds a value that is not finite"),
+    ('index_1 ("5, 20");', 'index_1 ("5, twenty");', "template delay_template index_1 holds a value"),
+], ids=["letter", "nan", "index"])
+def test_garbled_number_fails(old, new, message):
+    library = liberty.parse(liberty.write("x", CORNER, [summary()], SLEWS, LOADS, []).replace(old, new, 1))
+    with pytest.raises(liberty.LibertyError, match=message):
+        verilog.reference_delay(library, "ls_dls_inv_1", "cell_rise", 5.0, 1.0)
 
 
 def test_input_voltage_round_trip():
     library = liberty.parse(liberty.write("x", CORNER, [summary()], SLEWS, LOADS, []))
     group = liberty.one(library, "input_voltage", "ls_dls_inv_1_A")
-    assert group["attributes"]["vil"] == ["0.02"] and group["attributes"]["vih"] == ["0.5"]
-    assert group["attributes"]["vimax"] == ["1.32"]
+    assert group["vil"] == 0.02 and group["vih"] == 0.5
+    assert group["vimax"] == 1.32
 
 
 @pytest.mark.parametrize("vil, vih", [(0.5, 0.5), (0.02, 1.08 + 1e-6), (-1e-6, 0.5)])
@@ -400,6 +418,68 @@ def test_specify_is_replaced_not_added_twice():
 def test_module_without_endmodule_fails():
     with pytest.raises(liberty.LibertyError):
         verilog.rewrite("module m;\n", ["  specify", "  endspecify"])
+
+
+# VERILOG FROM THE LIBERTY FILES
+
+from isoslice.characterise.__main__ import write_verilog  # noqa: E402
+
+GARBLED = ROOT / "tests" / "cases" / "liberty_garbled.lib"
+TIMING = re.compile(r"\n      timing \(\) \{.*?\n      \}", re.DOTALL)
+CELL_FALL = re.compile(r"\n        cell_fall \(delay_template\) \{.*?\n        \}", re.DOTALL)
+
+
+def liberty_folder(tmp_path, typical):
+    """The committed ss_125 file beside the given text as tt_027."""
+    folder = tmp_path / "lib"
+    folder.mkdir()
+    (folder / "isoslice_tt_027.lib").write_text(typical)
+    (folder / "isoslice_ss_125.lib").write_text((ROOT / "lib" / "isoslice_ss_125.lib").read_text())
+    return folder
+
+
+def test_committed_liberty_gives_the_committed_verilog(tmp_path):
+    write_verilog(ROOT / "lib", target=tmp_path)
+    assert (tmp_path / "ls_dls_inv_1.v").read_bytes() == (ROOT / "verilog" / "ls_dls_inv_1.v").read_bytes()
+
+
+def test_garbled_liberty_stops_the_verilog_writer(tmp_path):
+    folder = liberty_folder(tmp_path, GARBLED.read_text())
+    with pytest.raises(liberty.LibertyError) as caught:
+        write_verilog(folder, target=tmp_path / "verilog")
+    assert str(caught.value) == ("isoslice_tt_027.lib: unreadable Liberty, near line 89: expected '(' | ':' "
+                                 "but found 'negative_unate'")
+    assert not (tmp_path / "verilog").exists()
+
+
+@pytest.mark.parametrize("pattern, message", [
+    (TIMING, "isoslice_tt_027: ls_dls_inv_1 has 0 timing groups, not one"),
+    (CELL_FALL, "isoslice_tt_027: expected one cell_fall in timing, found 0"),
+], ids=["timing", "cell_fall"])
+def test_liberty_without_a_timing_group_stops_the_verilog_writer(tmp_path, pattern, message):
+    text = (ROOT / "lib" / "isoslice_tt_027.lib").read_text()
+    assert len(pattern.findall(text)) == 1
+    folder = liberty_folder(tmp_path, pattern.sub("", text))
+    with pytest.raises(liberty.LibertyError, match=f"^{re.escape(message)}$"):
+        write_verilog(folder, target=tmp_path / "verilog")
+    assert not (tmp_path / "verilog").exists()
+
+
+def test_missing_liberty_file_stops_the_verilog_writer(tmp_path):
+    folder = liberty_folder(tmp_path, (ROOT / "lib" / "isoslice_tt_027.lib").read_text())
+    (folder / "isoslice_ss_125.lib").unlink()
+    with pytest.raises(liberty.LibertyError, match="no Liberty file .*isoslice_ss_125.lib"):
+        write_verilog(folder, target=tmp_path / "verilog")
+
+
+def test_table_smaller_than_its_template_fails():
+    text = liberty.write("x", CORNER, [summary()], SLEWS, LOADS, [])
+    whole = "\n".join(liberty.table("cell_rise", "delay_template", [[1.0, 2.0], [3.0, 4.0]], 8))
+    assert text.count(whole) == 1
+    one_row = "\n".join(liberty.table("cell_rise", "delay_template", [[1.0, 2.0]], 8))
+    library = liberty.parse(text.replace(whole, one_row))
+    with pytest.raises(liberty.LibertyError, match="cell_rise is not 2 by 2 like delay_template"):
+        verilog.reference_delay(library, "ls_dls_inv_1", "cell_rise", 5.0, 1.0)
 
 
 # HAND CHECK OF THE RISE ENERGY

@@ -2,10 +2,10 @@ import math
 
 import pytest
 
+from isoslice.ngspice import SimulationError, check_log, measures, read_table
 from isoslice.spice import has_gmin
 from isoslice.study import dc, netlist
 from isoslice.study.dc import Point
-from isoslice.study.ngspice import SimulationError, check_log, measures, read_table
 from isoslice.study.transfer import TransferError, level_at, trip
 
 WELL = {"length_um": 9.84, "width_um": 8.08, "island_area_um2": 33.8, "island_perimeter_um": 23.52,

@@ -5,11 +5,11 @@ from pathlib import Path
 
 import pytest
 
+from isoslice.ngspice import SimulationError
 from isoslice.study import hand
 from isoslice.study.hand import (FIT_RESIDUAL_LIMIT, LEAK_FACTOR, REFERENCE_CURRENT, RISE_FACTOR, TRIP_TOLERANCE,
                                  HandError, balance, compare_ratio, compare_trip, fit_subthreshold, integrate,
                                  leakage_case, predict_trip, read_iv, thermal_voltage, worst)
-from isoslice.study.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"

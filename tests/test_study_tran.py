@@ -2,9 +2,9 @@ import math
 
 import pytest
 
+from isoslice.ngspice import SimulationError
 from isoslice.spice import has_gmin
 from isoslice.study import tran
-from isoslice.study.ngspice import SimulationError
 from isoslice.study.points import Sizes
 from isoslice.study.tran import NOT_REACHED, TranError, WaveError
 

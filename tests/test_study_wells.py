@@ -13,7 +13,6 @@ from isoslice.well import one_well
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_FRAME = json.loads(frame.FRAME_FILE.read_text())
-NWELL = (31, 0)
 
 # the slice's well as drawn at W = 6.0 um, nf = 3
 SLICE_WELL = {"length_um": 8.84, "width_um": 8.91, "island_area_um2": 33.5808, "island_perimeter_um": 23.18,
@@ -110,9 +109,19 @@ def test_wide_header_is_refused_by_the_slice(study):
 
 
 def test_mp_well(study, slice_gds):
-    assert study[0]["mp_well"] == wells.mp_well(slice_gds)
-    assert wells.mp_well(slice_gds) == {"area_um2": pytest.approx(21.0576), "perimeter_um": pytest.approx(18.4),
-                                        "length_um": 4.92, "width_um": 4.28}
+    assert study[0]["mp_well"] == wells.slice_mp_well(slice_gds)
+    assert wells.slice_mp_well(slice_gds) == {"area_um2": pytest.approx(21.0576), "perimeter_um": pytest.approx(18.4),
+                                              "length_um": 4.92, "width_um": 4.28}
+
+
+def test_wells_for_writes_what_it_returns(tmp_path, monkeypatch, slice_gds):
+    monkeypatch.setattr(wells, "STUDY", tmp_path)
+    monkeypatch.setattr(wells, "FOLDER", tmp_path / "wells")
+    monkeypatch.setattr(wells, "SLICE_GDS", slice_gds)
+    monkeypatch.setattr(wells, "header_wells", lambda ratios: {f"{ratio:g}": {"ratio": ratio} for ratio in ratios})
+    found = wells.wells_for([20, 1, 20], "ci_wells.json")
+    assert found == {"header": {"1": {"ratio": 1}, "20": {"ratio": 20}}, "mp_well": wells.slice_mp_well(slice_gds)}
+    assert json.loads((tmp_path / "ci_wells.json").read_text()) == found
 
 
 # FINGER RULE
@@ -195,38 +204,14 @@ def test_missing_tool_fails(tmp_path, monkeypatch):
         wells.build([{"cell": "r1_nf1", "w_mh": 0.3, "l_mh": 0.45, "nf_mh": 1}], tmp_path, frame.resolve())
 
 
-def drawn(path, boxes, holes=()):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("ls_dls_inv_1")
-    nwell = db.Region([db.DBox(*box).to_itype(layout.dbu) for box in boxes])
-    nwell -= db.Region([db.DBox(*box).to_itype(layout.dbu) for box in holes])
-    cell.shapes(layout.layer(*NWELL)).insert(nwell)
-    layout.write(str(path))
-    return path
-
-
-def test_mp_well_faults(tmp_path, table):
+def test_mp_well_faults_are_study_errors(tmp_path):
     with pytest.raises(StudyError, match="no such GDS file"):
-        wells.mp_well(tmp_path / "none.gds", table=table)
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(b"not a layout")
-    with pytest.raises(StudyError, match="unreadable GDS"):
-        wells.mp_well(garbled, table=table)
-    ring_only = drawn(tmp_path / "ring.gds", [(10, 3, 20, 12)], [(12, 5, 18, 10)])
-    with pytest.raises(StudyError, match="0 NWell shapes without a hole"):
-        wells.mp_well(ring_only, table=table)
-    two = drawn(tmp_path / "two.gds", [(0, 3, 4, 7), (6, 3, 9, 7)])
-    with pytest.raises(StudyError, match="2 NWell shapes without a hole"):
-        wells.mp_well(two, table=table)
-    with pytest.raises(StudyError, match="no cell other"):
-        wells.mp_well(two, cell="other", table=table)
-
-
-def test_mp_well_beside_a_ring(tmp_path, table):
-    path = drawn(tmp_path / "pair.gds", [(0, 3, 4, 7), (10, 3, 20, 12)], [(12, 5, 18, 10)])
-    assert wells.mp_well(path, table=table) == {"area_um2": 16.0, "perimeter_um": 16.0, "length_um": 4.0,
-                                                "width_um": 4.0}
+        wells.slice_mp_well(tmp_path / "none.gds")
+    layout = db.Layout()
+    layout.create_cell("other")
+    layout.write(str(tmp_path / "other.gds"))
+    with pytest.raises(StudyError, match="no cell ls_dls_inv_1"):
+        wells.slice_mp_well(tmp_path / "other.gds")
 
 
 FAKE_RUN = """\

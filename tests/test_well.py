@@ -91,3 +91,54 @@ def test_missing_inputs_fail(tmp_path, table):
                        "</properties></layer-properties>")
     with pytest.raises(WellError, match="no nBuLay.drawing"):
         well.isolated_wells(path, "cell", lacking)
+
+
+# MP WELL
+
+def nwell_boxes(tmp_path, boxes, holes=(), name="cell"):
+    """A cell with NWell boxes, less the hole boxes, in um."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    nwell = db.Region([db.DBox(*box).to_itype(layout.dbu) for box in boxes])
+    nwell -= db.Region([db.DBox(*box).to_itype(layout.dbu) for box in holes])
+    cell.shapes(layout.layer(*NWELL)).insert(nwell)
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_mp_well_beside_a_ring(tmp_path, table):
+    path = nwell_boxes(tmp_path, [(0, 3, 4, 7), (10, 3, 20, 12)], [(12, 5, 18, 10)])
+    assert well.mp_well(path, "cell", table) == {"area_um2": 16.0, "perimeter_um": 16.0, "length_um": 4.0,
+                                                 "width_um": 4.0}
+
+
+def test_mp_well_needs_no_nbulay_layer(tmp_path):
+    path = nwell_boxes(tmp_path, [(0, 3, 4, 7)])
+    only_nwell = tmp_path / "layers.lyp"
+    only_nwell.write_text("<layer-properties><properties><name>NWell.drawing</name><source>31/0@1</source>"
+                          "</properties></layer-properties>")
+    assert well.mp_well(path, "cell", only_nwell)["area_um2"] == 16.0
+
+
+def test_mp_well_faults(tmp_path, table):
+    with pytest.raises(WellError, match="no such GDS file"):
+        well.mp_well(tmp_path / "none.gds", "cell", table)
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a layout")
+    with pytest.raises(WellError, match="unreadable GDS"):
+        well.mp_well(garbled, "cell", table)
+    ring_only = nwell_boxes(tmp_path, [(10, 3, 20, 12)], [(12, 5, 18, 10)], "ring")
+    with pytest.raises(WellError, match="0 NWell shapes without a hole"):
+        well.mp_well(ring_only, "ring", table)
+    two = nwell_boxes(tmp_path, [(0, 3, 4, 7), (6, 3, 9, 7)], name="two")
+    with pytest.raises(WellError, match="2 NWell shapes without a hole"):
+        well.mp_well(two, "two", table)
+    with pytest.raises(WellError, match="no cell other"):
+        well.mp_well(two, "other", table)
+    no_nwell = tmp_path / "layers.lyp"
+    no_nwell.write_text("<layer-properties><properties><name>nBuLay.drawing</name><source>32/0@1</source>"
+                        "</properties></layer-properties>")
+    with pytest.raises(WellError, match="no NWell.drawing"):
+        well.mp_well(two, "two", no_nwell)

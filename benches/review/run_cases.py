@@ -14,8 +14,8 @@ sys.path.insert(0, str(ROOT))
 
 from isoslice.frame import FrameError, kit_root  # noqa: E402
 from isoslice.spice import has_gmin  # noqa: E402
-from isoslice.study.ngspice import SimulationError, check_log, measures  # noqa: E402
-from isoslice.study.ngspice import spiceinit as kit_spiceinit  # noqa: E402
+from isoslice.ngspice import SimulationError, check_log, measures  # noqa: E402
+from isoslice.ngspice import spiceinit as kit_spiceinit  # noqa: E402
 from isoslice.well import WellError, one_well  # noqa: E402
 
 KIT = "ihp-sg13g2"

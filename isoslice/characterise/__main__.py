@@ -6,7 +6,7 @@ from pathlib import Path
 from isoslice.characterise import cell, liberty, setup, verilog
 from isoslice.characterise.measure import MeasureError
 from isoslice.characterise.rawfile import RawError
-from isoslice.study.ngspice import SimulationError
+from isoslice.ngspice import SimulationError
 
 BUILD = setup.ROOT / "build"
 LIBRARY = "isoslice"
@@ -73,14 +73,14 @@ def main(argv=None):
     return 0
 
 
-def write_verilog(out):
+def write_verilog(out, source=setup.ROOT / "verilog", target=BUILD / "verilog"):
     """Verilog models with specify delays read back from the Liberty files just written."""
-    libraries = {name: liberty.parse((out / f"{LIBRARY}_{name}.lib").read_text()) for name in CORNERS}
+    libraries = {name: liberty.read(Path(out) / f"{LIBRARY}_{name}.lib") for name in CORNERS}
     slew, load = (value * scale for value, scale in zip(cell.REFERENCE, (1e9, 1e15)))
     for name, pins in cell.CELLS.items():
         others = [library for corner, library in libraries.items() if corner != TYPICAL]
         block = verilog.specify(libraries[TYPICAL], others, name, pins["input"], pins["output"], slew, load)
-        verilog.write(setup.ROOT / "verilog" / f"{name}.v", BUILD / "verilog" / f"{name}.v", block)
+        verilog.write(Path(source) / f"{name}.v", Path(target) / f"{name}.v", block)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from isoslice import spice
 from isoslice.characterise import liberty, measure, runs
 from isoslice.characterise.setup import ROOT
 from isoslice.junctions import DeckError, parameters
-from isoslice.study.ngspice import SimulationError
+from isoslice.ngspice import SimulationError
 
 # Liberty axes. A core cell drives A with an edge of a nanosecond or less, so the slew axis starts
 # at 1 ns. The 0.1 ns runs are reported beside the table.

@@ -1,4 +1,9 @@
-import re
+import math
+from pathlib import Path
+
+from liberty.parser import ExceptionWithLineNum, LibertyParserError, parse_multi_liberty
+from liberty.tokenized import UnexpectedToken
+from liberty.types import EscapedString
 
 THRESHOLDS = {"input": 0.5, "output": 0.5, "lower": 0.2, "upper": 0.8}
 
@@ -170,120 +175,77 @@ def scaled(rows, factor):
 
 # READING BACK
 
-TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|(\\\n)|([^\s{}();:,"]+))', re.DOTALL)
-
-
-def tokens(text):
-    position, found = 0, []
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if not match or match.end() == position:
-            if text[position:].strip():
-                raise LibertyError(f"unreadable Liberty text at offset {position}")
-            break
-        position = match.end()
-        comment, string, mark, _, word = match.groups()
-        if comment:
-            continue
-        if string is not None:
-            found.append(("string", string[1:-1]))
-        elif mark:
-            found.append(("mark", mark))
-        elif word:
-            found.append(("word", word))
-    return found
+def read(path):
+    """The library group of a Liberty file on disk; the file's name leads any error."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"no Liberty file {path}")
+    try:
+        return parse(path.read_text())
+    except LibertyError as error:
+        raise LibertyError(f"{path.name}: {error}") from None
 
 
 def parse(text):
-    """The group tree of a Liberty file: {"type", "names", "attributes": {name: [values]},
-    "groups": [...]}. Enough for the files this package writes; anything malformed raises."""
-    items = tokens(text)
-    group, position = parse_statement(items, 0)
-    if group is None or position != len(items):
-        raise LibertyError("text after the library group")
-    return group
+    """The library group of Liberty text, as liberty-parser reads it."""
+    try:
+        groups = parse_multi_liberty(text)
+    except LibertyParserError as error:
+        raise LibertyError(f"unreadable Liberty, {reading_error(error)}") from None
+    if len(groups) != 1 or groups[0].group_name != "library":
+        names = ", ".join(group.group_name for group in groups)
+        raise LibertyError(f"the top groups are {names}, not one library")
+    return groups[0]
 
 
-def parse_statement(items, position):
-    if position >= len(items) or items[position][0] != "word":
-        raise LibertyError("expected a name")
-    name = items[position][1]
-    position += 1
-    if position < len(items) and items[position] == ("mark", ":"):
-        position += 1
-        if position >= len(items) or items[position][0] not in ("word", "string"):
-            raise LibertyError(f"attribute {name} has no value")
-        value = items[position][1]
-        position += 1
-        if position >= len(items) or items[position] != ("mark", ";"):
-            raise LibertyError(f"attribute {name} is not closed by ;")
-        return ("simple", name, value), position + 1
-    if position >= len(items) or items[position] != ("mark", "("):
-        raise LibertyError(f"{name} is neither an attribute nor a group")
-    arguments, position = parse_arguments(items, position + 1)
-    if position < len(items) and items[position] == ("mark", ";"):
-        return ("complex", name, arguments), position + 1
-    if position < len(items) and items[position] == ("mark", "{"):
-        group = {"type": name, "names": arguments, "attributes": {}, "groups": []}
-        position += 1
-        while position < len(items) and items[position] != ("mark", "}"):
-            statement, position = parse_statement(items, position)
-            kind = statement[0] if isinstance(statement, tuple) else "group"
-            if kind == "group":
-                group["groups"].append(statement)
-            else:
-                group["attributes"].setdefault(statement[1], []).append(statement[2])
-        if position >= len(items):
-            raise LibertyError(f"group {name} is not closed")
-        return group, position + 1
-    raise LibertyError(f"{name}(...) is followed by neither ; nor {{")
-
-
-def parse_arguments(items, position):
-    arguments = []
-    while position < len(items) and items[position] != ("mark", ")"):
-        kind, value = items[position]
-        if kind in ("word", "string"):
-            arguments.append(value)
-        elif value != ",":
-            raise LibertyError(f"unexpected {value!r} in an argument list")
-        position += 1
-    if position >= len(items):
-        raise LibertyError("argument list is not closed")
-    return arguments, position + 1
+def reading_error(error):
+    # liberty-parser counts lines from 0 and reports where its lexer stands, which can be a token past the fault
+    if not isinstance(error, ExceptionWithLineNum):
+        return str(error)
+    cause = error.e
+    if isinstance(cause, UnexpectedToken):
+        found = "the end of the text" if cause.actual is None else repr(cause.actual)
+        detail = f"expected {cause.expected} but found {found}"
+    else:
+        detail = str(cause) or type(cause).__name__
+    return f"near line {error.line_num + 1}: {detail}"
 
 
 def find(group, kind, name=None):
-    found = [child for child in group["groups"]
-             if child["type"] == kind and (name is None or name in child["names"])]
-    return found
+    return group.get_groups(kind, name)
 
 
 def one(group, kind, name=None):
     found = find(group, kind, name)
     if len(found) != 1:
         label = f"{kind} {name}" if name else kind
-        raise LibertyError(f"expected one {label} in {group['type']}, found {len(found)}")
+        raise LibertyError(f"expected one {label} in {group.group_name}, found {len(found)}")
     return found[0]
+
+
+def numbers(argument, label):
+    """The comma-separated numbers of one quoted row."""
+    text = argument.value if isinstance(argument, EscapedString) else str(argument)
+    try:
+        found = [float(field) for field in text.split(",")]
+    except ValueError:
+        raise LibertyError(f"{label} holds a value that is no number") from None
+    if not all(math.isfinite(value) for value in found):
+        raise LibertyError(f"{label} holds a value that is not finite")
+    return found
 
 
 def values(group):
     """A table's values as rows of floats."""
-    rows = group["attributes"].get("values")
-    if not rows or len(rows) != 1:
-        raise LibertyError(f"table {group['type']} has no values")
-    try:
-        return [[float(field) for field in text.split(",")] for text in rows[0]]
-    except ValueError:
-        raise LibertyError(f"table {group['type']} holds a value that is no number") from None
+    rows = group.get_attributes("values")
+    if len(rows) != 1 or not rows[0]:
+        raise LibertyError(f"table {group.group_name} has no values")
+    return [numbers(argument, f"table {group.group_name}") for argument in rows[0]]
 
 
 def index(library, template, which):
     group = one(library, "lu_table_template", template)
-    found = group["attributes"].get(which)
-    if not found:
+    found = group.get_attributes(which)
+    if len(found) != 1 or len(found[0]) != 1:
         raise LibertyError(f"template {template} has no {which}")
-    try:
-        return [float(field) for field in found[0][0].split(",")]
-    except ValueError:
-        raise LibertyError(f"template {template} {which} is no list of numbers") from None
+    return numbers(found[0][0], f"template {template} {which}")

@@ -9,10 +9,9 @@ from isoslice.characterise import liberty, measure, rawfile, runs, setup, verilo
 from isoslice.characterise.liberty import THRESHOLDS
 from isoslice.characterise.rawfile import RawError
 from isoslice.junctions import DeckError, drawn
+from isoslice.ngspice import SimulationError
 from isoslice.study import tran
-from isoslice.study.ngspice import SimulationError
 from isoslice.study.points import Sizes
-from isoslice.study.wells import StudyError
 from isoslice.well import WellError
 
 ROOT = setup.ROOT
@@ -191,7 +190,7 @@ def liberty_rises(path, cell, load):
     path = Path(path)
     if not path.is_file():
         raise PeriodicError(f"no Liberty file {path}; run make characterise first")
-    library = liberty.parse(path.read_text())
+    library = liberty.read(path)
     slews = liberty.index(library, "delay_template", "index_1")
     return {slew * 1e-9: verilog.reference_delay(library, cell, "cell_rise", slew, load * 1e15) * 1e-9
             for slew in slews}
@@ -261,7 +260,7 @@ def main(argv=None):
             results.append({"case": f"{case.name}_study_edge", "delay_s": ours["delay_s"], "study_s": theirs,
                             "agrees": same})
     except (PeriodicError, SimulationError, measure.MeasureError, RawError, liberty.LibertyError,
-            setup.SetupError, DeckError, WellError, StudyError, OSError) as error:
+            setup.SetupError, DeckError, WellError, OSError) as error:
         print(f"periodic: {error}", file=sys.stderr)
         return 1
     arguments.out.mkdir(parents=True, exist_ok=True)

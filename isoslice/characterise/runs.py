@@ -3,7 +3,7 @@ from pathlib import Path
 
 from isoslice.characterise import measure, rawfile
 from isoslice.characterise.setup import ROOT, fixture, header
-from isoslice.study.ngspice import SimulationError, measures, run
+from isoslice.ngspice import SimulationError, measures, run
 
 NETLIST = ROOT / "build" / "extracted" / "{cell}.spice"
 

@@ -9,6 +9,14 @@ END = re.compile(r"\n\s*endmodule\b")
 
 def reference_delay(library, cell, kind, slew, load):
     """The delay table entry at the reference slew and load, in the library's time unit."""
+    try:
+        return table_entry(library, cell, kind, slew, load)
+    except liberty.LibertyError as error:
+        name = library.args[0] if library.args else "library"
+        raise liberty.LibertyError(f"{name}: {error}") from None
+
+
+def table_entry(library, cell, kind, slew, load):
     group = liberty.one(library, "cell", cell)
     slews = liberty.index(library, "delay_template", "index_1")
     loads = liberty.index(library, "delay_template", "index_2")
@@ -18,6 +26,8 @@ def reference_delay(library, cell, kind, slew, load):
     if len(timings) != 1:
         raise liberty.LibertyError(f"{cell} has {len(timings)} timing groups, not one")
     table = liberty.values(liberty.one(timings[0], kind))
+    if len(table) != len(slews) or any(len(row) != len(loads) for row in table):
+        raise liberty.LibertyError(f"{cell} {kind} is not {len(slews)} by {len(loads)} like delay_template")
     return table[slews.index(slew)][loads.index(load)]
 
 

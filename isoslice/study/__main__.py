@@ -1,21 +1,22 @@
 import argparse
 from concurrent.futures import ProcessPoolExecutor
-import json
 import os
 import sys
 import time
 from pathlib import Path
 
 from isoslice.study import expected as expected_rows
+from isoslice.study import run as study_run
+from isoslice.study import tran
 from isoslice.study.sweep import DC_COLUMNS, dc_points, run_dc, write_csv
 from isoslice.study.tables import TableError, read_rows
 from isoslice.study.extracted import ExtractError
 from isoslice.study.pick import PickError
-from isoslice.study.wells import StudyError, header_wells, mp_well
+from isoslice.study.points import Sizes
+from isoslice.study.wells import StudyError, wells_for
 
 ROOT = Path(__file__).resolve().parents[2]
 OUT = ROOT / "build" / "study"
-SLICE_GDS = ROOT / "build" / "gds" / "ls_dls_inv_1.gds"
 CI_EXPECTED = ROOT / "tests" / "cases" / "study_ci_expected.csv"
 CI_TRAN_EXPECTED = ROOT / "tests" / "cases" / "study_ci_tran_expected.csv"
 
@@ -30,17 +31,7 @@ CI_TRAN_SIZES = (20, 10.0)
 TRAN_COLUMNS = ["run", "status", "t50_s", "t90_s"]
 
 
-def wells_for(ratios, name="wells.json"):
-    path = OUT / name
-    wells = {"header": header_wells(sorted(set(ratios))), "mp_well": mp_well(SLICE_GDS)}
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(wells, indent=1) + "\n")
-    return wells
-
-
 def ci_tran(wells, workers):
-    from isoslice.study import tran
-    from isoslice.study.points import Sizes
     r, l_mn = CI_TRAN_SIZES
     jobs = []
     for cell, corner, temp, edge, start in CI_TRAN:
@@ -53,7 +44,6 @@ def ci_tran(wells, workers):
 
 
 def _tran_job(job):
-    from isoslice.study import tran
     bench, edge, start = job
     return tran.delay(bench, OUT / "ci_tran", edge, start)
 
@@ -81,7 +71,6 @@ def ci(workers, write_expected):
 
 
 def full(workers):
-    from isoslice.study import run as study_run
     return study_run.main(OUT, workers)
 
 
@@ -95,7 +84,6 @@ def main(argv):
     started = time.time()
     try:
         if args.report:
-            from isoslice.study import run as study_run
             status = study_run.report_only(OUT)
         else:
             status = ci(args.workers, args.write_expected) if args.ci else full(args.workers)

@@ -1,8 +1,8 @@
 from dataclasses import dataclass
 
+from isoslice.ngspice import SimulationError, error_lines, read_table, run
 from isoslice.spice import OPTIONS
 from isoslice.study import netlist
-from isoslice.study.ngspice import SimulationError, error_lines, read_table, run
 from isoslice.study.points import CORNERS, Sizes, stretch
 from isoslice.study.transfer import TransferError, level_at, trip
 

@@ -7,9 +7,9 @@ import time
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
+from isoslice.ngspice import read_table, run
 from isoslice.spice import OPTIONS
 from isoslice.study import dc, netlist
-from isoslice.study.ngspice import read_table, run
 from isoslice.study.points import CORNERS, L_MH, Sizes
 
 ROOT = Path(__file__).resolve().parents[2]

@@ -5,8 +5,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from isoslice.ngspice import read_table  # noqa: E402
 from isoslice.study.dc import Point, temp_tag  # noqa: E402
-from isoslice.study.ngspice import read_table  # noqa: E402
 from isoslice.study.points import CORNERS, RATIOS, TEMPERATURES  # noqa: E402
 
 

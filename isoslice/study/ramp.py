@@ -1,6 +1,6 @@
+from isoslice.ngspice import SimulationError, measures, run
 from isoslice.spice import OPTIONS
 from isoslice.study import netlist
-from isoslice.study.ngspice import SimulationError, measures, run
 from isoslice.study.points import CORNERS
 
 RAMP_S = 100.0  # one way, 0 to VDDL

@@ -9,6 +9,7 @@ from isoslice.study.points import CORNERS, MODEL_RANGE_C, RATIOS, TEMPERATURES, 
 from isoslice.study.ramp import lag
 from isoslice.study.sweep import DC_COLUMNS, dc_points, run_dc, write_csv
 from isoslice.study.tables import read_rows
+from isoslice.study.wells import wells_for
 
 ROOT = Path(__file__).resolve().parents[2]
 DOC = ROOT / "doc"
@@ -20,7 +21,6 @@ HOLD_PICK = 1.0  # s, hold of the periodic rise that the pick compares
 # WELLS AND DC
 
 def wells():
-    from isoslice.study.__main__ import wells_for
     return wells_for(RATIOS)
 
 

@@ -6,9 +6,9 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from isoslice.ngspice import SimulationError, error_lines, measures, read_table, run, temperatures
 from isoslice.spice import OPTIONS
 from isoslice.study import netlist
-from isoslice.study.ngspice import SimulationError, error_lines, measures, read_table, run, temperatures
 from isoslice.study.points import CORNERS, Sizes, stretch
 
 ROOT = Path(__file__).resolve().parents[2]

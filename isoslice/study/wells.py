@@ -8,11 +8,12 @@ from pathlib import Path
 import klayout.db as db
 
 from isoslice import frame
-from isoslice.kit import KitError, layer_numbers, read_cell, read_rules, rule
-from isoslice.well import WellError, one_well
+from isoslice.kit import KitError, read_rules, rule
+from isoslice.well import WellError, mp_well, one_well
 
 ROOT = Path(__file__).resolve().parents[2]
-FOLDER = ROOT / "build" / "study" / "wells"
+STUDY = ROOT / "build" / "study"
+FOLDER = STUDY / "wells"
 SCRIPT = ROOT / "pcells" / "wells.rb"
 SLICE = "ls_dls_inv_1"
 SLICE_GDS = ROOT / "build" / "gds" / f"{SLICE}.gds"
@@ -191,23 +192,23 @@ def header_wells(r_list, folder=FOLDER):
 
 
 # MP WELL
-def mp_well(gds, cell=SLICE, table=None):
-    """MP's own NWell, the one NWell shape of the slice without a hole (um, um2)."""
+def slice_mp_well(gds):
+    """MP's own NWell in the built slice, measured by isoslice/well.py."""
     try:
-        if table is None:
-            table = layer_table(json.loads(frame.FRAME_FILE.read_text()))
-        layout, found = read_cell(gds, cell)
-        numbers = layer_numbers(table, ["NWell.drawing"])["NWell.drawing"]
-    except (KitError, frame.FrameError) as error:
+        return mp_well(gds, SLICE, layer_table(json.loads(frame.FRAME_FILE.read_text())))
+    except (WellError, frame.FrameError) as error:
         raise StudyError(str(error)) from None
-    index = layout.find_layer(*numbers)
-    nwell = db.Region() if index is None else db.Region(found.begin_shapes_rec(index)).merged()
-    plain = [shape for shape in nwell.each() if shape.holes() == 0]
-    if len(plain) != 1:
-        raise StudyError(f"{cell} has {len(plain)} NWell shapes without a hole, not one")
-    shape, dbu = plain[0], layout.dbu
-    return {"area_um2": round(shape.area() * dbu * dbu, 4), "perimeter_um": round(shape.perimeter() * dbu, 4),
-            "length_um": round(shape.bbox().width() * dbu, 4), "width_um": round(shape.bbox().height() * dbu, 4)}
+
+
+# STUDY WELLS
+def wells_for(ratios, name="wells.json"):
+    """The header well of every ratio and MP's well, as the study's benches take them; also
+    written to build/study."""
+    path = STUDY / name
+    wells = {"header": header_wells(sorted(set(ratios))), "mp_well": slice_mp_well(SLICE_GDS)}
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(wells, indent=1) + "\n")
+    return wells
 
 
 def main(argv):
@@ -216,7 +217,7 @@ def main(argv):
         return 2
     try:
         headers = header_wells(RATIOS, FOLDER)
-        mp = mp_well(SLICE_GDS)
+        mp = slice_mp_well(SLICE_GDS)
     except (StudyError, frame.FrameError, OSError) as error:
         print(f"wells: {error}", file=sys.stderr)
         return 1
