@@ -140,6 +140,25 @@ module Isoslice
 
   end
 
+  # A canvas for one net's wiring, which keeps the Metal2 it draws so that DlsStage.apart can
+  # hold the nets apart
+  class NetCanvas < Canvas
+
+    attr_reader :metal2
+
+    def initialize(layout, cell)
+      super
+      @metal2 = []
+    end
+
+    def box(name, x1, y1, x2, y2)
+      placed = super
+      @metal2 << placed if name == 'Metal2.drawing'
+      placed
+    end
+
+  end
+
   # CONTACTS AND VIAS
   module Draw
 
@@ -553,9 +572,31 @@ module Isoslice
       box
     end
 
+    # Refuse any two nets whose Metal2 would cross, touch or come within Mn.b. The slots and the
+    # device sizes both move the A and Y wiring, and a crossing would otherwise be drawn and
+    # left to DRC and LVS to find.
+    def apart(layout, nets, names)
+      space = (Tech.get.rule('Mn_b') / layout.dbu).round
+      metal = nets.transform_values do |net|
+        region = RBA::Region.new
+        net.metal2.each { |box| region.insert(box.to_itype(layout.dbu)) }
+        region.merged
+      end
+      metal.keys.combination(2) do |first, second|
+        crossing = metal[first] & metal[second]
+        close = metal[first].separation_check(metal[second], space)
+        next if crossing.is_empty? && close.is_empty?
+
+        where = (crossing.is_empty? ? close.bbox : crossing.bbox).to_dtype(layout.dbu)
+        how = crossing.is_empty? ? "come within Mn.b #{space * layout.dbu} um" : 'cross'
+        raise "#{names[first]} and #{names[second]} would #{how} on Metal2 at #{where}"
+      end
+    end
+
     def draw(layout, cell, params)
       t = Tech.get
       canvas = Canvas.new(layout, cell)
+      nets = %w[A Y VDDH VSS VA].to_h { |name| [name, NetCanvas.new(layout, cell)] }
       d = t.design
       tw = Tap.width(t)
       margin = d['ring_clearance']
@@ -643,47 +684,49 @@ module Isoslice
           canvas.box('Metal1.drawing', strip.left, strip.bottom, island.right, strip.top)
         else
           riser = strip.right - pad / 2.0
-          Draw.via(canvas, riser, strip.center.y)
-          Draw.wire(canvas, 'Metal2.drawing', riser, strip.center.y, riser, vddh_y, m2)
-          Draw.via(canvas, riser, iso[:ring][:centre].top)
-          Draw.via2(canvas, riser, vddh_y)
+          Draw.via(nets['VDDH'], riser, strip.center.y)
+          Draw.wire(nets['VDDH'], 'Metal2.drawing', riser, strip.center.y, riser, vddh_y, m2)
+          Draw.via(nets['VDDH'], riser, iso[:ring][:centre].top)
+          Draw.via2(nets['VDDH'], riser, vddh_y)
         end
       end
 
       # NTAP AND PTAP RINGS TO THEIR RAILS
       drop = mp_ring[:centre].right
-      Draw.via(canvas, drop, mp_ring[:centre].top)
-      Draw.wire(canvas, 'Metal2.drawing', drop, mp_ring[:centre].top, drop, vddh_y, m2)
-      Draw.via2(canvas, drop, vddh_y)
+      Draw.via(nets['VDDH'], drop, mp_ring[:centre].top)
+      Draw.wire(nets['VDDH'], 'Metal2.drawing', drop, mp_ring[:centre].top, drop, vddh_y, m2)
+      Draw.via2(nets['VDDH'], drop, vddh_y)
       # The MN ring drops to VSS from its right side only, because its left side lies under
       # the channel.
       vss_x = mn_centre.right
       vss_x - pad / 2.0 >= channel_right - 1e-9 or
         raise "the MN ring's VSS drop at x #{vss_x.round(3)} lies in the feed-through channel"
-      Draw.via(canvas, vss_x, mn_centre.bottom)
-      Draw.wire(canvas, 'Metal2.drawing', vss_x, mn_centre.bottom, vss_x, vss_y, m2)
-      Draw.via2(canvas, vss_x, vss_y)
+      Draw.via(nets['VSS'], vss_x, mn_centre.bottom)
+      Draw.wire(nets['VSS'], 'Metal2.drawing', vss_x, mn_centre.bottom, vss_x, vss_y, m2)
+      Draw.via2(nets['VSS'], vss_x, vss_y)
 
       # Y
-      _, y_pin_end = Frame.pin(canvas, 'Y', params[:y_slot], 'core')
+      y_net = nets['Y']
+      _, y_pin_end = Frame.pin(y_net, 'Y', params[:y_slot], 'core')
       drain_x = mp_drain.center.x
       mn_pad = mn_drain.bottom + pad / 2.0
-      Draw.via(canvas, drain_x, mn_pad)
+      Draw.via(y_net, drain_x, mn_pad)
       mp_pad = mp_drain.bottom + pad / 2.0
-      Draw.via(canvas, drain_x, mp_pad)
+      Draw.via(y_net, drain_x, mp_pad)
       mp_jog = t.snap(mp_pad - pad / 2.0 - space2 - m2 / 2.0)
       gate = iso[:bar].center
-      Draw.via(canvas, gate.x, gate.y)
+      Draw.via(y_net, gate.x, gate.y)
       drain_x < y_x - pad / 2.0 - space2 - m2 / 2.0 or raise "a drain at x #{drain_x.round(3)} runs into the Y trunk at #{y_x}"
-      Draw.wire(canvas, 'Metal2.drawing', y_x, y_pin_end, y_x, [mp_jog, gate.y].min, m2)
-      Draw.wire(canvas, 'Metal2.drawing', drain_x, mn_pad, drain_x, mp_pad, m2)
-      Draw.wire(canvas, 'Metal2.drawing', drain_x, mp_jog, y_x, mp_jog, m2)
-      Draw.wire(canvas, 'Metal2.drawing', y_x, gate.y, gate.x, gate.y, m2)
+      Draw.wire(y_net, 'Metal2.drawing', y_x, y_pin_end, y_x, [mp_jog, gate.y].min, m2)
+      Draw.wire(y_net, 'Metal2.drawing', drain_x, mn_pad, drain_x, mp_pad, m2)
+      Draw.wire(y_net, 'Metal2.drawing', drain_x, mp_jog, y_x, mp_jog, m2)
+      Draw.wire(y_net, 'Metal2.drawing', y_x, gate.y, gate.x, gate.y, m2)
 
       # A
       # MN's gate bar runs on Metal1 along its gate to the A line, so the via lands outside
       # the channel whatever L(MN) is.
-      _, a_pin_end = Frame.pin(canvas, 'A', params[:a_slot], 'core')
+      a_net = nets['A']
+      _, a_pin_end = Frame.pin(a_net, 'A', params[:a_slot], 'core')
       a_jog = t.snap(vddh_y + pad / 2.0 + space2 + m2 / 2.0)
       mp_gate = mp[:bar].center
       a_line - pad / 2.0 >= channel_right - 1e-9 or
@@ -692,12 +735,12 @@ module Isoslice
         raise "the A line at x #{a_line.round(3)} runs into the drain riser at #{drain_x.round(3)}"
       canvas.box('Metal1.drawing', [mn_bar.left, a_line - pad / 2.0].min, mn_bar.bottom,
                  [mn_bar.right, a_line + pad / 2.0].max, mn_bar.top)
-      Draw.via(canvas, mp_gate.x, mp_gate.y)
-      Draw.via(canvas, a_line, mn_bar.center.y)
-      Draw.wire(canvas, 'Metal2.drawing', a_x, a_pin_end, a_x, a_jog, m2)
-      Draw.wire(canvas, 'Metal2.drawing', a_x, a_jog, a_line, a_jog, m2)
-      Draw.wire(canvas, 'Metal2.drawing', a_line, a_jog, a_line, mn_bar.center.y, m2)
-      Draw.wire(canvas, 'Metal2.drawing', a_line, mp_gate.y, mp_gate.x, mp_gate.y, m2)
+      Draw.via(a_net, mp_gate.x, mp_gate.y)
+      Draw.via(a_net, a_line, mn_bar.center.y)
+      Draw.wire(a_net, 'Metal2.drawing', a_x, a_pin_end, a_x, a_jog, m2)
+      Draw.wire(a_net, 'Metal2.drawing', a_x, a_jog, a_line, a_jog, m2)
+      Draw.wire(a_net, 'Metal2.drawing', a_line, a_jog, a_line, mn_bar.center.y, m2)
+      Draw.wire(a_net, 'Metal2.drawing', a_line, mp_gate.y, mp_gate.x, mp_gate.y, m2)
 
       # VA
       # From MP's source up to Metal3 and across to the island ring's left side.
@@ -705,9 +748,13 @@ module Isoslice
       low, high = rails['VDDL'][1] + space2 + pad / 2.0, rails['VDDH'][0] - space2 - pad / 2.0
       va_y.between?(low - 1e-9, high + 1e-9) or raise "VA at y #{va_y.round(3)} leaves the Metal3 room between the rails"
       va_y.between?(island.bottom, island.top) or raise "VA at y #{va_y.round(3)} misses the island ring"
-      Draw.via(canvas, mp_source.center.x, va_y, 'Metal3')
-      Draw.via(canvas, island.left, va_y, 'Metal3')
+      Draw.via(nets['VA'], mp_source.center.x, va_y, 'Metal3')
+      Draw.via(nets['VA'], island.left, va_y, 'Metal3')
       Draw.wire(canvas, 'Metal3.drawing', mp_source.center.x, va_y, island.left, va_y, d['signal_width'])
+
+      # NETS ON METAL2
+      apart(layout, nets, 'A' => "A in slot #{params[:a_slot]}", 'Y' => "Y in slot #{params[:y_slot]}",
+                          'VDDH' => 'VDDH', 'VSS' => 'VSS', 'VA' => 'VA')
 
       # THICK OXIDE OVER THE DEVICES
       oxide_left = [mp_well.left, mn_ring[:outer].left - t.rule('TGO_a')].min

@@ -1,11 +1,14 @@
+import json
 import os
 import re
+import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from isoslice.spice import GMIN, OPTIONS, deck, gmin_settings, has_gmin
+from isoslice.frame import kit_root
+from isoslice.spice import GMIN, OPTIONS, deck, gmin_settings, has_gmin, statements
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK_FOLDERS = {ROOT / "benches": (".sp", ".cir", ".spice"), ROOT / "tests" / "cases": (".sp", ".cir")}
@@ -154,3 +157,277 @@ def test_has_gmin_reads_control_block():
     assert has_gmin(control.format("reltol=1e-4"))
     assert has_gmin(control.format("gmin=1e-18"))
     assert not has_gmin(control.format("gmin=1e-12"))
+
+
+# RUN LIMITS
+# ngspice falls back on a transient operating point with no step limit when an .op fails, and a
+# transient has no step limit of its own, so a broken netlist can keep a run going without end.
+# Every committed deck switches the fallback off and stops each transient at a point count.
+
+ANALYSES = {"op", "dc", "tran", "ac", "noise", "tf", "pz", "sens", "disto", "pss", "run"}
+POINT_CEILING = 1_000_000  # five times the largest stop count in the benches
+STOP = re.compile(r"stop after (\S+)")
+VOID = re.compile(r"if length\(time\) ge (\S+)")
+SETTING = re.compile(r"set (\w+)\s*=\s*(\S+)")
+AT_STOP = re.compile(r"\bat\s*=\s*'?([^'\s]+)'?", re.IGNORECASE)
+
+
+def control_lines(text):
+    """Commands inside .control blocks, without comments and blank lines."""
+    lines, inside = [], False
+    for raw in text.splitlines()[1:]:
+        line = raw.strip()
+        word = line.split()[0].lower() if line else ""
+        if word == ".control":
+            inside = True
+        elif word == ".endc":
+            inside = False
+        elif inside and line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def first_word(line):
+    return line.split()[0].lower()
+
+
+def optran_problems(control):
+    analyses = [index for index, line in enumerate(control) if first_word(line) in ANALYSES]
+    first = analyses[0] if analyses else len(control)
+    settings = [(index, line.split()[1:]) for index, line in enumerate(control) if first_word(line) == "optran"]
+    if not settings:
+        return ["no optran line, so a failed operating point falls back on a transient"]
+    problems = []
+    if settings[0][0] > first:
+        problems.append("optran comes after the first analysis")
+    for _, values in settings:
+        try:
+            off = len(values) == 6 and [int(value) for value in values[:3]] == [1, 1, 1] \
+                and all(float(value) == 0 for value in values[3:])
+        except ValueError:
+            off = False
+        if not off:
+            problems.append(f"optran {' '.join(values)} is not 1 1 1 0 0 0")
+    return problems
+
+
+def resolved(word, lines):
+    """A word with a leading $ replaced by the value that a set among lines gives it."""
+    if not word.startswith("$"):
+        return word
+    known = {found[1]: found[2] for found in map(SETTING.fullmatch, lines) if found}
+    return known.get(word[1:], word)
+
+
+def stop_limit(control, before):
+    """The point count of the first stop after ahead of line index before, or an error text."""
+    for index, line in enumerate(control[:before]):
+        stop = STOP.fullmatch(line)
+        if stop:
+            value = resolved(stop[1], control[:index])
+            if not value.isdigit():
+                return None, f"stop after {stop[1]} is not a point count"
+            if not 0 < int(value) <= POINT_CEILING:
+                return None, f"stop after {value} is not between 1 and {POINT_CEILING}"
+            return int(value), None
+    return None, "no stop after ahead of the first transient"
+
+
+def transient_problems(text, control):
+    control_trans = [index for index, line in enumerate(control) if first_word(line) == "tran"]
+    netlist_trans = [line.split() for line in statements(text) if first_word(line) == ".tran"]
+    if not control_trans and not netlist_trans:
+        return []
+    limit, problem = stop_limit(control, control_trans[0] if control_trans else len(control))
+    if problem:
+        return [problem]
+
+    # A stopped control run keeps its points, so each one must be voided by an error line
+    problems = []
+    for index in control_trans:
+        check = VOID.fullmatch(control[index + 1]) if index + 1 < len(control) else None
+        echo = control[index + 2] if index + 2 < len(control) else ""
+        if not check or resolved(check[1], control[:index]) != str(limit) or not echo.startswith('echo "Error:'):
+            problems.append(f"{control[index]!r} is not followed by a check that voids a stopped run")
+
+    # A stopped .tran ends short of its stop time, so a measure taken there fails
+    for words in netlist_trans:
+        stop_time = words[2].strip("'") if len(words) > 2 else None
+        measures = [line for line in statements(text) if first_word(line) in (".meas", ".measure")]
+        if not any(AT_STOP.search(line) and AT_STOP.search(line)[1] == stop_time for line in measures):
+            problems.append(f"{' '.join(words)} has no measure at its stop time")
+    return problems
+
+
+def run_limit_problems(text):
+    if not text.strip():
+        return ["empty deck"]
+    control = control_lines(text)
+    if not control:
+        return ["no .control block"]
+    return optran_problems(control) + transient_problems(text, control)
+
+
+def bench_decks():
+    return [path for path in deck_files() if ROOT / "benches" in path.parents]
+
+
+def test_every_bench_deck_is_checked():
+    names = {path.relative_to(ROOT).as_posix() for path in bench_decks()}
+    assert {"benches/tiling_array/pad_paths.sp", "benches/review/isowell_delay.sp",
+            "benches/ls_dls_inv_1/inv_power_up.sp", "benches/ls_dls_inv_1/leakage.sp"} <= names
+
+
+@pytest.mark.parametrize("path", bench_decks(), ids=lambda path: path.relative_to(ROOT).as_posix())
+def test_committed_deck_carries_run_limits(path):
+    assert run_limit_problems(path.read_text()) == []
+
+
+OP_DECK = """* probe
+.option gmin=1e-18
+v1 in 0 1
+r1 in 0 1k
+.control
+{limits}
+op
+.endc
+.end
+"""
+
+TRAN_DECK = """* probe
+.option gmin=1e-18
+v1 in 0 pulse(0 1 0 1n 1n 5n 10n)
+r1 in out 1k
+c1 out 0 1p
+.control
+optran 1 1 1 0 0 0
+{limits}
+tran 1n 100n 0 1n
+if length(time) ge $point_limit
+  echo "Error: stopped at the point limit"
+end
+.endc
+.end
+"""
+
+NETLIST_TRAN_DECK = """* probe
+.option gmin=1e-18
+v1 in 0 pulse(0 1 0 1n 1n 5n 10n)
+r1 in out 1k
+c1 out 0 1p
+.tran 1n 'tstop' 0 1n
+.meas tran out_end find v(out) at={at}
+.control
+optran 1 1 1 0 0 0
+stop after 2000
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("text, wanted", [
+    (OP_DECK.format(limits="optran 1 1 1 0 0 0"), None),
+    (OP_DECK.format(limits=""), "no optran line"),
+    (OP_DECK.format(limits="optran 1 1 1 0 1e-12 0"), "is not 1 1 1 0 0 0"),
+    (OP_DECK.format(limits="optran 0 1 1 0 0 0"), "is not 1 1 1 0 0 0"),
+    (OP_DECK.format(limits="optran 1 1 1 0 0"), "is not 1 1 1 0 0 0"),
+    (OP_DECK.format(limits="optran 1 1 1 zero 0 0"), "is not 1 1 1 0 0 0"),
+    (OP_DECK.replace("{limits}\nop", "op\noptran 1 1 1 0 0 0"), "after the first analysis"),
+    (OP_DECK.replace(".control\n{limits}\nop\n.endc\n", ".op\n"), "no .control block"),
+    ("", "empty deck"),
+    (TRAN_DECK.format(limits="set point_limit = 1\nstop after $point_limit"), None),
+    (TRAN_DECK.format(limits="set point_limit = 1000000\nstop after $point_limit"), None),
+    (TRAN_DECK.format(limits="set point_limit = 0\nstop after $point_limit"), "not between 1 and 1000000"),
+    (TRAN_DECK.format(limits="set point_limit = 1000001\nstop after $point_limit"), "not between 1 and 1000000"),
+    (TRAN_DECK.format(limits="stop after $point_limit"), "is not a point count"),
+    (TRAN_DECK.format(limits="set point_limit = 20k\nstop after $point_limit"), "is not a point count"),
+    (TRAN_DECK.format(limits="set point_limit = 200"), "no stop after ahead of the first transient"),
+    (TRAN_DECK.format(limits="set point_limit = 200\nstop after 100"), "voids a stopped run"),
+    (TRAN_DECK.format(limits="set point_limit = 200\nstop after $point_limit").replace('echo "Error:', 'echo "Note:'),
+     "voids a stopped run"),
+    (NETLIST_TRAN_DECK.format(at="'tstop'"), None),
+    (NETLIST_TRAN_DECK.format(at="50n"), "has no measure at its stop time"),
+    (NETLIST_TRAN_DECK.format(at="'tstop'").replace("stop after 2000\n", ""), "no stop after"),
+], ids=["op_limited", "no_optran", "optran_time", "optran_skips_newton", "optran_short", "optran_garbled",
+        "optran_late", "no_control", "empty", "one_point", "at_ceiling", "zero_points", "past_ceiling",
+        "unset_limit", "suffixed_limit", "no_stop", "void_check_other_limit", "void_without_error",
+        "netlist_tran", "netlist_tran_no_end_measure", "netlist_tran_no_stop"])
+def test_run_limit_check(text, wanted):
+    problems = run_limit_problems(text)
+    if wanted is None:
+        assert problems == []
+    else:
+        assert any(wanted in problem for problem in problems), problems
+
+
+def test_run_limit_check_on_missing_deck(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        run_limit_problems((tmp_path / "none.sp").read_text())
+
+
+# Python modules that write their own decks. None switches the transient fallback off or stops
+# its transients at a point count, and they are outside this check's files.
+WRITERS = ["isoslice/characterise/runs.py", "isoslice/characterise/periodic.py", "isoslice/study/dc.py",
+           "isoslice/study/hand.py", "isoslice/study/ramp.py", "isoslice/study/tran.py"]
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the characteriser and the study write decks without optran 1 1 1 0 0 0 and without stop after")
+@pytest.mark.parametrize("name", WRITERS)
+def test_python_written_decks_carry_run_limits(name):
+    source = (ROOT / name).read_text()
+    assert "optran 1 1 1 0 0 0" in source
+    assert "stop after" in source or not re.search(r"tran ", source)
+
+
+# BROKEN CELL
+# A and Y swapped at the cell's ports, as a swap of the pin labels leaves the extracted cell. The
+# true input then floats, the operating point fails, and each bench must end and fail at once.
+
+BROKEN_SECONDS = 120  # a guard only; the runs end by their own counts in under 30 s
+ENDED = {
+    "inv_floor": None,  # its row reads the bare header, which the swap leaves alone
+    "inv_load": "op simulation(s) aborted",
+    "inv_vtrip": "dc simulation(s) aborted",
+    "inv_input_limits": "dc simulation(s) aborted",
+    "leakage": "op simulation(s) aborted",
+    "inv_power_up": "time_to_valid_a0_ms = 20000",
+    "inv_receiver": "Error: an output is not valid at the end of the longest run",
+}
+
+
+def broken_cell():
+    lines = []
+    for line in (ROOT / "cells" / "ls_dls_inv_1.cdl").read_text().splitlines():
+        if line.upper().startswith(".SUBCKT"):
+            assert line.split()[1:] == ["ls_dls_inv_1", "A", "Y", "VDDH", "VSS"], line
+            line = ".SUBCKT ls_dls_inv_1 Y A VDDH VSS"
+        elif line[:1].upper() == "M":
+            line = "X" + line
+        lines.append(line)
+    return lines
+
+
+def test_every_cell_bench_is_run_broken():
+    names = {path.stem for path in (ROOT / "benches" / "ls_dls_inv_1").glob("*.sp")}
+    assert names == set(ENDED)
+
+
+@pytest.mark.parametrize("name", sorted(ENDED))
+def test_broken_cell_run_ends_and_fails(name, tmp_path):
+    kit = kit_root(json.loads((ROOT / "tech" / "frame.json").read_text())["kit"])
+    models = kit / "libs.tech" / "ngspice" / "models"
+    deck_text = (ROOT / "benches" / "ls_dls_inv_1" / f"{name}.sp").read_text()
+    header = [f"* {name} on a cell with A and Y swapped, tt 27 C", f".lib {models}/cornerMOShv.lib mos_tt",
+              f".lib {models}/cornerDIO.lib dio_tt", ".temp 27", ".param vdd=3.3", ".param vddl=1.2"]
+    (tmp_path / "run.sp").write_text("\n".join([*header, *broken_cell()]) + "\n" + deck_text.split("\n", 1)[1])
+    (tmp_path / ".spiceinit").write_text((kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+                                         + "\nset num_threads=1\n")
+    environment = os.environ | {"PDK": kit.name, "OMP_NUM_THREADS": "1"}
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, env=environment, capture_output=True,
+                          text=True, timeout=BROKEN_SECONDS)
+    log = done.stdout + done.stderr
+    assert "Doing analysis" in log, log[-2000:]
+    assert "Transient op started" not in log
+    if ENDED[name]:
+        assert ENDED[name] in log, log[-2000:]

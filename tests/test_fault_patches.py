@@ -84,6 +84,92 @@ def test_layout_hunks_are_the_same_in_both_patches():
     assert pcell_part(LAYOUT_ONLY.read_text()) == pcell_part(BOTH.read_text())
 
 
+# MH'S LINES ALONE
+# The hunks carry no context, so an edit next to MH's lines (MP's or MN's) leaves the patch
+# applying, while an edit to MH's own lines breaks it.
+
+def hunks(text):
+    """The body lines of each hunk, in order."""
+    found = []
+    for line in text.splitlines():
+        if line.startswith("@@"):
+            found.append([])
+        elif found and not line.startswith(("diff ", "index ", "--- ", "+++ ")):
+            found[-1].append(line)
+    return found
+
+
+@pytest.mark.parametrize("path", sorted(FAULTS.glob("*.patch")), ids=lambda path: path.name)
+def test_hunks_carry_no_context(path):
+    found = hunks(path.read_text())
+    assert found
+    for body in found:
+        assert body and all(line[:1] in "+-" for line in body), body
+
+
+@pytest.mark.parametrize("path", sorted(FAULTS.glob("*.patch")), ids=lambda path: path.name)
+def test_patch_removes_only_header_gate_lines(path):
+    removed = [line[1:] for body in hunks(path.read_text()) for line in body if line.startswith("-")]
+    assert removed
+    for line in removed:
+        assert line.startswith("MH ") or "gate.x, gate.y" in line, line
+
+
+def scratch_tree(folder, edits):
+    """The schematic and the PCell in a scratch tree, each (path, old, new) edit made exactly once."""
+    for name in ("cells/ls_dls_inv_1.cdl", "pcells/isoslice.rb"):
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        (folder / name).write_text((ROOT / name).read_text())
+    for name, old, new in edits:
+        text = (folder / name).read_text()
+        assert text.count(old) == 1, f"{name}: {old!r}"
+        (folder / name).write_text(text.replace(old, new))
+    return folder
+
+
+def applies(tree, path, dry):
+    done = subprocess.run(["patch", "-p1", "--fuzz=0", *(["--dry-run"] if dry else []), "-i", str(path)],
+                          cwd=tree, capture_output=True, text=True, timeout=60)
+    output = done.stdout + done.stderr
+    return done.returncode == 0 and not re.search(r"offset|fuzz|FAILED|Reversed", output, re.IGNORECASE), output
+
+
+MP_EDITS = [
+    ("cells/ls_dls_inv_1.cdl", "MP Y A VA VDDH sg13_hv_pmos w=0.3u l=0.4u", "MP Y A VA VDDH sg13_hv_pmos w=0.35u l=0.4u"),
+    ("cells/ls_dls_inv_1.cdl", "MN Y A VSS VSS sg13_hv_nmos w=0.3u l=10.0u", "MN Y A VSS VSS sg13_hv_nmos w=0.3u l=20.0u"),
+    ("pcells/isoslice.rb", "      Draw.via(y_net, drain_x, mp_pad)\n", "      Draw.via(y_net, drain_x, mp_pad, 'Metal2')\n"),
+    ("pcells/isoslice.rb", "      mp_jog = t.snap(mp_pad - pad / 2.0 - space2 - m2 / 2.0)",
+     "      mp_jog = t.snap(mp_pad - pad / 2.0 - space2 - m2)"),
+    ("pcells/isoslice.rb", "      Draw.wire(y_net, 'Metal2.drawing', drain_x, mp_jog, y_x, mp_jog, m2)",
+     "      Draw.wire(y_net, 'Metal2.drawing', drain_x, mp_jog, y_x, mp_jog, 2 * m2)"),
+]
+
+
+@pytest.mark.parametrize("path", sorted(FAULTS.glob("*.patch")), ids=lambda path: path.name)
+def test_patch_survives_edits_next_to_mh(path, tmp_path):
+    tree = scratch_tree(tmp_path, MP_EDITS)
+    clean, output = applies(tree, path, dry=True)
+    assert clean, output
+    clean, output = applies(tree, path, dry=False)
+    assert clean, output
+    assert "deliberate test bug" in (tree / "pcells" / "isoslice.rb").read_text()
+    for name, _, new in MP_EDITS:
+        assert new in (tree / name).read_text()
+
+
+@pytest.mark.parametrize("edit", [
+    ("cells/ls_dls_inv_1.cdl", "MH VDDH Y VA VA sg13_hv_nmos w=6.0u", "MH VDDH Y VA VA sg13_hv_nmos w=6.5u"),
+    ("pcells/isoslice.rb", "      Draw.via(y_net, gate.x, gate.y)\n", "      Draw.via(y_net, gate.x, gate.y + 0.0)\n"),
+], ids=["mh_schematic_line", "mh_gate_via"])
+def test_patch_breaks_on_an_edit_to_mh(edit, tmp_path):
+    tree = scratch_tree(tmp_path, [edit])
+    touched_files = [path for path in sorted(FAULTS.glob("*.patch")) if edit[0] in touched(path.read_text())]
+    assert touched_files
+    for path in touched_files:
+        clean, output = applies(tree, path, dry=True)
+        assert not clean, output
+
+
 # THE CHECKS ON BAD PATCHES
 
 def test_patch_without_the_header_is_refused():

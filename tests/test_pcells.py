@@ -275,9 +275,19 @@ def test_length_on_grid_is_drawn_exactly(limit_runs):
 
 # SLOTS OF A SLICE
 
+COMMITTED = json.loads((ROOT / "tech" / "slices.json").read_text())["ls_dls_inv_1"]["params"]
+COMMITTED_SLOTS = {"a_slot": COMMITTED["a_slot"], "y_slot": COMMITTED["y_slot"]}
+SWAPPED_SLOTS = {"a_slot": COMMITTED["y_slot"], "y_slot": COMMITTED["a_slot"]}
+SWAPPED_MESSAGE = f"A in slot {COMMITTED['y_slot']} and Y in slot {COMMITTED['a_slot']} would cross on Metal2"
+
 SLOTS = [
     ("slots_0_1", {"a_slot": 0, "y_slot": 1}, None),
     ("slots_0_3", {"a_slot": 0, "y_slot": 3}, None),
+    ("slots_2_3", {"a_slot": 2, "y_slot": 3}, None),
+    ("committed_slots", COMMITTED_SLOTS, None),
+    ("swapped_slots", SWAPPED_SLOTS, SWAPPED_MESSAGE),
+    ("slots_3_2", {"a_slot": 3, "y_slot": 2}, "A in slot 3 and Y in slot 2 would cross on Metal2"),
+    ("slots_3_0", {"a_slot": 3, "y_slot": 0}, "A in slot 3 and Y in slot 0 would cross on Metal2"),
     ("a_slot_4", {"a_slot": 4, "y_slot": 1}, "slot 4 is not in the frame's slots 0 to 3"),
     ("a_slot_7", {"a_slot": 7, "y_slot": 1}, "slot 7 is not in the frame's slots 0 to 3"),
     ("a_slot_minus_1", {"a_slot": -1, "y_slot": 1}, "slot -1 is not in the frame's slots 0 to 3"),
@@ -295,6 +305,69 @@ def slot_runs(frame_file, tmp_path_factory):
 @pytest.mark.parametrize("name, values, message", SLOTS, ids=[case[0] for case in SLOTS])
 def test_slot_index(slot_runs, name, values, message):
     assert_outcome(slot_runs[name], message)
+
+
+# Frames with slots of their own. Pins 0.5 um wide at a 0.71 um pitch leave exactly Mn.b between
+# them. The MP ring's VDDH drop lies at x 66.935 with the slice's default sizes.
+MOVED_SLOTS = [
+    ("pins_at_space", [66.0, 68.0, 68.71, 72.0], {"a_slot": 1, "y_slot": 2}, None),
+    ("pins_under_space", [66.0, 68.0, 68.705, 72.0], {"a_slot": 1, "y_slot": 2},
+     "A in slot 1 and Y in slot 2 would come within Mn.b 0.21 um on Metal2"),
+    ("pins_overlapping", [66.0, 68.0, 68.4, 72.0], {"a_slot": 1, "y_slot": 2},
+     "A in slot 1 and Y in slot 2 would cross on Metal2"),
+    ("y_on_vddh_drop", [66.0, 66.935, 70.0, 72.0], {"a_slot": 0, "y_slot": 1},
+     "Y in slot 1 and VDDH would cross on Metal2"),
+]
+
+
+@pytest.fixture(scope="module")
+def moved_slot_runs(frame_file, tmp_path_factory):
+    snippet = SNIPPET.replace("pcell_declaration('mos_stack')", "pcell_declaration('ls_dls_inv')")
+    results = {}
+    for name, slots, values, message in MOVED_SLOTS:
+        folder = tmp_path_factory.mktemp(name)
+        resolved = json.loads(frame_file.read_text())
+        resolved["pins"]["slots"] = slots
+        moved = folder / "frame.json"
+        moved.write_text(json.dumps(resolved))
+        results |= run_snippets(folder, snippet, [(name, values, message)], moved)
+    return results
+
+
+@pytest.mark.parametrize("name, slots, values, message", MOVED_SLOTS, ids=[case[0] for case in MOVED_SLOTS])
+def test_wiring_of_moved_slots(moved_slot_runs, name, slots, values, message):
+    assert_outcome(moved_slot_runs[name], message)
+
+
+def build_tree(folder, params):
+    """pcells/ and tech/ in a scratch tree, with the slice's parameters in its own tech/slices.json."""
+    (folder / "pcells").mkdir(parents=True)
+    (folder / "tech").mkdir()
+    for name in ("isoslice.rb", "build.rb"):
+        (folder / "pcells" / name).write_text((ROOT / "pcells" / name).read_text())
+    (folder / "tech" / "layout.json").write_text((ROOT / "tech" / "layout.json").read_text())
+    slices = json.loads((ROOT / "tech" / "slices.json").read_text())
+    slices["ls_dls_inv_1"]["params"] |= params
+    (folder / "tech" / "slices.json").write_text(json.dumps(slices))
+    return folder / "pcells" / "build.rb"
+
+
+@pytest.mark.parametrize("params, message", [
+    (COMMITTED_SLOTS, None),
+    (SWAPPED_SLOTS, SWAPPED_MESSAGE),
+], ids=["committed", "swapped"])
+def test_slice_build_with_slots(frame_file, tmp_path, params, message):
+    script = build_tree(tmp_path / "tree", params)
+    gds = tmp_path / "ls_dls_inv_1.gds"
+    run = subprocess.run(["klayout", "-zz", "-rd", "cell=ls_dls_inv_1", "-rd", f"out={gds}", "-r", str(script)],
+                         cwd=tmp_path, env=klayout_env(frame_file), capture_output=True, text=True, timeout=300)
+    if message is None:
+        assert run.returncode == 0, run.stderr
+        assert gds.is_file()
+    else:
+        assert run.returncode != 0, run.stdout
+        assert message in run.stdout + run.stderr
+        assert not gds.exists()
 
 
 

@@ -18,6 +18,9 @@ Vout Y 0 {vdd/2}
 Xdut A Y VDDH 0 ls_dls_inv_1
 
 .control
+* A failed operating point ends the run. ngspice would otherwise fall back on a transient with
+* no step limit, which can crawl without end on a broken netlist.
+optran 1 1 1 0 0 0
 op
 * The model's fixed 1 fS between drain and source, at the full supply
 let floor_current = 1e-15 * supply

@@ -18,6 +18,10 @@ Vin A 0 0
 Xdut A Y VDDH 0 ls_dls_inv_1
 
 .control
+* A failed operating point ends the run. ngspice would otherwise fall back on a transient with
+* no step limit, which can crawl without end on a broken netlist.
+optran 1 1 1 0 0 0
+
 let step = 1e-3
 
 * DOWN TO VIL

@@ -14,6 +14,9 @@ Cload Y 0 20f
 Iload Y 0 10f
 
 .control
+* A failed operating point ends the run. ngspice would otherwise fall back on a transient with
+* no step limit, which can crawl without end on a broken netlist.
+optran 1 1 1 0 0 0
 op
 let level_pct = 100 * v(Y) / supply
 echo "load_high_level_pct = $&level_pct"

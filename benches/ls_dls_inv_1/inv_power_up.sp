@@ -17,6 +17,13 @@ Cload1 Y1 0 20f
 Iload1 Y1 0 10f
 
 .control
+* A failed operating point ends the run, and so does a transient at 200000 points, ten times what
+* the step cap asks for. ngspice has no other step limit, and a broken netlist can crawl at tiny
+* steps without end. A stopped run keeps the points it has, so it is voided below.
+optran 1 1 1 0 0 0
+set point_limit = 200000
+stop after $point_limit
+
 let good = 0.9 * supply
 let band = 0.1 * supply
 
@@ -28,6 +35,9 @@ foreach run_length 20m 20
   if $finished = 0
     let step_cap = $run_length / 20000
     tran 1n $run_length 0 $&step_cap uic
+    if length(time) ge $point_limit
+      echo "Error: the $run_length run stopped at the $point_limit point limit"
+    end
     meas tran supply_good when v(VDDH)=$&good rise=1
     let last = length(time) - 1
 

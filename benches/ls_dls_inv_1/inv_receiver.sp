@@ -38,6 +38,13 @@ XPl Zl Yl Sl Sl sg13_hv_pmos w=0.3u l=0.4u ng=1
 XNl Zl Yl 0 0 sg13_hv_nmos w=0.3u l=0.45u ng=1
 
 .control
+* A failed operating point ends the run, and so does a transient at 200000 points, ten times what
+* the step cap asks for. ngspice has no other step limit, and a broken netlist can crawl at tiny
+* steps without end. A stopped run keeps the points it has, so it is voided below.
+optran 1 1 1 0 0 0
+set point_limit = 200000
+stop after $point_limit
+
 let good = 0.9 * supply
 let band = 0.1 * supply
 
@@ -49,6 +56,9 @@ foreach run_length 20m 20
   if $finished = 0
     let step_cap = $run_length / 20000
     tran 1n $run_length 0 $&step_cap
+    if length(time) ge $point_limit
+      echo "Error: the $run_length run stopped at the $point_limit point limit"
+    end
     let last = length(time) - 1
     if v(Yr)[$&last] ge good
       if v(Yf)[$&last] le band

@@ -26,7 +26,7 @@ Xwell x1.va vddh 0 isolbox l='well_length' w='well_width'
 * well edge diode in breakdown, so VA is started near its settled level.
 .nodeset v(x1.va)=1.5
 
-* The step is capped at tstop/points, which bounds the step count.
+* The step is capped at tstop/points, so a run takes at least that many points.
 .tran 1n 'tstop' 0 'tstop/points'
 
 * MEASURES
@@ -37,5 +37,15 @@ Xwell x1.va vddh 0 isolbox l='well_length' w='well_width'
 .meas tran t90 trig v(a) val='vddl/2' fall=1 targ v(y) val='0.9*vddh' rise=1
 .endif
 .meas tran y_end find v(y) at='tstop'
+
+* RUN LIMITS
+* A failed operating point ends the run, and so does a transient at 20000 points, ten times what
+* the step cap asks for. ngspice has no other step limit, and a broken netlist can crawl at tiny
+* steps without end. A stopped run ends short of tstop, so y_end fails with an error line. Batch
+* mode runs the .tran after this block, so the block holds no run command.
+.control
+optran 1 1 1 0 0 0
+stop after 20000
+.endc
 
 .end

@@ -30,6 +30,9 @@ Xarray pad0_p2c pad1_c2p pad2_c2p pad2_c2p_en pad3_c2p pad3_c2p_en pad3_p2c
 + VDDH vdd 0 iovdd 0 tiling_array
 
 .control
+* A failed operating point ends the run. ngspice would otherwise fall back on a transient with
+* no step limit, which can crawl without end on a broken netlist.
+optran 1 1 1 0 0 0
 op
 let error = abs(v(pad1_pad) - v(iovdd))
 echo "path_error_v = $&error"
