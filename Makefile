@@ -2,8 +2,11 @@ SYSTEM_PYTHON ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
+OPENROAD ?= openroad
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 
-.PHONY: all layout characterise views test pytest signoff hand periodic review study study-ci clean
+.PHONY: all layout characterise views ring test pytest signoff hand periodic review study study-ci clean
 
 # LIBRARY
 all: layout characterise
@@ -23,6 +26,15 @@ views: all
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
+# Pad-ring case: kit pads with a slice on each output pad, routed by OpenROAD on one thread and
+# streamed with the kit's GDS into build/gds/pad_ring.gds for signoff's drc and lvs
+ring: layout
+	mkdir -p build/ring
+	RING_OUT=build/ring RING_VERILOG=ring/pad_ring.v RING_SLICE_LEF="$(sort $(wildcard build/lef/ls_*.lef))" \
+	  RING_SLICE_LIB=lib/isoslice_tt_027.lib $(OPENROAD) -no_init -threads 1 -exit ring/pad_ring.tcl \
+	  > build/ring/openroad.log 2>&1 || { tail -20 build/ring/openroad.log; exit 1; }
+	$(PYTHON) -m isoslice.ring
+
 $(VENV)/ready: requirements.txt
 	$(SYSTEM_PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -30,6 +42,7 @@ $(VENV)/ready: requirements.txt
 
 # TESTS
 test: all
+	$(MAKE) ring
 	$(MAKE) pytest
 	$(MAKE) review
 	$(MAKE) study-ci

@@ -51,18 +51,23 @@ MACRO ls_test
     END
   END VSS
   OBS
-    LAYER Metal1 ;
-      RECT 5.000 0.000 20.000 12.000 ;
+    LAYER Metal1 DESIGNRULEWIDTH 6.250 ;
       RECT 60.000 0.000 66.250 12.000 ;
-    LAYER Metal2 ;
+    LAYER Metal1 DESIGNRULEWIDTH 12.000 ;
       RECT 5.000 0.000 20.000 12.000 ;
+    LAYER Metal2 DESIGNRULEWIDTH 5.750 ;
       RECT 60.000 0.000 65.750 1.000 ;
+    LAYER Metal2 DESIGNRULEWIDTH 6.250 ;
       RECT 60.000 1.000 66.250 12.000 ;
-    LAYER Metal3 ;
+    LAYER Metal2 DESIGNRULEWIDTH 12.000 ;
+      RECT 5.000 0.000 20.000 12.000 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.000 ;
       RECT 5.000 0.000 20.000 1.000 ;
-      RECT 5.000 3.000 20.000 12.000 ;
       RECT 60.000 0.000 66.250 1.000 ;
+    LAYER Metal3 DESIGNRULEWIDTH 6.250 ;
       RECT 60.000 3.000 66.250 12.000 ;
+    LAYER Metal3 DESIGNRULEWIDTH 9.000 ;
+      RECT 5.000 3.000 20.000 12.000 ;
   END
 END ls_test
 
@@ -153,6 +158,19 @@ def obs_region(text, layer):
     return region.merged()
 
 
+def obs_groups(text):
+    """OBS RECTs by (layer, DESIGNRULEWIDTH or None), in the order written."""
+    found, key = {}, None
+    block = text[text.index("  OBS\n"):]
+    for line in block.splitlines():
+        words = line.replace(";", "").split()
+        if words[:1] == ["LAYER"]:
+            key = (words[1], float(words[3]) if words[2:3] == ["DESIGNRULEWIDTH"] else None)
+        elif words[:1] == ["RECT"]:
+            found.setdefault(key, []).append(tuple(float(word) for word in words[1:5]))
+    return found
+
+
 def pin_block(text, name):
     lines = text.splitlines()
     start = lines.index(f"  PIN {name}")
@@ -224,9 +242,10 @@ def test_pin_order_ignores_shape_order(tmp_path, areas):
         texts.append(write_lef(gds, tmp_path / order / "ls_test.lef", CHANNEL, pins=pins))
     assert texts[0] == texts[1]
     assert texts[0].index("  PIN A") < texts[0].index("  PIN B")
-    for layer in ("Metal1", "Metal2", "Metal3"):
-        obs = [rect[1:] for rect in rects(texts[0])["OBS"] if rect[0] == layer]
-        assert obs and obs == sorted(obs)
+    groups = obs_groups(texts[0])
+    assert {layer for layer, _ in groups} == {"Metal1", "Metal2", "Metal3"}
+    for found in groups.values():
+        assert found == sorted(found)
 
 
 # FEED-THROUGH CHANNEL
@@ -503,7 +522,8 @@ def test_angled_metal_is_written_as_polygon(tmp_path):
     gds = save(layout, tmp_path / "ls_test.gds")
     # The channel covers the triangle, so no footprint rectangle hides it
     text = write_lef(gds, tmp_path / "ls_test.lef", (0.5, 60.0))
-    assert "    LAYER Metal1 ;\n      POLYGON 1.000 5.000 1.000 6.000 2.000 5.000 ;\n  END\n" in text
+    # Its width is taken from its bounding box
+    assert "    LAYER Metal1 DESIGNRULEWIDTH 1.000 ;\n      POLYGON 1.000 5.000 1.000 6.000 2.000 5.000 ;\n  END\n" in text
 
 
 def test_slice_without_pins(tmp_path):
@@ -660,3 +680,65 @@ def test_cli_missing_gds_exits_non_zero(tmp_path):
                           str(tmp_path / "none.lef"), *CLI_PINS], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 1
     assert run.stderr.count("\n") == 1 and "no such GDS file" in run.stderr
+
+
+# DESIGN RULE WIDTHS
+RULE_TABLE = frame.kit_file(json.loads(frame.FRAME_FILE.read_text()), "rule_table")
+
+
+def line_lef(tmp_path, width):
+    gds = edited_gds(tmp_path / "ls_test.gds", ("Metal2.drawing", 1000, 5000, 1000 + width, 10000))
+    return write_lef(gds, tmp_path / "ls_test.lef", CHANNEL)
+
+
+def test_minimum_width_line_states_no_width(tmp_path):
+    groups = obs_groups(line_lef(tmp_path, 200))
+    assert groups[("Metal2", None)] == [(1.0, 5.0, 1.2, 10.0)]
+    assert groups[("Metal3", None)] == [(1.0, 5.0, 1.2, 10.0)]
+    assert groups[("Metal1", 0.2)] == [(1.0, 5.0, 1.2, 10.0)]  # over M1.a
+
+
+def test_line_just_over_minimum_states_its_width(tmp_path):
+    groups = obs_groups(line_lef(tmp_path, 205))
+    assert set(groups) == {("Metal1", 0.205), ("Metal2", 0.205), ("Metal3", 0.205)}
+
+
+@pytest.mark.parametrize("mirror", [False, True], ids=["arm_right", "arm_left"])
+def test_slab_along_a_wide_shape_is_cut(tmp_path, mirror):
+    def x(value):
+        return 40000 - value if mirror else value
+
+    boxes = [(1000, 2000, 11000, 12000), (11000, 11000, 19000, 12000)]
+    gds = edited_gds(tmp_path / "ls_test.gds", *(("Metal3.drawing", min(x(x1), x(x2)), y1, max(x(x1), x(x2)), y2)
+                                                 for x1, y1, x2, y2 in boxes))
+    groups = obs_groups(write_lef(gds, tmp_path / "ls_test.lef", CHANNEL))
+    arm = (21.0, 11.0, 29.0, 12.0) if mirror else (11.0, 11.0, 19.0, 12.0)
+    assert groups[("Metal3", 1.0)] == [arm]
+    wide = groups[("Metal3", 10.0)]
+    square = db.Box(x(11000) if mirror else 1000, 2000, x(1000) if mirror else 11000, 12000)
+    assert (db.Region([db.Box(*(round(value * 1000) for value in rect)) for rect in wide]) ^ db.Region(square)).is_empty()
+
+
+def test_rule_table_missing_fails(tmp_path):
+    gds = standard_gds(tmp_path / "ls_test.gds")
+    with pytest.raises(LefError, match="no such rule table"):
+        write_lef(gds, tmp_path / "ls_test.lef", CHANNEL, pins=PINS, rule_table=tmp_path / "none.json")
+    assert not (tmp_path / "ls_test.lef").exists()
+
+
+def test_rule_table_without_width_rule_fails(tmp_path):
+    rules = json.loads(Path(RULE_TABLE).read_text())
+    del rules["drc_rules"]["Mn_a"]
+    table = tmp_path / "rules.json"
+    table.write_text(json.dumps(rules))
+    gds = standard_gds(tmp_path / "ls_test.gds")
+    with pytest.raises(LefError, match="no rule Mn_a"):
+        write_lef(gds, tmp_path / "ls_test.lef", CHANNEL, pins=PINS, rule_table=table)
+
+
+def test_rule_table_garbled_fails(tmp_path):
+    table = tmp_path / "rules.json"
+    table.write_text('{"drc_rules": {"M1_a": 0.16, "Mn_a": ')
+    gds = standard_gds(tmp_path / "ls_test.gds")
+    with pytest.raises(LefError, match="unreadable rule table"):
+        write_lef(gds, tmp_path / "ls_test.lef", CHANNEL, pins=PINS, rule_table=table)

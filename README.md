@@ -8,7 +8,8 @@ Every slice is drawn by Ruby PCells in KLayout and checked with the kit's DRC, M
 
 ```
 make          # builds every slice and its views (GDS, LEF, Liberty at tt_027 and ss_125, Verilog in build/)
-make test     # rebuilds, runs pytest, the study's CI subset, signoff run signoff/isoslice.toml, the hand checks and the periodic-rise check
+make ring     # routes the pad-ring case with OpenROAD and streams it into build/gds/pad_ring.gds
+make test     # rebuilds, routes the ring, runs pytest, the study's CI subset, signoff run signoff/isoslice.toml, the hand checks and the periodic-rise check
 make study    # the whole DLS study on every core, 21 minutes on 8 (1236 s at 32d7a4d)
 ```
 
@@ -21,12 +22,14 @@ make study    # the whole DLS study on every core, 21 minutes on 8 (1236 s at 32
 | KLayout 0.30 (Ruby and the Python module) | PCells, GDS, LEF |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, logic and the rebuilt views |
 | Magic, netgen, ngspice 45 | run by `signoff` |
-| IHP SG13G2 PDK under PDK_ROOT | rules, layers, models and the pad LEF |
+| OpenROAD 26Q2, with the ihp-sg13g2 platform of OpenROAD-flow-scripts under FLOW_HOME | placing and routing the pad-ring case, with the platform's tracks |
+| IHP SG13G2 PDK under PDK_ROOT | rules, layers, models, the pad and standard-cell LEF and GDS |
+| liberty-parser 0.0.29 (GPL-3.0-or-later) | reading our Liberty files for the Verilog writer and the periodic check |
 | matplotlib | the DLS study's plots |
 
 Sign-off is the command `signoff`, which the project needs installed. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, and that list also holds every cell, view, bench and fault of the specification that is not built yet. No release is cut while it holds a row.
 
-The specification names klayout-pex and liberty-parser, which are not used yet. The Verilog writer reads the Liberty files with a small reader of its own (isoslice/characterise/liberty.py), which reads only what the characteriser writes.
+The specification names klayout-pex, which is not used yet. The Liberty files are read through liberty-parser, and isoslice/characterise/liberty.py adds what that package does not check: exactly one library group, numbers that parse, and tables of the template's shape. A garbled file fails with its name and an approximate line (tests/cases/liberty_garbled.lib).
 
 ## Cells
 
@@ -233,7 +236,20 @@ The same script runs the study's own periodic bench (isoslice/study/tran.py, whi
 
 A slice sits only over a pad cell, in R0 or MY, with its origin on the pad cell's origin. It never sits over a filler or across two pads, and a second slice for the same pad goes over another pad position. The feed-through channel below is derived for exactly that alignment. A slice shifted by 10 um (a filler between two pads) puts the next pad's p2c under slot 70, and the channel check reports it.
 
-The channel runs from the leftmost to the rightmost kit Metal2 or Metal3 pin shape that reaches a pad cell's core edge, over R0 and MY together, widened on each side by Mn.f + Mn.a + Mn.b from the kit's rule table (x 17.215 to 62.785 um today). A slice draws no Metal2 in it from y = 0 to 15.12, so a router reaches c2p, c2p_en, p2c, pad and padres straight down through the slice on Metal2. Metal4 and above stay free over the whole slice. Signal pins sit on the core edge only, because the pad edge abuts the pad cell with nothing to land on, and the kit's c2p pins take 1.2 V.
+The channel runs from the leftmost to the rightmost kit Metal2 or Metal3 pin shape that reaches a pad cell's core edge, over R0 and MY together, widened on each side by Mn.f + Mn.a + Mn.b from the kit's rule table (x 17.215 to 62.785 um today). A slice draws no Metal2 in it from y = 0 to 15.12, so a router reaches c2p, c2p_en, p2c, pad and padres straight down through the slice on Metal2. Signal pins sit on the core edge only, because the pad edge abuts the pad cell with nothing to land on, and the kit's c2p pins take 1.2 V.
+
+What a router may use over a slice, and what OpenROAD used in the pad-ring case (`make ring`, below), in slice coordinates:
+
+| layer | the slice LEF | used by the router in the ring case |
+|---|---|---|
+| Metal1 | OBS over the stage and MN's wiring | nothing |
+| Metal2 | pins A and Y, OBS over the stage, free in the channel | risers from c2p up the channel, and landings on A and Y |
+| Metal3 | pins VSS and VDDH, OBS with DESIGNRULEWIDTH over the VDDL band and the stage | wires below the VSS rail (y 0 to 0.48) and one between the VSS rail and the VDDL band (y 5.76, 0.70 um under the band) |
+| Metal4 | free | vertical wires anywhere over the slice, and over the stage of every slice (x 67.2 to 68.3, above Y's Metal2 trunk) |
+| Metal5 | free | horizontal wires across the slice at y 1.92 and 2.40 |
+| TopMetal1, TopMetal2 | free | the core ring's vdd side and the supply drops to the pads |
+
+Every wide OBS shape states its real width as DESIGNRULEWIDTH, so the router keeps M3.e's 0.24 um from the VDDL band. A Metal4 wire over the stage couples onto Y and VA, which Liberty does not carry, and it stands in signoff/pending (library:ring:metal4_over_stage).
 
 A DLS input must see a low level of at most vil (20 mV, Liberty's input_voltage on A) against the slice's own VSS, or Y never returns high. The falling trip is 131.6 mV at tt_027, and the lowest resolved one is 44 mV (ff 85 C), while a core block signed off at 5% static drop may hold its ground 60 mV above the ring's vss. A DLS input draws only leakage, so the driver's own low level is microvolts, and the limit falls on the static drop between the driver's ground and the slice's VSS. A's driver must therefore sit in the core row next to the slice, on a ground strap that joins the slice's VSS with at most 20 mV of static drop at the block's full current. It must never sit in the interior of a block whose drop budget is larger. The high level must reach vih (500 mV), which every 1.2 V driver does with margin.
 
@@ -244,6 +260,21 @@ tiling_array is a row of kit pad cells at 80 um pitch (sg13g2_IOPadIn, IOPadOut4
 isoslice/array.py builds it from the kit's sg13g2_io.gds and the built slice, and reads the pin positions from sg13g2_io.lef. It checks the placement, the orientation pairs and every wire and label on the written GDS, and refuses a slice off its pad's origin. The top level of the schematic (cells/tiling_array.cdl) is written by hand. The pad subcircuits it includes are converted at build time from the kit's sg13g2_io.cdl into build/cdl/ by isoslice/padcdl.py, which writes the Calibre-style poly resistor lines as the kit's rppd device and fails on any line it does not know. vss and iovss are one net through the pads' substrate ties, and every slice's VSS joins it, so lvs cannot see an open in any of these rails.
 
 The array has no LEF, because no router takes it as a macro. A DC bench (benches/tiling_array/pad_paths.sp) stands in for a logic check: it drives each pad path through its core-edge wire and each slice with A high, and its two rows hold every path within 0.05 V of its drive.
+
+## Pad ring
+
+pad_ring is a routed case of the slices in a pad row, as a library user would build it. Nine kit pads sit on one die edge at 80 um pitch: sg13g2_IOPadIn, four sg13g2_IOPadOut4mA and four sg13g2_IOPadAnalog. Each output pad carries an ls_dls_inv_1 on its core edge at the pad's origin, in R0, MY, MY and R0. Four core cells (sg13g2_buf_1 and sg13g2_inv_1, alternately) sit in the first core row over the input pad, read its p2c and drive each output pad's c2p and its slice's A. Each slice's Y goes to the padres pin of an analog pad, a 3.3 V net, because the pads' c2p and c2p_en take 1.2 V. isoslice/ring.py refuses a netlist in which a slice output reaches c2p or c2p_en, and one that leaves out a slice of tech/slices.json.
+
+ring/pad_ring.tcl places the pads and slices, legalises the core cells, fills the rows, builds a TopMetal1 and TopMetal2 core ring with Metal1 follow-pins, and drops vdd and vss from the ring to the pads' rails (vdd on TopMetal2 over the pads' vss, vss on TopMetal1 under the ring's vdd side). The vss drop also takes the slices' VSS rail through a via stack. Global and detailed routing use Metal2 to Metal5 with the platform's tracks, on one thread, with a fixed seed and at most 64 detailed-routing iterations. isoslice/ring.py streams the DEF with KLayout, taking every cell from the kit's GDS or the built slice, labels the ports, and fails if the detailed router's own report lists a violation. The schematic (cells/pad_ring.cdl) is written by hand.
+
+A DC bench (benches/pad_ring/ring_paths.sp) stands in for a logic check. It drives the input pad high and then low, and its rows hold each output pad within 0.05 V of its rail (ring_pad_paths) and each analog pad on a slice with A high within 0.05 V of VSS (ring_slice_low). Each analog pad has a 1 GOhm pull-up to iovdd, as on a board, because a DLS output holds a pad only low. With A low the pad's own leakage outweighs the header's current, and without the pull-up ngspice finds no operating point. With it, the pad on a high Y sits at 2.53 V at tt_027 and 1.97 V at ss_125 (pulled_pad_v, `signoff sim signoff/isoslice.toml ring_paths`), so a pad that must be driven high at 3.3 V needs ls_xc_1 (signoff/pending, library:ring:dls_high_on_pad).
+
+| run | slice LEF | M3.e in signoff's drc | other rules |
+|---|---|---|---|
+| `make ring` with the LEF of 50dfe61 | OBS at minimum width | 1, at (271.675, 186.45) | clean |
+| `make ring` with DESIGNRULEWIDTH (RING_COMMIT) | each wide OBS at its real width | 0 | clean |
+
+The violation is a Metal3 wire of a c2p net at y 186.24, 0.22 um under slice 3's VDDL band over 13.9 um, which the router took because it read the band's OBS at minimum width. With DESIGNRULEWIDTH the same run puts the wire one track lower.
 
 ## Layout
 
@@ -262,6 +293,7 @@ The array has no LEF, because no router takes it as a macro. A DC bench (benches
 | isoslice/wiring.py | sums wiring capacitance per net in signoff's extracted netlist |
 | isoslice/junctions.py | holds the well sizes and nodes of the leakage bench and of the cell's fixture to the built slice |
 | isoslice/array.py, isoslice/padcdl.py | the tiling array and the pad netlist it includes |
+| ring/pad_ring.v, ring/pad_ring.tcl, isoslice/ring.py | the pad-ring case: netlist, OpenROAD script, stream and checks |
 
 Rule values come from the kit's DRC table (sg13g2_tech_default.json) and layer numbers from the kit's sg13g2.lyp, both read when the library loads. The PCells derive their pad, strip, tap and wire sizes from kit rules. tech/layout.json holds only the two values that are choices, each with its reason, and the library refuses an entry without one. A W, L or finger width off the 0.005 um grid and a slot index outside the frame's list are refused with a message.
 
@@ -269,4 +301,4 @@ The frame width is the SIZE of sg13g2_IOPadIn, and the build fails if the file i
 
 To use the PCells in the KLayout GUI, run `make` once (it writes build/frame.json) and start KLayout with `klayout -rm pcells/isoslice.rb`. The library appears as `Isoslice`.
 
-LEF files in lef/ are generated from the GDS by isoslice/lef.py and are committed. Pins come from the pin shapes. OBS covers Metal1 to Metal3 over all other drawn metal and over the circuit's whole footprint outside the channel, so no router wire runs beside Y or VA unextracted. There is no OBS on Metal2 in the channel and none on Metal4 and above. `make views` copies the rebuilt LEF files over the committed ones, and signoff's rebuilt check compares the two.
+LEF files in lef/ are generated from the GDS by isoslice/lef.py and are committed. Pins come from the pin shapes. OBS covers Metal1 to Metal3 over all other drawn metal and over the circuit's whole footprint outside the channel, so no router wire runs beside Y or VA on those layers. There is no OBS on Metal2 in the channel and none on Metal4 and above. An OBS piece wider than the layer's minimum width (M1.a, Mn.a) states the width of the merged obstruction at that piece as DESIGNRULEWIDTH, because a router otherwise takes an OBS shape at minimum width and its spacing with it. A slab of the decomposition that runs along a wider shape is cut where that shape ends, so each piece states its own width. `make views` copies the rebuilt LEF files over the committed ones, and signoff's rebuilt check compares the two.
