@@ -271,8 +271,8 @@ A DC bench (benches/pad_ring/ring_paths.sp) stands in for a logic check. It driv
 
 | run | slice LEF | M3.e in signoff's drc | other rules |
 |---|---|---|---|
-| `make ring` with the LEF of 50dfe61 | OBS at minimum width | 1, at (271.675, 186.45) | clean |
-| `make ring` with DESIGNRULEWIDTH (RING_COMMIT) | each wide OBS at its real width | 0 | clean |
+| `make ring` at 6df90c2 with the slice LEF of 50dfe61 | OBS at minimum width | 1, at (271.675, 186.45) | clean |
+| `make ring` at 6df90c2 | each wide OBS at its real width (DESIGNRULEWIDTH) | 0 | clean |
 
 The violation is a Metal3 wire of a c2p net at y 186.24, 0.22 um under slice 3's VDDL band over 13.9 um, which the router took because it read the band's OBS at minimum width. With DESIGNRULEWIDTH the same run puts the wire one track lower.
 
