@@ -12,7 +12,7 @@ from isoslice import wiring
 from isoslice import spice
 from isoslice.characterise import measure
 from isoslice.characterise import setup as config
-from isoslice.ngspice import SimulationError, read_table, run
+from isoslice.ngspice import NO_FALLBACK, SimulationError, read_table, run
 from isoslice.spice import OPTIONS
 from isoslice.study import netlist
 
@@ -321,7 +321,7 @@ class Grid:
 
 
 def control(temp, analysis, table, vectors):
-    return [".control", "set wr_singlescale", "set wr_vecnames", f"option temp={temp:g}", analysis,
+    return [".control", "set wr_singlescale", "set wr_vecnames", f"option temp={temp:g}", NO_FALLBACK, analysis,
             f"wrdata {table} {' '.join(vectors)}", ".endc"]
 
 

@@ -9,7 +9,16 @@ from isoslice.frame import FrameError, kit_root
 from isoslice.spice import has_gmin
 
 KIT = "ihp-sg13g2"
-TIMEOUT = 1800  # seconds, a guard only: runs are bounded by step and point counts
+TIMEOUT = 1800  # seconds; decks with the run limits below end by count, so it catches only the others
+
+# RUN LIMITS
+# ngspice falls back on a transient with no step limit when an operating point fails, and a
+# transient has no step limit of its own, so a broken netlist can keep a run going without end.
+# NO_FALLBACK ahead of a deck's first analysis switches the fallback off, and transient_limits
+# stops each transient at POINT_FACTOR times the points its step cap asks for. A stopped transient
+# keeps its points, so limited_transient follows it with an error line that check_log refuses.
+NO_FALLBACK = "optran 1 1 1 0 0 0"
+POINT_FACTOR = 10
 
 # Failed gmin or source stepping is not listed, because ngspice goes on to the next method
 # and reports an error line of its own when the last one fails.
@@ -22,6 +31,29 @@ TEMPERATURE = re.compile(r"^Doing analysis at TEMP = (\S+) and TNOM", re.MULTILI
 
 class SimulationError(Exception):
     pass
+
+
+def point_limit(stop, step):
+    """POINT_FACTOR times the points of a transient from 0 to stop at a step cap of step."""
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
+               for value in (stop, step)):
+        raise ValueError(f"no point limit for a transient to {stop!r} s at a step of {step!r} s")
+    return POINT_FACTOR * math.ceil(round(stop / step, 6))
+
+
+def transient_limits(points):
+    """Control lines ahead of a deck's first analysis, for a deck that runs transients."""
+    if isinstance(points, bool) or not isinstance(points, int) or points < 1:
+        raise ValueError(f"point limit {points!r} is not a positive count")
+    return [NO_FALLBACK, f"set point_limit = {points}", "stop after $point_limit"]
+
+
+def limited_transient(command):
+    """A control-block transient and the check that voids it when the point limit stopped it."""
+    if command.split()[:1] != ["tran"]:
+        raise ValueError(f"{command!r} is not a transient")
+    return [command, "if length(time) ge $point_limit",
+            '  echo "Error: the transient stopped at the $point_limit point limit"', "end"]
 
 
 def spiceinit():

@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 import subprocess
@@ -7,8 +8,15 @@ from pathlib import Path
 
 import pytest
 
+from isoslice import handcheck
+from isoslice.characterise import periodic, runs
+from isoslice.characterise.periodic import Case
+from isoslice.characterise.setup import Corner
 from isoslice.frame import kit_root
+from isoslice.ngspice import SimulationError, limited_transient, point_limit, read_table, run, transient_limits
 from isoslice.spice import GMIN, OPTIONS, deck, gmin_settings, has_gmin, statements
+from isoslice.study import dc, hand, ramp, tran
+from isoslice.study.points import Sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK_FOLDERS = {ROOT / "benches": (".sp", ".cir", ".spice"), ROOT / "tests" / "cases": (".sp", ".cir")}
@@ -365,19 +373,194 @@ def test_run_limit_check_on_missing_deck(tmp_path):
         run_limit_problems((tmp_path / "none.sp").read_text())
 
 
-# Python modules that write their own decks. None switches the transient fallback off or stops
-# its transients at a point count, and they are outside this check's files.
-WRITERS = ["isoslice/characterise/runs.py", "isoslice/characterise/periodic.py", "isoslice/study/dc.py",
-           "isoslice/study/hand.py", "isoslice/study/ramp.py", "isoslice/study/tran.py"]
+# PYTHON-WRITTEN DECKS
+# Every deck that a module writes, for one small case each, goes through the same check.
+
+CONFIG = {"spice": {"options": "gmin=1e-18"}}
+CORNER = Corner("tt_027", "tt", 3.3, 27, {"vddl": 1.2})
+WELL = {"length_um": 9.84, "width_um": 8.08, "island_area_um2": 33.8, "island_perimeter_um": 23.52,
+        "buried_area_um2": 61.32, "buried_perimeter_um": 31.52}
+MP_WELL = {"length_um": 4.92, "width_um": 4.28, "area_um2": 21.0576, "perimeter_um": 18.4}
+THRESHOLDS = {"input": 0.5, "output": 0.5, "lower": 0.2, "upper": 0.8}
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the characteriser and the study write decks without optran 1 1 1 0 0 0 and without stop after")
-@pytest.mark.parametrize("name", WRITERS)
-def test_python_written_decks_carry_run_limits(name):
-    source = (ROOT / name).read_text()
-    assert "optran 1 1 1 0 0 0" in source
-    assert "stop after" in source or not re.search(r"tran ", source)
+def characteriser_decks(tmp_path):
+    point = runs.Point("ls_dls_inv_1", CORNER, "rise", 20e-9, 5e-15)
+    return [runs.arc_deck(point, CONFIG, 1e-3)[0], runs.hold_deck("ls_dls_inv_1", CORNER, CONFIG, 0.0, 1e-3),
+            runs.measure_deck(tmp_path / "arc.raw", 1e-5, 2e-5)]
+
+
+def periodic_decks(tmp_path):
+    return [periodic.deck(Case("ls_dls_inv_1", CORNER, "liberty", 20e-9, 5e-15), CONFIG, 1.0)[0],
+            periodic.deck(Case("ls_dls_inv_1", CORNER, "island", 20e-9, 5e-15), CONFIG, 1.0,
+                          periodic.island_line(WELL))[0]]
+
+
+def dc_decks(tmp_path):
+    return [dc.deck(dc.Point("tt", "va", "vddh", 2.0, 20, True, (27, 150)), WELL, MP_WELL)]
+
+
+def hand_decks(tmp_path):
+    return [hand.iv_deck("tt", 27, 6.0, 2.0), hand.parts_deck("tt", 125, 3.3, 1.7, WELL, MP_WELL, True),
+            hand.forced_deck("tt", 125, hand.STAGE),
+            hand.capacitance_deck("tt", 125, hand.STAGE, [(0.5, 1.2, False), (1.0, 1.0, True)])]
+
+
+def ramp_decks(tmp_path):
+    return [ramp.deck("tt", 27, Sizes(20, 10.0), WELL, MP_WELL)]
+
+
+def study_bench(cell="buf", extracted=""):
+    return tran.Bench(cell, "tt", 27, Sizes(20, 2.0), "va", "vddh", WELL, MP_WELL, tran.capacitive(5e-15),
+                      extracted=extracted)
+
+
+def transient_decks(tmp_path):
+    bench = study_bench()
+    initial = tran.forced({node: 1.0 for node in bench.nodes})
+    return [tran.op_deck(bench, 1.2), tran.held_deck(bench, 1.2, initial, 5.0, 1.25e-3),
+            tran.edge_deck(bench, "fall", initial, 1e-5, 0.5e-9),
+            tran.history_deck(bench, "rise", 1e-3, initial, 1e-6, through=2e-3)[0],
+            tran.powerup_deck(bench, 0.0, 5.0, 1.25e-3), tran.glitch_deck(bench, initial, 5.0, 1.25e-3),
+            tran.capacitance_deck([(2.0, 2.0), (8.0, 8.0)])]
+
+
+def handcheck_decks(tmp_path):
+    corner = handcheck.Corner("tt_027", "tt", 27, 3.3, 1.2)
+    body = ["Vy y 0 0", "Vg g 0 1.2", "XMN y g 0 0 sg13_hv_nmos w=0.3u l=10u ng=1"]
+    return [handcheck.device_deck("MN alone", corner, body, "dc Vy 0 3.3 0.1", ["v(y)", "i(vy)"])]
+
+
+WRITERS = {
+    "isoslice/characterise/runs.py": characteriser_decks,
+    "isoslice/characterise/periodic.py": periodic_decks,
+    "isoslice/study/dc.py": dc_decks,
+    "isoslice/study/hand.py": hand_decks,
+    "isoslice/study/ramp.py": ramp_decks,
+    "isoslice/study/tran.py": transient_decks,
+    "isoslice/handcheck.py": handcheck_decks,
+}
+MISSES = {
+    "isoslice/study/dc.py": "the study's DC sweeps keep ngspice's transient fallback, which has no step limit: "
+                            "some sweep steps converge only through it, and switching it off changes the rows",
+}
+NGSPICE_IMPORT = re.compile(r"^from isoslice\.ngspice import (\([^)]*\)|.*)$", re.MULTILINE)
+
+
+def listed(name):
+    if name in MISSES:
+        return pytest.param(name, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISSES[name]))
+    return name
+
+
+@pytest.mark.parametrize("name", [listed(name) for name in WRITERS])
+def test_python_written_decks_carry_run_limits(name, tmp_path, monkeypatch):
+    monkeypatch.setattr(runs, "netlist", lambda cell: tmp_path / f"{cell}.spice")
+    decks = WRITERS[name](tmp_path)
+    assert decks
+    assert [problem for text in decks for problem in run_limit_problems(text)] == []
+
+
+def test_every_module_that_runs_ngspice_is_checked():
+    runners = []
+    for path in sorted((ROOT / "isoslice").rglob("*.py")):
+        imported = [word for found in NGSPICE_IMPORT.findall(path.read_text()) for word in re.findall(r"\w+", found)]
+        if "run" in imported:
+            runners.append(path.relative_to(ROOT).as_posix())
+    assert runners
+    assert set(runners) <= set(WRITERS)
+
+
+# LIMIT LINES
+
+@pytest.mark.parametrize("stop, step, points", [(1e-3, 2.5e-7, 40000), (1.0, 0.3, 40), (2e-9, 1e-9, 20)])
+def test_point_limit_is_ten_times_the_step_cap(stop, step, points):
+    assert point_limit(stop, step) == points
+
+
+@pytest.mark.parametrize("stop, step", [(0.0, 1e-9), (1e-6, 0.0), (-1e-6, 1e-9), (math.nan, 1e-9),
+                                        (math.inf, 1e-9), ("1u", 1e-9), (None, 1e-9),
+                                        (True, 1e-9)])
+def test_point_limit_of_a_garbled_transient_refused(stop, step):
+    with pytest.raises(ValueError):
+        point_limit(stop, step)
+
+
+@pytest.mark.parametrize("points", [0, -1, 1.5, True, "10", None])
+def test_transient_limits_refuse_what_is_no_count(points):
+    with pytest.raises(ValueError):
+        transient_limits(points)
+
+
+@pytest.mark.parametrize("command", ["op", "", "dc Va 0 1 0.1", "* tran 1n 10n"])
+def test_limited_transient_refuses_other_commands(command):
+    with pytest.raises(ValueError):
+        limited_transient(command)
+
+
+def rc_deck(points):
+    lines = ["* rc probe", OPTIONS, "v1 in 0 pulse(0 1 1n 1n 1n 5n 10n)", "r1 in out 1k", "c1 out 0 1p", ".control",
+             *transient_limits(points), "set wr_singlescale", "set wr_vecnames",
+             *limited_transient("tran 0.1n 100n 0 0.1n"), "wrdata wave.txt v(out)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_transient_just_past_its_point_limit_fails(tmp_path):
+    assert run_limit_problems(rc_deck(point_limit(100e-9, 0.1e-9))) == []
+    run(tmp_path / "free", rc_deck(point_limit(100e-9, 0.1e-9)))
+    needed = len(read_table(tmp_path / "free" / "wave.txt", ["time"])["time"])
+    assert needed < point_limit(100e-9, 0.1e-9)
+
+    run(tmp_path / "room", rc_deck(needed + 1))
+    assert (tmp_path / "room" / "wave.txt").read_text() == (tmp_path / "free" / "wave.txt").read_text()
+    with pytest.raises(SimulationError, match=f"stopped at the {needed} point limit"):
+        run(tmp_path / "short", rc_deck(needed))
+
+
+# MODULES AT THEIR POINT LIMITS
+# Each module's own error handling must turn a stopped transient into a failure.
+
+def working_cell(tmp_path):
+    path = tmp_path / "ls_dls_inv_1.spice"
+    path.write_text("\n".join(cell_lines(swapped=False)) + "\n")
+    return path
+
+
+def stopped_early(stop, step):
+    return 100
+
+
+def test_stopped_arc_and_hold_fail(tmp_path, monkeypatch):
+    netlist = working_cell(tmp_path)
+    monkeypatch.setattr(runs, "netlist", lambda cell: netlist)
+    monkeypatch.setattr(runs, "point_limit", stopped_early)
+    point = runs.Point("ls_dls_inv_1", CORNER, "rise", 20e-9, 5e-15)
+    with pytest.raises(SimulationError, match="point limit"):
+        runs.arc(point, CONFIG, tmp_path / "arc", 1e-6, THRESHOLDS)
+    with pytest.raises(SimulationError, match="point limit"):
+        runs.leakage("ls_dls_inv_1", CORNER, CONFIG, tmp_path / "hold", 0.0, 1e-6)
+
+
+def test_stopped_periodic_run_fails(tmp_path, monkeypatch):
+    netlist = working_cell(tmp_path)
+    monkeypatch.setattr(runs, "netlist", lambda cell: netlist)
+    monkeypatch.setattr(periodic, "point_limit", stopped_early)
+    case = Case("ls_dls_inv_1", CORNER, "liberty", 20e-9, 5e-15)
+    with pytest.raises(SimulationError, match="point limit"):
+        periodic.rise(case, CONFIG, tmp_path / "periodic", 1e-6)
+
+
+def test_stopped_ramp_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ramp, "point_limit", stopped_early)
+    with pytest.raises(SimulationError):
+        ramp.lag(tmp_path / "ramp", "tt", 27, Sizes(20, 10.0), WELL, MP_WELL, 0.24, 0.12)
+    assert "condition met: stop  after 100" in (tmp_path / "ramp" / "ngspice.log").read_text()
+
+
+def test_stopped_study_transient_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(tran, "point_limit", stopped_early)
+    row = tran.powerup(study_bench("inv"), tmp_path, 0.0)
+    assert row["status"].startswith("fail") and "point limit" in row["status"], row["status"]
 
 
 # BROKEN CELL
@@ -396,16 +579,21 @@ ENDED = {
 }
 
 
-def broken_cell():
+def cell_lines(swapped):
     lines = []
     for line in (ROOT / "cells" / "ls_dls_inv_1.cdl").read_text().splitlines():
         if line.upper().startswith(".SUBCKT"):
             assert line.split()[1:] == ["ls_dls_inv_1", "A", "Y", "VDDH", "VSS"], line
-            line = ".SUBCKT ls_dls_inv_1 Y A VDDH VSS"
+            if swapped:
+                line = ".SUBCKT ls_dls_inv_1 Y A VDDH VSS"
         elif line[:1].upper() == "M":
             line = "X" + line
         lines.append(line)
     return lines
+
+
+def broken_cell():
+    return cell_lines(swapped=True)
 
 
 def test_every_cell_bench_is_run_broken():
@@ -431,3 +619,24 @@ def test_broken_cell_run_ends_and_fails(name, tmp_path):
     assert "Transient op started" not in log
     if ENDED[name]:
         assert ENDED[name] in log, log[-2000:]
+
+
+def broken_netlist(tmp_path):
+    path = tmp_path / "broken.spice"
+    path.write_text("\n".join(broken_cell()) + "\n")
+    return path
+
+
+def test_study_transient_on_a_broken_cell_ends_and_fails(tmp_path):
+    row = tran.delay(study_bench("inv", str(broken_netlist(tmp_path))), tmp_path / "runs", "rise", "op")
+    assert row["status"].startswith("fail"), row["status"]
+    logs = [path.read_text() for path in (tmp_path / "runs").rglob("ngspice.log")]
+    assert logs and not any("Transient op started" in log for log in logs)
+
+
+def test_characteriser_arc_on_a_broken_cell_ends_and_fails(tmp_path, monkeypatch):
+    netlist = broken_netlist(tmp_path)
+    monkeypatch.setattr(runs, "netlist", lambda cell: netlist)
+    with pytest.raises(SimulationError):
+        runs.arc(runs.Point("ls_dls_inv_1", CORNER, "rise", 20e-9, 5e-15), CONFIG, tmp_path / "arc", 1e-3, THRESHOLDS)
+    assert "Transient op started" not in (tmp_path / "arc" / "ngspice.log").read_text()

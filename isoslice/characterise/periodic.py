@@ -9,7 +9,7 @@ from isoslice.characterise import liberty, measure, rawfile, runs, setup, verilo
 from isoslice.characterise.liberty import THRESHOLDS
 from isoslice.characterise.rawfile import RawError
 from isoslice.junctions import DeckError, drawn
-from isoslice.ngspice import SimulationError
+from isoslice.ngspice import SimulationError, limited_transient, point_limit, transient_limits
 from isoslice.study import tran
 from isoslice.study.points import Sizes
 from isoslice.well import WellError
@@ -103,8 +103,9 @@ def deck(case, config, window, island=None):
              f"cload y 0 {case.load:.6g}",
              runs.TRAN_OPTIONS,
              ".control",
+             *transient_limits(point_limit(stop, step)),
              "set filetype=binary",
-             f"tran {step:.6g} {stop:.12g} 0 {step:.6g}",
+             *limited_transient(f"tran {step:.6g} {stop:.12g} 0 {step:.6g}"),
              "write periodic.raw v(a) v(y) v(xdut.va)",
              "quit",
              ".endc",

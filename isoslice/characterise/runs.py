@@ -3,7 +3,8 @@ from pathlib import Path
 
 from isoslice.characterise import measure, rawfile
 from isoslice.characterise.setup import ROOT, fixture, header
-from isoslice.ngspice import SimulationError, measures, run
+from isoslice.ngspice import (NO_FALLBACK, SimulationError, limited_transient, measures, point_limit, run,
+                              transient_limits)
 
 NETLIST = ROOT / "build" / "extracted" / "{cell}.spice"
 
@@ -12,7 +13,6 @@ NETLIST = ROOT / "build" / "extracted" / "{cell}.spice"
 # study's share landing by 0.13 V.
 TRAN_OPTIONS = ".option method=gear reltol=1e-4"
 STEPS = 4000             # at least this many steps over the window after the edge
-MAX_POINTS = 200000      # a run that writes more points than this is refused
 ATTEMPTS = 7             # window growths by GROWTH before a point is given up
 GROWTH = 4.0
 SETTLED = 0.99           # share of the swing the output must reach before half the window
@@ -65,6 +65,7 @@ def arc_deck(point, config, window):
     full = ramp(point.slew)
     before, after = (0.0, vddl) if point.edge == "fall" else (vddl, 0.0)
     stop = start + full + window
+    step = window / STEPS
     lines = [f"* {point.cell} {point.name} at {corner.name}", *header(corner, config),
              f".include {netlist(point.cell)}",
              f"xdut a y vddh vss {point.cell}",
@@ -75,8 +76,9 @@ def arc_deck(point, config, window):
              f"cload y 0 {point.load:.6g}",
              TRAN_OPTIONS,
              ".control",
+             *transient_limits(point_limit(stop, step)),
              "set filetype=binary",
-             f"tran {window / STEPS:.6g} {stop:.12g} 0 {window / STEPS:.6g}",
+             *limited_transient(f"tran {step:.6g} {stop:.12g} 0 {step:.6g}"),
              "write arc.raw v(a) v(y) i(vvddh) i(vin)",
              "quit",
              ".endc",
@@ -92,8 +94,6 @@ def settled(folder, build, raw, level, rising, window, label, attempts=ATTEMPTS)
         run(folder, text)
         plot = single_plot(Path(folder) / raw)
         time = rawfile.vector(plot, "time")
-        if len(time) > MAX_POINTS:
-            raise SimulationError(f"{label} wrote {len(time)} points, more than {MAX_POINTS}")
         try:
             settle = measure.crossing(time, rawfile.vector(plot, "v(y)"), level, rising, after=start)
         except measure.MeasureError:
@@ -118,7 +118,7 @@ def arc(point, config, folder, window, thresholds, attempts=ATTEMPTS):
 
 def measure_deck(raw, start, end):
     """ngspice's own integrals of the supply and input current over the edge, on the saved run."""
-    lines = ["* charge measures on a saved run", ".option gmin=1e-18", ".control",
+    lines = ["* charge measures on a saved run", ".option gmin=1e-18", ".control", NO_FALLBACK,
              f"load {Path(raw).resolve()}",
              f"meas tran q_supply integ i(vvddh) from={start:.12g} to={end:.12g}",
              f"meas tran q_input integ i(vin) from={start:.12g} to={end:.12g}",
@@ -159,6 +159,7 @@ def result(point, plot, log, start, end, settle, thresholds):
 
 
 def hold_deck(cell, corner, config, level, hold):
+    step = hold / STEPS
     lines = [f"* {cell} hold with A at {level:g} V at {corner.name}", *header(corner, config),
              f".include {netlist(cell)}",
              f"xdut a y vddh vss {cell}",
@@ -168,10 +169,11 @@ def hold_deck(cell, corner, config, level, hold):
              f"vin a 0 {level:g}",
              TRAN_OPTIONS,
              ".control",
+             *transient_limits(point_limit(hold, step)),
              "set filetype=binary",
              "op",
              "print i(vvddh) v(y)",
-             f"tran {hold / STEPS:.6g} {hold:.6g} 0 {hold / STEPS:.6g}",
+             *limited_transient(f"tran {step:.6g} {hold:.6g} 0 {step:.6g}"),
              f"meas tran i_average avg i(vvddh) from={hold / 2:.6g} to={hold:.6g}",
              f"meas tran y_end find v(y) at={hold:.6g}",
              f"meas tran va_end find v(xdut.va) at={hold:.6g}",

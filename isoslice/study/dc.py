@@ -14,6 +14,11 @@ RAIL_MARGIN = 0.05  # V
 OP_TOLERANCE = 0.01  # V between an .op spot check and the sweep point it repeats
 VECTORS = ("v(y)", "vva", "i(vh)", "i(vf)")
 
+# The sweeps keep ngspice's transient fallback, written out with its own default values: at some
+# points a sweep step converges only through it, and the rows change without it. It has no step
+# limit, so on a broken netlist these decks can run up to the time-out of isoslice.ngspice.
+FALLBACK = "optran 1 1 1 100n 10u 0"
+
 
 @dataclass(frozen=True)
 class Point:
@@ -71,7 +76,7 @@ def deck(point, header_well, mp_well):
     # rather than the previous temperature's. VA is saved under one name for both netlists.
     saved = " ".join(VECTORS)
     lines.append("")
-    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    control = [".control", FALLBACK, "set wr_singlescale", "set wr_vecnames"]
     alias = f"let vva = v({va})"
     for temp in point.temps:
         tag = temp_tag(temp)

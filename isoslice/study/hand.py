@@ -7,7 +7,7 @@ import time
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from isoslice.ngspice import read_table, run
+from isoslice.ngspice import NO_FALLBACK, read_table, run
 from isoslice.spice import OPTIONS
 from isoslice.study import dc, netlist
 from isoslice.study.points import CORNERS, L_MH, Sizes
@@ -65,7 +65,7 @@ def thermal_voltage(temp):
 
 
 def control(temp, analysis, table, vectors):
-    return [".control", "set wr_singlescale", "set wr_vecnames", f"option temp={temp}",
+    return [".control", NO_FALLBACK, "set wr_singlescale", "set wr_vecnames", f"option temp={temp}",
             analysis, f"wrdata {table} {' '.join(vectors)}", ".endc"]
 
 

@@ -1,4 +1,4 @@
-from isoslice.ngspice import SimulationError, measures, run
+from isoslice.ngspice import SimulationError, measures, point_limit, run, transient_limits
 from isoslice.spice import OPTIONS
 from isoslice.study import netlist
 from isoslice.study.points import CORNERS
@@ -13,6 +13,7 @@ def deck(corner, temp, sizes, header_well, mp_well, ramp=RAMP_S):
     c = CORNERS[corner]
     hold = ramp / 10
     stop = 2 * ramp + 2 * hold
+    step = ramp / POINTS
     return "\n".join([
         "* DLS stage trip points from a slow input ramp", OPTIONS, *netlist.models(corner), f".temp {temp}",
         *netlist.stage_subckt("va", "vddh"), "",
@@ -22,9 +23,14 @@ def deck(corner, temp, sizes, header_well, mp_well, ramp=RAMP_S):
         *netlist.junctions("J", "va", "vh", "0", "va", "vddh", header_well, mp_well),
         f"Cload y 0 {LOAD_F:g}",
         f".nodeset v(va)=1.5",
-        f".tran {ramp / POINTS:g} {stop:g} 0 {ramp / POINTS:g}",
+        f".tran {step:g} {stop:g} 0 {step:g}",
         f".meas tran ramp_rise find v(a) when v(y)={c.vddh / 2:g} fall=1",
         f".meas tran ramp_fall find v(a) when v(y)={c.vddh / 2:g} rise=1",
+
+        # A run stopped at its point limit ends short of the stop time, and this measure fails.
+        # Batch mode runs the .tran after the control block, so the block holds no run command.
+        f".meas tran a_end find v(a) at={stop:g}",
+        ".control", *transient_limits(point_limit(stop, step)), ".endc",
         ".end",
     ]) + "\n"
 
@@ -32,7 +38,7 @@ def deck(corner, temp, sizes, header_well, mp_well, ramp=RAMP_S):
 def lag(folder, corner, temp, sizes, header_well, mp_well, dc_rise, dc_fall):
     """Input at each output crossing on the ramp, and its lag behind the DC trip of the same edge."""
     log = run(folder, deck(corner, temp, sizes, header_well, mp_well))
-    found = measures(log, ["ramp_rise", "ramp_fall"])
+    found = measures(log, ["ramp_rise", "ramp_fall", "a_end"])
     if dc_rise is None or dc_fall is None:
         raise SimulationError("no DC trip to hold the ramp against")
     return {"corner": corner, "temp_c": temp, "r": sizes.r, "l_mn": sizes.l_mn, "ramp_s": RAMP_S,

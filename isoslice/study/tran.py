@@ -6,7 +6,8 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from isoslice.ngspice import SimulationError, error_lines, measures, read_table, run, temperatures
+from isoslice.ngspice import (NO_FALLBACK, SimulationError, error_lines, limited_transient, measures, point_limit,
+                              read_table, run, temperatures, transient_limits)
 from isoslice.spice import OPTIONS
 from isoslice.study import netlist
 from isoslice.study.points import CORNERS, Sizes, stretch
@@ -231,8 +232,9 @@ def deck(bench, title, supply, source, initial, stop, step, uic=False, reltol=RE
     lines = [f"* {title}", OPTIONS, f".option reltol={reltol:g}", *circuit(bench), f"Vdd vddh 0 {supply}",
              f"Vin a 0 {source}", *initial]
     # wrdata keeps 9 digits by default, which merges nanosecond steps late in a run of seconds
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15", f"option temp={bench.temp}",
-               f"tran {step:.6g} {stop:.12g} 0 {step:.6g}" + (" uic" if uic else ""),
+    control = [".control", *transient_limits(point_limit(stop, step)), "set wr_singlescale", "set wr_vecnames",
+               "set numdgt=15", f"option temp={bench.temp}",
+               *limited_transient(f"tran {step:.6g} {stop:.12g} 0 {step:.6g}" + (" uic" if uic else "")),
                f"wrdata {TABLE} " + " ".join(vectors(bench)), ".endc"]
     return "\n".join([*lines, *control, ".end"]) + "\n"
 
@@ -254,8 +256,8 @@ def hints(bench, level=None):
 def op_deck(bench, level, by_logic=False):
     lines = [f"* {CELLS[bench.cell]} operating point, A at {level:g} V", OPTIONS, OP_TOLERANCE, *circuit(bench),
              f"Vdd vddh 0 {bench.vddh:g}", f"Vin a 0 {level:g}", *hints(bench, level if by_logic else None)]
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15", f"option temp={bench.temp}",
-               "op", f"wrdata {TABLE} " + " ".join(vectors(bench)), ".endc"]
+    control = [".control", NO_FALLBACK, "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+               f"option temp={bench.temp}", "op", f"wrdata {TABLE} " + " ".join(vectors(bench)), ".endc"]
     return "\n".join([*lines, *control, ".end"]) + "\n"
 
 
@@ -393,8 +395,8 @@ def figure(value):
 # RUNS
 
 def run_deck(folder, text):
-    """ngspice's log of one run. A failed run names its first error line, and an operating point
-    found only by the pseudo-transient fallback fails."""
+    """ngspice's log of one run. A failed run names its first error line, and a log that still shows
+    the pseudo-transient fallback, which every deck here switches off, fails."""
     try:
         log = run(folder, text)
     except SimulationError as error:
@@ -792,7 +794,7 @@ def capacitance_deck(sides, bias=CAP_BIAS):
     lines = ["* gate capacitance of square sg13_hv_nmos devices", OPTIONS, *netlist.models("tt")]
     for k, (w, l) in enumerate(sides):
         lines += [f"VG{k} g{k} 0 dc {bias:g} ac 1", f"XC{k} 0 g{k} 0 0 sg13_hv_nmos w={w:g}u l={l:g}u ng=1"]
-    control = [".control", "option temp=27", f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}"]
+    control = [".control", NO_FALLBACK, "option temp=27", f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}"]
     for k in range(len(sides)):
         control += [f"let cap{k} = -imag(i(vg{k}))/(2*pi*{CAP_FREQUENCY:g})", f"print cap{k}"]
     control.append("op")
