@@ -252,5 +252,5 @@ A pad ring routed by OpenROAD over the slices, as a library user would route it,
    * - R28
      - The slice LEF wrote the 2 um VDDL band and the stage's footprint as OBS without a width. LEF takes such a shape at minimum width, so the detailed router ran a c2p net on Metal3 0.22 um under the band for 13.9 um. M3.e asks 0.24 um beside a line wider than 0.39 um with more than 1 um of parallel run, and signoff's drc of the streamed ring found it while detailed_route reported no violation.
      - serious
-     - isoslice/lef.py states the width of the merged obstruction at every OBS piece wider than the layer's minimum as DESIGNRULEWIDTH, and cuts a slab that runs along a wider shape where that shape ends. OpenROAD 26Q2 honours it: the same run moves the wire one track lower, 0.70 um under the band. USEMINSPACING OBS OFF was not needed.
-     - make ring, with the pad_ring case handed to signoff's drc and lvs in CI: 1 M3.e with the LEF of 50dfe61, none with DESIGNRULEWIDTH (README, Pad ring). tests/test_lef.py holds the widths, a line at and just over Mn.a, and a slab along an L in both mirror images.
+     - isoslice/lef.py states the width of the merged obstruction at every OBS piece wider than the layer's minimum as DESIGNRULEWIDTH, and cuts the obstruction at every edge coordinate so that no piece of a wide shape takes the width of a narrow arm. OpenROAD 26Q2 honours it: the same run moves the wire one track lower, 0.70 um under the band. USEMINSPACING OBS OFF was not needed.
+     - make ring, with the pad_ring case handed to signoff's drc and lvs in CI: 1 M3.e with the LEF of 50dfe61, none with DESIGNRULEWIDTH (README, Pad ring). tests/test_lef.py holds the widths, a line at and just over Mn.a, and a flat and an upright arm on a square, each in both mirror images.

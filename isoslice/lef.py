@@ -270,28 +270,26 @@ def real_width(bound, region, box):
 def widths(region, box):
     """(piece, real width) over the region.
 
-    A slab of the horizontal decomposition can run along the edge of a wider shape (an L), so
-    each slab is cut at every x where an edge of the region starts or ends, measured piece by
-    piece, and pieces of one slab with equal widths are joined again."""
-    edges_x = sorted({x for edge in region.edges().each() for x in (edge.p1.x, edge.p2.x)})
-    found = []
+    A piece of the decomposition can run along the edge of a wider shape (an L), so each piece
+    is cut at every x and y where an edge of the region starts or ends, each cell is measured,
+    and the cells of one width are joined and decomposed again."""
+    edges = list(region.edges().each())
+    edges_x = sorted({x for edge in edges for x in (edge.p1.x, edge.p2.x)})
+    edges_y = sorted({y for edge in edges for y in (edge.p1.y, edge.p2.y)})
+    found, cells = [], {}
     for piece in pieces(region):
         if not piece.is_box():
             found.append((piece, real_width(piece.bbox(), region, box)))
             continue
         bound = piece.bbox()
-        cuts = [bound.left] + [x for x in edges_x if bound.left < x < bound.right] + [bound.right]
-        run = None
-        for left, right in zip(cuts, cuts[1:]):
-            part = db.Box(left, bound.bottom, right, bound.top)
-            width = real_width(part, region, box)
-            if run and run[1] == width:
-                run = (db.Box(run[0].left, bound.bottom, right, bound.top), width)
-                continue
-            if run:
-                found.append((db.SimplePolygon(run[0]), run[1]))
-            run = (part, width)
-        found.append((db.SimplePolygon(run[0]), run[1]))
+        xs = [bound.left] + [x for x in edges_x if bound.left < x < bound.right] + [bound.right]
+        ys = [bound.bottom] + [y for y in edges_y if bound.bottom < y < bound.top] + [bound.top]
+        for left, right in zip(xs, xs[1:]):
+            for bottom, top in zip(ys, ys[1:]):
+                cell = db.Box(left, bottom, right, top)
+                cells.setdefault(real_width(cell, region, box), db.Region()).insert(cell)
+    for width, joined in cells.items():
+        found += [(piece, width) for piece in pieces(joined)]
     return sorted(found, key=lambda entry: piece_key(entry[0]))
 
 

@@ -742,3 +742,11 @@ def test_rule_table_garbled_fails(tmp_path):
     gds = standard_gds(tmp_path / "ls_test.gds")
     with pytest.raises(LefError, match="unreadable rule table"):
         write_lef(gds, tmp_path / "ls_test.lef", CHANNEL, pins=PINS, rule_table=table)
+
+
+@pytest.mark.parametrize("arm", [(10000, 12000, 11000, 14000), (1000, 12000, 2000, 14000)], ids=["arm_right", "arm_left"])
+def test_upright_arm_keeps_its_own_width(tmp_path, arm):
+    gds = edited_gds(tmp_path / "ls_test.gds", ("Metal3.drawing", 1000, 2000, 11000, 12000), ("Metal3.drawing", *arm))
+    groups = obs_groups(write_lef(gds, tmp_path / "ls_test.lef", CHANNEL))
+    assert groups[("Metal3", 1.0)] == [tuple(value / 1000 for value in arm)]
+    assert groups[("Metal3", 10.0)] == [(1.0, 2.0, 11.0, 12.0)]

@@ -125,6 +125,8 @@ At -40 C the header sits under the PSP floor, so the rows fail there as not reso
 
 The floating VDDL rail in the extraction couples VDDH onto Y and VA, and the time-to-valid check only agrees once that rail is folded in as a series capacitance. With the rail held at VSS the same model gave 800 ms. In signoff the DC benches take about a second at each corner, inv_power_up 5 s and inv_receiver 8 to 15 s. `make hand` takes about 45 s on one core.
 
+Every deck ends by count on a broken design. ngspice 45 falls back on a transient with no step limit when an operating point fails, and with A and Y swapped in the PCell the pad_paths bench at ss_125 ran for over ten minutes that way. Each deck therefore switches the fallback off (`optran 1 1 1 0 0 0`) before its first analysis, and each transient stops at ten times the points that a normal run of it takes (`stop after`) and then prints an error, so a stopped run fails instead of giving figures. tests/test_decks.py holds every bench and every deck that our Python writes to these limits, and runs all ls_dls_inv_1 decks on a netlist with A and Y swapped. The study's DC sweeps keep ngspice's default fallback, because some of their sweep steps converge only through it. In a sample of the full study 23 decks used it, and switching it off changed 135 of their 322 tables. These decks are a listed miss of that test.
+
 ### Isolated header wells
 
 The V_TRIP study models MH's isolated PWell with the kit's isolbox at its drawn size, so every header width of the study needs its own well. The PCell `isolated_header` draws MH in its well with the same code as ls_dls_inv_1, and `python -m isoslice.study.wells OUT.json` builds it for every r of the study, with W(MN) = 0.30 um and L(MH) = 0.45 um from tech/slices.json. Every finger count whose finger width lies on the 0.005 um grid and at or above 0.30 um is drawn in one KLayout run and measured by isoslice/well.py. For each r we keep the count with the least nBuLay area among those whose outer NWell fits the 9.12 um front-end band, and fewer fingers win a tie. The kept blocks are written to build/study/wells/wells.gds, one cell per r, and every candidate is listed in build/study/wells/candidates.json. Each candidate is also built in the ls_dls_inv PCell with the slice's other parameters, and "fits the slice" says whether that build succeeded. A build that succeeds has not been through drc or lvs, so we ran signoff's drc and lvs on the slice with L(MN) = 10 um at r = 3, 5, 7, 10, 14 and 20, each at the finger count of the table, and every one passed.
@@ -301,4 +303,4 @@ The frame width is the SIZE of sg13g2_IOPadIn, and the build fails if the file i
 
 To use the PCells in the KLayout GUI, run `make` once (it writes build/frame.json) and start KLayout with `klayout -rm pcells/isoslice.rb`. The library appears as `Isoslice`.
 
-LEF files in lef/ are generated from the GDS by isoslice/lef.py and are committed. Pins come from the pin shapes. OBS covers Metal1 to Metal3 over all other drawn metal and over the circuit's whole footprint outside the channel, so no router wire runs beside Y or VA on those layers. There is no OBS on Metal2 in the channel and none on Metal4 and above. An OBS piece wider than the layer's minimum width (M1.a, Mn.a) states the width of the merged obstruction at that piece as DESIGNRULEWIDTH, because a router otherwise takes an OBS shape at minimum width and its spacing with it. A slab of the decomposition that runs along a wider shape is cut where that shape ends, so each piece states its own width. `make views` copies the rebuilt LEF files over the committed ones, and signoff's rebuilt check compares the two.
+LEF files in lef/ are generated from the GDS by isoslice/lef.py and are committed. Pins come from the pin shapes. OBS covers Metal1 to Metal3 over all other drawn metal and over the circuit's whole footprint outside the channel, so no router wire runs beside Y or VA on those layers. There is no OBS on Metal2 in the channel and none on Metal4 and above. An OBS piece wider than the layer's minimum width (M1.a, Mn.a) states the width of the merged obstruction at that piece as DESIGNRULEWIDTH, because a router otherwise takes an OBS shape at minimum width and its spacing with it. Each piece is cut at every x and y where an edge of the obstruction starts or ends, and cells of one width are joined again, so a piece never carries the width of a narrower arm that it runs along. `make views` copies the rebuilt LEF files over the committed ones, and signoff's rebuilt check compares the two.
