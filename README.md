@@ -240,7 +240,7 @@ A slice sits only over a pad cell, in R0 or MY, with its origin on the pad cell'
 
 The channel runs from the leftmost to the rightmost kit Metal2 or Metal3 pin shape that reaches a pad cell's core edge, over R0 and MY together, widened on each side by Mn.f + Mn.a + Mn.b from the kit's rule table (x 17.215 to 62.785 um today). A slice draws no Metal2 in it from y = 0 to 15.12, so a router reaches c2p, c2p_en, p2c, pad and padres straight down through the slice on Metal2. Signal pins sit on the core edge only, because the pad edge abuts the pad cell with nothing to land on, and the kit's c2p pins take 1.2 V.
 
-What a router may use over a slice, and what OpenROAD used in the pad-ring case (`make ring`, below), in slice coordinates:
+What a router may use over a slice, and what OpenROAD used in the pad-ring case (`make ring` at 6df90c2, below), in slice coordinates:
 
 | layer | the slice LEF | used by the router in the ring case |
 |---|---|---|
