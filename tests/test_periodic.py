@@ -3,6 +3,7 @@ import pytest
 from isoslice.characterise import cell, liberty, periodic, runs
 from isoslice.characterise.periodic import Case, PeriodicError
 from isoslice.characterise.setup import Corner
+from isoslice.frame import FrameError
 
 CORNER = Corner("tt_027", "tt", 3.3, 27, {"vddl": 1.2})
 KEY = "library:liberty:periodic_rise_ls_dls_inv_1_liberty"
@@ -194,3 +195,14 @@ def test_missing_vector_fails():
     del broken["vectors"]["v(xdut.va)"]
     with pytest.raises(periodic.RawError):
         periodic.figures(case, broken, 1.0)
+
+
+def test_unreadable_frame_fails_with_a_message(monkeypatch, capsys):
+    def broken():
+        raise FrameError("the frame names no kit")
+
+    monkeypatch.setattr(periodic, "liberty_rises", lambda *arguments: {1e-9: 0.5})
+    monkeypatch.setattr(periodic, "pending_keys", lambda path: set())
+    monkeypatch.setattr(periodic, "drawn", broken)
+    assert periodic.main([]) == 1
+    assert "periodic: the frame names no kit" in capsys.readouterr().err

@@ -8,6 +8,7 @@ from isoslice.build import slices
 from isoslice.characterise import liberty, measure, rawfile, runs, setup, verilog
 from isoslice.characterise.liberty import THRESHOLDS
 from isoslice.characterise.rawfile import RawError
+from isoslice.frame import FrameError
 from isoslice.junctions import DeckError, drawn
 from isoslice.ngspice import SimulationError, limited_transient, point_limit, transient_limits
 from isoslice.study import tran
@@ -261,7 +262,7 @@ def main(argv=None):
             results.append({"case": f"{case.name}_study_edge", "delay_s": ours["delay_s"], "study_s": theirs,
                             "agrees": same})
     except (PeriodicError, SimulationError, measure.MeasureError, RawError, liberty.LibertyError,
-            setup.SetupError, DeckError, WellError, OSError) as error:
+            setup.SetupError, DeckError, WellError, FrameError, OSError) as error:
         print(f"periodic: {error}", file=sys.stderr)
         return 1
     arguments.out.mkdir(parents=True, exist_ok=True)
