@@ -37,6 +37,7 @@ The specification names klayout-pex, which is not used yet. The Liberty files ar
 |---|---|---|---|---|---|---|---|---|
 | ls_dls_inv_1 | Y = !A, A at 1.2 V, Y at 3.3 V | VDDH, VSS | cells/ls_dls_inv_1.cdl | PCell `ls_dls_inv` | lef/ls_dls_inv_1.lef | verilog/ls_dls_inv_1.v | lib/isoslice_tt_027.lib, lib/isoslice_ss_125.lib | not yet |
 | tiling_array | test structure, no logic | vdd, vss, iovdd, iovss, VDDH | cells/tiling_array.cdl | built by isoslice/array.py | none | none | none | none |
+| pad_ring | routed test case, no logic of its own | vdd, vss, iovdd, iovss, VDDH | cells/pad_ring.cdl | routed by `make ring` | none | none | none | none |
 
 The other cells of the specification are listed in signoff/pending until they are built.
 
