@@ -6,7 +6,8 @@ from pathlib import Path
 import klayout.db as db
 
 from isoslice import frame, kit, padcdl
-from isoslice.array import KIT_CDL, bond_centre, pin_centre
+from isoslice.array import (KIT_CDL, METALS, ArrayError, Label, Placed, bond_centre, check_labels, layer_of,
+                            pin_centre, read_slice_texts, transform)
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -20,8 +21,7 @@ STDCELL_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 IO_LEF = "libs.ref/sg13g2_io/lef/sg13g2_io.lef"
 PAD_NETLIST = BUILD / "cdl" / "sg13g2_io_ring.cdl"
 
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
-CUTS = ("Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
+CUTS = ["Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 PAD_SUPPLIES = ("vdd", "vss", "iovdd", "iovss")
 SLICE_RAILS = ("VDDH",)  # VSS joins vss through the substrate, as in the schematic
 BOND_PIN = "pad"
@@ -45,7 +45,7 @@ def kit_paths():
 
 def layer_table():
     settings = json.loads((ROOT / "tech" / "frame.json").read_text())
-    names = [f"{name}.drawing" for name in METALS + CUTS] + [f"{name}.text" for name in METALS] + ["prBoundary.drawing"]
+    names = [f"{name}.drawing" for name in METALS + CUTS] + ["prBoundary.drawing"]
     try:
         return kit.layer_numbers(frame.kit_file(settings, "layer_table"), names)
     except (kit.KitError, frame.FrameError) as error:
@@ -169,12 +169,12 @@ def stream(def_path, out, slice_gds, lefs, root):
 
 # LABELS
 
-def labels(placed, macros, slice_texts):
-    """(text, metal, x, y) in um: pad supplies and bond pads, and each slice's VDDH rail."""
+def labels(placed, macros, texts, slice_width):
+    """Pad supplies and bond pads, and each slice's VDDH rail, in top cell um."""
     found = []
     bond = 0
     for name, master, x, y, orientation in placed:
-        if (master in macros or master in slice_texts) and orientation not in ("N", "FN"):
+        if (master in macros or master in texts) and orientation not in ("N", "FN"):
             raise RingError(f"{name} is placed {orientation}; the ring places pads and slices in N or FN only")
         if master in macros and macros[master].kind.startswith("PAD"):
             macro = macros[master]
@@ -182,59 +182,44 @@ def labels(placed, macros, slice_texts):
                 centre = pin_centre(macro, pin)
                 if centre is None:
                     raise RingError(f"{master} has no {pin} pin on metal")
-                found.append((pin, centre[0], x / 1000 + centre[1], y / 1000 + centre[2]))
+                found.append(Label(pin, centre[0], x / 1000 + centre[1], y / 1000 + centre[2]))
             centre = bond_centre(macro)
             if centre is None:
                 raise RingError(f"{master} has no {BOND_PIN} pin on its pad edge")
-            found.append((f"{name}_{BOND_PIN}", centre[0], x / 1000 + centre[1], y / 1000 + centre[2]))
+            found.append(Label(f"{name}_{BOND_PIN}", centre[0], x / 1000 + centre[1], y / 1000 + centre[2]))
             bond += 1
-        elif master in slice_texts:
-            width = slice_texts[master][0]
-            for text, metal, tx, ty in slice_texts[master][1]:
+        elif master in texts:
+            turn = transform(Placed(master, x / 1000, y / 1000, "MY" if orientation == "FN" else "R0",
+                                    slice_width, 0.0))
+            for text, metal, tx, ty in texts[master]:
                 if text in SLICE_RAILS:
-                    local = width - tx if orientation == "FN" else tx
-                    found.append((text, metal, x / 1000 + local, y / 1000 + ty))
+                    point = turn * db.DPoint(tx, ty)
+                    found.append(Label(text, metal, point.x, point.y))
     if not bond:
         raise RingError("the ring places no pad")
     return found
 
 
-def slice_labels(path):
-    """Cell name, width and (text, metal, x, y) of each label of a slice GDS."""
-    layers = layer_table()
+def slice_texts(path):
+    """Cell name and (text, metal, x, y) of each label of a slice GDS."""
     layout = db.Layout()
     layout.read(str(path))
     tops = layout.top_cells()
     if len(tops) != 1:
         raise RingError(f"{path}: {len(tops)} top cells")
-    cell = tops[0]
-    found = []
-    for metal in METALS:
-        index = layout.find_layer(*layers[f"{metal}.text"])
-        if index is None:
-            continue
-        for shape in cell.shapes(index).each(db.Shapes.STexts):
-            found.append((shape.dtext.string, metal, shape.dtext.x, shape.dtext.y))
-    boundary = layout.find_layer(*layers["prBoundary.drawing"])
-    if boundary is None or cell.bbox_per_layer(boundary).empty():
-        raise RingError(f"{path}: no prBoundary")
-    return cell.name, cell.dbbox_per_layer(boundary).width(), found
+    try:
+        return tops[0].name, read_slice_texts(layout, tops[0])
+    except ArrayError as error:
+        raise RingError(f"{path}: {error}") from None
 
 
 def add_labels(layout, top, found):
-    layers = layer_table()
-    metal_regions = {}
-    problems = []
-    for text, metal, x, y in found:
-        if metal not in metal_regions:
-            index = layout.find_layer(*layers[f"{metal}.drawing"])
-            metal_regions[metal] = db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
-        point = db.Point(round(x * 1000), round(y * 1000))
-        if not any(polygon.inside(point) for polygon in metal_regions[metal].each()):
-            problems.append(f"label {text} at ({x:g}, {y:g}) is on no {metal}")
-        top.shapes(layout.layer(*layers[f"{metal}.text"])).insert(db.DText(text, x, y))
-    if problems:
-        raise RingError("; ".join(problems))
+    try:
+        for label in found:
+            top.shapes(layout.layer(*layer_of(label.layer, "text"))).insert(db.DText(label.text, label.x, label.y))
+        check_labels(top, found)
+    except ArrayError as error:
+        raise RingError(str(error)) from None
 
 
 # DRIVER
@@ -253,12 +238,9 @@ def build(def_path=RUN / "pad_ring.def", out=BUILD / "gds" / f"{TOP}.gds", slice
     layout, top = stream(def_path, out, slice_gds, lefs, root)
 
     macros = frame.read_lef(root / resolved["pad_lef"])
-    texts = {}
-    for path in slice_gds:
-        name, width, found = slice_labels(path)
-        texts[name] = (width, found)
+    texts = dict(slice_texts(path) for path in slice_gds)
     placed = components(def_path)
-    add_labels(layout, top, labels(placed, macros, texts))
+    add_labels(layout, top, labels(placed, macros, texts, resolved["width"]))
 
     pads = sorted({master for _, master, *_ in placed if master in macros})
     padcdl.convert(root / KIT_CDL, PAD_NETLIST, pads)

@@ -115,34 +115,33 @@ def test_def_without_components_fails(tmp_path):
 
 
 # LABELS
-TEXTS = {"ls_dls_inv_1": (80.0, [("VDDH", "Metal3", 40.0, 13.12), ("VSS", "Metal3", 40.0, 2.0),
-                                 ("A", "Metal2", 66.0, 14.62)])}
+TEXTS = {"ls_dls_inv_1": [("VDDH", "Metal3", 40.0, 13.12), ("VSS", "Metal3", 40.0, 2.0), ("A", "Metal2", 66.0, 14.62)]}
 
 
 def test_labels_of_pads_and_slice_rails():
     placed = [("pad1", "sg13g2_IOPadOut4mA", 80000, 0, "N"), ("slice1", "ls_dls_inv_1", 80000, 180000, "FN")]
-    found = ring.labels(placed, MACROS, TEXTS)
-    names = [text for text, *_ in found]
-    assert sorted(names) == sorted(["vdd", "vss", "iovdd", "iovss", "pad1_pad", "VDDH"])
-    vddh = next(entry for entry in found if entry[0] == "VDDH")
-    assert vddh == ("VDDH", "Metal3", 80.0 + 80.0 - 40.0, 193.12)
+    found = ring.labels(placed, MACROS, TEXTS, 80.0)
+    assert sorted(label.text for label in found) == sorted(["vdd", "vss", "iovdd", "iovss", "pad1_pad", "VDDH"])
+    vddh = next(label for label in found if label.text == "VDDH")
+    assert (vddh.layer, vddh.x, vddh.y) == ("Metal3", pytest.approx(80.0 + 80.0 - 40.0), pytest.approx(193.12))
 
 
 def test_slice_label_mirrored_in_fn():
-    texts = {"ls_dls_inv_1": (80.0, [("VDDH", "Metal3", 10.0, 13.12)])}
+    texts = {"ls_dls_inv_1": [("VDDH", "Metal3", 10.0, 13.12)]}
     for turn, x in (("N", 90.0), ("FN", 150.0)):
         placed = [("pad1", "sg13g2_IOPadOut4mA", 80000, 0, "N"), ("slice1", "ls_dls_inv_1", 80000, 180000, turn)]
-        assert ("VDDH", "Metal3", x, 193.12) in ring.labels(placed, MACROS, texts)
+        vddh = [label for label in ring.labels(placed, MACROS, texts, 80.0) if label.text == "VDDH"]
+        assert [(label.x, label.y) for label in vddh] == [(pytest.approx(x), pytest.approx(193.12))]
 
 
 def test_turned_pad_fails():
     with pytest.raises(RingError, match="placed S"):
-        ring.labels([("pad1", "sg13g2_IOPadOut4mA", 80000, 0, "S")], MACROS, TEXTS)
+        ring.labels([("pad1", "sg13g2_IOPadOut4mA", 80000, 0, "S")], MACROS, TEXTS, 80.0)
 
 
 def test_ring_without_pad_fails():
     with pytest.raises(RingError, match="no pad"):
-        ring.labels([("slice1", "ls_dls_inv_1", 80000, 180000, "N")], MACROS, TEXTS)
+        ring.labels([("slice1", "ls_dls_inv_1", 80000, 180000, "N")], MACROS, TEXTS, 80.0)
 
 
 def test_pad_without_supply_pin_fails():
@@ -151,7 +150,7 @@ def test_pad_without_supply_pin_fails():
     broken["sg13g2_IOPadOut4mA"] = frame.Macro(**{**macro.__dict__, "pins": {name: rects for name, rects in macro.pins.items()
                                                                             if name != "iovss"}})
     with pytest.raises(RingError, match="no iovss pin"):
-        ring.labels([("pad1", "sg13g2_IOPadOut4mA", 80000, 0, "N")], broken, TEXTS)
+        ring.labels([("pad1", "sg13g2_IOPadOut4mA", 80000, 0, "N")], broken, TEXTS, 80.0)
 
 
 # LAYER MAP
