@@ -6,7 +6,7 @@ OPENROAD ?= openroad
 FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
 
-.PHONY: all layout characterise views ring test pytest signoff hand periodic review study study-ci clean
+.PHONY: all layout characterise views ring test pytest signoff hand periodic review study study-ci study-second clean
 
 # LIBRARY
 all: layout characterise
@@ -18,6 +18,7 @@ layout: $(VENV)/ready
 # Liberty and Verilog from ngspice on signoff's extraction, into build/lib and build/verilog
 characterise: layout
 	$(SIGNOFF) extract signoff/isoslice.toml ls_dls_inv_1
+	$(SIGNOFF) extract signoff/isoslice.toml ls_dls_buf_1
 	$(PYTHON) -m isoslice.characterise
 
 # Copy the rebuilt views over the committed ones after a layout or circuit change
@@ -48,7 +49,7 @@ test: all
 	$(MAKE) study-ci
 	$(MAKE) signoff
 	$(MAKE) hand
-	$(MAKE) periodic
+	$(MAKE) -j2 periodic
 
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q
@@ -56,16 +57,22 @@ pytest: $(VENV)/ready
 signoff:
 	$(SIGNOFF) run signoff/isoslice.toml
 
-# ls_dls_inv_1 figures against hand calculations at tt_027: the characteriser's rise energy, and
-# the bench figures of the last signoff run
+# Bench figures of the last signoff run at tt_027 against hand calculations (ls_dls_inv_1) and
+# second simulations (the buffer's glitch, share landing and both cells' rise under load), and the
+# characteriser's rise energy
 hand: $(VENV)/ready
 	$(PYTHON) -m isoslice.characterise.hand
 	$(PYTHON) -m isoslice.handcheck
+	$(PYTHON) -m isoslice.crosscheck
 
 # Liberty's rise at tt_027 into 5 fF against the rise after three cycles of 1 ms holds on the same
-# netlist; a gap where Liberty is the shorter must stand in signoff/pending
-periodic: $(VENV)/ready
-	$(PYTHON) -m isoslice.characterise.periodic
+# netlist, one cell a job; a gap where Liberty is the shorter must stand in signoff/pending
+PERIODIC_CELLS := ls_dls_inv_1 ls_dls_buf_1
+
+periodic: $(addprefix periodic-,$(PERIODIC_CELLS))
+
+periodic-%: $(VENV)/ready
+	$(PYTHON) -m isoslice.characterise.periodic $* --out build/periodic/$*
 
 # Second review of the plan: rise delay with and without the isolated well, and over temperature at ss
 review: $(VENV)/ready
@@ -74,6 +81,10 @@ review: $(VENV)/ready
 # DLS study: every point on 8 cores, then the report tables in doc/ and plots in build/study
 study: all
 	$(PYTHON) -m isoslice.study
+
+# Second stage of ls_dls_buf_1: L(MN2) candidates on the study's benches, three workers
+study-second: layout
+	$(PYTHON) -m isoslice.study.second --workers 3
 
 # Fixed subset of the study against its committed rows, on the GDS of make all
 study-ci: $(VENV)/ready

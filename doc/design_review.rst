@@ -21,17 +21,17 @@ First review
      - Moving the header gate from Y to VA leaves the function unchanged. With A low MH sits at Vgs = 0 either way, and with A high MN holds Y at VSS, so a fault entry judged by the logic check would be missed.
      - serious
      - The fault is caught by lvs and by an A-high VDDH leakage row whose limit lies between the clean and the patched figure. The logic check cannot see it.
-     - Five fault entries for ls_dls_inv_1. tests/faults/header_gate_to_va.patch moves the gate in the layout only and fails lvs and both A-high leakage rows. tests/faults/header_gate_to_va_schematic_and_layout.patch moves it in both, so lvs matches, and fails both rows. The A-high leakage spans three decades from 27 to 125 C, so each corner has its own row whose max lies between the clean and the patched figure: inv_leak_a_high_027 (0.05 pA against 0.0082 and 0.318 pA) and inv_leak_a_high_125 (10 pA against 3.02 and 29.8 pA). The patch raises the current 39 and 9.9 times, not 100 to 1000 times, because MP's junction carries most of the clean current at 125 C. The logic check passes on both patched copies, as expected. tests/test_fault_patches.py checks that each patch applies cleanly and says that it is a deliberate test bug. The entries for ls_dls_buf_1 wait for that cell.
+     - Five fault entries for ls_dls_inv_1. tests/faults/header_gate_to_va.patch moves the gate in the layout only and fails lvs and both A-high leakage rows. tests/faults/header_gate_to_va_schematic_and_layout.patch moves it in both, so lvs matches, and fails both rows. The A-high leakage spans three decades from 27 to 125 C, so each corner has its own row whose max lies between the clean and the patched figure: inv_leak_a_high_027 (0.05 pA against 0.0082 and 0.318 pA) and inv_leak_a_high_125 (10 pA against 3.02 and 29.8 pA). The patch raises the current 39 and 9.9 times, not 100 to 1000 times, because MP's junction carries most of the clean current at 125 C. The logic check passes on both patched copies, as expected. tests/test_fault_patches.py checks that each patch applies cleanly and says that it is a deliberate test bug. The entries for ls_dls_buf_1 wait for that cell. On ls_dls_buf_1 the same fault is planted on stage 2, whose output is Y: with A low Y is low, so MH2 sits at Vgs = 0 instead of below it and the A-low leakage rises. tests/faults/buf_header_gate_to_va.patch (layout only) fails lvs and both A-low rows, and tests/faults/buf_header_gate_to_va_schematic_and_layout.patch fails both rows: buf_leak_a_low_027 (0.05 pA against 0.025 and 0.092 pA on the extraction) and buf_leak_a_low_125 (4.5 pA against 2.32 and 8.27 pA). The patches act on the stage named 'stage 2' of the shared stage block only.
    * - R2
      - Pin slots at x = 46, 48 and 50 um land on the bare pad Metal2 that sg13g2_IOPadAnalog brings to its core edge (x 26.105 to 50.875 um), and mirrored all four do.
      - serious
      - Slots moved to x = 66, 68, 70 and 72 um. The keep-away is derived from sg13g2_io.lef at build time in R0 and MY, and the build fails on a violation. Derived from the kit today, kit pin metal at the core edge spans x 18.225 to 61.775 um over both orientations, and the nearest slot pin clears it by 3.975 um.
-     - tests/test_frame.py (a slot 1.9 um from a kit pin fails, 2.1 um passes, in R0 and MY, and the real kit LEF). The tiling array (IOPadIn, IOPadOut4mA, IOPadTriOut4mA, IOPadInOut4mA and IOPadAnalog, each with an ls_dls_inv_1 and a Metal2 wire from every core-edge pad pin to the array's edge) passes signoff drc and lvs in make test. It cannot see an open in vss, iovss or a slice's VSS, which are one net through the substrate.
+     - tests/test_frame.py (a slot 1.9 um from a kit pin fails, 2.1 um passes, in R0 and MY, and the real kit LEF). The tiling array (17 pads of the five kinds IOPadIn, IOPadOut4mA, IOPadTriOut4mA, IOPadInOut4mA and IOPadAnalog, each with an ls_dls_inv_1 or an ls_dls_buf_1 so that every ordered pair of slice and orientation abuts once, and a Metal2 wire from every core-edge pad pin to the array's edge) passes signoff drc and lvs in make test. It cannot see an open in vss, iovss or a slice's VSS, which are one net through the substrate.
    * - R3
      - A DLS output cannot hold the analog pad high, because its ESD diodes and 20 x 4.4/0.6 um clamp out-sink any header.
      - serious
      - DLS outputs drive gate loads only, within a Liberty max_capacitance and a stated DC load current. Pads are driven by ls_xc_1.
-     - The signoff bench inv_load holds Y of ls_dls_inv_1 with A low at 20 fF (Liberty's max_capacitance) and a stated DC load current of 10 fA, a tenth of the header's Vgs = 0 current at sf 27 C. The row inv_load_high_level asks for 95% of VDDH and gets 99.91% at tt_027 and 99.99% at ss_125. isoslice/handcheck.py holds the drop below VDDH at tt_027 against the header's single-device current (2.93 against 2.94 mV). ls_dls_buf_1 is not built.
+     - The signoff bench inv_load holds Y of ls_dls_inv_1 with A low at 20 fF (Liberty's max_capacitance) and a stated DC load current of 10 fA, a tenth of the header's Vgs = 0 current at sf 27 C. The row inv_load_high_level asks for 95% of VDDH and gets 99.91% at tt_027 and 99.99% at ss_125. isoslice/handcheck.py holds the drop below VDDH at tt_027 against the header's single-device current (2.93 against 2.94 mV). buf_load does the same for ls_dls_buf_1 with A high (buf_load_high_level, 99.91% at tt_027 and 99.98% at ss_125). These rows hold the level once Y is high, not its rise under that load, which R29 covers.
    * - R4
      - V_TRIP from a transient ramp measures the ramp. Each trip moves by 50 to 150 mV, and a trip below about 90 mV is never crossed.
      - serious
@@ -51,17 +51,17 @@ First review
      - After VDDH power-up or ISO_EN release a static input is read wrong for one rise delay, and nothing bounded that time.
      - serious
      - Power-up and ISO_EN-release benches with a time-to-valid row at every corner.
-     - make study measures time-to-valid of the stage and the 6T buffer from every node at 0 V at every corner and temperature (23 ms at tt 27 C, 141 ms at ss 27 C, 1.77 s at sf 0 C, not resolved at -40 C; doc/study_vtrip.rst). The signoff bench inv_power_up ramps VDDH in 1 us from every node at 0 V on ls_dls_inv_1 with 20 fF and 10 fA, without the junctions: Y is valid after 598 ms at tt_027 and 3.14 ms at ss_125 with A at 0 V (row inv_time_to_valid_a_low, at most 2 s) and at once with A at VDDL. isoslice/handcheck.py holds the 598 ms against C dV / I from the header's single-device current and the extracted capacitance (595 ms). The ISO_EN-release benches wait for the iso cells.
+     - make study measures time-to-valid of the stage and the 6T buffer from every node at 0 V at every corner and temperature (23 ms at tt 27 C, 141 ms at ss 27 C, 1.77 s at sf 0 C, not resolved at -40 C; doc/study_vtrip.rst). The signoff bench inv_power_up ramps VDDH in 1 us from every node at 0 V on ls_dls_inv_1 with 20 fF and 10 fA, without the junctions: Y is valid after 598 ms at tt_027 and 3.14 ms at ss_125 with A at 0 V (row inv_time_to_valid_a_low, at most 2 s) and at once with A at VDDL. isoslice/handcheck.py holds the 598 ms against C dV / I from the header's single-device current and the extracted capacitance (595 ms). The ISO_EN-release benches wait for the iso cells. For ls_dls_buf_1 the bench buf_power_up carries each stage's whole isolbox: A high is the slow level, because stage 2's header raises Y, and Y is valid after 254.6 ms at tt_027 and 1.95 ms at ss_125 (row buf_time_to_valid_a_high, at most 2 s). With A low Y stays within 10% of VSS from the start, peaking at 9.2% of VDDH (buf_time_to_valid_a_low).
    * - R8
      - A DLS edge into a conventional hv CMOS input draws 0.4 to 1.2 uJ of crossover charge per edge, which Liberty cannot see.
      - serious
      - Every library input that a DLS output may feed is a DLS-style stage. The crossover charge into a minimum hv inverter is measured and printed.
-     - The signoff bench inv_receiver drives a minimum hv inverter on VDDH from ls_dls_inv_1's Y and prints the receiver's VDDH charge per edge, less its leakage: 6.87e5 pC (0.69 uC) while Y rises and 0.36 pC while it falls at tt_027, 3.27e3 pC and 0.17 pC at ss_125. The rows inv_receiver_charge_rise and inv_receiver_charge_fall bound them, and isoslice/handcheck.py holds the rising figure at tt_027 against the receiver's single-device crossover current over the time Y spends between its thresholds (6.57e5 pC).
+     - The signoff bench inv_receiver drives a minimum hv inverter on VDDH from ls_dls_inv_1's Y and prints the receiver's VDDH charge per edge, less its leakage: 6.87e5 pC (0.69 uC) while Y rises and 0.36 pC while it falls at tt_027, 3.27e3 pC and 0.17 pC at ss_125. The rows inv_receiver_charge_rise and inv_receiver_charge_fall bound them, and isoslice/handcheck.py holds the rising figure at tt_027 against the receiver's single-device crossover current over the time Y spends between its thresholds (6.57e5 pC). The buffer's bench buf_receiver gives 6.88e5 pC while Y rises and 1.66e6 pC while it falls at tt_027. Its fall is header-limited too, because Y falls only as fast as stage 1's header raises Y1 to stage 2's trip, so buf_receiver_charge_fall misses its 2 pC and stands in signoff/pending.
    * - R9
      - A 1.00 um side keep-out lets nBuLay end 2.00 um from a neighbour's VDDL NWell or nBuLay, under NBL.d (2.20 um) and NBL.c (3.20 um).
      - minor
      - nBuLay stays 1.60 um from the side edges and 2.20 um from any NWell of another supply. VDDL ties carry no nBuLay. Across an abutment this gives 2.60 um to a neighbour's NWell and 3.20 um to its nBuLay.
-     - The PCell build fails when nBuLay enters its 1.60 um side band (Frame.check in pcells/isoslice.rb), and the kit's NBL.d runs inside each cell through signoff drc. The tiling array with ls_xc_1 beside a DLS slice is not built yet.
+     - The PCell build fails when nBuLay enters its 1.60 um side band (Frame.check in pcells/isoslice.rb), and the kit's NBL.d runs inside each cell through signoff drc. Across abutments the tiling array runs NBL.c and NBL.d between DLS slices, with both isolated wells of ls_dls_buf_1 (one at each side edge) beside itself and ls_dls_inv_1 in R0 and MY, clean. The tiling array with ls_xc_1 beside a DLS slice is not built yet.
    * - R10
      - The kit's junction and isolbox models state -40 to 125 C, so 150 C figures are extrapolation.
      - minor
@@ -173,7 +173,7 @@ A first look showed the 6T buffer's 50% delay falling to about 20 ns at 27 C whe
      - The nanosecond rise holds only from the operating point. In toggling VA2 refills through femtoamperes, so the next share lands under VDDH/2, and a delay from the operating point is 10^5 to 10^6 too small in use. A 20 ns low pulse on A left Y at 1.57 V for 13.5 ms.
      - serious
      - Delays are measured in the periodic steady state as well as from the operating point, and the datasheet states the hold each delay needs and the glitch response.
-     - make study: at tt 27 C the buffer's rise is 210 ns from the operating point, 83.7 ms with 1 ms holds and 56.1 ms with 1 s holds. With L(MN) = 10 um the 20 ns pulse leaves Y above 3.27 V from 0 to 125 C at tt. The datasheet is not built yet.
+     - make study: at tt 27 C the buffer's rise is 210 ns from the operating point, 83.7 ms with 1 ms holds and 56.1 ms with 1 s holds. With L(MN) = 10 um the 20 ns pulse leaves Y above 3.27 V from 0 to 125 C at tt. The datasheet is not built yet. On signoff's extraction of ls_dls_buf_1 with the junctions (bench buf_delay), the share lands Y under VDDH/2, so the rise from the operating point takes 4.87 ms at tt_027, and 68.2 ms with 1 ms holds. At ss_125 the fall takes 2.31 ms, so with 1 ms holds Y never falls, the periodic rise has no figure and the row buf_rise_periodic stands in signoff/pending. buf_glitch keeps Y above 99.6% of VDDH after the 20 ns pulse at both corners.
    * - R19
      - An empty VA after power-up makes every header-limited figure slower.
      - serious
@@ -183,7 +183,7 @@ A first look showed the 6T buffer's 50% delay falling to about 20 ns at 27 C whe
      - The share's landing level falls off a cliff with load, so a Liberty load axis across the cliff cannot re-simulate within 5%.
      - serious
      - max_capacitance sits below the cliff at the worst corner on the extracted netlist, or the share stays out of Liberty, which is junction-free anyway (R11).
-     - make study's load sweep: from the operating point at tt 27 C Y lands at 1.72 V with 5 fF and 1.53 V with 10 fF, under VDDH/2. The Liberty max_capacitance row comes with characterisation.
+     - make study's load sweep: from the operating point at tt 27 C Y lands at 1.72 V with 5 fF and 1.53 V with 10 fF, under VDDH/2. The Liberty max_capacitance row comes with characterisation. For ls_dls_buf_1 on signoff's extraction (bench buf_share) the share with VA's junction lands Y under VDDH/2 from 5 fF at tt_027 and from 10 fF at ss_125, below max_capacitance. Liberty is made without that junction, and there the share reaches 7.4% of VDDH at 1 fF (8.5% at ss_125), so no table straddles the cliff. The row buf_share_liberty_cliff holds that, and the characteriser stops at a corner where a table would straddle VDDH/2.
    * - R21
      - At -40 C the share lands Y under VDDH/2 and gives nothing, and no table had a -40 C or ff row.
      - serious
@@ -213,7 +213,7 @@ A third review found that signoff's fixture can put the well's junctions into it
      - With the whole isolbox on VA in the fixture, Liberty's rise from the operating point becomes the shared rise, 42.6 ms for the inverter and 210 ns for the buffer at tt 27 C into 5 fF, against 679 ms and 83.7 ms in toggling with 1 ms holds.
      - serious
      - The fixture carries only the diodes between ports, the ddnwpsub of the nBuLay and of MP's NWell from VDDH to VSS, which carry about 99% of the junction leakage. VA's junction stays out of Liberty, and a project check holds Liberty's rise against the periodic rise with 1 ms holds.
-     - The fixture of ls_dls_inv_1 in signoff/isoslice.toml, which the characteriser reads too, held to the built GDS by isoslice/junctions.py (tests/test_junctions.py). Liberty's leakage at ss_125 went from 0.681 to 692 pW with A low, and signoff's arcs re-simulate it. make periodic (isoslice/characterise/periodic.py): Liberty's rise is shorter than the rise after three cycles of 1 ms holds at every slew, on Liberty's netlist (527 against 650 ms at 20 ns) and with VA's junction added (527 against 624 ms), and both gaps stand in signoff/pending. The same script holds its figure against the study's periodic bench at the study's edge within a factor of 1.05.
+     - The fixture of ls_dls_inv_1 in signoff/isoslice.toml, which the characteriser reads too, held to the built GDS by isoslice/junctions.py (tests/test_junctions.py). Liberty's leakage at ss_125 went from 0.681 to 692 pW with A low, and signoff's arcs re-simulate it. make periodic (isoslice/characterise/periodic.py): Liberty's rise is shorter than the rise after three cycles of 1 ms holds at every slew, on Liberty's netlist (527 against 650 ms at 20 ns) and with VA's junction added (527 against 624 ms), and both gaps stand in signoff/pending. The same script holds its figure against the study's periodic bench at the study's edge within a factor of 1.05. For ls_dls_buf_1, make periodic finds Liberty's rise never the shorter: 413.5 against 409.6 ms at 100 ns on Liberty's netlist, and 68 to 96 ms in toggling with the island's junctions, so no gap is listed.
    * - R24
      - The slowest resolved rise corner is not ss. ss 0 C is not resolved, and sf 0 C is resolved and slower (one-stage rise 1.17 s against 251 ms at ss 27 C).
      - serious
@@ -254,3 +254,24 @@ A pad ring routed by OpenROAD over the slices, as a library user would route it,
      - serious
      - isoslice/lef.py states the width of the merged obstruction at every OBS piece wider than the layer's minimum as DESIGNRULEWIDTH, and cuts the obstruction at every edge coordinate so that no piece of a wide shape takes the width of a narrow arm. OpenROAD 26Q2 honours it: the same run moves the wire one track lower, 0.70 um under the band. USEMINSPACING OBS OFF was not needed.
      - make ring, with the pad_ring case handed to signoff's drc and lvs in CI: 1 M3.e with the LEF of 50dfe61, none with DESIGNRULEWIDTH (README, Pad ring). tests/test_lef.py holds the widths, a line at and just over Mn.a, and a flat and an upright arm on a square, each in both mirror images.
+
+ls_dls_buf_1
+------------
+
+The buffer places the shared stage block twice. Stage 1 is mirrored left of the channel and stage 2 sits where the inverter's stage does, so A and Y1 cross the channel on Metal1 under the VDDH rail. Its benches found one case that holds for the inverter as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - R29
+     - The stated DC load current (10 fA, R3) holds Y's level once it is high but not its rise. After an input edge into 20 fF and 10 fA, Y reaches VDDH/2 after 7.38 s (ls_dls_inv_1) and 6.47 s (ls_dls_buf_1) at tt_027 on signoff's extraction, against 1.55 s and 1.37 s with no load current. At 12 fA Y stalls near 0.3 V for 20 s, and on the schematic it stalls at 10 fA already, with VA one threshold above Y and the header cut off.
+     - serious
+     - Not fixed. The stated current is part of the locked row inv_load_high_level. The rise stays within the 2 s time-to-valid limit only up to 3 fA (inverter) and 4 fA (buffer) at tt_027, which the datasheet must state.
+     - The rows inv_load_rise_time and buf_load_rise_time (benches inv_load_rise and buf_load_rise, at most 2000 ms) fail at tt_027 and stand in signoff/pending. Both pass at ss_125 (6.28 and 5.73 ms).
+

@@ -112,12 +112,244 @@ isoslice/study/hand.py holds three kinds of figure against hand calculations, in
 * **Leakage sum.** At tt 125 C with A low (r = 20, L(MN) = 10 um) the stage draws 0.4427 pA without the junctions and 231.0 pA with them. MN alone at Vgs = 0 and Vds = Y, plus the isolbox and ddnwpsub alone at the stage's node voltages, add up to the same figures within 0.01%.
 * **Two-phase rise.** At tt 125 C into 5 fF without the junctions, from the operating point with A high, C dV / I in two phases gives t50 = 1.40 ms against 1.61 ms simulated (ratio 0.87, tolerance a factor of 1.5). In the first phase (Y from 0 to 1 V) VA sits about 0.8 V above Y, where the header's current into VA equals MP's current out of it, and MP carries a reverse body bias of about 2.5 V, so only a few picoamperes reach Y. The second phase (the header at Vgs = 0 charging Y and VA together to VDDH/2) takes 55 us. The one-phase estimate (the header at Vgs = 0 from Y = 0) gives 0.11 ms, 14 times short, because it ignores the first phase. Capacitance comes from a small AC run of the stage at each bias point, with the Y-to-VA capacitance left out because its charge stays between the two nodes.
 
+Second stage of ls_dls_buf_1
+----------------------------
+
+The 6T buffer drives its second stage from Y1, the output of the first. That input swings from stage 1's low level (nanovolts to microvolts) to its high level near VDDH, and it rises slowly, on stage 1's header, apart from the share from VA1. Stage 1 stays at the study's pick for a 1.2 V input (r = 20, L(MN) = 10 um). For stage 2 we keep W(MH2) = 6 um (r = 20, the largest header that fits beside the channel, which sets the buffer's header-limited rise), MP2 at 0.30/0.40 um and W(MN2) = 0.30 um, and choose L(MN2) from 0.45, 1, 2, 5 and 10 um.
+
+Rule
+^^^^
+
+The rule was fixed before the runs. A candidate is dropped, in this order:
+
+a. when stage 2 does not switch between stage 1's own low and high levels at a resolved point (floor ratio of 10 or more), that is, when its rising trip is missing or not under stage 1's high level, or its falling trip is missing or not above stage 1's low level, at the same corner and temperature;
+b. when the buffer's output, after a 20 ns low pulse on A, moves more than 5% of VDDH from its level before the pulse at tt 27 C, tt 125 C or ss 125 C (the largest move either way, in the short run and in the long one);
+c. when its fall t50 at tt 27 C in the periodic steady state lies more than 10% above the fastest survivor's;
+d. when its leakage at tt 125 C with the junctions, the larger of the two input states, lies more than 10% above the least;
+e. and of the rest the shortest L(MN2) is taken.
+
+A figure that a candidate still in play needs and lacks (a failed run, a missing row, a t50 that is no number) stops the pick. A fall that does not reach its level by the end of its run counts as slower than every other. isoslice/study/second.py holds the rule and its tests.
+
+For (c) the periodic state has 1 s holds, the study's own hold for its pick. With 1 ms holds at tt 27 C the output never reaches VDDH/2 before A turns (it stands at 1.22 V at L(MN2) = 10 um), so that fall has no t50. This showed on the first run, and the 1 s rows at tt 27 C were added to the benches before the pick was made.
+
+Runs
+^^^^
+
+`python -m isoslice.study.second --workers 3` ran every figure below in 199 s on the working tree over commit 8883273, three ngspice processes at a time with one thread each. Its files are under build/study/second: ``dc.csv`` and the DC folders under ``dc``, ``tran.json`` and the transient folders under ``tran`` (for example ``tran/buf_tt_27_hva_pvddh_r20_l10_s2r20_l5_5fF_well/glitch``), ``tables.rst`` with every table in full, and ``pick.json`` with each step's kept and dropped candidates. `python -m isoslice.study.second --report` writes the tables and the pick again from those files with no simulation.
+
+* **Netlists.** Schematic stages as in the study, each with its own isolbox at the drawn size of the header well for r = 20 (8.84 x 8.91 um, 60.76 um2 of nBuLay, drawn and measured again by isoslice/study/wells.py into ``wells``) and its own ddnwpsub for MP's NWell (4.92 x 4.28 um, measured on the built ls_dls_inv_1).
+* **DC.** Stage 2 alone, its input swept from 0 to VDDH and back at tt, ss, ff, sf and fs and at -40, 0, 27, 85 and 125 C. The study's sweeps already spanned 0 to VDDH. What changes for stage 2 is its input's high level: the low level, the .op spot check and the switch test are taken at an input of VDDH instead of VDDL. Stage 1 (L(MN) = 10 um, input to VDDL) runs beside it for its own levels.
+* **Transients.** The buffer into 5 fF, with both stages' sizes given separately to the study's transient bench: rise and fall from the operating point, in the periodic steady state with 1 ms holds at tt 27 C and ss 125 C, and with 1 s holds at tt 27 C. The glitch bench (a 20 ns low pulse on A from the operating point with A high) at tt 27 C, tt 125 C and ss 125 C. Every bench is the study's, from isoslice/study/tran.py.
+* **Leakage.** VDDH's current at the buffer's .op with A at 0 and at VDDL, tt 125 C, with the junctions.
+* **Checks.** The glitch runs of L(MN2) = 5 and 10 um at tt 27 C and tt 125 C were repeated with the step halved and at reltol 1e-5. The largest move changed by 4.7 mV at most (L(MN2) = 5 um, tt 27 C, tighter reltol), against a tolerance of 2% of VDDH.
+
+Results
+^^^^^^^
+
+* **Pick.** L(MN2) = 10 um. The buffer therefore stays at two equal stages, as its schematic already draws it.
+* **(a) Switching.** 0.45, 1 and 2 um are dropped. As in the study's stage, MN's leakage holds Y low against the header at ff 85 C when MN is short. At L(MN2) = 1 and 2 um the falling trip is gone at ff 85 C only, and at 0.45 um at 11 resolved points. At 0.45 um and tt 125 C the buffer's output with A high sits at 96 mV. 5 and 10 um keep a falling trip of at least 19 mV and 53 mV (both at ff 85 C), well above stage 1's low level.
+* **(b) Glitch.** The share from VA1 lifts Y1 to 0.87 V (10 um) and 1.16 V (5 um) within the 20 ns pulse at tt 27 C, far past V_TRIP2, so the pulse reaches stage 2 and only MN2's length keeps Y up. At 1 um and below Y falls to the rail, and at 2 um to 1.2 V at tt 27 C and tt 125 C. At 5 um Y dips by 167 mV at tt 27 C and by 237 mV at tt 125 C, against a limit of 165 mV, so 5 um is dropped. At tt 27 C alone that drop would rest on the solver, because the run at reltol 1e-5 gives 163 mV, but the tt 125 C figure lies at least 66 mV past the limit at either tolerance. At 10 um the largest move is a 43 mV overshoot above VDDH at A's return edge, and the dip at tt 27 C is 11 mV.
+* **(c, d) Fall and leakage.** Only 10 um reached these steps. Its fall with 1 s holds at tt 27 C is 330 ns to t50. Leakage is 466 to 471 pA in either input state for every candidate, because the two isolboxes' nBuLay and the two MP NWells carry nearly all of it.
+* **V_TRIP2.** At L(MN2) = 10 um stage 2's rising trip is 238.0 mV at tt 27 C (VDDH 3.3 V) and 250.1 mV at ss 125 C (VDDH 3.0 V), and lies between 213.8 and 298.1 mV over every resolved point. The buffer's output starts to fall when Y1 crosses it. The falling trips are 123.1 mV and 163.1 mV at those two corners. At this length stage 2 is the same circuit as stage 1, so its trips equal stage 1's rows of the same run to six digits, and only its low level, read at an input of VDDH, differs.
+* **Consistency.** The buffer rows at 10 um match the study's equal-stage buffer: rise t50 / t90 of 210 ns / 331 ms from the operating point, 83.7 ms / 426 ms with 1 ms holds and 56.1 ms / 398 ms with 1 s holds at tt 27 C.
+
+No reason came up to vary another size. L(MN2) between 5 and 10 um was not run. A shorter MN2 buys fall time only (330 ns against 68 ns at 5 um, tt 27 C with 1 s holds), which the header-limited rise makes irrelevant.
+
+.. list-table:: Stage 2 transfer at L(MN2) = 10 um, input 0 to VDDH, with the junctions
+   :header-rows: 1
+
+   * - corner
+     - rising trip at 0, 27, 85, 125 C (mV)
+     - falling trip at 0, 27, 85, 125 C (mV)
+     - hysteresis at 0, 27, 85, 125 C (mV)
+     - high level, least from 0 to 125 C
+   * - tt
+     - 232.9, 238.0, 255.7, 273.0
+     - 171.2, 123.1, 91.0, 127.2
+     - 61.7, 114.9, 164.7, 145.8
+     - 3.288 V
+   * - ss
+     - n.r., 213.8, 230.2, 250.1
+     - n.r., 157.2, 125.1, 163.1
+     - n.r., 56.7, 105.1, 86.9
+     - 2.992 V (27 C)
+   * - ff
+     - 255.9, 262.2, 280.5, 298.1
+     - 133.2, 83.1, 53.1, 91.1
+     - 122.7, 179.1, 227.4, 207.0
+     - 3.599 V
+   * - sf
+     - 223.7, 226.7, 244.0, 262.2
+     - 193.0, 145.2, 113.1, 149.2
+     - 30.8, 81.5, 131.0, 113.1
+     - 3.189 V
+   * - fs
+     - 242.8, 248.7, 266.8, 283.9
+     - 147.3, 99.1, 67.1, 105.1
+     - 95.6, 149.7, 199.7, 178.8
+     - 3.299 V
+
+Every corner at -40 C and ss at 0 C lie under the floor ratio of 10 (1.6 to 6.9) and are not resolved. The low level is at most 1.25 uV at every resolved point, and the floor ratio is 10.4 (sf 0 C) or more.
+
+.. list-table:: Stage 2 switching, every candidate, resolved points from 0 to 125 C
+   :header-rows: 1
+
+   * - L(MN2)
+     - rising trip
+     - least falling trip
+     - points without a falling trip
+     - rule (a)
+   * - 0.45 um
+     - 89.2 to 139.9 mV
+     - 11.2 mV
+     - 11
+     - dropped
+   * - 1 um
+     - 165.3 to 219.1 mV
+     - 1.1 mV
+     - 1 (ff 85 C)
+     - dropped
+   * - 2 um
+     - 162.1 to 231.1 mV
+     - 7.1 mV
+     - 1 (ff 85 C)
+     - dropped
+   * - 5 um
+     - 182.2 to 261.0 mV
+     - 19.0 mV
+     - 0
+     - kept
+   * - 10 um
+     - 213.8 to 298.1 mV
+     - 53.1 mV
+     - 0
+     - kept
+
+.. list-table:: Buffer delay into 5 fF, t50 / t90 (n.t.: the output stood past VDDH/2 before the edge, so there is no t50)
+   :header-rows: 1
+
+   * - L(MN2)
+     - corner
+     - start
+     - rise
+     - fall
+   * - 0.45 um
+     - tt 27 C
+     - operating point / 1 ms / 1 s holds
+     - 4.35 ms / 437 ms, 89.9 ms / 522 ms, 18.9 ms / 451 ms
+     - 12.4 / 14.1 ns, n.t. / 61 ms, 12.4 / 14.2 ns
+   * - 0.45 um
+     - ss 125 C
+     - operating point / 1 ms holds
+     - 227 ns / 2.89 ms, 507 us / 3.48 ms
+     - 16.8 / 19.1 ns, 12.7 / 17.2 ns
+   * - 1 um
+     - tt 27 C
+     - operating point / 1 ms / 1 s holds
+     - 144 ns / 344 ms, 82.1 ms / 428 ms, 16.2 ms / 362 ms
+     - 17.1 / 19.7 ns, n.t. / 71.1 ms, 17.1 / 19.8 ns
+   * - 1 um
+     - ss 125 C
+     - operating point / 1 ms holds
+     - 232 ns / 2.51 ms, 443 us / 3.05 ms
+     - 22.4 / 26 ns, 16.9 / 23.8 ns
+   * - 2 um
+     - tt 27 C
+     - operating point / 1 ms / 1 s holds
+     - 150 ns / 340 ms, 81.4 ms / 426 ms, 18.6 ms / 364 ms
+     - 24.9 / 29.8 ns, n.t. / 77.8 ms, 25 / 29.9 ns
+   * - 2 um
+     - ss 125 C
+     - operating point / 1 ms holds
+     - 243 ns / 2.46 ms, 452 us / 3.04 ms
+     - 32.4 / 39.2 ns, 28.7 / 43.6 ns
+   * - 5 um
+     - tt 27 C
+     - operating point / 1 ms / 1 s holds
+     - 172 ns / 333 ms, 80.6 ms / 424 ms, 33.3 ms / 377 ms
+     - 67.4 / 84 ns, n.t. / 162 ms, 67.9 / 84.7 ns
+   * - 5 um
+     - ss 125 C
+     - operating point / 1 ms holds
+     - 276 ns / 2.38 ms, 570 us / 3.12 ms
+     - 80.4 / 101 ns, 267 / 451 ns
+   * - 10 um
+     - tt 27 C
+     - operating point / 1 ms / 1 s holds
+     - 210 ns / 331 ms, 83.7 ms / 426 ms, 56.1 ms / 398 ms
+     - 325 / 415 ns, n.t. / 424 ms, 330 / 421 ns
+   * - 10 um
+     - ss 125 C
+     - operating point / 1 ms holds
+     - 334 ns / 2.34 ms, 1.24 ms / 3.76 ms
+     - 289 / 362 ns, n.t. / 1.21 ms
+
+With 1 ms holds the fall's t90 is long because VA1 holds only 0.85 to 0.97 V before the edge at tt 27 C (1.71 V from the operating point), so the share lifts Y1 less and the rest waits for stage 1's header. A longer MN2 has a higher V_TRIP2 and a weaker pull-down, so it waits longer.
+
+.. list-table:: Output after a 20 ns low pulse on A (largest move either way, limit 5% of VDDH)
+   :header-rows: 1
+
+   * - L(MN2)
+     - tt 27 C
+     - tt 125 C
+     - ss 125 C
+     - rule (b)
+   * - 0.45 um
+     - 3.281 V
+     - 105 mV (Y at 96 mV before the pulse)
+     - 2.988 V
+     - dropped
+   * - 1 um
+     - 3.300 V
+     - 3.300 V
+     - 2.992 V
+     - dropped
+   * - 2 um
+     - 2.109 V
+     - 2.150 V
+     - 782 mV
+     - dropped
+   * - 5 um
+     - 167.4 mV
+     - 236.5 mV
+     - 102.1 mV
+     - dropped
+   * - 10 um
+     - 43.1 mV
+     - 43.3 mV
+     - 35.3 mV
+     - kept
+
+.. list-table:: Buffer leakage at tt 125 C with the junctions
+   :header-rows: 1
+
+   * - L(MN2)
+     - A low
+     - A high
+   * - 0.45 um
+     - 466 pA
+     - 471 pA
+   * - 1 um
+     - 466 pA
+     - 468 pA
+   * - 2 um
+     - 466 pA
+     - 468 pA
+   * - 5 um
+     - 466 pA
+     - 467 pA
+   * - 10 um
+     - 466 pA
+     - 466 pA
+
+Not run here: signoff's extracted ls_dls_buf_1, which did not exist during this work (the bench takes it, tested on a hand-written stand-in), transients at -40, 0, 85 and 150 C and at ss, ff, sf and fs outside ss 125 C, and the periodic fall with 1 s holds at ss 125 C.
+
 Not resolved and not run
 ------------------------
 
 * Every point at -40 C at tt, ss and sf, and at ss 0 C for r up to 20, lies under the floor ratio of 10. Its trips, levels and delays are those of the PSP model's 1 fS floor, not of the devices.
 * At 150 C with the well junctions ngspice 45 does not start a DC transfer sweep or a transient. The capacitance model inside ddnwpsub and the isolbox (doutcaparea_mod, vj = 0.3357 V) reaches a junction potential of zero near 132 C, and a single ddnwpsub in a DC sweep fails at 135 C and runs at 130 C, although .op converges. The 150 C rows with the junctions therefore give levels and leakage from .op only, and their trips and delays are taken without the junctions and marked b. Every 150 C figure lies outside the junction models' stated range of -40 to 125 C (R10).
 * Equation (2) of the letter with one slope factor misses the simulated rising trip by 26 to 30 mV (listed miss, below).
-* The 6T buffer here is two equal stages. Its second stage is sized on its own with ls_dls_buf_1.
+* The 6T buffer's second stage was sized on schematics only (Second stage of ls_dls_buf_1), where L(MN2) = 10 um keeps the two stages equal.
 * Only the chosen point has the full set of delay benches. The other candidates have the one-stage rise from the operating point at every corner and temperature and the buffer's rise with 1 s holds at tt 27 C, which decided the pick.
 * On signoff's extracted slice only the single stage runs (DC rows, delay from the operating point and with 1 s holds, power-up), at every corner at 27 and 125 C.

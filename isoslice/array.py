@@ -12,9 +12,19 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 
 TOP = "tiling_array"
-SLICE = "ls_dls_inv_1"
-PADS = ["sg13g2_IOPadIn", "sg13g2_IOPadOut4mA", "sg13g2_IOPadTriOut4mA", "sg13g2_IOPadInOut4mA", "sg13g2_IOPadAnalog"]
-TURNS = ["R0", "R0", "MY", "MY", "R0"]  # every neighbour pair of R0 and MY occurs once at least
+SLICE_LIST = ROOT / "tech" / "slices.json"
+INVERTER = "ls_dls_inv_1"
+BUFFER = "ls_dls_buf_1"
+PAD_KINDS = ["sg13g2_IOPadIn", "sg13g2_IOPadOut4mA", "sg13g2_IOPadTriOut4mA", "sg13g2_IOPadInOut4mA", "sg13g2_IOPadAnalog"]
+
+# Every ordered neighbour pair of (slice, orientation) occurs exactly once along this row. The pad
+# kinds follow in turn below it, and of the walks that do so, this one never puts a slice in one
+# orientation over the same pad kind twice.
+ORDER = [(INVERTER, "R0"), (INVERTER, "MY"), (INVERTER, "R0"), (INVERTER, "R0"), (BUFFER, "R0"),
+         (INVERTER, "MY"), (BUFFER, "R0"), (BUFFER, "R0"), (BUFFER, "MY"), (INVERTER, "R0"),
+         (BUFFER, "MY"), (BUFFER, "MY"), (INVERTER, "MY"), (INVERTER, "MY"), (BUFFER, "MY"),
+         (BUFFER, "R0"), (INVERTER, "R0")]
+PADS = [PAD_KINDS[number % len(PAD_KINDS)] for number in range(len(ORDER))]
 FILLER = "sg13g2_Filler2000"
 KIT_GDS = "libs.ref/sg13g2_io/gds/sg13g2_io.gds"
 KIT_CDL = "libs.ref/sg13g2_io/cdl/sg13g2_io.cdl"
@@ -28,7 +38,7 @@ BOND_PIN = "pad"
 SLICE_RAILS = {"VSS": "vss", "VDDH": "VDDH", "VDDL": "VDDL"}  # slice label -> array port
 PIN_DEPTH = 1.0
 EPSILON = 1e-6
-PAIRS = {("R0", "R0"), ("R0", "MY"), ("MY", "R0"), ("MY", "MY")}
+TURNS = ("R0", "MY")
 
 
 class ArrayError(Exception):
@@ -111,18 +121,45 @@ def bond_centre(macro):
     return name, (x1 + x2) / 2, (y1 + y2) / 2
 
 
+# SLICE LIST
+
+def slice_names(path=SLICE_LIST):
+    """Every slice of tech/slices.json, which the array must place."""
+    try:
+        names = list(json.loads(Path(path).read_text()))
+    except (OSError, ValueError) as error:
+        raise ArrayError(f"{path}: {error}") from None
+    if not names:
+        raise ArrayError(f"{path} lists no slice")
+    return names
+
+
+def check_slice_list(order, names):
+    """The order places every listed slice, and nothing else."""
+    placed = {name for name, _ in order}
+    problems = []
+    missing = [name for name in names if name not in placed]
+    if missing:
+        problems.append(f"the array places no {', '.join(missing)}")
+    unknown = sorted(placed - set(names))
+    if unknown:
+        problems.append(f"{', '.join(unknown)} is not in {SLICE_LIST.name}")
+    if problems:
+        raise ArrayError("; ".join(problems))
+
+
 # PLACEMENT
 
-def plan(macros, slice_height, pads=PADS, turns=TURNS, filler=FILLER):
-    if len(turns) != len(pads):
-        raise ArrayError(f"{len(pads)} pads but {len(turns)} slice orientations")
+def plan(macros, slice_height, pads=PADS, order=ORDER, filler=FILLER):
+    if len(order) != len(pads):
+        raise ArrayError(f"{len(pads)} pads but {len(order)} slices")
     row, slices, x = [], [], 0.0
-    for name, turn in zip(pads, turns):
+    for name, (cell, turn) in zip(pads, order):
         if name not in macros:
             raise ArrayError(f"{name} is not in the pad LEF")
         macro = macros[name]
         row.append(Placed(name, x, 0.0, "R0", macro.width, macro.height))
-        slices.append(Placed(SLICE, x, macro.height, turn, macro.width, slice_height))
+        slices.append(Placed(cell, x, macro.height, turn, macro.width, slice_height))
         x += macro.width
     if filler not in macros:
         raise ArrayError(f"{filler} is not in the pad LEF")
@@ -148,7 +185,7 @@ def check_placement(row, slices, macros, pitch):
     taken = {}
     for number, placed in enumerate(slices):
         under = [pad for pad in row if pad.cell in macros and abs(pad.x - placed.x) < EPSILON]
-        if placed.turn not in ("R0", "MY"):
+        if placed.turn not in TURNS:
             problems.append(f"slice {number} is in {placed.turn}, not R0 or MY")
         if not under or not is_pad(macros[under[0].cell]):
             what = f"over {under[0].cell}" if under else "on no pad cell's origin"
@@ -171,18 +208,26 @@ def is_pad(macro):
 
 
 def neighbour_pairs(slices):
+    """(left slice, its turn, right slice, its turn) of every abutting pair."""
     ordered = sorted(slices, key=lambda placed: placed.x)
-    return {(left.turn, right.turn) for left, right in zip(ordered, ordered[1:])
+    return {(left.cell, left.turn, right.cell, right.turn) for left, right in zip(ordered, ordered[1:])
             if abs(left.x + left.width - right.x) < EPSILON and abs(left.y - right.y) < EPSILON}
 
 
-def check_pairs(slices):
-    missing = sorted(PAIRS - neighbour_pairs(slices))
+def wanted_pairs(names):
+    return {(left, left_turn, right, right_turn) for left in names for right in names
+            for left_turn in TURNS for right_turn in TURNS}
+
+
+def check_pairs(slices, names):
+    """Each slice abuts itself and every other slice in every pair of orientations."""
+    missing = sorted(wanted_pairs(names) - neighbour_pairs(slices))
     if missing:
-        raise ArrayError("no neighbours in " + ", ".join(f"{left}|{right}" for left, right in missing))
+        raise ArrayError("no neighbours in " + ", ".join(f"{left} {left_turn}|{right} {right_turn}"
+                                                          for left, left_turn, right, right_turn in missing))
 
 
-def placed_from_layout(cell, macros, slice_width, slice_height):
+def placed_from_layout(cell, macros, slice_width, slice_height, names):
     """(row, slices) as the top cell places them, for the placement check on a built GDS."""
     row, slices = [], []
     for instance in cell.each_inst():
@@ -196,7 +241,7 @@ def placed_from_layout(cell, macros, slice_width, slice_height):
             turn = "MY"
         else:
             turn = str(trans.fp_trans)
-        if name == SLICE:
+        if name in names:
             x = trans.disp.x - slice_width if turn == "MY" else trans.disp.x
             slices.append(Placed(name, x, trans.disp.y, turn, slice_width, slice_height))
         elif name in macros:
@@ -204,7 +249,7 @@ def placed_from_layout(cell, macros, slice_width, slice_height):
             x = trans.disp.x - macro.width if turn == "MY" else trans.disp.x
             row.append(Placed(name, x, trans.disp.y, turn, macro.width, macro.height))
         else:
-            raise ArrayError(f"{cell.name} places {name}, which is neither a pad cell nor {SLICE}")
+            raise ArrayError(f"{cell.name} places {name}, which is neither a pad cell nor a slice")
     row.sort(key=lambda placed: placed.x)
     slices.sort(key=lambda placed: placed.x)
     return row, slices
@@ -248,7 +293,7 @@ def slice_labels(slices, slice_texts):
     labels = []
     for number, placed in enumerate(slices):
         turn = transform(placed)
-        for text, layer, x, y in slice_texts:
+        for text, layer, x, y in slice_texts[placed.cell]:
             point = turn * db.DPoint(x, y)
             name = SLICE_RAILS.get(text, f"slice{number}_{text}")
             labels.append(Label(name, layer, point.x, point.y))
@@ -289,23 +334,32 @@ def read_slice_texts(layout, cell):
 
 
 def assemble(kit_gds, slice_gds, out, row, slices, macros, top_edge, top_name=TOP):
-    """Write the array GDS; returns (wires, labels)."""
-    for path in (kit_gds, slice_gds):
-        if not Path(path).is_file():
-            raise ArrayError(f"{path}: no such GDS file")
+    """Write the array GDS from the kit's pads and each slice's own GDS (name -> path); returns (wires, labels)."""
+    if not Path(kit_gds).is_file():
+        raise ArrayError(f"{kit_gds}: no such GDS file")
     layout = db.Layout()
     layout.read(str(kit_gds))
     for placed in row:
         if not layout.has_cell(placed.cell):
             raise ArrayError(f"{placed.cell} is not in {kit_gds}")
-    slice_texts = []
-    if slices:
-        if layout.has_cell(SLICE):
-            raise ArrayError(f"{kit_gds} already holds a cell named {SLICE}")
-        layout.read(str(slice_gds))
-        if not layout.has_cell(SLICE):
-            raise ArrayError(f"{slice_gds} has no cell {SLICE}")
-        slice_texts = read_slice_texts(layout, layout.cell(SLICE))
+
+    # Slices
+    slice_texts = {}
+    for name in dict.fromkeys(placed.cell for placed in slices):
+        path = slice_gds.get(name)
+        if path is None or not Path(path).is_file():
+            raise ArrayError(f"{path or name}: no such GDS file")
+
+        # A cell of the same name would merge into the one already read, so each file is read alone first
+        alone = db.Layout()
+        alone.read(str(path))
+        if not alone.has_cell(name):
+            raise ArrayError(f"{path} has no cell {name}")
+        clashes = [cell.name for cell in alone.each_cell() if layout.has_cell(cell.name)]
+        if clashes:
+            raise ArrayError(f"{path}: {', '.join(clashes)} already in the inputs")
+        layout.read(str(path))
+        slice_texts[name] = read_slice_texts(layout, layout.cell(name))
     if layout.has_cell(top_name):
         raise ArrayError(f"a cell named {top_name} is already in the inputs")
     top = layout.create_cell(top_name)
@@ -384,14 +438,20 @@ def check_wires(cell, row, macros, top_edge):
 
 # DRIVER
 
-def build(out=BUILD / "gds" / f"{TOP}.gds", slice_gds=BUILD / "gds" / f"{SLICE}.gds", netlist=PAD_NETLIST,
-          with_slices=True, top_name=TOP, row_and_slices=None):
+def build(out=BUILD / "gds" / f"{TOP}.gds", slice_gds=None, netlist=PAD_NETLIST, with_slices=True, top_name=TOP,
+          row_and_slices=None, names=None):
     resolved = frame.resolve()
     kit = frame.kit_root(resolved["kit"])
     macros = frame.read_lef(kit / resolved["pad_lef"])
-    row, slices = row_and_slices or plan(macros, resolved["height"])
+    names = names or slice_names()
+    if row_and_slices is None:
+        check_slice_list(ORDER, names)
+        row, slices = plan(macros, resolved["height"])
+    else:
+        row, slices = row_and_slices
     if not with_slices:
         slices = []
+    slice_gds = slice_gds or {name: BUILD / "gds" / f"{name}.gds" for name in names}
     top_edge = max(placed.y + placed.height for placed in row) + resolved["height"]
     found, labels = assemble(kit / KIT_GDS, slice_gds, out, row, slices, macros, top_edge, top_name)
 
@@ -400,10 +460,10 @@ def build(out=BUILD / "gds" / f"{TOP}.gds", slice_gds=BUILD / "gds" / f"{SLICE}.
         layout = db.Layout()
         layout.read(str(out))
         cell = layout.cell(top_name)
-        built_row, built_slices = placed_from_layout(cell, macros, resolved["width"], resolved["height"])
+        built_row, built_slices = placed_from_layout(cell, macros, resolved["width"], resolved["height"], names)
         check_placement(built_row, built_slices, macros, resolved["width"])
         if with_slices:
-            check_pairs(built_slices)
+            check_pairs(built_slices, names)
         check_labels(cell, labels)
         check_wires(cell, row, macros, top_edge)
     except ArrayError:

@@ -6,7 +6,7 @@ from pathlib import Path
 from isoslice import frame, spice
 from isoslice.characterise import setup
 from isoslice.spice import statements
-from isoslice.well import WellError, mp_well, one_well
+from isoslice.well import WellError, mp_well, one_well, stage_wells
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "ls_dls_inv_1" / "leakage.sp"
@@ -14,6 +14,12 @@ SLICE = "ls_dls_inv_1"
 SLICE_GDS = ROOT / "build" / "gds" / f"{SLICE}.gds"
 CONFIG = ROOT / "signoff" / "isoslice.toml"
 TOLERANCE = 5e-5  # um or um2, half the last digit that isoslice/well.py keeps
+
+# cell: (leakage bench, VA net of each stage, stage 1 leftmost in the layout)
+CELLS = {
+    "ls_dls_inv_1": (DECK, ("va",)),
+    "ls_dls_buf_1": (ROOT / "benches" / "ls_dls_buf_1" / "buf_leakage.sp", ("va1", "va2")),
+}
 
 # instance keyword: (measure, unit scale)
 MODELS = {
@@ -135,28 +141,51 @@ def ground(node):
     return "0" if node in ("0", "gnd") else node
 
 
-def unreached(found, cells):
-    """Each junction of a bench that misses its stage: an isolbox must span that stage's VA, VDDH
-    and VSS, and MP's ddnwpsub its VDDH and VSS, on a stage that carries an isolbox."""
-    wrong, wells = [], set()
+def unreached(found, cells, islands=("va",)):
+    """Each junction of a bench that misses its stage. islands names the VA net of each stage of
+    the cell. An isolbox must span one VA of a cell instance and that instance's VDDH and VSS, an
+    instance with an isolbox must carry one on every VA, and MP's ddnwpsub must sit on the VDDH
+    and VSS of such an instance, one for each of its stages."""
+    wrong, carried = [], {}
     for entry in found:
         if entry["model"] != "isolbox":
             continue
         island, nwell, substrate = entry["nodes"]
-        stage = island[:-len(".va")] if island.endswith(".va") else None
-        if stage not in cells:
+        owner, _, net = island.rpartition(".")
+        if owner not in cells or net not in islands:
             wrong.append(f"{entry['instance']}: island on {island}, which is no stage's va")
             continue
-        supply, vss = cells[stage]
+        supply, vss = cells[owner]
         if nwell != supply or ground(substrate) != ground(vss):
             wrong.append(f"{entry['instance']}: NWell and substrate on {nwell} and {substrate}, "
-                         f"not on {stage}'s {supply} and {vss}")
+                         f"not on {owner}'s {supply} and {vss}")
             continue
-        wells.add((supply, ground(vss)))
+        carried.setdefault(owner, []).append(net)
+
+    # ONE ISOLBOX ON EVERY VA
+    wanted = {}
+    for owner, nets in sorted(carried.items()):
+        for net in islands:
+            if nets.count(net) != 1:
+                wrong.append(f"{owner}: {nets.count(net)} isolbox instances on {owner}.{net}, not one")
+        supply, vss = cells[owner]
+        wanted[(supply, ground(vss))] = wanted.get((supply, ground(vss)), 0) + len(islands)
+
+    # ONE MP NWELL DIODE FOR EVERY STAGE
+    counted = {}
     for entry in found:
-        if entry["model"] == "ddnwpsub" and (entry["nodes"][0], ground(entry["nodes"][1])) not in wells:
+        if entry["model"] != "ddnwpsub":
+            continue
+        pair = (entry["nodes"][0], ground(entry["nodes"][1]))
+        if pair not in wanted:
             wrong.append(f"{entry['instance']}: on {' '.join(entry['nodes'])}, not on the VDDH and VSS of a "
                          "stage that carries an isolbox")
+            continue
+        counted[pair] = counted.get(pair, 0) + 1
+    for pair, count in sorted(wanted.items()):
+        if counted.get(pair, 0) != count:
+            wrong.append(f"{counted.get(pair, 0)} ddnwpsub instances on {' '.join(pair)}, not {count}, "
+                         "one for each stage there")
     return wrong
 
 
@@ -179,56 +208,146 @@ def buried(header):
             "area_um2": header["buried_area_um2"], "perimeter_um": header["buried_perimeter_um"]}
 
 
-def fixture_mismatches(found, header, mp, tolerance=TOLERANCE):
-    """The fixture must hold exactly the nBuLay's diode and MP's NWell diode at their drawn sizes."""
-    wells = {"nBuLay": buried(header), "MP's NWell": mp}
+def fits(entry, target, tolerance):
+    return all(abs(entry["sizes"][measure] - value) <= tolerance for measure, value in target.items())
+
+
+def matching(found, targets, tolerance):
+    """{line index: target index} pairing each line with one target of its size, as many as can be
+    paired (a bipartite matching, because equal stages give equal sizes)."""
+    owner = {}
+
+    def place(target, seen):
+        for index, entry in enumerate(found):
+            if index in seen or not fits(entry, targets[target], tolerance):
+                continue
+            seen.add(index)
+            if index not in owner or place(owner[index], seen):
+                owner[index] = target
+                return True
+        return False
+
+    for target in range(len(targets)):
+        place(target, set())
+    return owner
+
+
+def unmatched(found, wells, tolerance):
+    """The drawn wells, as (name, sizes), left without a line of their own."""
+    paired = set(matching(found, [sizes for _, sizes in wells], tolerance).values())
+    return [well for number, well in enumerate(wells) if number not in paired]
+
+
+def stage_names(count):
+    if count == 1:
+        return [("nBuLay", "MP's NWell")]
+    return [(f"stage {number} nBuLay", f"stage {number} MP NWell") for number in range(1, count + 1)]
+
+
+def stage_fixture_mismatches(found, stages, tolerance=TOLERANCE):
+    """The fixture must hold exactly the nBuLay diode and MP NWell diode of every stage, each at
+    its drawn size. stages holds (isolated well, MP NWell) for each stage."""
+    wells = []
+    for (header, mp), (buried_name, mp_name) in zip(stages, stage_names(len(stages))):
+        wells += [(buried_name, buried(header)), (mp_name, mp)]
     if len(found) != len(wells):
         return [f"the fixture holds {len(found)} ddnwpsub lines, not {len(wells)}"]
     wrong = []
-    for well, target in wells.items():
-        close = [entry for entry in found
-                 if all(abs(entry["sizes"][measure] - value) <= tolerance for measure, value in target.items())]
-        if len(close) != 1:
-            sizes = " ".join(f"{measure} = {value:g}" for measure, value in target.items())
-            wrong.append(f"{len(close)} fixture lines match the drawn {well} ({sizes}), not one")
+    for name, target in unmatched(found, wells, tolerance):
+        sizes = " ".join(f"{measure} = {value:g}" for measure, value in target.items())
+        wrong.append(f"no fixture line is left for the drawn {name} ({sizes})")
     return wrong
+
+
+def fixture_mismatches(found, header, mp, tolerance=TOLERANCE):
+    """The fixture must hold exactly the nBuLay's diode and MP's NWell diode at their drawn sizes."""
+    return stage_fixture_mismatches(found, [(header, mp)], tolerance)
 
 
 # COMPARISON
-def mismatches(found, header, mp, tolerance=TOLERANCE):
-    """Each size written in the deck that differs from the drawn one by more than the tolerance."""
-    drawn = {"isolbox": header, "ddnwpsub": mp}
-    wrong = []
+def differences(entry, target, tolerance):
+    return [f"{entry['instance']} {measure} = {value:g} in the deck, {target[measure]:g} drawn"
+            for measure, value in entry["sizes"].items() if abs(value - target[measure]) > tolerance]
+
+
+def stage_mismatches(found, stages, islands=("va",), tolerance=TOLERANCE):
+    """Each size written in the deck that differs from the drawn one by more than the tolerance.
+    An isolbox is held to the well of the stage whose VA it sits on, or, on no stage's VA (which
+    unreached reports), to the well it differs from least. MP's ddnwpsub lines, whose nodes cannot
+    tell the stages apart, are paired by size with the MP NWells of the stages on their VDDH, and
+    a line left over is held to the NWell left over that it differs from least."""
+    wrong, groups = [], {}
     for entry in found:
-        for measure, value in entry["sizes"].items():
-            target = drawn[entry["model"]][measure]
-            if abs(value - target) > tolerance:
-                wrong.append(f"{entry['instance']} {measure} = {value:g} in the deck, {target:g} drawn")
+        if entry["model"] == "ddnwpsub":
+            groups.setdefault((entry["nodes"][0], ground(entry["nodes"][1])), []).append(entry)
+            continue
+        net = entry["nodes"][0].rpartition(".")[2]
+        headers = [stages[islands.index(net)][0]] if net in islands else [header for header, _ in stages]
+        wrong += min((differences(entry, header, tolerance) for header in headers), key=len)
+
+    mps = [mp for _, mp in stages]
+    for group in groups.values():
+        targets = mps * -(-len(group) // len(mps))
+        owner = matching(group, targets, tolerance)
+        spare = [target for number, target in enumerate(targets) if number not in owner.values()]
+        for index, entry in enumerate(group):
+            if index not in owner:
+                wrong += min((differences(entry, target, tolerance) for target in spare), key=len)
     return wrong
 
 
+def mismatches(found, header, mp, tolerance=TOLERANCE):
+    """Each size written in the deck that differs from the drawn one by more than the tolerance."""
+    return stage_mismatches(found, [(header, mp)], tolerance=tolerance)
+
+
+def layer_table():
+    return frame.kit_file(json.loads(frame.FRAME_FILE.read_text()), "layer_table")
+
+
 def drawn(gds=SLICE_GDS):
-    table = frame.kit_file(json.loads(frame.FRAME_FILE.read_text()), "layer_table")
+    table = layer_table()
     return one_well(gds, SLICE, table), mp_well(gds, SLICE, table)
+
+
+def drawn_stages(cell, gds=None):
+    """(isolated well, MP NWell) of each stage of a listed cell on its built GDS, stage 1 leftmost."""
+    if cell not in CELLS:
+        raise DeckError(f"no junction check for {cell}; the listed cells are {', '.join(CELLS)}")
+    gds = ROOT / "build" / "gds" / f"{cell}.gds" if gds is None else gds
+    return stage_wells(gds, cell, layer_table(), len(CELLS[cell][1]))
+
+
+def check_cell(cell, deck=None, gds=None, config=CONFIG):
+    """Every way a cell's leakage bench and fixture differ from its built slice."""
+    stages_drawn = drawn_stages(cell, gds)
+    bench, islands = CELLS[cell]
+    text = Path(bench if deck is None else deck).read_text()
+    found = junctions(text)
+    wrong = stage_mismatches(found, stages_drawn, islands) + unreached(found, stages(text, cell), islands)
+    try:
+        lines = setup.fixture(setup.load(config), cell)
+    except setup.SetupError as error:
+        raise DeckError(str(error)) from None
+    return wrong + stage_fixture_mismatches(fixture_junctions(lines), stages_drawn)
 
 
 def check(deck=DECK, gds=SLICE_GDS, config=CONFIG):
     """Every way the leakage bench and the cell's fixture differ from the built slice."""
-    header, mp = drawn(gds)
-    text = Path(deck).read_text()
-    found = junctions(text)
-    wrong = mismatches(found, header, mp) + unreached(found, stages(text))
-    try:
-        lines = setup.fixture(setup.load(config), SLICE)
-    except setup.SetupError as error:
-        raise DeckError(str(error)) from None
-    return wrong + fixture_mismatches(fixture_junctions(lines), header, mp)
+    return check_cell(SLICE, deck, gds, config)
 
 
 def main(argv):
-    paths = [Path(argument) for argument in argv[1:4]]
+    arguments = argv[1:]
+    cell = SLICE
+    if arguments[:1] == ["--cell"]:
+        if len(arguments) < 2:
+            print("usage: python -m isoslice.junctions [--cell CELL] [DECK [GDS [CONFIG]]]", file=sys.stderr)
+            return 2
+        cell, arguments = arguments[1], arguments[2:]
+    paths = [Path(argument) for argument in arguments[:3]]
     try:
-        wrong = check(*paths)
+        wrong = check_cell(cell, *paths)
     except (DeckError, WellError, frame.FrameError, OSError) as error:
         print(f"junctions: {error}", file=sys.stderr)
         return 1

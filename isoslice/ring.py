@@ -6,8 +6,8 @@ from pathlib import Path
 import klayout.db as db
 
 from isoslice import frame, kit, padcdl
-from isoslice.array import (KIT_CDL, METALS, ArrayError, Label, Placed, bond_centre, check_labels, layer_of,
-                            pin_centre, read_slice_texts, transform)
+from isoslice.array import (KIT_CDL, METALS, ArrayError, Label, Placed, bond_centre, check_labels, check_placement,
+                            is_pad, layer_of, pin_centre, read_slice_texts, transform)
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -26,6 +26,9 @@ PAD_SUPPLIES = ("vdd", "vss", "iovdd", "iovss")
 SLICE_RAILS = ("VDDH",)  # VSS joins vss through the substrate, as in the schematic
 BOND_PIN = "pad"
 CORE_PINS = ("c2p", "c2p_en")  # pad inputs from the 1.2 V core
+HIGH_PIN = "padres"  # the analog pad's core-side pin, a 3.3 V net
+DRIVEN_PIN = "c2p"
+TURNS = {"N": "R0", "FN": "MY"}
 INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s*\((.*?)\)\s*;", re.DOTALL | re.MULTILINE)
 CONNECTION = re.compile(r"\.(\w+)\s*\(\s*(\w*)\s*\)")
 COMPONENT = re.compile(r"^\s*-\s+(\S+)\s+(\S+)\s.*?\+\s+(?:FIXED|PLACED|FIRM|COVER)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)")
@@ -98,7 +101,7 @@ def instances(verilog):
 
 
 def check_netlist(verilog, slices):
-    """Every slice of tech/slices.json is placed, and no slice output reaches a pad's core input."""
+    """Every slice of tech/slices.json is placed, and each slice output reaches a padres and no pad's core input."""
     placed = instances(verilog)
     problems = []
     missing = sorted(set(slices) - {master for master, _, _ in placed})
@@ -107,15 +110,49 @@ def check_netlist(verilog, slices):
     high = {}
     for master, name, pins in placed:
         for pin, kind in slices.get(master, {}).get("pins", {}).items():
-            if kind.split()[0] == "OUTPUT" and pins.get(pin):
-                high[pins[pin]] = f"{name}.{pin}"
+            if kind.split()[0] == "OUTPUT":
+                high.setdefault(pins.get(pin), []).append(f"{name}.{pin}")
     for master, name, pins in placed:
         for pin in CORE_PINS:
-            if pins.get(pin) in high:
-                problems.append(f"{high[pins[pin]]} (VDDH) drives {name}.{pin}, which takes 1.2 V")
+            net = pins.get(pin)
+            for output in high.get(net, []) if net else []:
+                problems.append(f"{output} (VDDH) drives {name}.{pin}, which takes 1.2 V")
+    landed = {pins.get(HIGH_PIN) for _, _, pins in placed} - {None, ""}
+    for net, outputs in high.items():
+        if not net or net not in landed:
+            problems += [f"{output} reaches no {HIGH_PIN} pin" for output in outputs]
     if problems:
         raise RingError("; ".join(problems))
     return placed
+
+
+def check_slice_pads(placed, netlist, macros, slices, width, height):
+    """Each slice sits on the origin of an output pad, in R0 or MY, and takes that pad's c2p net on its A."""
+    pads, covers, problems = [], [], []
+    for name, master, x, y, orientation in placed:
+        if master in macros and is_pad(macros[master]):
+            macro = macros[master]
+            pads.append((name, Placed(master, x / 1000, y / 1000, TURNS.get(orientation, orientation), macro.width, macro.height)))
+        elif master in slices:
+            covers.append((name, Placed(master, x / 1000, y / 1000, TURNS.get(orientation, orientation), width, height)))
+    pads.sort(key=lambda entry: entry[1].x)
+    covers.sort(key=lambda entry: entry[1].x)
+    try:
+        check_placement([pad for _, pad in pads], [piece for _, piece in covers], macros, width)
+    except ArrayError as error:
+        raise RingError(f"placement: {error}") from None
+
+    pins = {name: connections for _, name, connections in netlist}
+    for name, piece in covers:
+        pad = next(pad_name for pad_name, pad in pads if abs(pad.x - piece.x) < 1e-6)
+        drive = pins.get(pad, {}).get(DRIVEN_PIN)
+        inputs = [pin for pin, kind in slices[piece.cell].get("pins", {}).items() if kind.split()[0] == "INPUT"]
+        if not drive:
+            problems.append(f"{name} sits on {pad}, which has no {DRIVEN_PIN} net")
+        elif not any(pins.get(name, {}).get(pin) == drive for pin in inputs):
+            problems.append(f"{name} sits on {pad}, whose {DRIVEN_PIN} ({drive}) is on none of its inputs")
+    if problems:
+        raise RingError("; ".join(problems))
 
 
 def check_route_report(path):
@@ -232,14 +269,16 @@ def build(def_path=RUN / "pad_ring.def", out=BUILD / "gds" / f"{TOP}.gds", slice
         raise RingError("no slice GDS in build/gds; run make layout first")
     if not Path(def_path).is_file():
         raise RingError(f"{def_path}: no routed DEF; run the OpenROAD script first")
-    check_netlist((ROOT / "ring" / f"{TOP}.v").read_text(), json.loads((ROOT / "tech" / "slices.json").read_text()))
+    slices = json.loads((ROOT / "tech" / "slices.json").read_text())
+    netlist = check_netlist((ROOT / "ring" / f"{TOP}.v").read_text(), slices)
     check_route_report(Path(def_path).parent / "route_drc.rpt")
+    macros = frame.read_lef(root / resolved["pad_lef"])
+    placed = components(def_path)
+    check_slice_pads(placed, netlist, macros, slices, resolved["width"], resolved["height"])
+
     lefs = [root / TECH_LEF, root / STDCELL_LEF, root / IO_LEF, *slice_lefs]
     layout, top = stream(def_path, out, slice_gds, lefs, root)
-
-    macros = frame.read_lef(root / resolved["pad_lef"])
     texts = dict(slice_texts(path) for path in slice_gds)
-    placed = components(def_path)
     add_labels(layout, top, labels(placed, macros, texts, resolved["width"]))
 
     pads = sorted({master for _, master, *_ in placed if master in macros})

@@ -574,14 +574,10 @@ module Isoslice
 
     # Refuse any two nets whose Metal2 would cross, touch or come within Mn.b. The slots and the
     # device sizes both move the A and Y wiring, and a crossing would otherwise be drawn and
-    # left to DRC and LVS to find.
-    def apart(layout, nets, names)
+    # left to DRC and LVS to find. metal maps each net's label to its Metal2 region.
+    def apart(layout, metal)
       space = (Tech.get.rule('Mn_b') / layout.dbu).round
-      metal = nets.transform_values do |net|
-        region = RBA::Region.new
-        net.metal2.each { |box| region.insert(box.to_itype(layout.dbu)) }
-        region.merged
-      end
+      metal = metal.transform_values(&:merged)
       metal.keys.combination(2) do |first, second|
         crossing = metal[first] & metal[second]
         close = metal[first].separation_check(metal[second], space)
@@ -589,23 +585,35 @@ module Isoslice
 
         where = (crossing.is_empty? ? close.bbox : crossing.bbox).to_dtype(layout.dbu)
         how = crossing.is_empty? ? "come within Mn.b #{space * layout.dbu} um" : 'cross'
-        raise "#{names[first]} and #{names[second]} would #{how} on Metal2 at #{where}"
+        raise "#{first} and #{second} would #{how} on Metal2 at #{where}"
       end
     end
 
+    # Metal2 of a net canvas as a region, moved by the stage's placement
+    def metal2(layout, net, trans = RBA::DCplxTrans.new)
+      region = RBA::Region.new
+      net.metal2.each { |box| region.insert(box.transformed(trans).to_itype(layout.dbu)) }
+      region
+    end
+
+    # Height of the input's jog from its pin slot, just above the VDDH rail's vias
+    def input_jog(t)
+      t.snap(t.frame['rails']['VDDH'].sum / 2.0 + t.design['via_pad'] / 2.0 + t.rule('Mn_b') + t.design['m2_width'] / 2.0)
+    end
+
+    # One stage in its own cell, drawn as it sits right of the channel. The input line runs down
+    # from params[:input_top] and the output trunk at params[:output_x] from params[:output_top].
+    # Returns the input line's x, the stage's Metal2 by role (in, out, VDDH, VSS, VA) and its wells.
     def draw(layout, cell, params)
       t = Tech.get
       canvas = Canvas.new(layout, cell)
-      nets = %w[A Y VDDH VSS VA].to_h { |name| [name, NetCanvas.new(layout, cell)] }
+      nets = %w[in out VDDH VSS VA].to_h { |name| [name, NetCanvas.new(layout, cell)] }
       d = t.design
       tw = Tap.width(t)
       margin = d['ring_clearance']
       pad = d['via_pad']
       m2 = d['m2_width']
-      Frame.draw(canvas, %w[VDDH VSS])
-      a_x = Frame.slot(t, params[:a_slot])
-      y_x = Frame.slot(t, params[:y_slot])
-      params[:a_slot] != params[:y_slot] or raise "A and Y share slot #{params[:a_slot]}"
+      name = params.fetch(:name)
 
       keep = t.frame['keep_out']
       band_low = keep['front_end_pad_core'].to_f
@@ -626,11 +634,10 @@ module Isoslice
       ring_left = column_left + well_edge
       mp_body = body(t, 'p', params[:w_mp], params[:l_mp], 'top')
       mn_body = body(t, 'n', params[:w_mn], params[:l_mn], 'top')
-      oxide_edge = [psd, t.rule('TGO_a')].max
 
       # PMOS IN ITS NWELL
       # At the top of the band, so VA leaves its source between the VDDL and VDDH rails.
-      # Drain on the left towards Y's jog, source on the right towards the island.
+      # Drain on the left towards the output's jog, source on the right towards the island.
       mp_x = t.snap(ring_left + tw + margin - mp_body.left)
       mp_y = t.snap(band_high - well_edge - tw - margin - mp_body.top)
       mp = Mos.draw(canvas.place(RBA::DCplxTrans.new(RBA::DVector.new(mp_x, mp_y))), 'p', 'hv',
@@ -652,23 +659,24 @@ module Isoslice
                     params[:w_mn], params[:l_mn], 1, 'top')
       mn_source, mn_drain = mn[:columns]
       mn_bar = mn[:bar]
-      a_line = mp_ring[:centre].left
-      mn_outline = mn_body.moved(mn_x, mn_y) + RBA::DBox.new(a_line - pad / 2.0, mn_bar.bottom, a_line + pad / 2.0, mn_bar.top)
+      in_line = mp_ring[:centre].left
+      mn_outline = mn_body.moved(mn_x, mn_y) + RBA::DBox.new(in_line - pad / 2.0, mn_bar.bottom, in_line + pad / 2.0, mn_bar.top)
       mn_ring = Tap.ring(canvas, 'p', mn_outline.left - margin, mn_outline.bottom - margin,
                          mn_outline.right + margin, mn_outline.top + margin)
       mn_centre = mn_ring[:centre]
       canvas.box('Metal1.drawing', mn_source.left, mn_centre.bottom, mn_source.right, mn_source.top)
+      oxide_edge = [psd, t.rule('TGO_a')].max
       mn_ring[:outer].bottom >= band_low + oxide_edge - 1e-9 or
-        raise "the MN ring reaches y #{mn_ring[:outer].bottom.round(3)}, under the #{band_low} um band and its oxide edge"
+        raise "#{name}: the MN ring reaches y #{mn_ring[:outer].bottom.round(3)}, under the #{band_low} um band and its oxide edge"
 
       # HEADER IN THE ISOLATED PWELL
-      # Its outer NWell reaches the top of the band, and its gate contacts face Y on the left.
+      # Its outer NWell reaches the top of the band, and its gate contacts face the output trunk.
       iso_left = [mp_well.right + t.rule('NW_b'), mn_ring[:outer].right + well_space].max
       iso_height = IsoHeader.size(t, params)[1]
       iso = IsoHeader.draw(canvas, iso_left, t.snap(band_high - iso_height), params)
       island = iso[:island]
       iso[:well].right <= Frame.width(t) - keep['front_end_sides'] + 1e-9 or
-        raise "the isolated well ends at x #{iso[:well].right.round(3)}, past the side keep-out"
+        raise "#{name}: the isolated well ends at x #{iso[:well].right.round(3)}, past the side keep-out"
 
       # sources to the island ring, drains up to VDDH through the ntap ring
       # A source between two drains (three or more fingers) runs right past the strip ends
@@ -700,67 +708,172 @@ module Isoslice
       # the channel.
       vss_x = mn_centre.right
       vss_x - pad / 2.0 >= channel_right - 1e-9 or
-        raise "the MN ring's VSS drop at x #{vss_x.round(3)} lies in the feed-through channel"
+        raise "#{name}: the MN ring's VSS drop at x #{vss_x.round(3)} lies in the feed-through channel"
       Draw.via(nets['VSS'], vss_x, mn_centre.bottom)
       Draw.wire(nets['VSS'], 'Metal2.drawing', vss_x, mn_centre.bottom, vss_x, vss_y, m2)
       Draw.via2(nets['VSS'], vss_x, vss_y)
 
-      # Y
-      y_net = nets['Y']
-      _, y_pin_end = Frame.pin(y_net, 'Y', params[:y_slot], 'core')
+      # OUTPUT
+      out = nets['out']
+      out_x = params.fetch(:output_x)
       drain_x = mp_drain.center.x
       mn_pad = mn_drain.bottom + pad / 2.0
-      Draw.via(y_net, drain_x, mn_pad)
+      Draw.via(out, drain_x, mn_pad)
       mp_pad = mp_drain.bottom + pad / 2.0
-      Draw.via(y_net, drain_x, mp_pad)
+      Draw.via(out, drain_x, mp_pad)
       mp_jog = t.snap(mp_pad - pad / 2.0 - space2 - m2 / 2.0)
       gate = iso[:bar].center
-      Draw.via(y_net, gate.x, gate.y)
-      drain_x < y_x - pad / 2.0 - space2 - m2 / 2.0 or raise "a drain at x #{drain_x.round(3)} runs into the Y trunk at #{y_x}"
-      Draw.wire(y_net, 'Metal2.drawing', y_x, y_pin_end, y_x, [mp_jog, gate.y].min, m2)
-      Draw.wire(y_net, 'Metal2.drawing', drain_x, mn_pad, drain_x, mp_pad, m2)
-      Draw.wire(y_net, 'Metal2.drawing', drain_x, mp_jog, y_x, mp_jog, m2)
-      Draw.wire(y_net, 'Metal2.drawing', y_x, gate.y, gate.x, gate.y, m2)
+      Draw.via(out, gate.x, gate.y)
+      drain_x < out_x - pad / 2.0 - space2 - m2 / 2.0 or raise "#{name}: a drain at x #{drain_x.round(3)} runs into the output trunk at #{out_x}"
+      Draw.wire(out, 'Metal2.drawing', out_x, params.fetch(:output_top), out_x, [mp_jog, gate.y].min, m2)
+      Draw.wire(out, 'Metal2.drawing', drain_x, mn_pad, drain_x, mp_pad, m2)
+      Draw.wire(out, 'Metal2.drawing', drain_x, mp_jog, out_x, mp_jog, m2)
+      Draw.wire(out, 'Metal2.drawing', out_x, gate.y, gate.x, gate.y, m2)
 
-      # A
-      # MN's gate bar runs on Metal1 along its gate to the A line, so the via lands outside
+      # INPUT
+      # MN's gate bar runs on Metal1 along its gate to the input line, so the via lands outside
       # the channel whatever L(MN) is.
-      a_net = nets['A']
-      _, a_pin_end = Frame.pin(a_net, 'A', params[:a_slot], 'core')
-      a_jog = t.snap(vddh_y + pad / 2.0 + space2 + m2 / 2.0)
+      input = nets['in']
       mp_gate = mp[:bar].center
-      a_line - pad / 2.0 >= channel_right - 1e-9 or
-        raise "the A line at x #{a_line.round(3)} lies in the feed-through channel"
-      a_line + pad / 2.0 + space2 <= drain_x - m2 / 2.0 + 1e-9 or
-        raise "the A line at x #{a_line.round(3)} runs into the drain riser at #{drain_x.round(3)}"
-      canvas.box('Metal1.drawing', [mn_bar.left, a_line - pad / 2.0].min, mn_bar.bottom,
-                 [mn_bar.right, a_line + pad / 2.0].max, mn_bar.top)
-      Draw.via(a_net, mp_gate.x, mp_gate.y)
-      Draw.via(a_net, a_line, mn_bar.center.y)
-      Draw.wire(a_net, 'Metal2.drawing', a_x, a_pin_end, a_x, a_jog, m2)
-      Draw.wire(a_net, 'Metal2.drawing', a_x, a_jog, a_line, a_jog, m2)
-      Draw.wire(a_net, 'Metal2.drawing', a_line, a_jog, a_line, mn_bar.center.y, m2)
-      Draw.wire(a_net, 'Metal2.drawing', a_line, mp_gate.y, mp_gate.x, mp_gate.y, m2)
+      in_line - pad / 2.0 >= channel_right - 1e-9 or
+        raise "#{name}: the input line at x #{in_line.round(3)} lies in the feed-through channel"
+      in_line + pad / 2.0 + space2 <= drain_x - m2 / 2.0 + 1e-9 or
+        raise "#{name}: the input line at x #{in_line.round(3)} runs into the drain riser at #{drain_x.round(3)}"
+      canvas.box('Metal1.drawing', [mn_bar.left, in_line - pad / 2.0].min, mn_bar.bottom,
+                 [mn_bar.right, in_line + pad / 2.0].max, mn_bar.top)
+      Draw.via(input, mp_gate.x, mp_gate.y)
+      Draw.via(input, in_line, mn_bar.center.y)
+      Draw.wire(input, 'Metal2.drawing', in_line, params.fetch(:input_top), in_line, mn_bar.center.y, m2)
+      Draw.wire(input, 'Metal2.drawing', in_line, mp_gate.y, mp_gate.x, mp_gate.y, m2)
 
       # VA
       # From MP's source up to Metal3 and across to the island ring's left side.
       va_y = mp_source.bottom + pad / 2.0
       low, high = rails['VDDL'][1] + space2 + pad / 2.0, rails['VDDH'][0] - space2 - pad / 2.0
-      va_y.between?(low - 1e-9, high + 1e-9) or raise "VA at y #{va_y.round(3)} leaves the Metal3 room between the rails"
-      va_y.between?(island.bottom, island.top) or raise "VA at y #{va_y.round(3)} misses the island ring"
+      va_y.between?(low - 1e-9, high + 1e-9) or raise "#{name}: VA at y #{va_y.round(3)} leaves the Metal3 room between the rails"
+      va_y.between?(island.bottom, island.top) or raise "#{name}: VA at y #{va_y.round(3)} misses the island ring"
       Draw.via(nets['VA'], mp_source.center.x, va_y, 'Metal3')
       Draw.via(nets['VA'], island.left, va_y, 'Metal3')
       Draw.wire(canvas, 'Metal3.drawing', mp_source.center.x, va_y, island.left, va_y, d['signal_width'])
-
-      # NETS ON METAL2
-      apart(layout, nets, 'A' => "A in slot #{params[:a_slot]}", 'Y' => "Y in slot #{params[:y_slot]}",
-                          'VDDH' => 'VDDH', 'VSS' => 'VSS', 'VA' => 'VA')
 
       # THICK OXIDE OVER THE DEVICES
       oxide_left = [mp_well.left, mn_ring[:outer].left - t.rule('TGO_a')].min
       canvas.box('ThickGateOx.drawing', oxide_left, band_low, iso[:well].right, band_high)
 
+      { input_x: in_line, metal2: nets.transform_values { |net| metal2(layout, net) } }
+    end
+
+    # The stage's own cell, placed by trans into the slice cell. Returns what draw returns, with
+    # the input line and Metal2 moved into slice coordinates.
+    def place(layout, cell, trans, params)
+      stage = layout.create_cell("#{cell.name}_#{params.fetch(:name).tr(' ', '_')}")
+      found = draw(layout, stage, params)
+      cell.insert(RBA::DCellInstArray.new(stage.cell_index, trans))
+      moved = trans.to_itrans(layout.dbu)
+      oxide = stage.dbbox_per_layer(Canvas.new(layout, stage).index('ThickGateOx.drawing'))
+      { input_x: (trans * RBA::DPoint.new(found[:input_x], 0)).x, oxide: oxide.transformed(trans),
+        metal2: found[:metal2].transform_values { |region| region.transformed(moved) } }
+    end
+
+  end
+
+  # DLS CELLS
+  # Each cell is the frame, its pins and DLS stages placed from the stage block. A stage right of
+  # the channel sits as drawn; a stage left of it is the same block mirrored about the slice's
+  # centre line.
+  module DlsCell
+
+    module_function
+
+    STAGE_SIZES = %i[w_mh l_mh nf_mh w_mp l_mp w_mn l_mn].freeze
+
+    def mirrored(t)
+      RBA::DCplxTrans.new(1.0, 180, true, RBA::DVector.new(Frame.width(t), 0))
+    end
+
+    # A Metal2 pin, with the net canvas that keeps its Metal2 for the spacing check
+    def pin(layout, cell, name, slot)
+      net = NetCanvas.new(layout, cell)
+      x, inner = Frame.pin(net, name, slot, 'core')
+      [net, x, inner]
+    end
+
+    def inverter(layout, cell, params)
+      t = Tech.get
+      m2 = t.design['m2_width']
+      Frame.draw(Canvas.new(layout, cell), %w[VDDH VSS])
+      params[:a_slot] != params[:y_slot] or raise "A and Y share slot #{params[:a_slot]}"
+      a_net, a_x, a_end = pin(layout, cell, 'A', params[:a_slot])
+      y_net, y_x, y_end = pin(layout, cell, 'Y', params[:y_slot])
+
+      jog = DlsStage.input_jog(t)
+      sizes = params.slice(*STAGE_SIZES)
+      stage = DlsStage.place(layout, cell, RBA::DCplxTrans.new,
+                             sizes.merge(name: 'stage', input_top: jog, output_x: y_x, output_top: y_end))
+      Draw.wire(a_net, 'Metal2.drawing', a_x, a_end, a_x, jog, m2)
+      Draw.wire(a_net, 'Metal2.drawing', a_x, jog, stage[:input_x], jog, m2)
+
+      metal = stage[:metal2]
+      DlsStage.apart(layout, "A in slot #{params[:a_slot]}" => metal['in'] + DlsStage.metal2(layout, a_net),
+                             "Y in slot #{params[:y_slot]}" => metal['out'] + DlsStage.metal2(layout, y_net),
+                             'VDDH' => metal['VDDH'], 'VSS' => metal['VSS'], 'VA' => metal['VA'])
       Frame.check(cell, layout)
+    end
+
+    # Stage 1 sits left of the channel and stage 2 right of it, beside the pins. A and Y1 cross
+    # the channel on Metal1 under the VDDH rail, because the channel carries no slice Metal2.
+    def buffer(layout, cell, params)
+      t = Tech.get
+      d = t.design
+      m2 = d['m2_width']
+      pad = d['via_pad']
+      Frame.draw(Canvas.new(layout, cell), %w[VDDH VSS])
+      params[:a_slot] != params[:y_slot] or raise "A and Y share slot #{params[:a_slot]}"
+      a_net, a_x, a_end = pin(layout, cell, 'A', params[:a_slot])
+      y_net, y_x, y_end = pin(layout, cell, 'Y', params[:y_slot])
+      y1_net = NetCanvas.new(layout, cell)
+
+      # CROSSING HEIGHTS
+      # A crosses at the input jog. Y1 crosses as far below it as the stages' rings allow, with its
+      # via pads on the top edge of the front-end band, because the two wires run side by side
+      # across the channel and A's edges couple onto Y1.
+      a_cross = DlsStage.input_jog(t)
+      y1_cross = t.snap(Frame.height(t) - t.frame['keep_out']['front_end_pad_core'].to_f + pad / 2.0)
+      a_cross - y1_cross >= pad / 2.0 + t.rule('M1_b') + d['signal_width'] / 2.0 - 1e-9 or
+        raise "A and Y1 cross at y #{a_cross.round(3)} and #{y1_cross.round(3)}, closer than M1.b"
+
+      first = { name: 'stage 1', input_top: a_cross, output_x: y_x, output_top: y1_cross }
+      second = { name: 'stage 2', input_top: y1_cross, output_x: y_x, output_top: y_end }
+      stage1 = DlsStage.place(layout, cell, mirrored(t), stage_sizes(params, 1).merge(first))
+      stage2 = DlsStage.place(layout, cell, RBA::DCplxTrans.new, stage_sizes(params, 2).merge(second))
+      y1_x = (mirrored(t) * RBA::DPoint.new(y_x, 0)).x
+      gap = stage2[:oxide].left - stage1[:oxide].right
+      gap >= t.rule('TGO_b') - 1e-9 or
+        raise "the stages' MN rings would meet in the channel (thick oxide #{gap.round(3)} um apart, TGO.b #{t.rule('TGO_b')} um)"
+
+      # A FROM ITS SLOT TO STAGE 1
+      Draw.wire(a_net, 'Metal2.drawing', a_x, a_end, a_x, a_cross, m2)
+      Draw.via(a_net, a_x, a_cross)
+      Draw.via(a_net, stage1[:input_x], a_cross)
+      Draw.wire(a_net, 'Metal1.drawing', stage1[:input_x], a_cross, a_x, a_cross, d['signal_width'])
+
+      # Y1 FROM STAGE 1 TO STAGE 2
+      Draw.via(y1_net, y1_x, y1_cross)
+      Draw.via(y1_net, stage2[:input_x], y1_cross)
+      Draw.wire(y1_net, 'Metal1.drawing', y1_x, y1_cross, stage2[:input_x], y1_cross, d['signal_width'])
+
+      one, two = stage1[:metal2], stage2[:metal2]
+      DlsStage.apart(layout, "A in slot #{params[:a_slot]}" => one['in'] + DlsStage.metal2(layout, a_net),
+                             'Y1' => one['out'] + two['in'] + DlsStage.metal2(layout, y1_net),
+                             "Y in slot #{params[:y_slot]}" => two['out'] + DlsStage.metal2(layout, y_net),
+                             'VDDH' => one['VDDH'] + two['VDDH'], 'VSS' => one['VSS'] + two['VSS'],
+                             'VA1' => one['VA'], 'VA2' => two['VA'])
+      Frame.check(cell, layout)
+    end
+
+    # Sizes of stage k from parameters named w_mh1, l_mn2 and so on
+    def stage_sizes(params, k)
+      STAGE_SIZES.to_h { |size| [size, params.fetch(:"#{size}#{k}")] }
     end
 
   end
@@ -937,8 +1050,38 @@ module Isoslice
 
     def produce_impl
       Isoslice.guard do
-        DlsStage.draw(layout, cell, w_mh: w_mh, l_mh: l_mh, nf_mh: nf_mh, w_mp: w_mp, l_mp: l_mp,
-                                    w_mn: w_mn, l_mn: l_mn, a_slot: a_slot, y_slot: y_slot)
+        DlsCell.inverter(layout, cell, w_mh: w_mh, l_mh: l_mh, nf_mh: nf_mh, w_mp: w_mp, l_mp: l_mp,
+                                       w_mn: w_mn, l_mn: l_mn, a_slot: a_slot, y_slot: y_slot)
+      end
+    end
+
+  end
+
+  class LsDlsBuf < RBA::PCellDeclarationHelper
+
+    def initialize
+      super
+      [1, 2].each do |k|
+        param(:"w_mh#{k}", TypeDouble, "MH#{k} width (um)", default: 6.0)
+        param(:"l_mh#{k}", TypeDouble, "MH#{k} length (um)", default: 0.45)
+        param(:"nf_mh#{k}", TypeInt, "MH#{k} fingers", default: 3)
+        param(:"w_mp#{k}", TypeDouble, "MP#{k} width (um)", default: 0.30)
+        param(:"l_mp#{k}", TypeDouble, "MP#{k} length (um)", default: 0.40)
+        param(:"w_mn#{k}", TypeDouble, "MN#{k} width (um)", default: 0.30)
+        param(:"l_mn#{k}", TypeDouble, "MN#{k} length (um)", default: 10.00)
+      end
+      param(:a_slot, TypeInt, 'A slot on the core edge', default: 0)
+      param(:y_slot, TypeInt, 'Y slot on the core edge', default: 1)
+    end
+
+    def display_text_impl
+      "ls_dls_buf L(MN1)=#{l_mn1} L(MN2)=#{l_mn2}"
+    end
+
+    def produce_impl
+      Isoslice.guard do
+        values = DlsCell::STAGE_SIZES.product([1, 2]).to_h { |size, k| [:"#{size}#{k}", send(:"#{size}#{k}")] }
+        DlsCell.buffer(layout, cell, values.merge(a_slot: a_slot, y_slot: y_slot))
       end
     end
 
@@ -956,6 +1099,7 @@ module Isoslice
       layout.register_pcell('isolated_header', IsolatedHeader.new)
       layout.register_pcell('slice_frame', SliceFrame.new)
       layout.register_pcell('ls_dls_inv', LsDlsInv.new)
+      layout.register_pcell('ls_dls_buf', LsDlsBuf.new)
       register('Isoslice')
     end
 

@@ -14,22 +14,23 @@ read_verilog $::env(RING_VERILOG)
 link_design pad_ring
 
 # FLOORPLAN
-initialize_floorplan -die_area {0 0 720 240} -core_area {20.16 204.12 699.84 219.24} -site CoreSite
+initialize_floorplan -die_area {0 0 1040 240} -core_area {20.16 204.12 1019.52 219.24} -site CoreSite
 source $::env(FLOW_HOME)/platforms/ihp-sg13g2/make_tracks.tcl
 
 # PADS AND SLICES
-# Each slice sits on its output pad's origin, in every neighbour pair of R0 and MY.
-for {set number 0} {$number < 9} {incr number} {
+# Each slice sits on its output pad's origin. The inverters meet in every neighbour pair of R0
+# and MY, and the buffer sits in both.
+for {set number 0} {$number < 13} {incr number} {
   place_inst -name pad$number -location [list [expr {80 * $number}] 0] -orientation R0 -status FIRM
 }
-foreach {number turn} {1 R0 2 MY 3 MY 4 R0} {
+foreach {number turn} {1 R0 2 MY 3 MY 4 R0 5 R0 6 MY} {
   place_inst -name slice$number -location [list [expr {80 * $number}] 180] -orientation $turn -status FIRM
 }
 
 # CORE CELLS
 # The drivers sit in the first row over the input pad that they read, so that their nets run
 # along the core edge to the slices and pads.
-foreach {number x} {1 20.16 2 30.24 3 40.32 4 50.4} {
+foreach {number x} {1 20.16 2 30.24 3 40.32 4 50.4 5 60.48 6 70.56} {
   place_inst -name driver$number -location [list $x 204.12] -orientation R0 -status PLACED
 }
 detailed_placement

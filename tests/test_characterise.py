@@ -172,13 +172,20 @@ def test_internal_energy_takes_off_leakage_and_the_load():
     assert fall == pytest.approx(330e-15 - 2e-15)
 
 
-def test_hold_states_just_past_their_levels_fail():
-    good = {"!A": {"y": 0.9 * 3.3 + 1e-6}, "A": {"y": 0.1 * 3.3 - 1e-6}}
-    cell.check_states(CORNER, good)
+@pytest.mark.parametrize("name, high, low", [("ls_dls_inv_1", "!A", "A"), ("ls_dls_buf_1", "A", "!A")])
+def test_hold_states_just_past_their_levels_fail(name, high, low):
+    good = {high: {"y": 0.9 * 3.3 + 1e-6}, low: {"y": 0.1 * 3.3 - 1e-6}}
+    cell.check_states(name, CORNER, good)
+    with pytest.raises(SimulationError, match="not high"):
+        cell.check_states(name, CORNER, {high: {"y": 0.9 * 3.3 - 1e-6}, low: good[low]})
+    with pytest.raises(SimulationError, match="not low"):
+        cell.check_states(name, CORNER, {high: good[high], low: {"y": 0.1 * 3.3 + 1e-6}})
+
+
+def test_hold_states_of_the_other_cell_fail():
+    inverter = {"!A": {"y": 3.3}, "A": {"y": 0.0}}
     with pytest.raises(SimulationError):
-        cell.check_states(CORNER, {"!A": {"y": 0.9 * 3.3 - 1e-6}, "A": good["A"]})
-    with pytest.raises(SimulationError):
-        cell.check_states(CORNER, {"!A": good["!A"], "A": {"y": 0.1 * 3.3 + 1e-6}})
+        cell.check_states("ls_dls_buf_1", CORNER, inverter)
 
 
 # CONFIGURATION
@@ -284,15 +291,16 @@ def test_input_limits_lie_inside_the_trip_rows():
     assert vih * 1e3 > rows["inv_vtrip_rise"]["max"]
 
 
-def test_committed_liberty_carries_the_bench_limits():
-    vil, vih = cell.input_limits(ROOT / cell.CELLS["ls_dls_inv_1"]["limits"])
+@pytest.mark.parametrize("cell_name", sorted(cell.CELLS))
+def test_committed_liberty_carries_the_bench_limits(cell_name):
+    vil, vih = cell.input_limits(ROOT / cell.CELLS[cell_name]["limits"])
     for name in ("tt_027", "ss_125"):
         library = liberty.parse((ROOT / "lib" / f"isoslice_{name}.lib").read_text())
-        group = liberty.one(library, "input_voltage", "ls_dls_inv_1_A")
+        group = liberty.one(library, "input_voltage", f"{cell_name}_A")
         assert group["vil"] == pytest.approx(vil)
         assert group["vih"] == pytest.approx(vih)
-        pin = liberty.one(liberty.one(library, "cell", "ls_dls_inv_1"), "pin", "A")
-        assert pin["input_voltage"] == "ls_dls_inv_1_A"
+        pin = liberty.one(liberty.one(library, "cell", cell_name), "pin", "A")
+        assert pin["input_voltage"] == f"{cell_name}_A"
 
 
 # LIBERTY
@@ -438,9 +446,10 @@ def liberty_folder(tmp_path, typical):
     return folder
 
 
-def test_committed_liberty_gives_the_committed_verilog(tmp_path):
-    write_verilog(ROOT / "lib", target=tmp_path)
-    assert (tmp_path / "ls_dls_inv_1.v").read_bytes() == (ROOT / "verilog" / "ls_dls_inv_1.v").read_bytes()
+@pytest.mark.parametrize("name", sorted(cell.CELLS))
+def test_committed_liberty_gives_the_committed_verilog(tmp_path, name):
+    write_verilog(ROOT / "lib", target=tmp_path, names=[name])
+    assert (tmp_path / f"{name}.v").read_bytes() == (ROOT / "verilog" / f"{name}.v").read_bytes()
 
 
 def test_garbled_liberty_stops_the_verilog_writer(tmp_path):
@@ -458,8 +467,9 @@ def test_garbled_liberty_stops_the_verilog_writer(tmp_path):
 ], ids=["timing", "cell_fall"])
 def test_liberty_without_a_timing_group_stops_the_verilog_writer(tmp_path, pattern, message):
     text = (ROOT / "lib" / "isoslice_tt_027.lib").read_text()
-    assert len(pattern.findall(text)) == 1
-    folder = liberty_folder(tmp_path, pattern.sub("", text))
+    assert len(pattern.findall(text)) == len(cell.CELLS)
+    assert text.index("cell (ls_dls_inv_1)") < text.index("cell (ls_dls_buf_1)")
+    folder = liberty_folder(tmp_path, pattern.sub("", text, count=1))
     with pytest.raises(liberty.LibertyError, match=f"^{re.escape(message)}$"):
         write_verilog(folder, target=tmp_path / "verilog")
     assert not (tmp_path / "verilog").exists()
@@ -497,7 +507,7 @@ def test_supply_charge_counts_the_header_and_the_vddh_plates():
 
 def summary_for_hand(energy, load=5e-15):
     row = dict(hand.POINT, energy_j=energy)
-    return {"tt_027": [{"vdd": 3.3, "vddl": 1.2, "rows": [row],
+    return {"tt_027": [{"name": "ls_dls_inv_1", "vdd": 3.3, "vddl": 1.2, "rows": [row],
                         "levels": {"!A": {"y": 3.3, "va": 3.3}, "A": {"y": 0.0, "va": 1.7}}}]}
 
 
@@ -525,6 +535,16 @@ def test_missing_corner_or_point_fails():
         hand.rise_check(broken, CAPACITORS)
 
 
+def test_hand_check_takes_the_inverter_wherever_it_stands():
+    energy = 1.2 * hand_energy() - 5e-15 * 3.3 ** 2
+    found = summary_for_hand(energy)
+    buffer = dict(found["tt_027"][0], name="ls_dls_buf_1", rows=[dict(found["tt_027"][0]["rows"][0], energy_j=1e-9)])
+    for cells in ([buffer, found["tt_027"][0]], [found["tt_027"][0], buffer]):
+        assert hand.rise_check({"tt_027": cells}, CAPACITORS)["ratio"] == pytest.approx(1.2)
+    with pytest.raises(hand.HandError, match="0 entries for ls_dls_inv_1"):
+        hand.rise_check({"tt_027": [buffer]}, CAPACITORS)
+
+
 def test_worst_disagreement_in_both_orders():
     first = {"rows": [{"energy_j": 100.0, "energy_own_j": 99.0}, {"energy_j": 10.0, "energy_own_j": 10.0}],
              "leakage": {"A": 1.0}, "leakage_own": {"A": 1.0}}
@@ -533,3 +553,359 @@ def test_worst_disagreement_in_both_orders():
     assert cell.worst_disagreement([second, first]) == pytest.approx(0.05)
     with pytest.raises(SimulationError):
         cell.worst_disagreement([])
+
+
+# CELL SETTINGS
+
+from isoslice.characterise import cells, share  # noqa: E402
+from isoslice.characterise.__main__ import comments, main, share_landing  # noqa: E402
+from test_decks import run_limit_problems  # noqa: E402
+
+
+def input_levels(text):
+    line = next(line for line in text.splitlines() if line.startswith("vin a 0 pwl("))
+    values = [float(word) for word in line[len("vin a 0 pwl("):-1].split()]
+    return values[1], values[-1]
+
+
+@pytest.fixture
+def any_netlist(tmp_path, monkeypatch):
+    monkeypatch.setattr(runs, "netlist", lambda name: tmp_path / f"{name}.spice")
+
+
+@pytest.mark.parametrize("name, edge, levels", [
+    ("ls_dls_buf_1", "rise", (0.0, 1.2)), ("ls_dls_buf_1", "fall", (1.2, 0.0)),
+    ("ls_dls_inv_1", "rise", (1.2, 0.0)), ("ls_dls_inv_1", "fall", (0.0, 1.2)),
+])
+def test_input_edge_follows_the_function(any_netlist, name, edge, levels):
+    text, _, _ = runs.arc_deck(runs.Point(name, CORNER, edge, 20e-9, 5e-15), GMIN, 1e-3)
+    assert input_levels(text) == levels
+
+
+def edge_plot(a, y):
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    return {"name": "Transient Analysis",
+            "vectors": {"time": time, "v(a)": a, "v(y)": y, "i(vvddh)": [-1e-15] * 5, "i(vin)": [1e-15] * 5}}
+
+
+def test_buffer_delay_runs_from_a_rising_to_y_rising():
+    log = "q_supply = -4e-15\nq_input = 4e-15\n"
+    plot = edge_plot([0.0, 0.0, 1.2, 1.2, 1.2], [0.0, 0.0, 0.0, 3.3, 3.3])
+    found = runs.result(runs.Point("ls_dls_buf_1", CORNER, "rise", 20e-9, 5e-15), plot, log, 0.5, 4.0, 3.0,
+                        liberty.THRESHOLDS)
+    assert found["delay"] == pytest.approx(2.5 - 1.5)
+    with pytest.raises(measure.MeasureError):
+        runs.result(runs.Point("ls_dls_inv_1", CORNER, "rise", 20e-9, 5e-15), plot, log, 0.5, 4.0, 3.0,
+                    liberty.THRESHOLDS)
+
+
+def test_cell_that_is_not_set_up_fails(any_netlist, tmp_path, monkeypatch):
+    monkeypatch.setattr(runs, "run", forbidden)
+    with pytest.raises(SimulationError, match="no characterisation set up for ls_xc_1"):
+        runs.arc_deck(runs.Point("ls_xc_1", CORNER, "rise", 20e-9, 5e-15), GMIN, 1e-3)
+    with pytest.raises(SimulationError, match="no characterisation set up for ls_xc_1"):
+        runs.hold_deck("ls_xc_1", CORNER, GMIN, 0.0, 1e-3)
+    with pytest.raises(SimulationError, match="no characterisation set up for ls_xc_1"):
+        runs.share_deck("ls_xc_1", CORNER, GMIN, 5e-15, [])
+    with pytest.raises(SimulationError, match="no characterisation set up for ls_xc_1"):
+        cell.characterise("ls_xc_1", CORNER, GMIN, tmp_path, 1.0)
+
+
+def test_function_that_is_neither_sense_fails(monkeypatch):
+    monkeypatch.setitem(cells.CELLS, "ls_dls_buf_1", dict(cells.CELLS["ls_dls_buf_1"], function="A & B"))
+    with pytest.raises(SimulationError, match="neither"):
+        cells.inverting("ls_dls_buf_1")
+    with pytest.raises(liberty.LibertyError, match="neither"):
+        liberty.sense(summary(function="A & B"))
+
+
+def test_state_each_edge_ends_in():
+    assert [cells.state_ending("ls_dls_inv_1", edge) for edge in ("rise", "fall")] == ["!A", "A"]
+    assert [cells.state_ending("ls_dls_buf_1", edge) for edge in ("rise", "fall")] == ["A", "!A"]
+
+
+def forbidden(*arguments, **keywords):
+    raise AssertionError("no run may start")
+
+
+def test_hold_deck_reads_the_probes_of_its_cell(any_netlist, monkeypatch):
+    def measured(name):
+        lines = runs.hold_deck(name, CORNER, GMIN, 0.0, 1e-3).splitlines()
+        return [line for line in lines if line.startswith("meas tran") and "_end find v(xdut." in line]
+
+    assert measured("ls_dls_buf_1") == ["meas tran va1_end find v(xdut.va1) at=0.001",
+                                        "meas tran va2_end find v(xdut.va2) at=0.001"]
+    assert measured("ls_dls_inv_1") == ["meas tran va_end find v(xdut.va) at=0.001"]
+    monkeypatch.setitem(cells.CELLS, "ls_dls_buf_1", dict(cells.CELLS["ls_dls_buf_1"], probes={}))
+    assert measured("ls_dls_buf_1") == []
+
+
+def hold_plot():
+    return {"name": "Transient Analysis",
+            "vectors": {"time": [0.0, 0.5e-3, 1e-3], "v(y)": [0.0] * 3, "i(vvddh)": [-1e-13] * 3}}
+
+
+def test_buffer_hold_keeps_both_va_levels(any_netlist, tmp_path, monkeypatch):
+    log = "i_average = -1e-13\ny_end = 1e-9\nva1_end = 3.29\nva2_end = 2.83\n"
+    monkeypatch.setattr(runs, "run", lambda folder, text: log)
+    monkeypatch.setattr(runs, "single_plot", lambda path: hold_plot())
+    found = runs.leakage("ls_dls_buf_1", CORNER, GMIN, tmp_path, 0.0, 1e-3)
+    assert (found["va1"], found["va2"]) == (3.29, 2.83) and "va" not in found
+    monkeypatch.setattr(runs, "run", lambda folder, text: log.replace("va2_end = 2.83\n", ""))
+    with pytest.raises(SimulationError, match="va2_end"):
+        runs.leakage("ls_dls_buf_1", CORNER, GMIN, tmp_path, 0.0, 1e-3)
+
+
+def fake_arcs(loads, charges):
+    found = {}
+    for edge in ("rise", "fall"):
+        for slew in cell.SLEWS + cell.FAST_SLEWS:
+            for load in loads:
+                found[(edge, slew, load)] = {"delay": 1e-3, "transition": 2e-3, "settle": 1e-3, "window": 2.0,
+                                             "supply_charge": 1e-13, "supply_charge_own": 1e-13,
+                                             "input_charge": charges[edge], "input_charge_own": charges[edge]}
+    return found
+
+
+HELD = {"!A": {"power": 1e-15, "power_own": 1e-15, "y": 0.0, "va1": 3.3, "va2": 2.8},
+        "A": {"power": 3e-15, "power_own": 3e-15, "y": 3.3, "va1": 1.7, "va2": 3.3}}
+
+
+@pytest.mark.parametrize("name, rising_input, held", [
+    ("ls_dls_buf_1", "rise", HELD),
+    ("ls_dls_inv_1", "fall", {"!A": dict(HELD["A"], va=3.3), "A": dict(HELD["!A"], va=1.7)}),
+])
+def test_summary_follows_the_sense(name, rising_input, held):
+    falling_input = {"rise": "fall", "fall": "rise"}[rising_input]
+    arcs = fake_arcs(cells.CELLS[name]["loads"], {rising_input: 24e-15, falling_input: 12e-15})
+    found = cell.summarise(name, CORNER, arcs, held, 1.0, (0.02, 0.5))
+    assert found["rise_capacitance"] == pytest.approx(20e-15)
+    assert found["fall_capacitance"] == pytest.approx(10e-15)
+    high = "A" if name == "ls_dls_buf_1" else "!A"
+    row = next(row for row in found["rows"] if row["edge"] == "rise" and row["load_f"] == 5e-15)
+    assert row["energy_j"] == pytest.approx(1e-13 * 3.3 - held[high]["power"] * 2.0 - 5e-15 * 3.3 ** 2)
+    probes = set(cells.CELLS[name]["probes"])
+    assert all(set(levels) == {"y"} | probes for levels in found["levels"].values())
+
+
+# LOAD AXIS OF EACH CELL
+
+def test_cell_with_its_own_load_axis_gets_its_own_templates():
+    own = summary(name="ls_dls_buf_1", function="A", loads=(1e-15, 2e-15), max_capacitance=2e-15)
+    library = liberty.parse(liberty.write("x", CORNER, [summary(), own], SLEWS, LOADS, []))
+    assert liberty.index(library, "delay_template", "index_2") == [1.0, 20.0]
+    assert liberty.index(library, "delay_template_ls_dls_buf_1", "index_2") == [1.0, 2.0]
+    assert liberty.index(library, "delay_template_ls_dls_buf_1", "index_1") == [5.0, 20.0]
+    assert liberty.one(library, "power_lut_template", "energy_template_ls_dls_buf_1")
+    assert verilog.reference_delay(library, "ls_dls_buf_1", "cell_fall", 20.0, 2.0) == pytest.approx(4.0)
+    assert verilog.reference_delay(library, "ls_dls_inv_1", "cell_fall", 20.0, 20.0) == pytest.approx(4.0)
+    with pytest.raises(liberty.LibertyError, match="no grid point"):
+        verilog.reference_delay(library, "ls_dls_buf_1", "cell_fall", 20.0, 20.0)
+    pins = {name: liberty.one(liberty.one(library, "cell", name), "pin", "Y") for name in ("ls_dls_inv_1", "ls_dls_buf_1")}
+    assert pins["ls_dls_buf_1"]["max_capacitance"] == 2.0 and pins["ls_dls_inv_1"]["max_capacitance"] == 20.0
+
+
+def test_library_axis_keeps_the_shared_template():
+    text = liberty.write("x", CORNER, [summary(loads=LOADS)], SLEWS, LOADS, [])
+    assert "delay_template_" not in text and "energy_template_" not in text
+
+
+def test_own_axis_just_past_its_max_capacitance_fails():
+    liberty.write("x", CORNER, [summary(loads=(1e-15, 2e-15), max_capacitance=2e-15)], SLEWS, LOADS, [])
+    with pytest.raises(liberty.LibertyError, match="load 2 fF lies past max_capacitance"):
+        liberty.write("x", CORNER, [summary(loads=(1e-15, 2e-15), max_capacitance=1.99e-15)], SLEWS, LOADS, [])
+
+
+@pytest.mark.parametrize("loads", [(2e-15, 1e-15), (1e-15, 1e-15)])
+def test_own_axis_that_does_not_rise_fails(loads):
+    with pytest.raises(liberty.LibertyError, match="must rise"):
+        liberty.write("x", CORNER, [summary(loads=loads)], SLEWS, LOADS, [])
+
+
+def test_every_cell_axis_fits_its_limit_and_holds_the_reference():
+    for name, pins in cells.CELLS.items():
+        assert list(pins["loads"]) == sorted(pins["loads"])
+        assert pins["loads"][-1] <= pins["max_capacitance"]
+        assert cell.REFERENCE[1] in pins["loads"]
+
+
+def test_axis_without_the_reference_load_stops_the_characteriser(tmp_path, monkeypatch):
+    monkeypatch.setitem(cells.CELLS, "ls_dls_buf_1", dict(cells.CELLS["ls_dls_buf_1"], loads=(1e-15, 2e-15)))
+    monkeypatch.setattr(runs, "arc", forbidden)
+    with pytest.raises(SimulationError, match="reference load 5 fF"):
+        cell.characterise("ls_dls_buf_1", CORNER, GMIN, tmp_path, 1.0)
+
+
+def test_timing_sense_follows_the_function():
+    library = liberty.parse(liberty.write("x", CORNER, [summary(), summary(name="ls_dls_buf_1", function="A")],
+                                          SLEWS, LOADS, []))
+    for name, function, sense in (("ls_dls_inv_1", "!A", "negative_unate"), ("ls_dls_buf_1", "A", "positive_unate")):
+        pin = liberty.one(liberty.one(library, "cell", name), "pin", "Y")
+        assert pin["function"] == function
+        assert liberty.one(pin, "timing")["timing_sense"] == sense
+
+
+# INPUT LIMITS OF THE BUFFER
+
+def test_buffer_limits_come_from_its_own_bench():
+    assert cells.CELLS["ls_dls_buf_1"]["limits"] == "benches/ls_dls_buf_1/buf_input_limits.sp"
+    vil, vih = cell.input_limits(ROOT / cells.CELLS["ls_dls_buf_1"]["limits"])
+    assert 0 <= vil < vih
+
+
+def without_limit_bench(monkeypatch):
+    monkeypatch.setitem(cells.CELLS, "ls_dls_buf_1",
+                        dict(cells.CELLS["ls_dls_buf_1"], limits="benches/ls_dls_buf_1/none.sp"))
+    monkeypatch.setattr(runs, "arc", forbidden)
+    monkeypatch.setattr(runs, "landing", forbidden)
+
+
+def test_missing_limit_bench_stops_the_characteriser_before_any_run(tmp_path, monkeypatch):
+    without_limit_bench(monkeypatch)
+    with pytest.raises(SimulationError, match="no input limit bench .*none.sp"):
+        cell.characterise("ls_dls_buf_1", CORNER, GMIN, tmp_path, 1.0)
+
+
+def test_missing_limit_bench_stops_the_command(monkeypatch, capsys, tmp_path):
+    without_limit_bench(monkeypatch)
+    assert main(["--out", str(tmp_path)]) == 1
+    assert "no input limit bench" in capsys.readouterr().err
+
+
+# SHARE FROM VA
+
+HALF = {"tt_027": 1.65, "ss_125": 1.5}
+
+
+def landings(corner, levels):
+    return [{"corner": corner, "load_f": load, "y_v": level} for load, level in zip(share.LOADS, levels)]
+
+
+def test_share_under_half_at_the_smallest_load_passes_any_limit():
+    rows = landings("tt_027", [0.25, 0.2, 0.12, 0.06, 0.03]) + landings("ss_125", [0.26, 0.2, 0.13, 0.07, 0.03])
+    assert share.cliff(rows, HALF) == 1e-15
+    good, message = share.bound(rows, HALF, 20e-15)
+    assert good and "already at 1 fF" in message
+
+
+def test_cliff_is_the_least_load_over_both_corners_in_both_orders():
+    typical = landings("tt_027", [2.9, 2.5, 1.7, 1.0, 0.5])   # under at 10 fF
+    slow = landings("ss_125", [2.7, 2.2, 1.4, 0.9, 0.4])      # under at 5 fF
+    assert share.cliff(typical + slow, HALF) == 5e-15
+    assert share.cliff(slow + typical, HALF) == 5e-15
+    assert share.bound(typical + slow, HALF, 4.99e-15)[0] is True
+    assert share.bound(slow + typical, HALF, 5e-15)[0] is False
+
+
+def test_landing_at_exactly_half_is_not_under():
+    rows = landings("tt_027", [2.9, 2.5, 1.65, 1.65 - 1e-9, 0.5])
+    assert share.cliff(rows, HALF) == 10e-15
+
+
+def test_share_above_half_everywhere_holds_up_to_the_largest_load():
+    rows = landings("tt_027", [3.0, 2.9, 2.8, 2.5, 2.0])
+    assert share.cliff(rows, HALF) is None
+    assert share.bound(rows, HALF, 20e-15)[0] is True
+    assert share.bound(rows, HALF, 20.01e-15)[0] is False
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([], "no landing"),
+    (landings("tt_027", [2.9, 1.0, 2.0, 0.5, 0.4]), "above it at a larger load"),
+    (landings("tt_027", [2.9, 2.5]) + [{"corner": "tt_027", "load_f": 1e-15, "y_v": 2.9}], "a load twice"),
+])
+def test_garbled_landings_fail(rows, message):
+    with pytest.raises(share.ShareError, match=message):
+        share.cliff(rows, HALF)
+
+
+@pytest.mark.parametrize("name, levels", [("ls_dls_buf_1", (0.0, 1.2)), ("ls_dls_inv_1", (1.2, 0.0))])
+def test_share_deck_raises_y_from_the_operating_point(any_netlist, name, levels):
+    text, stop = runs.share_deck(name, CORNER, GMIN, 5e-15, ["xdut.va2", "xdut.y1"])
+    assert input_levels(text) == levels
+    assert stop == pytest.approx(runs.SHARE_LEAD + runs.SHARE_EDGE + runs.SHARE_SETTLE)
+    assert "write share.raw v(a) v(y) v(xdut.va2) v(xdut.y1)" in text.splitlines()
+    assert run_limit_problems(text) == []
+    step = float(next(line for line in text.splitlines() if line.startswith("tran ")).split()[1])
+    assert step <= 0.5e-9
+
+
+def share_plot(y_end, y1_end):
+    stop = runs.SHARE_LEAD + runs.SHARE_EDGE + runs.SHARE_SETTLE
+    time = [0.0, runs.SHARE_LEAD, stop - runs.SHARE_SETTLE / 10, stop]
+    return {"name": "Transient Analysis",
+            "vectors": {"time": time, "v(a)": [0.0, 0.0, 1.2, 1.2], "v(y)": [0.0, 0.0, 0.25, y_end],
+                        "v(xdut.va1)": [3.3] * 4, "v(xdut.va2)": [2.83, 2.83, 0.3, 0.3],
+                        "v(xdut.y1)": [3.3, 3.3, 0.0, y1_end]}}
+
+
+@pytest.mark.parametrize("y_end, y1_end, message", [
+    (0.25 + 0.0099, 0.0, None),
+    (0.25 + 0.0101, 0.0, "still moves"),
+    (0.25, 0.1 * 3.3 - 1e-6, None),
+    (0.25, 0.1 * 3.3 + 1e-6, "xdut.y1 is still at"),
+])
+def test_landing_needs_a_still_y_and_a_fallen_first_stage(any_netlist, tmp_path, monkeypatch, y_end, y1_end,
+                                                         message):
+    monkeypatch.setattr(runs, "run", lambda folder, text: "")
+    monkeypatch.setattr(runs, "single_plot", lambda path: share_plot(y_end, y1_end))
+    if message:
+        with pytest.raises(share.ShareError, match=message):
+            runs.landing("ls_dls_buf_1", CORNER, GMIN, tmp_path, 5e-15)
+        return
+    found = runs.landing("ls_dls_buf_1", CORNER, GMIN, tmp_path, 5e-15)
+    assert found["y_v"] == pytest.approx(y_end)
+    assert (found["va1_start_v"], found["va2_start_v"]) == (3.3, 2.83)
+
+
+def test_header_states_which_side_of_half_the_share_leaves_y():
+    under = " ".join(comments(CORNER, "tt_027", 0.25))
+    over = " ".join(comments(CORNER, "tt_027", 2.0))
+    assert "0.25 V or lower" in under and "under VDDH/2 at every load of the tables" in under
+    assert "lifts Y to 2 V" in over and "max_capacitance lies under" in over
+
+
+# VERILOG OF THE BUFFER
+
+def both_cells_folder(tmp_path):
+    folder = tmp_path / "lib"
+    folder.mkdir()
+    loads = (1e-15, 5e-15)
+    for name in ("tt_027", "ss_125"):
+        found = [summary(), summary(name="ls_dls_buf_1", function="A")]
+        (folder / f"isoslice_{name}.lib").write_text(liberty.write(f"isoslice_{name}", CORNER, found, SLEWS, loads, []))
+    return folder
+
+
+def test_buffer_verilog_follows_a_and_takes_its_delays(tmp_path):
+    write_verilog(both_cells_folder(tmp_path), target=tmp_path / "verilog")
+    text = (tmp_path / "verilog" / "ls_dls_buf_1.v").read_text()
+    assert "assign Y = A;" in text and "module ls_dls_buf_1" in text
+    assert "(A => Y) = (4:4:4, 4:4:4);" in text
+
+
+def test_missing_verilog_source_fails(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="no Verilog source .*ls_dls_buf_1.v"):
+        write_verilog(both_cells_folder(tmp_path), source=tmp_path, target=tmp_path / "verilog",
+                      names=["ls_dls_buf_1"])
+
+
+def test_characteriser_stops_where_a_table_would_straddle_the_share(monkeypatch):
+    rows = {"ls_dls_inv_1": [-0.3, -0.25, -0.17, -0.11, -0.06], "ls_dls_buf_1": [2.9, 2.5, 1.6, 1.0, 0.5]}
+    monkeypatch.setattr(share, "landings", lambda name, corners, *rest: landings("tt_027", rows[name]))
+    with pytest.raises(share.ShareError, match="ls_dls_buf_1 at tt_027: max_capacitance 20 fF reaches"):
+        share_landing(CORNER, GMIN, None)
+    monkeypatch.setitem(cells.CELLS, "ls_dls_buf_1", dict(cells.CELLS["ls_dls_buf_1"], max_capacitance=4.99e-15))
+    assert share_landing(CORNER, GMIN, None) == 2.9
+
+
+def test_highest_landing_over_the_cells_in_both_orders(monkeypatch):
+    for first, second in ((0.25, -0.3), (-0.3, 0.25)):
+        rows = {"ls_dls_inv_1": [first] * 5, "ls_dls_buf_1": [second] * 5}
+        monkeypatch.setattr(share, "landings", lambda name, corners, *rest: landings("tt_027", rows[name]))
+        assert share_landing(CORNER, GMIN, None) == 0.25
+
+
+def test_share_command_refuses_a_cell_that_is_not_set_up(capsys):
+    assert share.main(["ls_xc_1"]) == 1
+    assert "no characterisation set up for ls_xc_1" in capsys.readouterr().err

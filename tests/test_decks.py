@@ -569,46 +569,65 @@ def test_stopped_study_transient_fails(tmp_path, monkeypatch):
 
 BROKEN_SECONDS = 120  # a guard only; the runs end by their own counts in under 30 s
 ENDED = {
-    "inv_floor": None,  # its row reads the bare header, which the swap leaves alone
-    "inv_load": "op simulation(s) aborted",
-    "inv_vtrip": "dc simulation(s) aborted",
-    "inv_input_limits": "dc simulation(s) aborted",
-    "leakage": "op simulation(s) aborted",
-    "inv_power_up": "time_to_valid_a0_ms = 20000",
-    "inv_receiver": "Error: an output is not valid at the end of the longest run",
+    "ls_dls_inv_1": {
+        "inv_floor": None,  # its row reads the bare header, which the swap leaves alone
+        "inv_load": "op simulation(s) aborted",
+        "inv_load_rise": "tran simulation(s) aborted",
+        "inv_vtrip": "dc simulation(s) aborted",
+        "inv_input_limits": "dc simulation(s) aborted",
+        "leakage": "op simulation(s) aborted",
+        "inv_power_up": "time_to_valid_a0_ms = 20000",
+        "inv_receiver": "Error: an output is not valid at the end of the longest run",
+    },
+    "ls_dls_buf_1": {
+        "buf_floor": "The operating point could not be simulated successfully",  # it also solves the cell, unlike inv_floor
+        "buf_vtrip": "The operating point could not be simulated successfully",
+        "buf_leakage": "The operating point could not be simulated successfully",
+        "buf_load": "The operating point could not be simulated successfully",
+        "buf_load_rise": "The operating point could not be simulated successfully",
+        "buf_input_limits": "The operating point could not be simulated successfully",
+        "buf_receiver": "Error: an output is not valid at the end of the longest run",
+        "buf_power_up": "time_to_valid_a1_ms = 20000",
+        "buf_delay": "The operating point could not be simulated successfully",
+        "buf_glitch": "The operating point could not be simulated successfully",
+        "buf_share": "The operating point could not be simulated successfully",
+        "buf_energy": "The operating point could not be simulated successfully",
+    },
 }
+BROKEN_BENCHES = [(cell, name) for cell, benches in ENDED.items() for name in sorted(benches)]
 
 
-def cell_lines(swapped):
+def cell_lines(swapped, cell="ls_dls_inv_1"):
     lines = []
-    for line in (ROOT / "cells" / "ls_dls_inv_1.cdl").read_text().splitlines():
+    for line in (ROOT / "cells" / f"{cell}.cdl").read_text().splitlines():
         if line.upper().startswith(".SUBCKT"):
-            assert line.split()[1:] == ["ls_dls_inv_1", "A", "Y", "VDDH", "VSS"], line
+            assert line.split()[1:] == [cell, "A", "Y", "VDDH", "VSS"], line
             if swapped:
-                line = ".SUBCKT ls_dls_inv_1 Y A VDDH VSS"
+                line = f".SUBCKT {cell} Y A VDDH VSS"
         elif line[:1].upper() == "M":
             line = "X" + line
         lines.append(line)
     return lines
 
 
-def broken_cell():
-    return cell_lines(swapped=True)
+def broken_cell(cell="ls_dls_inv_1"):
+    return cell_lines(swapped=True, cell=cell)
 
 
-def test_every_cell_bench_is_run_broken():
-    names = {path.stem for path in (ROOT / "benches" / "ls_dls_inv_1").glob("*.sp")}
-    assert names == set(ENDED)
+@pytest.mark.parametrize("cell", sorted(ENDED))
+def test_every_cell_bench_is_run_broken(cell):
+    names = {path.stem for path in (ROOT / "benches" / cell).glob("*.sp")}
+    assert names == set(ENDED[cell])
 
 
-@pytest.mark.parametrize("name", sorted(ENDED))
-def test_broken_cell_run_ends_and_fails(name, tmp_path):
+@pytest.mark.parametrize("cell, name", BROKEN_BENCHES, ids=[f"{cell}-{name}" for cell, name in BROKEN_BENCHES])
+def test_broken_cell_run_ends_and_fails(cell, name, tmp_path):
     kit = kit_root(json.loads((ROOT / "tech" / "frame.json").read_text())["kit"])
     models = kit / "libs.tech" / "ngspice" / "models"
-    deck_text = (ROOT / "benches" / "ls_dls_inv_1" / f"{name}.sp").read_text()
+    deck_text = (ROOT / "benches" / cell / f"{name}.sp").read_text()
     header = [f"* {name} on a cell with A and Y swapped, tt 27 C", f".lib {models}/cornerMOShv.lib mos_tt",
               f".lib {models}/cornerDIO.lib dio_tt", ".temp 27", ".param vdd=3.3", ".param vddl=1.2"]
-    (tmp_path / "run.sp").write_text("\n".join([*header, *broken_cell()]) + "\n" + deck_text.split("\n", 1)[1])
+    (tmp_path / "run.sp").write_text("\n".join([*header, *broken_cell(cell)]) + "\n" + deck_text.split("\n", 1)[1])
     (tmp_path / ".spiceinit").write_text((kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
                                          + "\nset num_threads=1\n")
     environment = os.environ | {"PDK": kit.name, "OMP_NUM_THREADS": "1"}
@@ -617,8 +636,8 @@ def test_broken_cell_run_ends_and_fails(name, tmp_path):
     log = done.stdout + done.stderr
     assert "Doing analysis" in log, log[-2000:]
     assert "Transient op started" not in log
-    if ENDED[name]:
-        assert ENDED[name] in log, log[-2000:]
+    if ENDED[cell][name]:
+        assert ENDED[cell][name] in log, log[-2000:]
 
 
 def broken_netlist(tmp_path):

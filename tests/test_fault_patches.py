@@ -11,6 +11,8 @@ CASES = ROOT / "tests" / "cases"
 SIGNOFF = ROOT / "signoff" / "isoslice.toml"
 LAYOUT_ONLY = FAULTS / "header_gate_to_va.patch"
 BOTH = FAULTS / "header_gate_to_va_schematic_and_layout.patch"
+BUF_LAYOUT_ONLY = FAULTS / "buf_header_gate_to_va.patch"
+BUF_BOTH = FAULTS / "buf_header_gate_to_va_schematic_and_layout.patch"
 
 
 def header(text):
@@ -52,7 +54,7 @@ def configured_patches():
 
 def test_every_patch_is_a_fault_entry():
     listed = configured_patches()
-    assert LAYOUT_ONLY in listed and BOTH in listed
+    assert all(path in listed for path in (LAYOUT_ONLY, BOTH, BUF_LAYOUT_ONLY, BUF_BOTH))
     assert all(path.is_file() for path in listed), listed
     assert sorted(set(listed)) == sorted(FAULTS.glob("*.patch"))
 
@@ -68,8 +70,9 @@ def test_patch_says_it_is_a_deliberate_test_bug(path):
     assert says_deliberate(path.read_text())
 
 
-def test_layout_only_patch_leaves_the_schematic():
-    assert touched(LAYOUT_ONLY.read_text()) == ["pcells/isoslice.rb"]
+@pytest.mark.parametrize("path", [LAYOUT_ONLY, BUF_LAYOUT_ONLY], ids=lambda path: path.name)
+def test_layout_only_patch_leaves_the_schematic(path):
+    assert touched(path.read_text()) == ["pcells/isoslice.rb"]
 
 
 def test_both_patch_moves_the_schematic_gate():
@@ -78,10 +81,21 @@ def test_both_patch_moves_the_schematic_gate():
     assert "-MH VDDH Y VA VA " in text and "+MH VDDH VA VA VA " in text
 
 
-def test_layout_hunks_are_the_same_in_both_patches():
+def test_buffer_patch_moves_stage_two_only():
+    text = BUF_BOTH.read_text()
+    assert touched(text) == ["cells/ls_dls_buf_1.cdl", "pcells/isoslice.rb"]
+    assert "-MH2 VDDH Y VA2 VA2 " in text and "+MH2 VDDH VA2 VA2 VA2 " in text
+    assert "MH1" not in text
+    added = [line for body in hunks(text) for line in body if line.startswith("+") and "gate.x, gate.y" in line]
+    assert added and all("stage 2" in line for line in added if "unless" in line)
+
+
+@pytest.mark.parametrize("pair", [(LAYOUT_ONLY, BOTH), (BUF_LAYOUT_ONLY, BUF_BOTH)], ids=["inverter", "buffer"])
+def test_layout_hunks_are_the_same_in_both_patches(pair):
     def pcell_part(text):
         return text[text.index("diff --git a/pcells/isoslice.rb"):].split("\ndiff --git", 1)[0].splitlines()[2:]
-    assert pcell_part(LAYOUT_ONLY.read_text()) == pcell_part(BOTH.read_text())
+    first, second = pair
+    assert pcell_part(first.read_text()) == pcell_part(second.read_text())
 
 
 # MH'S LINES ALONE
@@ -112,12 +126,12 @@ def test_patch_removes_only_header_gate_lines(path):
     removed = [line[1:] for body in hunks(path.read_text()) for line in body if line.startswith("-")]
     assert removed
     for line in removed:
-        assert line.startswith("MH ") or "gate.x, gate.y" in line, line
+        assert line.startswith(("MH ", "MH2 ")) or "gate.x, gate.y" in line, line
 
 
 def scratch_tree(folder, edits):
     """The schematic and the PCell in a scratch tree, each (path, old, new) edit made exactly once."""
-    for name in ("cells/ls_dls_inv_1.cdl", "pcells/isoslice.rb"):
+    for name in ("cells/ls_dls_inv_1.cdl", "cells/ls_dls_buf_1.cdl", "pcells/isoslice.rb"):
         (folder / name).parent.mkdir(parents=True, exist_ok=True)
         (folder / name).write_text((ROOT / name).read_text())
     for name, old, new in edits:
@@ -137,11 +151,13 @@ def applies(tree, path, dry):
 MP_EDITS = [
     ("cells/ls_dls_inv_1.cdl", "MP Y A VA VDDH sg13_hv_pmos w=0.3u l=0.4u", "MP Y A VA VDDH sg13_hv_pmos w=0.35u l=0.4u"),
     ("cells/ls_dls_inv_1.cdl", "MN Y A VSS VSS sg13_hv_nmos w=0.3u l=10.0u", "MN Y A VSS VSS sg13_hv_nmos w=0.3u l=20.0u"),
-    ("pcells/isoslice.rb", "      Draw.via(y_net, drain_x, mp_pad)\n", "      Draw.via(y_net, drain_x, mp_pad, 'Metal2')\n"),
+    ("cells/ls_dls_buf_1.cdl", "MP2 Y Y1 VA2 VDDH sg13_hv_pmos w=0.3u", "MP2 Y Y1 VA2 VDDH sg13_hv_pmos w=0.35u"),
+    ("cells/ls_dls_buf_1.cdl", "MN2 Y Y1 VSS VSS sg13_hv_nmos w=0.3u", "MN2 Y Y1 VSS VSS sg13_hv_nmos w=0.35u"),
+    ("pcells/isoslice.rb", "      Draw.via(out, drain_x, mp_pad)\n", "      Draw.via(out, drain_x, mp_pad, 'Metal2')\n"),
     ("pcells/isoslice.rb", "      mp_jog = t.snap(mp_pad - pad / 2.0 - space2 - m2 / 2.0)",
      "      mp_jog = t.snap(mp_pad - pad / 2.0 - space2 - m2)"),
-    ("pcells/isoslice.rb", "      Draw.wire(y_net, 'Metal2.drawing', drain_x, mp_jog, y_x, mp_jog, m2)",
-     "      Draw.wire(y_net, 'Metal2.drawing', drain_x, mp_jog, y_x, mp_jog, 2 * m2)"),
+    ("pcells/isoslice.rb", "      Draw.wire(out, 'Metal2.drawing', drain_x, mp_jog, out_x, mp_jog, m2)",
+     "      Draw.wire(out, 'Metal2.drawing', drain_x, mp_jog, out_x, mp_jog, 2 * m2)"),
 ]
 
 
@@ -159,8 +175,9 @@ def test_patch_survives_edits_next_to_mh(path, tmp_path):
 
 @pytest.mark.parametrize("edit", [
     ("cells/ls_dls_inv_1.cdl", "MH VDDH Y VA VA sg13_hv_nmos w=6.0u", "MH VDDH Y VA VA sg13_hv_nmos w=6.5u"),
-    ("pcells/isoslice.rb", "      Draw.via(y_net, gate.x, gate.y)\n", "      Draw.via(y_net, gate.x, gate.y + 0.0)\n"),
-], ids=["mh_schematic_line", "mh_gate_via"])
+    ("cells/ls_dls_buf_1.cdl", "MH2 VDDH Y VA2 VA2 sg13_hv_nmos w=6.0u", "MH2 VDDH Y VA2 VA2 sg13_hv_nmos w=6.5u"),
+    ("pcells/isoslice.rb", "      Draw.via(out, gate.x, gate.y)\n", "      Draw.via(out, gate.x, gate.y + 0.0)\n"),
+], ids=["mh_schematic_line", "mh2_schematic_line", "mh_gate_via"])
 def test_patch_breaks_on_an_edit_to_mh(edit, tmp_path):
     tree = scratch_tree(tmp_path, [edit])
     touched_files = [path for path in sorted(FAULTS.glob("*.patch")) if edit[0] in touched(path.read_text())]

@@ -1,10 +1,12 @@
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from isoslice import junctions
 from isoslice.characterise import setup
 from isoslice.junctions import DeckError
+from isoslice.well import WellError
 
 ROOT = Path(__file__).resolve().parent.parent
 HEADER = {"length_um": 8.84, "width_um": 8.91, "island_area_um2": 33.5808, "island_perimeter_um": 23.18,
@@ -203,3 +205,194 @@ def test_check_fails_on_a_configuration_whose_fixture_is_off(tmp_path):
     config.write_text(text.replace('include = "signoff/', f'include = "{junctions.ROOT}/signoff/'))
     wrong = junctions.check(junctions.DECK, junctions.SLICE_GDS, config)
     assert len(wrong) == 1 and "nBuLay" in wrong[0]
+
+
+# TWO STAGES
+# Stage 2's wells are a grid step or more apart from stage 1's in these cases, so a check that
+# pairs a line with the wrong stage shows.
+
+BUFFER = "ls_dls_buf_1"
+HEADER_2 = {"length_um": 9.84, "width_um": 8.91, "island_area_um2": 39.2808, "island_perimeter_um": 25.18,
+            "buried_area_um2": 69.6708, "buried_perimeter_um": 33.18}
+MP_2 = {"length_um": 5.92, "width_um": 4.28, "area_um2": 25.3376, "perimeter_um": 20.4}
+STAGES = [(HEADER, MP), (HEADER_2, MP_2)]
+
+
+def buffer_deck(stage_lines=None, instance="Xwell", supply="vh"):
+    """A bench with one buffer and the isolbox and MP NWell diode of each of its stages."""
+    lines = [f"{instance} a y {supply} 0 ls_dls_buf_1"]
+    for number, (header, mp) in enumerate(STAGES, 1):
+        lines.append(f"Xiso{number} {instance.lower()}.va{number} {supply} 0 isolbox l={header['length_um']}u "
+                     f"w={header['width_um']}u aw={header['island_area_um2']}p pw={header['island_perimeter_um']}u "
+                     f"ab={header['buried_area_um2']}p pb={header['buried_perimeter_um']}u")
+        lines.append(f"Xnw{number} {supply} 0 ddnwpsub l={mp['length_um']}u w={mp['width_um']}u "
+                     f"ab={mp['area_um2']}p pb={mp['perimeter_um']}u")
+    return deck(params=[], lines=lines if stage_lines is None else stage_lines(lines))
+
+
+def buffer_problems(text):
+    found = junctions.junctions(text)
+    return (junctions.stage_mismatches(found, STAGES, ("va1", "va2"))
+            + junctions.unreached(found, junctions.stages(text, BUFFER), ("va1", "va2")))
+
+
+def test_buffer_deck_with_both_stages_passes():
+    assert buffer_problems(buffer_deck()) == []
+
+
+def test_buffer_deck_in_either_order_passes():
+    assert buffer_problems(buffer_deck(lambda lines: [lines[0], *reversed(lines[1:])])) == []
+
+
+def test_isolbox_is_held_to_the_stage_it_sits_on():
+    swapped = buffer_deck(lambda lines: [lines[0], lines[1].replace(".va1", ".va2"), lines[2],
+                                         lines[3].replace(".va2", ".va1"), lines[4]])
+    wrong = buffer_problems(swapped)
+    assert any(line.startswith("Xiso1 length_um") for line in wrong)
+    assert any(line.startswith("Xiso2 length_um") for line in wrong)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: [line for line in lines if not line.startswith("Xiso2")], "0 isolbox instances on xwell.va2"),
+    (lambda lines: [*lines, lines[1].replace("Xiso1", "Xiso3")], "2 isolbox instances on xwell.va1"),
+    (lambda lines: [line for line in lines if not line.startswith("Xnw2")], "1 ddnwpsub instances on vh 0, not 2"),
+    (lambda lines: [*lines, lines[2].replace("Xnw1", "Xnw3")], "3 ddnwpsub instances on vh 0, not 2"),
+    (lambda lines: [lines[0], lines[1].replace(".va1", ".va"), *lines[2:]], "Xiso1: island on xwell.va,"),
+    (lambda lines: [lines[0], lines[1].replace(".va1", ".y1"), *lines[2:]], "Xiso1: island on xwell.y1,"),
+], ids=["no_second_isolbox", "first_isolbox_twice", "one_mp_diode", "three_mp_diodes", "inverter_va", "y1"])
+def test_buffer_deck_missing_a_junction_fails(change, message):
+    wrong = buffer_problems(buffer_deck(change))
+    assert any(message in line for line in wrong), wrong
+
+
+@pytest.mark.parametrize("measure, step", [("length_um", 0.01), ("length_um", -0.01), ("area_um2", 0.006),
+                                           ("perimeter_um", 0.005)])
+def test_buffer_mp_diode_off_by_a_grid_step_fails(measure, step):
+    keyword = {"length_um": "l", "area_um2": "ab", "perimeter_um": "pb"}[measure]
+    unit = "p" if measure == "area_um2" else "u"
+    wrong_value = f"{keyword}={MP_2[measure] + step:.4f}{unit}"
+    text = buffer_deck(lambda lines: [*lines[:4], lines[4].replace(f"{keyword}={MP_2[measure]}{unit}", wrong_value)])
+    wrong = buffer_problems(text)
+    assert len(wrong) == 1 and wrong[0].startswith(f"Xnw2 {measure}"), wrong
+
+
+def test_buffer_deck_with_stage_1_mp_diode_twice_fails():
+    text = buffer_deck(lambda lines: [*lines[:4], lines[2].replace("Xnw1", "Xnw2")])
+    wrong = buffer_problems(text)
+    assert wrong and all(line.startswith("Xnw") for line in wrong), wrong
+    assert any("length_um = 4.92 in the deck, 5.92 drawn" in line for line in wrong), wrong
+
+
+@pytest.mark.parametrize("order", [(1, 2, 3, 4), (3, 4, 1, 2), (4, 1, 2, 3)])
+def test_buffer_mp_diodes_pair_by_size_in_any_order(order):
+    assert buffer_problems(buffer_deck(lambda lines: [lines[0], *[lines[index] for index in order]])) == []
+
+
+# TWO-STAGE FIXTURE
+
+def fixture_line(name, sizes):
+    return (f"{name} VDDH VSS ddnwpsub l={sizes['length_um']}u w={sizes['width_um']}u "
+            f"ab={sizes['area_um2']}p pb={sizes['perimeter_um']}u")
+
+
+BUFFER_FIXTURE = [fixture_line("XNBL1", junctions.buried(HEADER)), fixture_line("XMPWELL1", MP),
+                  fixture_line("XNBL2", junctions.buried(HEADER_2)), fixture_line("XMPWELL2", MP_2)]
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0), (2, 0, 3, 1)])
+def test_buffer_fixture_in_any_order(order):
+    lines = [BUFFER_FIXTURE[index] for index in order]
+    assert junctions.stage_fixture_mismatches(junctions.fixture_junctions(lines), STAGES) == []
+
+
+@pytest.mark.parametrize("missing, name", [(0, "stage 1 nBuLay"), (1, "stage 1 MP NWell"),
+                                           (2, "stage 2 nBuLay"), (3, "stage 2 MP NWell")])
+def test_buffer_fixture_with_one_well_missing_fails(missing, name):
+    lines = [line for index, line in enumerate(BUFFER_FIXTURE) if index != missing]
+    assert junctions.stage_fixture_mismatches(junctions.fixture_junctions(lines), STAGES) == \
+        ["the fixture holds 3 ddnwpsub lines, not 4"]
+    doubled = [*lines, lines[0].replace("XNBL1 ", "XEXTRA ").replace("XMPWELL1 ", "XEXTRA ")]
+    wrong = junctions.stage_fixture_mismatches(junctions.fixture_junctions(doubled), STAGES)
+    assert len(wrong) == 1 and name in wrong[0], wrong
+
+
+@pytest.mark.parametrize("step, wrong", [(0.005, 1), (-0.01, 1), (4e-5, 0), (-4e-5, 0)])
+def test_buffer_fixture_size_off_by_a_grid_step(step, wrong):
+    lines = [*BUFFER_FIXTURE[:2], BUFFER_FIXTURE[2].replace("l=9.84u", f"l={9.84 + step:.5f}u"), BUFFER_FIXTURE[3]]
+    found = junctions.stage_fixture_mismatches(junctions.fixture_junctions(lines), STAGES)
+    assert len(found) == wrong and all("stage 2 nBuLay" in line for line in found)
+
+
+def test_buffer_fixture_of_the_wrong_stage_sizes_fails():
+    lines = [*BUFFER_FIXTURE[:2], BUFFER_FIXTURE[0].replace("XNBL1", "XNBL2"), BUFFER_FIXTURE[3]]
+    wrong = junctions.stage_fixture_mismatches(junctions.fixture_junctions(lines), STAGES)
+    assert len(wrong) == 1 and "stage 2 nBuLay" in wrong[0]
+
+
+def test_equal_stages_share_sizes():
+    lines = [fixture_line(f"XNBL{number}", junctions.buried(HEADER)) for number in (1, 2)] + \
+            [fixture_line(f"XMPWELL{number}", MP) for number in (1, 2)]
+    assert junctions.stage_fixture_mismatches(junctions.fixture_junctions(lines), [(HEADER, MP), (HEADER, MP)]) == []
+    wrong = junctions.stage_fixture_mismatches(junctions.fixture_junctions(lines[:3] + lines[:1]),
+                                               [(HEADER, MP), (HEADER, MP)])
+    assert len(wrong) == 1 and "MP NWell" in wrong[0]
+
+
+# THE BUILT BUFFER
+
+BUFFER_GDS = ROOT / "build" / "gds" / f"{BUFFER}.gds"
+NWELL_LAYER, NBULAY_LAYER = (31, 0), (32, 0)
+
+
+def test_buffer_bench_and_fixture_match_the_built_slice():
+    assert BUFFER_GDS.is_file(), f"{BUFFER_GDS} is missing; run make all"
+    stages = junctions.drawn_stages(BUFFER)
+    assert len(stages) == 2
+    assert junctions.check_cell(BUFFER) == []
+    found = junctions.junctions(junctions.CELLS[BUFFER][0].read_text())
+    assert sorted(entry["model"] for entry in found) == ["ddnwpsub"] * 4 + ["isolbox"] * 4
+    lines = setup.fixture(setup.load(junctions.CONFIG), BUFFER)
+    assert len(lines) == 4
+
+
+def test_command_on_the_built_buffer():
+    assert junctions.main(["junctions", "--cell", BUFFER]) == 0
+
+
+def test_buffer_check_fails_on_a_fixture_off_by_a_grid_step(tmp_path):
+    config = tmp_path / "isoslice.toml"
+    text = junctions.CONFIG.read_text()
+    line = text.index("XNBL2 ", text.index('name = "ls_dls_buf_1"'))
+    end = text.index("\n", line)
+    written = text[line:end].split(" l=")[1].split()[0]
+    off = text[line:end].replace(f" l={written}", f" l={junctions.number(written) * 1e6 + 0.01:.4f}u", 1)
+    text = text[:line] + off + text[end:]
+    config.write_text(text.replace('include = "signoff/', f'include = "{junctions.ROOT}/signoff/'))
+    wrong = junctions.check_cell(BUFFER, config=config)
+    assert len(wrong) == 1 and "nBuLay" in wrong[0], wrong
+    assert junctions.main(["junctions", "--cell", BUFFER, str(junctions.CELLS[BUFFER][0]), str(BUFFER_GDS),
+                           str(config)]) == 1
+
+
+def test_buffer_check_fails_on_a_layout_with_one_well_missing(tmp_path):
+    layout = db.Layout()
+    layout.read(str(BUFFER_GDS))
+    cell = layout.cell(BUFFER)
+    cell.flatten(True)
+    right = db.Region(db.DBox(40, -1000, 1000, 1000).to_itype(layout.dbu))
+    for layer in (layout.find_layer(*NWELL_LAYER), layout.find_layer(*NBULAY_LAYER)):
+        kept = db.Region(cell.shapes(layer)) - right
+        cell.shapes(layer).clear()
+        cell.shapes(layer).insert(kept)
+    path = tmp_path / f"{BUFFER}.gds"
+    layout.write(str(path))
+    with pytest.raises(WellError, match="1 isolated wells, not 2"):
+        junctions.check_cell(BUFFER, gds=path)
+    assert junctions.main(["junctions", "--cell", BUFFER, str(junctions.CELLS[BUFFER][0]), str(path)]) == 1
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(DeckError, match="no junction check for tiling_array"):
+        junctions.check_cell("tiling_array")
+    assert junctions.main(["junctions", "--cell", "tiling_array"]) == 1
+    assert junctions.main(["junctions", "--cell"]) == 2

@@ -401,6 +401,52 @@ def test_pull_down_length_runs_along_the_slice(stage_runs):
     assert "gates 0.4 2.0 2.0 2.0 10.0" in stdout
 
 
+# STAGES OF THE BUFFER
+# Stage 1 is the stage block mirrored left of the channel, so both MN rings reach into the
+# channel towards each other. At L(MN) = 10 um their thick oxide lies 26.31 um apart, and each
+# micron of L takes one off the gap.
+
+BUFFER = [
+    ("buffer_sizes", {}, None),
+    ("pull_downs_at_oxide_space", {"l_mn1": 23.02, "l_mn2": 23.02}, None),
+    ("pull_downs_under_oxide_space", {"l_mn1": 23.02, "l_mn2": 23.025}, "the stages' MN rings would meet in the channel"),
+    ("long_first_at_oxide_space", {"l_mn1": 36.04, "l_mn2": 10.0}, None),
+    ("long_first_under_oxide_space", {"l_mn1": 36.045, "l_mn2": 10.0}, "the stages' MN rings would meet in the channel"),
+    ("long_second_under_oxide_space", {"l_mn1": 10.0, "l_mn2": 36.045}, "the stages' MN rings would meet in the channel"),
+    ("wide_second_pull_down", {"w_mn2": 1.435}, "stage 2: the MN ring reaches y"),
+    ("wide_first_pull_down", {"w_mn1": 1.435}, "stage 1: the MN ring reaches y"),
+    ("buffer_shared_slot", {"a_slot": 1, "y_slot": 1}, "A and Y share slot 1"),
+]
+
+
+@pytest.fixture(scope="module")
+def buffer_runs(frame_file, tmp_path_factory):
+    snippet = SNIPPET.replace("pcell_declaration('mos_stack')", "pcell_declaration('ls_dls_buf')")
+    return run_snippets(tmp_path_factory.mktemp("buffer"), snippet, BUFFER, frame_file)
+
+
+@pytest.mark.parametrize("name, values, message", BUFFER, ids=[case[0] for case in BUFFER])
+def test_buffer_limits(buffer_runs, name, values, message):
+    assert_outcome(buffer_runs[name], message)
+
+
+def test_buffer_stages_sit_either_side_of_the_channel(frame_file, tmp_path):
+    gds = ROOT / "build" / "gds" / "ls_dls_buf_1.gds"
+    if not gds.is_file():
+        pytest.fail("build/gds/ls_dls_buf_1.gds is missing; run make layout first")
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.top_cell()
+    number, datatype = kit_layers()["nBuLay.drawing"]
+    wells = sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in
+                    db.Region(cell.begin_shapes_rec(layout.find_layer(number, datatype))).merged().each()),
+                   key=lambda box: box.left)
+    low, high = json.loads(frame_file.read_text())["channel"]
+    assert len(wells) == 2
+    assert wells[0].right <= low and wells[1].left >= high
+    assert abs(wells[0].left + wells[1].right - 80.0) < 1e-6
+
+
 # DRAWING CHOICES
 
 def copy_library(folder, choices):

@@ -4,6 +4,7 @@ from isoslice.characterise import cell, liberty, periodic, runs
 from isoslice.characterise.periodic import Case, PeriodicError
 from isoslice.characterise.setup import Corner
 from isoslice.frame import FrameError
+from test_decks import run_limit_problems
 
 CORNER = Corner("tt_027", "tt", 3.3, 27, {"vddl": 1.2})
 KEY = "library:liberty:periodic_rise_ls_dls_inv_1_liberty"
@@ -203,6 +204,149 @@ def test_unreadable_frame_fails_with_a_message(monkeypatch, capsys):
 
     monkeypatch.setattr(periodic, "liberty_rises", lambda *arguments: {1e-9: 0.5})
     monkeypatch.setattr(periodic, "pending_keys", lambda path: set())
-    monkeypatch.setattr(periodic, "drawn", broken)
+    monkeypatch.setattr(periodic, "stage_wells", lambda cell: broken())
     assert periodic.main([]) == 1
     assert "periodic: the frame names no kit" in capsys.readouterr().err
+
+
+def test_garbled_frame_fails_with_a_message(tmp_path, monkeypatch):
+    path = tmp_path / "frame.json"
+    path.write_text("{kit")
+    monkeypatch.setattr(periodic.frame, "FRAME_FILE", path)
+    with pytest.raises(PeriodicError, match="frame.json is no JSON"):
+        periodic.stage_wells("ls_dls_buf_1")
+
+
+# BUFFER
+
+BUFFER = "ls_dls_buf_1"
+HEADER = {"length_um": 8.84, "width_um": 8.91, "island_area_um2": 33.5808, "island_perimeter_um": 23.18}
+
+
+def test_buffer_history_raises_a_for_each_rise_of_y():
+    case = Case(BUFFER, CORNER, "liberty", 20e-9, 5e-15)
+    text, edge = periodic.history(case)
+    points = pwl_points(text)
+    assert points[0] == (0.0, 0.0) and points[-1][1] == 1.2
+    assert points[-1][0] == pytest.approx(edge + runs.ramp(20e-9))
+    rises = sum(1 for (_, before), (_, after) in zip(points, points[1:]) if before == 0.0 and after > 0.0)
+    assert rises == periodic.CYCLES + 1
+
+
+def test_island_diode_on_every_va():
+    lines = periodic.island_lines(BUFFER, HEADER).splitlines()
+    assert [line.split()[:4] for line in lines] == [["XISLAND1", "xdut.va1", "vddh", "dpwdnw"],
+                                                   ["XISLAND2", "xdut.va2", "vddh", "dpwdnw"]]
+    assert periodic.island_lines("ls_dls_inv_1", HEADER) == periodic.island_line(HEADER)
+
+
+def test_buffer_deck_hints_and_writes_both_va():
+    config = {"spice": {"options": "gmin=1e-18"}}
+    case = Case(BUFFER, CORNER, "island", 20e-9, 5e-15)
+    text, _, _ = periodic.deck(case, config, 1.0, periodic.island_lines(BUFFER, HEADER))
+    lines = text.splitlines()
+    assert f".include {runs.netlist(BUFFER)}" in lines and f"xdut a y vddh vss {BUFFER}" in lines
+    assert ".nodeset v(xdut.va1)=1.5 v(xdut.va2)=1.5" in lines
+    assert "write periodic.raw v(a) v(y) v(xdut.va1) v(xdut.va2)" in lines
+    assert run_limit_problems(text) == []
+
+
+def buffer_plot(va2_start=2.8):
+    time = [0.0, 1.0, 1.0 + 1e-8, 1.1, 1.5, 2.0]
+    return {"name": "Transient Analysis",
+            "vectors": {"time": time, "v(a)": [0.0, 0.0, 1.2, 1.2, 1.2, 1.2], "v(y)": [0.0, 0.0, 0.0, 0.0, 3.3, 3.3],
+                        "v(xdut.va1)": [3.3, 3.3, 1.7, 1.7, 1.7, 1.7],
+                        "v(xdut.va2)": [va2_start, 2.0, 2.0, 1.0, 2.5, 3.3]}}
+
+
+def test_buffer_delay_runs_from_a_rising():
+    found = periodic.figures(Case(BUFFER, CORNER, "liberty", 20e-9, 5e-15), buffer_plot(), 1.0)
+    assert found["delay_s"] == pytest.approx(1.1 + 0.4 * 1.65 / 3.3 - (1.0 + 0.5e-8))
+    assert (found["va1_before_v"], found["va2_before_v"]) == (3.3, 2.0)
+    with pytest.raises(periodic.measure.MeasureError):
+        periodic.figures(Case("ls_dls_inv_1", CORNER, "liberty", 20e-9, 5e-15),
+                         dict(buffer_plot(), vectors=dict(buffer_plot()["vectors"], **{"v(xdut.va)": [1.7] * 6})), 1.0)
+
+
+@pytest.mark.parametrize("va2_start", [-0.05 - 1e-6, 3.3 + 0.05 + 1e-6])
+def test_false_start_of_the_second_va_fails(va2_start):
+    with pytest.raises(PeriodicError, match="VA2"):
+        periodic.figures(Case(BUFFER, CORNER, "island", 20e-9, 5e-15), buffer_plot(va2_start), 1.0)
+
+
+class Shape:
+    def __init__(self, width, height, holes=0):
+        self.width, self.height, self._holes = width, height, holes
+
+    def holes(self):
+        return self._holes
+
+    def area(self):
+        return self.width * self.height
+
+    def perimeter(self):
+        return 2 * (self.width + self.height)
+
+    def bbox(self):
+        shape = self
+
+        class Box:
+            def width(self):
+                return shape.width
+
+            def height(self):
+                return shape.height
+        return Box()
+
+
+class Region:
+    def __init__(self, shapes):
+        self.shapes = shapes
+
+    def each(self):
+        return iter(self.shapes)
+
+
+def fake_layout(monkeypatch, headers, mp_sizes):
+    monkeypatch.setattr(periodic, "isolated_wells", lambda gds, cell, table: headers)
+    shapes = [Shape(*size) for size in mp_sizes] + [Shape(10000, 10000, holes=1)]
+    monkeypatch.setattr(periodic, "merged_layers", lambda gds, cell, table, names: ({"NWell.drawing": Region(shapes)}, 0.001))
+
+
+def test_alike_stages_give_one_well_of_each(monkeypatch):
+    fake_layout(monkeypatch, [HEADER, dict(HEADER)], [(4920, 4280), (4920, 4280)])
+    header, mp = periodic.stage_wells(BUFFER)
+    assert header == HEADER and mp["length_um"] == 4.92 and mp["area_um2"] == pytest.approx(21.0576)
+
+
+@pytest.mark.parametrize("headers, mp_sizes, message", [
+    ([HEADER], [(4920, 4280), (4920, 4280)], "1 isolated wells and 2 MP wells, not 2"),
+    ([HEADER, HEADER], [(4920, 4280)], "2 isolated wells and 1 MP wells, not 2"),
+    ([HEADER, dict(HEADER, island_area_um2=30.0)], [(4920, 4280), (4920, 4280)], "different sizes"),
+    ([HEADER, HEADER], [(4920, 4280), (4920, 4290)], "different sizes"),
+])
+def test_unlike_or_missing_stages_fail(monkeypatch, headers, mp_sizes, message):
+    fake_layout(monkeypatch, headers, mp_sizes)
+    with pytest.raises(PeriodicError, match=message):
+        periodic.stage_wells(BUFFER)
+
+
+def test_study_bench_takes_the_extracted_buffer(monkeypatch):
+    benches = []
+
+    def delay(bench, out, edge, start, hold):
+        benches.append((bench, edge, start, hold))
+        return {"status": "ok", "t50_s": 0.2}
+
+    monkeypatch.setattr(periodic.tran, "delay", delay)
+    mp = {"length_um": 4.92, "width_um": 4.28, "area_um2": 21.0576, "perimeter_um": 18.4}
+    assert periodic.study_rise(BUFFER, CORNER, HEADER, mp, 5e-15, "island") == 0.2
+    bench, edge, start, hold = benches[0]
+    assert (bench.cell, bench.extracted, bench.junctions) == ("buf", str(runs.netlist(BUFFER)), True)
+    assert bench.va_nodes == ["xs1.va1", "xs1.va2"]
+    assert (edge, start, hold) == ("rise", "periodic", periodic.HOLD)
+
+
+def test_cell_without_a_periodic_check_is_refused():
+    with pytest.raises(SystemExit):
+        periodic.main(["ls_xc_1"])

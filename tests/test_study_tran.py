@@ -609,7 +609,21 @@ def test_extracted_stage_reaches_its_inner_va():
     assert extracted_bench().row("delay")["netlist"] == "extracted"
 
 
-@pytest.mark.parametrize("cell, load", [("buf", None), ("inv", tran.FRAME)])
-def test_extracted_stage_refuses_a_buffer_or_added_wiring(cell, load):
-    with pytest.raises(TranError, match="extracted"):
-        extracted_bench(cell, load)
+def test_extracted_netlist_of_the_other_cell_is_refused():
+    with pytest.raises(TranError, match="extracted netlist ls_dls_inv_1.spice is of ls_dls_inv_1"):
+        extracted_bench("buf")
+
+
+@pytest.mark.parametrize("cell, path", [("inv", "/x/ls_dls_inv_1.spice"), ("buf", "/x/ls_dls_buf_1.spice")])
+def test_extracted_cell_refuses_added_wiring(cell, path):
+    with pytest.raises(TranError, match="extracted netlist carries its own wiring"):
+        tran.Bench(cell, "tt", 27, Sizes(20, 10.0), "va", "vddh", WELL, MP_WELL, tran.FRAME, True, None, path)
+
+
+def test_extracted_buffer_reaches_both_stages():
+    bench = tran.Bench("buf", "tt", 27, Sizes(20, 10.0), "va", "vddh", WELL, MP_WELL, tran.capacitive(5e-15),
+                       True, None, "/x/ls_dls_buf_1.spice")
+    lines = tran.circuit(bench)
+    assert "XS1 a y vddh 0 ls_dls_buf_1" in lines
+    assert any(line.startswith("XJ1_iso xs1.va1 vddh 0 isolbox") for line in lines)
+    assert any(line.startswith("XJ2_iso xs1.va2 vddh 0 isolbox") for line in lines)

@@ -142,3 +142,100 @@ def test_mp_well_faults(tmp_path, table):
                         "</properties></layer-properties>")
     with pytest.raises(WellError, match="no NWell.drawing"):
         well.mp_well(two, "two", no_nwell)
+
+
+# STAGES
+# Stage 1 is drawn mirrored, with MP's NWell right of its ring, and stage 2 as drawn, as in the
+# buffer. Stage 2's ring is 1 um longer so that a swapped pairing shows.
+
+RING_1 = ((2.835, 3.21, 11.675, 12.12), (4.435, 4.81, 10.075, 10.52)), (3.375, 3.75, 11.135, 11.58)
+MP_1 = (12.295, 7.84, 17.215, 12.12)
+MP_2 = (61.785, 7.84, 66.705, 12.12)
+RING_2 = ((67.325, 3.21, 77.165, 12.12), (68.925, 4.81, 75.565, 10.52)), (67.865, 3.75, 76.625, 11.58)
+
+
+def stage_cell(tmp_path, rings, mps, name="cell"):
+    """A cell with NWell rings (outer box, hole box) over nBuLay boxes, and MP NWell boxes, in um."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    nwell = db.Region()
+    for (outer, hole), _ in rings:
+        nwell += db.Region(db.DBox(*outer).to_itype(layout.dbu)) - db.Region(db.DBox(*hole).to_itype(layout.dbu))
+    for box in mps:
+        nwell += db.Region(db.DBox(*box).to_itype(layout.dbu))
+    cell.shapes(layout.layer(*NWELL)).insert(nwell)
+    for _, box in rings:
+        cell.shapes(layout.layer(*NBULAY)).insert(db.DBox(*box))
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("rings, mps", [([RING_1, RING_2], [MP_1, MP_2]), ([RING_2, RING_1], [MP_2, MP_1])],
+                         ids=["left_first", "right_first"])
+def test_two_stages_left_to_right(tmp_path, table, rings, mps):
+    found = well.stage_wells(stage_cell(tmp_path, rings, mps), "cell", table, 2)
+    assert [header["length_um"] for header, _ in found] == [8.84, 9.84]
+    assert [mp["length_um"] for _, mp in found] == [4.92, 4.92]
+    assert [header["buried_area_um2"] for header, _ in found] == pytest.approx([7.76 * 7.83, 8.76 * 7.83])
+    assert found[0][1] == {"area_um2": pytest.approx(4.92 * 4.28), "perimeter_um": pytest.approx(18.4),
+                           "length_um": 4.92, "width_um": 4.28}
+
+
+def test_one_stage_of_the_inverter_shape(tmp_path, table):
+    found = well.stage_wells(stage_cell(tmp_path, [RING_2], [MP_2]), "cell", table, 1)
+    assert len(found) == 1 and found[0][0]["length_um"] == 9.84
+
+
+@pytest.mark.parametrize("rings, mps, message", [
+    ([RING_1], [MP_1, MP_2], "1 isolated wells, not 2"),
+    ([RING_2], [MP_1, MP_2], "1 isolated wells, not 2"),
+    ([RING_1, RING_2], [MP_2], "1 NWell shapes without a hole, not 2"),
+    ([RING_1, RING_2], [], "0 NWell shapes without a hole, not 2"),
+    ([], [MP_1, MP_2], "0 isolated wells, not 2"),
+], ids=["first_well_missing", "second_well_missing", "first_mp_missing", "no_mp", "no_well"])
+def test_stage_missing_a_well_fails(tmp_path, table, rings, mps, message):
+    with pytest.raises(WellError, match=message):
+        well.stage_wells(stage_cell(tmp_path, rings, mps), "cell", table, 2)
+
+
+def test_three_stages_where_two_are_asked_fail(tmp_path, table):
+    third = ((90.0, 3.21, 98.84, 12.12), (91.6, 4.81, 97.24, 10.52)), (90.54, 3.75, 98.3, 11.58)
+    path = stage_cell(tmp_path, [RING_1, RING_2, third], [MP_1, MP_2, (99.5, 7.84, 104.42, 12.12)])
+    with pytest.raises(WellError, match="3 isolated wells, not 2"):
+        well.stage_wells(path, "cell", table, 2)
+
+
+def test_mp_well_beside_the_other_stage_fails(tmp_path, table):
+    # Both MP wells left of both rings: the second pairs with stage 2's ring by order, but lies
+    # nearer stage 1's.
+    path = stage_cell(tmp_path, [RING_1, RING_2], [(-3.0, 7.84, 1.92, 12.12), (12.295, 7.84, 17.215, 12.12)])
+    with pytest.raises(WellError, match="does not lie nearest stage 2"):
+        well.stage_wells(path, "cell", table, 2)
+
+
+def test_one_grid_step_shows_in_the_sizes(tmp_path, table):
+    as_drawn = well.stage_wells(stage_cell(tmp_path, [RING_1, RING_2], [MP_1, MP_2], "drawn"), "drawn", table, 2)
+    wider = ((RING_2[0][0][:2] + (77.17, 12.12), RING_2[0][1]), RING_2[1])
+    found = well.stage_wells(stage_cell(tmp_path, [RING_1, wider], [MP_1, MP_2], "wider"), "wider", table, 2)
+    assert found[1][0]["length_um"] == 9.845
+    assert {key: value for key, value in found[1][0].items() if key != "length_um"} == \
+        {key: value for key, value in as_drawn[1][0].items() if key != "length_um"}
+    assert found[0] == as_drawn[0]
+
+
+def test_built_buffer_has_two_stages(table):
+    gds = ROOT / "build" / "gds" / "ls_dls_buf_1.gds"
+    assert gds.is_file(), f"{gds} is missing; run make all"
+    found = well.stage_wells(gds, "ls_dls_buf_1", table, 2)
+    assert len(found) == 2
+    with pytest.raises(WellError, match="2 isolated wells, not one"):
+        well.one_well(gds, "ls_dls_buf_1", table)
+    with pytest.raises(WellError, match="2 NWell shapes without a hole, not one"):
+        well.mp_well(gds, "ls_dls_buf_1", table)
+
+
+def test_stage_wells_of_a_missing_layout_fail(tmp_path, table):
+    with pytest.raises(WellError, match="no such GDS"):
+        well.stage_wells(tmp_path / "none.gds", "cell", table, 2)

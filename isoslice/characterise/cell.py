@@ -5,6 +5,7 @@ from pathlib import Path
 
 from isoslice import spice
 from isoslice.characterise import liberty, measure, runs
+from isoslice.characterise.cells import CELLS, inverting, setting, state_ending, states
 from isoslice.characterise.setup import ROOT
 from isoslice.junctions import DeckError, parameters
 from isoslice.ngspice import SimulationError
@@ -12,20 +13,12 @@ from isoslice.ngspice import SimulationError
 # Liberty axes. A core cell drives A with an edge of a nanosecond or less, so the slew axis starts
 # at 1 ns. The 0.1 ns runs are reported beside the table.
 SLEWS = (1e-9, 5e-9, 20e-9, 100e-9, 500e-9, 2000e-9)
-LOADS = (1e-15, 5e-15, 10e-15, 20e-15)
-MAX_CAPACITANCE = 20e-15
 FAST_SLEWS = (0.1e-9,)
 REFERENCE = (20e-9, 5e-15)   # slew and load of the pin capacitance and the Verilog delays
 AGREEMENT = 0.01             # energy and leakage, ngspice measure against our own integral
 INTRINSIC = 10e-15           # rough own capacitance of Y, for the first window of each point
 PROBE_WINDOW = 1e-6
 PROBE_ATTEMPTS = 12
-
-CELLS = {
-    "ls_dls_inv_1": {"input": "A", "output": "Y", "function": "!A",
-                     "limits": "benches/ls_dls_inv_1/inv_input_limits.sp"},
-}
-
 
 def input_limits(path):
     """vil and vih in V from the .param line of the bench that holds Y at each of them."""
@@ -56,26 +49,28 @@ def workers():
 
 def probe(cell, corner, config, folder, edge):
     """Settling time of the smallest load at the largest slew, found by growing the window."""
-    point = runs.Point(cell, corner, edge, SLEWS[-1], LOADS[0])
-    found = runs.arc(point, config, folder / f"probe_{edge}", PROBE_WINDOW, liberty.THRESHOLDS,
-                     attempts=PROBE_ATTEMPTS)
+    found = runs.arc(runs.Point(cell, corner, edge, SLEWS[-1], setting(cell)["loads"][0]), config,
+                     folder / f"probe_{edge}", PROBE_WINDOW, liberty.THRESHOLDS, attempts=PROBE_ATTEMPTS)
     return found["settle"]
 
 
-def first_window(settle, load):
-    return 2.5 * settle * (load + INTRINSIC) / (LOADS[0] + INTRINSIC)
+def first_window(settle, load, smallest):
+    return 2.5 * settle * (load + INTRINSIC) / (smallest + INTRINSIC)
 
 
 def characterise(cell, corner, config, folder, area, pool=None):
     folder = Path(folder)
-    if cell not in CELLS:
-        raise SimulationError(f"no characterisation set up for {cell}")
+    pins = setting(cell)
+    limits = input_limits(ROOT / pins["limits"])
+    loads = pins["loads"]
+    if REFERENCE[1] not in loads:
+        raise SimulationError(f"{cell}: reference load {REFERENCE[1] * 1e15:g} fF is not on its load axis")
     settles = {edge: probe(cell, corner, config, folder, edge) for edge in ("rise", "fall")}
     points = [runs.Point(cell, corner, edge, slew, load)
-              for edge in ("rise", "fall") for slew in SLEWS + FAST_SLEWS for load in LOADS]
+              for edge in ("rise", "fall") for slew in SLEWS + FAST_SLEWS for load in loads]
 
     def one(point):
-        window = first_window(settles[point.edge], point.load)
+        window = first_window(settles[point.edge], point.load, loads[0])
         return point, runs.arc(point, config, folder / point.name, window, liberty.THRESHOLDS)
 
     def hold(level):
@@ -85,24 +80,26 @@ def characterise(cell, corner, config, folder, area, pool=None):
     pool = pool or ThreadPoolExecutor(workers())
     try:
         arcs = {(point.edge, point.slew, point.load): found for point, found in pool.map(one, points)}
-        states = dict(zip(("!A", "A"), pool.map(hold, (0.0, corner.vddl))))
+        held = dict(zip(states(cell), pool.map(hold, (0.0, corner.vddl))))
     finally:
         if own_pool:
             pool.shutdown()
-    return summarise(cell, corner, arcs, states, area)
+    return summarise(cell, corner, arcs, held, area, limits)
 
 
 def leakage_hold(settles):
     return 20 * max(settles.values())
 
 
-def summarise(cell, corner, arcs, states, area):
-    for when, state in states.items():
+def summarise(cell, corner, arcs, held, area, limits):
+    pins = setting(cell)
+    loads = pins["loads"]
+    for when, state in held.items():
         measure.agree(state["power"], state["power_own"], AGREEMENT)
-    check_states(corner, states)
-    leakage = {when: state["power"] for when, state in states.items()}
-    leakage_own = {when: state["power_own"] for when, state in states.items()}
-    final = {"rise": leakage["!A"], "fall": leakage["A"]}
+    check_states(cell, corner, held)
+    leakage = {when: state["power"] for when, state in held.items()}
+    leakage_own = {when: state["power_own"] for when, state in held.items()}
+    final = {edge: leakage[state_ending(cell, edge)] for edge in ("rise", "fall")}
 
     rows = []
     tables = {kind: [] for kind in ("cell_rise", "rise_transition", "rise_power",
@@ -110,7 +107,7 @@ def summarise(cell, corner, arcs, states, area):
     for edge in ("rise", "fall"):
         for slew in SLEWS + FAST_SLEWS:
             line = {kind: [] for kind in ("cell", "transition", "power")}
-            for load in LOADS:
+            for load in loads:
                 found = arcs[(edge, slew, load)]
                 energy = internal_energy(found, "supply_charge", corner, edge, load, final[edge])
                 energy_own = internal_energy(found, "supply_charge_own", corner, edge, load, final[edge])
@@ -132,11 +129,11 @@ def summarise(cell, corner, arcs, states, area):
     reference = {edge: arcs[(edge, *REFERENCE)] for edge in ("rise", "fall")}
     for found in reference.values():
         measure.agree(found["input_charge"], found["input_charge_own"], AGREEMENT)
-    # A rising is Y falling
-    rise_capacitance = reference["fall"]["input_charge"] / corner.vddl
-    fall_capacitance = reference["rise"]["input_charge"] / corner.vddl
-    pins = CELLS[cell]
-    vil, vih = input_limits(ROOT / pins["limits"])
+    rising_input = "fall" if inverting(cell) else "rise"
+    falling_input = "rise" if inverting(cell) else "fall"
+    rise_capacitance = reference[rising_input]["input_charge"] / corner.vddl
+    fall_capacitance = reference[falling_input]["input_charge"] / corner.vddl
+    vil, vih = limits
     return {
         "name": cell, "area": area, "function": pins["function"], "vdd": corner.vdd, "vddl": corner.vddl,
         "input": pins["input"], "output": pins["output"], "vil": vil, "vih": vih,
@@ -144,21 +141,22 @@ def summarise(cell, corner, arcs, states, area):
         "vddh_range": (round(0.9 * corner.vdd, 4), round(1.1 * corner.vdd, 4)),
         "capacitance": max(rise_capacitance, fall_capacitance),
         "rise_capacitance": rise_capacitance, "fall_capacitance": fall_capacitance,
-        "max_capacitance": MAX_CAPACITANCE,
+        "loads": loads, "max_capacitance": pins["max_capacitance"],
         "leakage": leakage, "leakage_own": leakage_own,
-        "levels": {when: {"y": state["y"], "va": state["va"]} for when, state in states.items()},
+        "levels": {when: {"y": state["y"], **{name: state[name] for name in pins["probes"]}}
+                   for when, state in held.items()},
         "worst_state": measure.worst_state(leakage),
         "tables": tables, "rows": rows,
     }
 
 
-def check_states(corner, states):
+def check_states(cell, corner, held):
     """A hold must end in the state its input sets, or the leakage belongs to another state."""
-    high, low = states["!A"]["y"], states["A"]["y"]
-    if high < 0.9 * corner.vdd:
-        raise SimulationError(f"with A low Y ends at {high:.4g} V, not high, at {corner.name}")
-    if low > 0.1 * corner.vdd:
-        raise SimulationError(f"with A high Y ends at {low:.4g} V, not low, at {corner.name}")
+    high, low = state_ending(cell, "rise"), state_ending(cell, "fall")
+    if held[high]["y"] < 0.9 * corner.vdd:
+        raise SimulationError(f"{cell} with {high} ends with Y at {held[high]['y']:.4g} V, not high, at {corner.name}")
+    if held[low]["y"] > 0.1 * corner.vdd:
+        raise SimulationError(f"{cell} with {low} ends with Y at {held[low]['y']:.4g} V, not low, at {corner.name}")
 
 
 def internal_energy(found, key, corner, edge, load, leakage):

@@ -6,7 +6,8 @@ from isoslice import wiring
 from isoslice.characterise.setup import ROOT
 
 SUMMARY = ROOT / "build" / "characterise" / "summary.json"
-NETLIST = ROOT / "build" / "extracted" / "ls_dls_inv_1.spice"
+CELL = "ls_dls_inv_1"
+NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 SUPPLY = "VDDH"
 SWITCHED = ("Y", "va")
 POINT = {"corner": "tt_027", "edge": "rise", "slew_s": 20e-9, "load_f": 5e-15}
@@ -38,7 +39,10 @@ def rise_check(summary, capacitors):
     cells = summary.get(POINT["corner"])
     if not cells:
         raise HandError(f"summary has no corner {POINT['corner']}")
-    cell = cells[0]
+    named = [cell for cell in cells if cell.get("name") == CELL]
+    if len(named) != 1:
+        raise HandError(f"summary has {len(named)} entries for {CELL} at {POINT['corner']}")
+    cell = named[0]
     rows = [row for row in cell["rows"] if all(row.get(key) == value for key, value in POINT.items())]
     if len(rows) != 1:
         raise HandError(f"summary has {len(rows)} rows for {POINT}")
@@ -60,7 +64,7 @@ def main():
         print(f"hand: no {SUMMARY}; run make characterise", file=sys.stderr)
         return 1
     try:
-        capacitors = wiring.read(NETLIST, "ls_dls_inv_1")
+        capacitors = wiring.read(NETLIST, CELL)
         found = rise_check(json.loads(SUMMARY.read_text()), capacitors)
     except (HandError, wiring.WiringError, KeyError, ValueError) as error:
         print(f"hand: {error}", file=sys.stderr)

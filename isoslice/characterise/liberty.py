@@ -34,11 +34,11 @@ def write(library, corner, cells, slews, loads, comments):
     """Liberty text for one corner. Times in ns, loads in fF, energies in fJ, leakage in pW.
     cells: [{name, area, function, input, output, vddl_range, vddh_range, capacitance,
     rise_capacitance, fall_capacitance, max_capacitance, leakage: {when: W}, tables: {kind:
-    [[s]]}}], table values in SI units."""
-    if sorted(slews) != list(slews) or sorted(loads) != list(loads):
-        raise LibertyError("table indices must rise")
-    slew_index = ", ".join(number(value * 1e9) for value in slews)
-    load_index = ", ".join(number(value * 1e15) for value in loads)
+    [[s]]}}], table values in SI units. A cell with loads of its own other than the library's
+    gets templates of its own."""
+    for axis in [slews, loads] + [cell["loads"] for cell in cells if "loads" in cell]:
+        if sorted(axis) != list(axis) or len(set(axis)) != len(axis):
+            raise LibertyError("table indices must rise")
     lines = [f"/* {line} */" for line in comments]
     lines += [
         f"library ({library}) {{",
@@ -70,31 +70,52 @@ def write(library, corner, cells, slews, loads, comments):
         f"  slew_lower_threshold_pct_fall : {number(100 * THRESHOLDS['lower'])};",
         f"  slew_upper_threshold_pct_fall : {number(100 * THRESHOLDS['upper'])};",
         "  slew_derate_from_library : 1;",
-        "  lu_table_template (delay_template) {",
-        "    variable_1 : input_net_transition;",
-        "    variable_2 : total_output_net_capacitance;",
-        f"    index_1 (\"{slew_index}\");",
-        f"    index_2 (\"{load_index}\");",
-        "  }",
-        "  power_lut_template (energy_template) {",
-        "    variable_1 : input_transition_time;",
-        "    variable_2 : total_output_net_capacitance;",
-        f"    index_1 (\"{slew_index}\");",
-        f"    index_2 (\"{load_index}\");",
-        "  }",
+        *templates("", slews, loads),
     ]
+    for cell in cells:
+        if own_axis(cell, loads):
+            lines += templates(f"_{cell['name']}", slews, cell["loads"])
     for cell in cells:
         lines += input_voltage(cell)
     for cell in cells:
-        if loads[-1] > cell["max_capacitance"] * (1 + 1e-9):
-            raise LibertyError(f"{cell['name']}: load {loads[-1] * 1e15:g} fF lies past max_capacitance "
+        axis = cell["loads"] if own_axis(cell, loads) else loads
+        if axis[-1] > cell["max_capacitance"] * (1 + 1e-9):
+            raise LibertyError(f"{cell['name']}: load {axis[-1] * 1e15:g} fF lies past max_capacitance "
                                f"{cell['max_capacitance'] * 1e15:g} fF")
         for kind, rows in cell["tables"].items():
-            if len(rows) != len(slews) or any(len(values) != len(loads) for values in rows):
+            if len(rows) != len(slews) or any(len(values) != len(axis) for values in rows):
                 raise LibertyError(f"{cell['name']}: table {kind} does not match the indices")
-        lines += cell_lines(cell, corner)
+        lines += cell_lines(cell, corner, f"_{cell['name']}" if own_axis(cell, loads) else "")
     lines.append("}")
     return "\n".join(lines) + "\n"
+
+
+def own_axis(cell, loads):
+    return "loads" in cell and tuple(cell["loads"]) != tuple(loads)
+
+
+def templates(suffix, slews, loads):
+    slew_index = ", ".join(number(value * 1e9) for value in slews)
+    load_index = ", ".join(number(value * 1e15) for value in loads)
+    lines = []
+    for group, name, variable in (("lu_table_template", "delay_template", "input_net_transition"),
+                                  ("power_lut_template", "energy_template", "input_transition_time")):
+        lines += [f"  {group} ({name}{suffix}) {{",
+                  f"    variable_1 : {variable};",
+                  "    variable_2 : total_output_net_capacitance;",
+                  f"    index_1 (\"{slew_index}\");",
+                  f"    index_2 (\"{load_index}\");",
+                  "  }"]
+    return lines
+
+
+def sense(cell):
+    """The timing sense of the one arc, from the output's function of the input."""
+    if cell["function"] == f"!{cell['input']}":
+        return "negative_unate"
+    if cell["function"] == cell["input"]:
+        return "positive_unate"
+    raise LibertyError(f"{cell['name']}: function {cell['function']!r} is neither {cell['input']} nor its complement")
 
 
 def input_voltage_name(cell):
@@ -116,7 +137,7 @@ def input_voltage(cell):
             "  }"]
 
 
-def cell_lines(cell, corner):
+def cell_lines(cell, corner, suffix):
     pin, out = cell["input"], cell["output"]
     leakage = cell["leakage"]
     tables = cell["tables"]
@@ -155,16 +176,16 @@ def cell_lines(cell, corner):
         "      related_ground_pin : VSS;",
         "      timing () {",
         f"        related_pin : \"{pin}\";",
-        "        timing_sense : negative_unate;",
+        f"        timing_sense : {sense(cell)};",
         "        timing_type : combinational;",
     ]
     scale = {"cell_rise": 1e9, "rise_transition": 1e9, "cell_fall": 1e9, "fall_transition": 1e9,
              "rise_power": 1e15, "fall_power": 1e15}
     for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        lines += table(kind, "delay_template", scaled(tables[kind], scale[kind]), 8)
+        lines += table(kind, f"delay_template{suffix}", scaled(tables[kind], scale[kind]), 8)
     lines += ["      }", "      internal_power () {", f"        related_pin : \"{pin}\";"]
     for kind in ("rise_power", "fall_power"):
-        lines += table(kind, "energy_template", scaled(tables[kind], scale[kind]), 8)
+        lines += table(kind, f"energy_template{suffix}", scaled(tables[kind], scale[kind]), 8)
     lines += ["      }", "    }", "  }"]
     return lines
 
@@ -241,6 +262,14 @@ def values(group):
     if len(rows) != 1 or not rows[0]:
         raise LibertyError(f"table {group.group_name} has no values")
     return [numbers(argument, f"table {group.group_name}") for argument in rows[0]]
+
+
+def axes(library, table):
+    """index_1 and index_2 of the delay template that a table names."""
+    if len(table.args) != 1:
+        raise LibertyError(f"table {table.group_name} names no template")
+    template = str(table.args[0])
+    return index(library, template, "index_1"), index(library, template, "index_2")
 
 
 def index(library, template, which):

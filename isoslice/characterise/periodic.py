@@ -4,23 +4,24 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from isoslice import frame
 from isoslice.build import slices
-from isoslice.characterise import liberty, measure, rawfile, runs, setup, verilog
+from isoslice.characterise import cells, liberty, measure, rawfile, runs, setup, verilog
 from isoslice.characterise.liberty import THRESHOLDS
 from isoslice.characterise.rawfile import RawError
 from isoslice.frame import FrameError
-from isoslice.junctions import DeckError, drawn
+from isoslice.junctions import DeckError
 from isoslice.ngspice import SimulationError, limited_transient, point_limit, transient_limits
 from isoslice.study import tran
 from isoslice.study.points import Sizes
-from isoslice.well import WellError
+from isoslice.well import WellError, isolated_wells, merged_layers
 
 ROOT = setup.ROOT
 BUILD = ROOT / "build"
 LIBRARY = BUILD / "lib" / "isoslice_{corner}.lib"
 PENDING = ROOT / "signoff" / "pending"
 OUT = BUILD / "periodic"
-CELL = "ls_dls_inv_1"
+CHECKED = ("ls_dls_inv_1", "ls_dls_buf_1")
 CORNER = "tt_027"
 
 KEY = "library:liberty:periodic_rise"
@@ -37,8 +38,10 @@ RAIL_MARGIN = 0.05  # V, a start state with VA further past a rail is a false op
 VA_HINT = 1.5
 
 # Liberty's netlist is signoff's extraction with the fixture. The second adds the junction between
-# VA and the NWell ring (the isolbox's inner diode), which carries the share that Liberty leaves out.
+# each VA and its NWell ring (the isolbox's inner diode), which carries the share that Liberty
+# leaves out.
 NETLISTS = ("liberty", "island")
+STUDY_CELLS = {name: key for key, name in tran.CELLS.items()}
 
 
 class PeriodicError(Exception):
@@ -63,24 +66,56 @@ class Case:
 
 # INPUT HISTORY
 def history(case):
-    """A's waveform: held at VDDL from the operating point, then CYCLES falls and rises with a
-    hold after each, then the measured fall. Returns the PWL text and the measured edge's start."""
+    """A's waveform: held from the operating point at the level that sets Y low, then CYCLES
+    edges that raise Y and lower it again with a hold after each, then the measured edge that
+    raises Y. Returns the PWL text and the measured edge's start."""
     vddl = case.corner.vddl
+    low, high = (vddl, 0.0) if cells.inverting(case.cell) else (0.0, vddl)
     full = runs.ramp(case.slew)
     points, start = [], case.hold
     for _ in range(case.cycles):
-        points.append(runs.ramp_points(start, full, vddl, 0.0))
+        points.append(runs.ramp_points(start, full, low, high))
         start += full + case.hold
-        points.append(runs.ramp_points(start, full, 0.0, vddl))
+        points.append(runs.ramp_points(start, full, high, low))
         start += full + case.hold
-    points.append(runs.ramp_points(start, full, vddl, 0.0))
-    return f"pwl(0 {vddl:g} " + " ".join(points) + ")", start
+    points.append(runs.ramp_points(start, full, low, high))
+    return f"pwl(0 {low:g} " + " ".join(points) + ")", start
 
 
-def island_line(header):
-    """The isolbox's inner diode from VA to the NWell ring at the drawn island."""
-    return (f"XISLAND xdut.va vddh dpwdnw l={header['length_um']:g}u w={header['width_um']:g}u"
+def island_line(header, node="xdut.va", name="XISLAND"):
+    """The isolbox's inner diode from one VA to its NWell ring at the drawn island."""
+    return (f"{name} {node} vddh dpwdnw l={header['length_um']:g}u w={header['width_um']:g}u"
             f" aw={header['island_area_um2']:g}p pw={header['island_perimeter_um']:g}u")
+
+
+def island_lines(cell, header):
+    """One inner diode on every VA of the cell; every stage has the same island."""
+    probes = cells.setting(cell)["probes"]
+    if len(probes) == 1:
+        return island_line(header, *probes.values())
+    return "\n".join(island_line(header, node, f"XISLAND{index}") for index, node in enumerate(probes.values(), 1))
+
+
+# WELLS
+def stage_wells(cell, gds=None):
+    """The header's isolated well and MP's NWell of the cell's built slice, measured on every
+    stage. The stages must be alike, because the study's bench carries one of each."""
+    gds = gds or BUILD / "gds" / f"{cell}.gds"
+    try:
+        table = frame.kit_file(json.loads(frame.FRAME_FILE.read_text()), "layer_table")
+    except ValueError as error:
+        raise PeriodicError(f"{frame.FRAME_FILE.name} is no JSON: {error}") from None
+    headers = isolated_wells(gds, cell, table)
+    found, dbu = merged_layers(gds, cell, table, ["NWell.drawing"])
+    mps = [{"area_um2": round(shape.area() * dbu * dbu, 4), "perimeter_um": round(shape.perimeter() * dbu, 4),
+            "length_um": round(shape.bbox().width() * dbu, 4), "width_um": round(shape.bbox().height() * dbu, 4)}
+           for shape in found["NWell.drawing"].each() if shape.holes() == 0]
+    stages = len(cells.setting(cell)["probes"])
+    if len(headers) != stages or len(mps) != stages:
+        raise PeriodicError(f"{cell} has {len(headers)} isolated wells and {len(mps)} MP wells, not {stages} of each")
+    if any(well != headers[0] for well in headers) or any(well != mps[0] for well in mps):
+        raise PeriodicError(f"the stages of {cell} have wells of different sizes")
+    return headers[0], mps[0]
 
 
 def deck(case, config, window, island=None):
@@ -89,6 +124,7 @@ def deck(case, config, window, island=None):
     if (case.netlist == "island") != (island is not None):
         raise PeriodicError("the island's diode goes with the island netlist only")
     corner = case.corner
+    probes = cells.setting(case.cell)["probes"].values()
     source, edge = history(case)
     stop = edge + runs.ramp(case.slew) + window
     step = window / runs.STEPS
@@ -97,7 +133,7 @@ def deck(case, config, window, island=None):
              f".include {runs.netlist(case.cell)}",
              f"xdut a y vddh vss {case.cell}",
              *setup.fixture(config, case.cell),
-             *([island, f".nodeset v(xdut.va)={VA_HINT:g}"] if island else []),
+             *([island, ".nodeset " + " ".join(f"v({node})={VA_HINT:g}" for node in probes)] if island else []),
              f"vvddh vddh 0 {corner.vdd:g}",
              "vvss vss 0 0",
              f"vin a 0 {source}",
@@ -107,7 +143,7 @@ def deck(case, config, window, island=None):
              *transient_limits(point_limit(stop, step)),
              "set filetype=binary",
              *limited_transient(f"tran {step:.6g} {stop:.12g} 0 {step:.6g}"),
-             "write periodic.raw v(a) v(y) v(xdut.va)",
+             "write periodic.raw v(a) v(y) " + " ".join(f"v({node})" for node in probes),
              "quit",
              ".endc",
              ".end"]
@@ -124,16 +160,19 @@ def rise(case, config, folder, first_window, island=None):
 def figures(case, plot, edge):
     time = rawfile.vector(plot, "time")
     vddl, vdd = case.corner.vddl, case.corner.vdd
-    va_start = rawfile.vector(plot, "v(xdut.va)")[0]
-    if not -RAIL_MARGIN <= va_start <= vdd + RAIL_MARGIN:
-        raise PeriodicError(f"{case.name}: the operating point has VA at {va_start:.3g} V")
-    a_time = measure.edge_times(time, rawfile.vector(plot, "v(a)"), 0.0, vddl, False, [THRESHOLDS["input"]],
-                                after=edge)[0]
+    probes = cells.setting(case.cell)["probes"]
+    for name, node in probes.items():
+        start = rawfile.vector(plot, f"v({node})")[0]
+        if not -RAIL_MARGIN <= start <= vdd + RAIL_MARGIN:
+            raise PeriodicError(f"{case.name}: the operating point has {name.upper()} at {start:.3g} V")
+    a_time = measure.edge_times(time, rawfile.vector(plot, "v(a)"), 0.0, vddl, not cells.inverting(case.cell),
+                                [THRESHOLDS["input"]], after=edge)[0]
     y_time = measure.edge_times(time, rawfile.vector(plot, "v(y)"), 0.0, vdd, True, [THRESHOLDS["output"]],
                                 after=edge)[0]
-    return {"delay_s": y_time - a_time,
-            "y_before_v": measure.interpolate(time, rawfile.vector(plot, "v(y)"), edge),
-            "va_before_v": measure.interpolate(time, rawfile.vector(plot, "v(xdut.va)"), edge)}
+    found = {"delay_s": y_time - a_time, "y_before_v": measure.interpolate(time, rawfile.vector(plot, "v(y)"), edge)}
+    for name, node in probes.items():
+        found[f"{name}_before_v"] = measure.interpolate(time, rawfile.vector(plot, f"v({node})"), edge)
+    return found
 
 
 # COMPARISON
@@ -193,7 +232,10 @@ def liberty_rises(path, cell, load):
     if not path.is_file():
         raise PeriodicError(f"no Liberty file {path}; run make characterise first")
     library = liberty.read(path)
-    slews = liberty.index(library, "delay_template", "index_1")
+    try:
+        slews, _ = liberty.axes(library, verilog.timing_table(library, cell, "cell_rise"))
+    except liberty.LibertyError as error:
+        raise liberty.LibertyError(f"{path.name}: {error}") from None
     return {slew * 1e-9: verilog.reference_delay(library, cell, "cell_rise", slew, load * 1e15) * 1e-9
             for slew in slews}
 
@@ -206,61 +248,81 @@ def agrees(first, second, factor=AGREEMENT):
     return max(first, second) / min(first, second) <= factor
 
 
-def study_rise(corner, header, mp, load, netlist):
+def study_rise(cell, corner, header, mp, load, netlist, out=OUT):
     """The study's own periodic bench on the same extraction: three cycles held by .ic across runs,
-    100 ps input edges, the whole isolbox and MP's NWell diode, or no junction at all."""
-    # the sizes only name the run, because the extraction stands in for the stage
-    drawn_sizes = slices()[CELL]["params"]
-    sizes = Sizes(round(drawn_sizes["w_mh"] / drawn_sizes["w_mn"], 4), drawn_sizes["l_mn"])
-    bench = tran.Bench("inv", corner.process, round(corner.temp), sizes, "va", "vddh", header, mp,
-                       tran.capacitive(load), netlist == "island", None, str(runs.netlist(CELL)))
-    row = tran.delay(bench, OUT / "study", "rise", "periodic", HOLD)
+    100 ps input edges, the whole isolbox and MP's NWell diode on every VA, or no junction at all."""
+    # the sizes only name the run, because the extraction stands in for the stages
+    params = slices()[cell]["params"]
+    suffixes = [""] if len(cells.setting(cell)["probes"]) == 1 else ["1", "2"]
+    sizes = [Sizes(round(params[f"w_mh{suffix}"] / params[f"w_mn{suffix}"], 4), params[f"l_mn{suffix}"])
+             for suffix in suffixes]
+    second = sizes[1] if len(sizes) > 1 and sizes[1] != sizes[0] else None
+    bench = tran.Bench(STUDY_CELLS[cell], corner.process, round(corner.temp), sizes[0], "va", "vddh", header, mp,
+                       tran.capacitive(load), netlist == "island", None, extracted=str(runs.netlist(cell)),
+                       second=second)
+    row = tran.delay(bench, out / "study", "rise", "periodic", HOLD)
     if row["status"] != "ok" or not isinstance(row.get("t50_s"), float):
         raise PeriodicError(f"the study's periodic bench gave {row['status']}, t50 {row.get('t50_s')!r}")
     return row["t50_s"]
 
 
+def levels(found, cell):
+    return ", ".join(f"{name.upper()} at {found[f'{name}_before_v']:.3g} V" for name in cells.setting(cell)["probes"])
+
+
+def check_cell(cell, corner, config, keys, out, cycles, results):
+    """Liberty's rise against the periodic rise on both netlists, and our edge against the study's."""
+    passed = True
+    table = liberty_rises(str(LIBRARY).format(corner=CORNER), cell, LOAD)
+    header, mp = stage_wells(cell)
+    for netlist in NETLISTS:
+        island = island_lines(cell, header) if netlist == "island" else None
+        points = []
+        for slew, rise_table in table.items():
+            case = Case(cell, corner, netlist, slew, LOAD, cycles=cycles)
+            found = rise(case, config, out / case.name, WINDOW * rise_table, island)
+            points.append((slew, rise_table, found["delay_s"]))
+            results.append({"case": case.name, "slew_s": slew, "liberty_s": rise_table, **found})
+            print(f"periodic: {case.name}: Liberty {rise_table * 1e3:.4g} ms, periodic "
+                  f"{found['delay_s'] * 1e3:.4g} ms, {levels(found, cell)} before the edge")
+        good, message = judge(f"{KEY}_{cell}_{netlist}", points, keys)
+        passed &= good
+        print(f"periodic: {cell} on the {netlist} netlist at {corner.name}, {LOAD * 1e15:g} fF: {message}")
+
+        # the same edge as the study's bench, for the second simulation
+        case = Case(cell, corner, netlist, STUDY_SLEW, LOAD)
+        ours = rise(case, config, out / f"{case.name}_study_edge", WINDOW * table[min(table)], island)
+        theirs = study_rise(cell, corner, header, mp, LOAD, netlist, out)
+        same = agrees(ours["delay_s"], theirs)
+        passed &= same
+        print(f"periodic: {cell}, second simulation on the {netlist} netlist, 100 ps edges: "
+              f"{ours['delay_s'] * 1e3:.4g} ms here, {theirs * 1e3:.4g} ms in the study's bench, "
+              f"{'within' if same else 'not within'} a factor of {AGREEMENT:g}")
+        results.append({"case": f"{case.name}_study_edge", "delay_s": ours["delay_s"], "study_s": theirs,
+                        "agrees": same})
+    return passed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m isoslice.characterise.periodic")
+    parser.add_argument("cells", nargs="*", default=list(CHECKED))
     parser.add_argument("--pending", type=Path, default=PENDING)
     parser.add_argument("--out", type=Path, default=OUT)
     parser.add_argument("--cycles", type=int, default=CYCLES, help="input cycles before the measured edge")
     arguments = parser.parse_args(argv)
     if arguments.cycles < CYCLES:
         parser.error(f"--cycles must be {CYCLES} or more")
+    unknown = [cell for cell in arguments.cells if cell not in CHECKED]
+    if unknown:
+        parser.error(f"no periodic check is set up for {', '.join(unknown)}")
 
     results, passed = [], True
     try:
         config = setup.load()
         corner = setup.corners(config)[CORNER]
-        table = liberty_rises(str(LIBRARY).format(corner=CORNER), CELL, LOAD)
         keys = pending_keys(arguments.pending)
-        header, mp = drawn()
-        for netlist in NETLISTS:
-            island = island_line(header) if netlist == "island" else None
-            points = []
-            for slew, rise_table in table.items():
-                case = Case(CELL, corner, netlist, slew, LOAD, cycles=arguments.cycles)
-                found = rise(case, config, arguments.out / case.name, WINDOW * rise_table, island)
-                points.append((slew, rise_table, found["delay_s"]))
-                results.append({"case": case.name, "slew_s": slew, "liberty_s": rise_table, **found})
-                print(f"periodic: {case.name}: Liberty {rise_table * 1e3:.4g} ms, periodic "
-                      f"{found['delay_s'] * 1e3:.4g} ms, VA at {found['va_before_v']:.3g} V before the edge")
-            good, message = judge(f"{KEY}_{CELL}_{netlist}", points, keys)
-            passed &= good
-            print(f"periodic: {CELL} on the {netlist} netlist at {corner.name}, {LOAD * 1e15:g} fF: {message}")
-
-            # the same edge as the study's bench, for the second simulation
-            case = Case(CELL, corner, netlist, STUDY_SLEW, LOAD)
-            ours = rise(case, config, arguments.out / f"{case.name}_study_edge", WINDOW * table[min(table)], island)
-            theirs = study_rise(corner, header, mp, LOAD, netlist)
-            same = agrees(ours["delay_s"], theirs)
-            passed &= same
-            print(f"periodic: second simulation on the {netlist} netlist, 100 ps edges: {ours['delay_s'] * 1e3:.4g} ms "
-                  f"here, {theirs * 1e3:.4g} ms in the study's bench, "
-                  f"{'within' if same else 'not within'} a factor of {AGREEMENT:g}")
-            results.append({"case": f"{case.name}_study_edge", "delay_s": ours["delay_s"], "study_s": theirs,
-                            "agrees": same})
+        for cell in arguments.cells:
+            passed &= check_cell(cell, corner, config, keys, arguments.out, arguments.cycles, results)
     except (PeriodicError, SimulationError, measure.MeasureError, RawError, liberty.LibertyError,
             setup.SetupError, DeckError, WellError, FrameError, OSError) as error:
         print(f"periodic: {error}", file=sys.stderr)

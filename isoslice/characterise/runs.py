@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from isoslice.characterise import measure, rawfile
+from isoslice.characterise import cells, measure, rawfile
 from isoslice.characterise.setup import ROOT, fixture, header
 from isoslice.ngspice import (NO_FALLBACK, SimulationError, limited_transient, measures, point_limit, run,
                               transient_limits)
@@ -20,6 +20,16 @@ LEAD = 0.02              # share of the window before the input edge
 SPAN = 1.25              # the energy window ends this many settling times after the edge
 RAMP_SEGMENTS = 40
 
+# Share landing runs
+SHARE_EDGE = 100e-12     # s, full swing of A
+SHARE_SETTLE = 1e-6      # s after the edge at which Y is read
+SHARE_LEAD = 10e-9       # s of the operating point before the edge
+SHARE_STILL = 0.01       # V, the most Y may move over the last tenth of SHARE_SETTLE
+
+
+class ShareError(Exception):
+    pass
+
 
 @dataclass(frozen=True)
 class Point:
@@ -28,6 +38,10 @@ class Point:
     edge: str             # "rise" or "fall", of the output Y
     slew: float           # input transition, 20 to 80 percent, s
     load: float           # F
+
+    @property
+    def input_rises(self):
+        return (self.edge == "rise") != cells.inverting(self.cell)
 
     @property
     def name(self):
@@ -63,7 +77,7 @@ def arc_deck(point, config, window):
     vddl = corner.vddl
     start = LEAD * window
     full = ramp(point.slew)
-    before, after = (0.0, vddl) if point.edge == "fall" else (vddl, 0.0)
+    before, after = (0.0, vddl) if point.input_rises else (vddl, 0.0)
     stop = start + full + window
     step = window / STEPS
     lines = [f"* {point.cell} {point.name} at {corner.name}", *header(corner, config),
@@ -79,23 +93,33 @@ def arc_deck(point, config, window):
              *transient_limits(point_limit(stop, step)),
              "set filetype=binary",
              *limited_transient(f"tran {step:.6g} {stop:.12g} 0 {step:.6g}"),
-             "write arc.raw v(a) v(y) i(vvddh) i(vin)",
+             f"write arc.raw v(a) v(y) {' '.join(f'v({node})' for node in inner_outputs(point.cell))} i(vvddh) i(vin)",
              "quit",
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n", start, stop
 
 
-def settled(folder, build, raw, level, rising, window, label, attempts=ATTEMPTS):
+def inner_outputs(cell):
+    """Outputs of the stages before the last, which swing rail to rail after Y does."""
+    first = cells.setting(cell)["first_stage"]
+    return [first] if first else []
+
+
+def settled(folder, build, raw, level, rising, window, label, attempts=ATTEMPTS, inner=()):
     """Runs the deck that build(window) writes, growing the window until Y crosses level within
-    the first half of it after its start. Returns the plot, the start, the stop and the crossing."""
+    the first half of it after its start. Each (node, level, rising) of inner must cross too, and
+    the latest crossing counts. Returns the plot, the start, the stop and that crossing."""
     for _ in range(attempts):
         text, start, stop = build(window)
         run(folder, text)
         plot = single_plot(Path(folder) / raw)
         time = rawfile.vector(plot, "time")
         try:
-            settle = measure.crossing(time, rawfile.vector(plot, "v(y)"), level, rising, after=start)
+            crossings = [measure.crossing(time, rawfile.vector(plot, "v(y)"), level, rising, after=start)]
+            crossings += [measure.crossing(time, rawfile.vector(plot, f"v({node})"), node_level, node_rising,
+                                           after=start) for node, node_level, node_rising in inner]
+            settle = max(crossings)
         except measure.MeasureError:
             settle = None
         if settle is not None and settle - start <= 0.5 * (stop - start):
@@ -105,12 +129,18 @@ def settled(folder, build, raw, level, rising, window, label, attempts=ATTEMPTS)
 
 
 def arc(point, config, folder, window, thresholds, attempts=ATTEMPTS):
-    """One edge, with its window grown until the output settles in the first half of it."""
+    """One edge, with its window grown until the output settles in the first half of it.
+
+    The energy window runs until every stage output has settled, because in the buffer Y1 ends
+    its swing long after Y has crossed: at tt_027 Y falls by 0.8 s while Y1 reaches VDDH only
+    after about 2 s, and that part of its charge is a third of the edge's energy."""
     vdd = point.corner.vdd
     rising = point.edge == "rise"
     level = SETTLED * vdd if rising else (1 - SETTLED) * vdd
+    inner_level = (1 - SETTLED) * vdd if rising else SETTLED * vdd
+    inner = [(node, inner_level, not rising) for node in inner_outputs(point.cell)]
     plot, start, _, settle = settled(folder, lambda span: arc_deck(point, config, span), "arc.raw", level, rising,
-                                     window, f"{point.name} at {point.corner.name}", attempts)
+                                     window, f"{point.name} at {point.corner.name}", attempts, inner)
     end = start + SPAN * (settle - start)
     log = run(Path(folder) / "measure", measure_deck(Path(folder) / "arc.raw", start, end))
     return result(point, plot, log, start, end, settle, thresholds)
@@ -137,7 +167,7 @@ def result(point, plot, log, start, end, settle, thresholds):
     corner = point.corner
     time = rawfile.vector(plot, "time")
     rising = point.edge == "rise"
-    input_times = measure.edge_times(time, rawfile.vector(plot, "v(a)"), 0.0, corner.vddl, not rising,
+    input_times = measure.edge_times(time, rawfile.vector(plot, "v(a)"), 0.0, corner.vddl, point.input_rises,
                                      [thresholds["input"]], after=start)
     output_times = measure.edge_times(time, rawfile.vector(plot, "v(y)"), 0.0, corner.vdd, rising,
                                       [thresholds["output"], thresholds["lower"], thresholds["upper"]],
@@ -159,6 +189,7 @@ def result(point, plot, log, start, end, settle, thresholds):
 
 
 def hold_deck(cell, corner, config, level, hold):
+    probes = cells.setting(cell)["probes"]
     step = hold / STEPS
     lines = [f"* {cell} hold with A at {level:g} V at {corner.name}", *header(corner, config),
              f".include {netlist(cell)}",
@@ -176,7 +207,7 @@ def hold_deck(cell, corner, config, level, hold):
              *limited_transient(f"tran {step:.6g} {hold:.6g} 0 {step:.6g}"),
              f"meas tran i_average avg i(vvddh) from={hold / 2:.6g} to={hold:.6g}",
              f"meas tran y_end find v(y) at={hold:.6g}",
-             f"meas tran va_end find v(xdut.va) at={hold:.6g}",
+             *(f"meas tran {name}_end find v({node}) at={hold:.6g}" for name, node in probes.items()),
              "write hold.raw v(y) i(vvddh)",
              "quit",
              ".endc",
@@ -186,11 +217,64 @@ def hold_deck(cell, corner, config, level, hold):
 
 def leakage(cell, corner, config, folder, level, hold):
     """Supply current of one static input state over the second half of a hold that starts
-    from the operating point."""
+    from the operating point, with Y's level and each probe's at its end."""
+    probes = cells.setting(cell)["probes"]
     log = run(folder, hold_deck(cell, corner, config, level, hold))
-    found = measures(log, ["i_average", "y_end", "va_end"])
+    found = measures(log, ["i_average", "y_end", *(f"{name}_end" for name in probes)])
     plot = single_plot(folder / "hold.raw")
     time = rawfile.vector(plot, "time")
     own = measure.integral(time, rawfile.vector(plot, "i(vvddh)"), hold / 2, hold) / (hold / 2)
-    return {"power": -found["i_average"] * corner.vdd, "power_own": -own * corner.vdd,
-            "y": found["y_end"], "va": found["va_end"]}
+    return {"power": -found["i_average"] * corner.vdd, "power_own": -own * corner.vdd, "y": found["y_end"],
+            **{name: found[f"{name}_end"] for name in probes}}
+
+
+def share_deck(cell, corner, config, load, nodes):
+    """One rise of Y from the operating point with Y low, read SHARE_SETTLE after a fast input
+    edge. Only the share from the VA nodes moves Y that soon, because the header's own current
+    takes milliseconds."""
+    low, high = (corner.vddl, 0.0) if cells.inverting(cell) else (0.0, corner.vddl)
+    stop = SHARE_LEAD + SHARE_EDGE + SHARE_SETTLE
+    step = SHARE_SETTLE / STEPS
+    lines = [f"* {cell} share landing into {load * 1e15:g} fF at {corner.name}", *header(corner, config),
+             f".include {netlist(cell)}",
+             f"xdut a y vddh vss {cell}",
+             *fixture(config, cell),
+             f"vvddh vddh 0 {corner.vdd:g}",
+             "vvss vss 0 0",
+             f"vin a 0 pwl(0 {low:g} {SHARE_LEAD:.6g} {low:g} {SHARE_LEAD + SHARE_EDGE:.6g} {high:g})",
+             f"cload y 0 {load:.6g}",
+             TRAN_OPTIONS,
+             ".control",
+             *transient_limits(point_limit(stop, step)),
+             "set filetype=binary",
+             *limited_transient(f"tran {step:.6g} {stop:.12g} 0 {step:.6g}"),
+             "write share.raw v(a) v(y) " + " ".join(f"v({node})" for node in nodes),
+             "quit",
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n", stop
+
+
+def landing(cell, corner, config, folder, load):
+    """Y's level after the share, each probe's level at the operating point and, for a cell of two
+    stages, the first stage's output when Y is read, which must have fallen."""
+    probes = cells.setting(cell)["probes"]
+    first = cells.setting(cell)["first_stage"]
+    text, stop = share_deck(cell, corner, config, load, [*probes.values(), *([first] if first else [])])
+    run(folder, text)
+    plot = single_plot(Path(folder) / "share.raw")
+    time = rawfile.vector(plot, "time")
+    output = rawfile.vector(plot, "v(y)")
+    found = {"corner": corner.name, "load_f": load, "y_v": measure.interpolate(time, output, stop)}
+    moved = found["y_v"] - measure.interpolate(time, output, stop - SHARE_SETTLE / 10)
+    if abs(moved) > SHARE_STILL:
+        raise ShareError(f"{cell} at {corner.name}, {load * 1e15:g} fF: Y still moves by {moved * 1e3:.3g} mV "
+                         f"over the last {SHARE_SETTLE / 10 * 1e9:g} ns")
+    if first:
+        found["first_stage_v"] = measure.interpolate(time, rawfile.vector(plot, f"v({first})"), stop)
+        if not found["first_stage_v"] < 0.1 * corner.vdd:
+            raise ShareError(f"{cell} at {corner.name}, {load * 1e15:g} fF: {first} is still at "
+                             f"{found['first_stage_v']:.3g} V when Y is read")
+    for probe, node in probes.items():
+        found[f"{probe}_start_v"] = rawfile.vector(plot, f"v({node})")[0]
+    return found

@@ -17,18 +17,22 @@ def reference_delay(library, cell, kind, slew, load):
 
 
 def table_entry(library, cell, kind, slew, load):
-    group = liberty.one(library, "cell", cell)
-    slews = liberty.index(library, "delay_template", "index_1")
-    loads = liberty.index(library, "delay_template", "index_2")
+    table = timing_table(library, cell, kind)
+    slews, loads = liberty.axes(library, table)
     if slew not in slews or load not in loads:
         raise liberty.LibertyError(f"reference {slew:g} ns, {load:g} fF is no grid point")
+    values = liberty.values(table)
+    if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
+        raise liberty.LibertyError(f"{cell} {kind} is not {len(slews)} by {len(loads)} like {table.args[0]}")
+    return values[slews.index(slew)][loads.index(load)]
+
+
+def timing_table(library, cell, kind):
+    group = liberty.one(library, "cell", cell)
     timings = [timing for pin in liberty.find(group, "pin") for timing in liberty.find(pin, "timing")]
     if len(timings) != 1:
         raise liberty.LibertyError(f"{cell} has {len(timings)} timing groups, not one")
-    table = liberty.values(liberty.one(timings[0], kind))
-    if len(table) != len(slews) or any(len(row) != len(loads) for row in table):
-        raise liberty.LibertyError(f"{cell} {kind} is not {len(slews)} by {len(loads)} like delay_template")
-    return table[slews.index(slew)][loads.index(load)]
+    return liberty.one(timings[0], kind)
 
 
 def specify(typical, others, cell, pin, out, slew, load):
@@ -57,8 +61,16 @@ def rewrite(source, block):
     return text[:cut].rstrip("\n") + "\n\n" + "\n".join(block) + text[cut:]
 
 
+def source(path):
+    """The hand-written model that the specify block goes into."""
+    path = Path(path)
+    if not path.is_file():
+        raise liberty.LibertyError(f"no Verilog source {path}")
+    return path.read_text()
+
+
 def write(source_path, target_path, block):
-    source = Path(source_path).read_text()
+    text = source(source_path)
     target = Path(target_path)
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(rewrite(source, block))
+    target.write_text(rewrite(text, block))

@@ -18,6 +18,7 @@ VECTORS = ("v(y)", "vva", "i(vh)", "i(vf)")
 # points a sweep step converges only through it, and the rows change without it. It has no step
 # limit, so on a broken netlist these decks can run up to the time-out of isoslice.ngspice.
 FALLBACK = "optran 1 1 1 100n 10u 0"
+INPUT_LEVELS = ("vddl", "vddh")
 
 
 @dataclass(frozen=True)
@@ -30,15 +31,27 @@ class Point:
     junctions: bool
     temps: tuple
     extracted: str = ""  # path of signoff's extracted netlist of ls_dls_inv_1, else the schematic
+    input_high: str = "vddl"  # the input's high level, vddh for a stage driven by another DLS stage
+
+    def __post_init__(self):
+        if self.input_high not in INPUT_LEVELS:
+            raise SimulationError(f"input high level must be one of {', '.join(INPUT_LEVELS)}, "
+                                  f"not {self.input_high!r}")
 
     @property
     def sizes(self):
         return Sizes(self.r, self.l_mn)
 
     @property
+    def high_input(self):
+        corner = CORNERS[self.corner]
+        return corner.vddh if self.input_high == "vddh" else corner.vddl
+
+    @property
     def name(self):
         tag = f"dc_{self.corner}_h{self.header_body}_p{self.mp_body}_{self.sizes.tag}"
-        return tag + ("_well" if self.junctions else "_bare") + ("_extracted" if self.extracted else "")
+        return (tag + ("_well" if self.junctions else "_bare") + ("_extracted" if self.extracted else "")
+                + ("_in_vddh" if self.input_high == "vddh" else ""))
 
 
 def temp_tag(temp):
@@ -85,7 +98,7 @@ def deck(point, header_well, mp_well):
             "destroy all", f"dc Va 0 {corner.vddh:g} {STEP:g}", alias, f"wrdata up_{tag}.txt {saved}",
             "destroy all", f"dc Va {corner.vddh:g} 0 -{STEP:g}", alias, f"wrdata down_{tag}.txt {saved}",
             "destroy all", "alter Va dc=0", "op", alias, f"wrdata op_low_{tag}.txt {saved}",
-            "destroy all", f"alter Va dc={corner.vddl:g}", "op", alias, f"wrdata op_high_{tag}.txt {saved}",
+            "destroy all", f"alter Va dc={point.high_input:g}", "op", alias, f"wrdata op_high_{tag}.txt {saved}",
             "alter Va dc=0",
         ]
     control.append(".endc")
@@ -135,7 +148,7 @@ def measure(point, folder, temp):
     rising = trip(up["v-sweep"], up["v(y)"], half, "fall")
     falling = trip(down["v-sweep"], down["v(y)"], half, "rise")
     high, at_low = level_at(up["v-sweep"], up["v(y)"], 0.0)
-    low, at_high = level_at(down["v-sweep"], down["v(y)"], corner.vddl)
+    low, at_high = level_at(down["v-sweep"], down["v(y)"], point.high_input)
     va_low, va_high = up["vva"][at_low], down["vva"][at_high]
     leak_low, leak_high = -up["i(vh)"][at_low], -down["i(vh)"][at_high]
     floor_current = -up["i(vf)"][0]
@@ -146,7 +159,7 @@ def measure(point, folder, temp):
         "vtrip_rise_v": rising[0] if rising else None,
         "vtrip_fall_v": falling[0] if falling else None,
         "hysteresis_v": rising[0] - falling[0] if rising and falling else None,
-        "switches": bool(rising and rising[0] < corner.vddl and falling and falling[0] > 0),
+        "switches": bool(rising and rising[0] < point.high_input and falling and falling[0] > 0),
         "high_v": high, "low_v": low, "va_low_state_v": va_low, "va_high_state_v": va_high,
         "leak_a_low_a": leak_low, "leak_a_high_a": leak_high,
         "leak_a_low_resolved": resolved(leak_low, floor_sum(corner.vddh, high, va_low)),
@@ -161,7 +174,7 @@ def measure(point, folder, temp):
 def op_levels(point, folder, temp):
     """Levels and leakage from the two .op spot checks alone, for a temperature whose transfer
     sweep did not start. The A-high state is the one .op finds, which is the low output only
-    when VDDL lies above the rising trip."""
+    when the input's high level lies above the rising trip."""
     corner = CORNERS[point.corner]
     tag = temp_tag(temp)
     low_state = read_table(folder / f"op_low_{tag}.txt", VECTORS)

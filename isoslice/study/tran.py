@@ -129,15 +129,27 @@ class Bench:
     load: Load
     junctions: bool = True
     reservoir: Reservoir = None
-    extracted: str = ""  # signoff's extracted ls_dls_inv_1 in place of the schematic stage
+    extracted: str = ""  # signoff's extracted cell in place of the schematic stages
+    second: Sizes = None  # the buffer's second stage, else equal to the first
 
     def __post_init__(self):
         if self.cell not in CELLS:
             raise TranError(f"cell must be one of {', '.join(CELLS)}, not {self.cell!r}")
-        if self.extracted and (self.cell != "inv" or self.load.wiring or self.reservoir):
-            raise TranError("an extracted netlist stands for one stage with its own wiring, and nothing added")
+        if self.extracted and (self.load.wiring or self.reservoir):
+            raise TranError("an extracted netlist carries its own wiring, and nothing is added to it")
+        if self.extracted:
+            other = [name for key, name in CELLS.items() if key != self.cell and name in Path(self.extracted).name]
+            if other:
+                raise TranError(f"the extracted netlist {Path(self.extracted).name} is of {other[0]}, "
+                                f"not {CELLS[self.cell]}")
         if self.corner not in CORNERS:
             raise TranError(f"unknown corner {self.corner!r}")
+        if self.second is not None:
+            if self.cell != "buf":
+                raise TranError("only the buffer has a second stage")
+            # both stages take the one header well the bench carries
+            if self.second.r != self.sizes.r:
+                raise TranError(f"a second stage at r = {self.second.r:g} needs a header well of its own")
 
     @property
     def vddh(self):
@@ -149,11 +161,22 @@ class Bench:
 
     @property
     def stages(self):
-        if self.extracted:
+        if self.extracted and self.cell == "inv":
             return [("1", "a", "y", "xs1.va")]
+        if self.extracted:
+            return [("1", "a", "xs1.y1", "xs1.va1"), ("2", "xs1.y1", "y", "xs1.va2")]
         if self.cell == "inv":
             return [("1", "a", "y", "va")]
         return [("1", "a", "y1", "va1"), ("2", "y1", "y", "va2")]
+
+    @property
+    def stage_sizes(self):
+        return [self.second if index == "2" and self.second is not None else self.sizes
+                for index, *_ in self.stages]
+
+    @property
+    def unequal(self):
+        return self.second is not None and self.second != self.sizes
 
     @property
     def nodes(self):
@@ -166,7 +189,8 @@ class Bench:
     @property
     def name(self):
         temp = f"m{-self.temp}" if self.temp < 0 else f"{self.temp}"
-        name = (f"{self.cell}_{self.corner}_{temp}_h{self.header_body}_p{self.mp_body}_{self.sizes.tag}"
+        sizes = self.sizes.tag + (f"_s2{self.second.tag}" if self.unequal else "")
+        name = (f"{self.cell}_{self.corner}_{temp}_h{self.header_body}_p{self.mp_body}_{sizes}"
                 f"_{self.load.tag}_{'well' if self.junctions else 'bare'}")
         if self.reservoir:
             name += f"_cap{self.reservoir.target * 1e15:g}f"
@@ -177,7 +201,7 @@ class Bench:
             wells = "isolbox + MP NWell diode" if self.junctions else "none"
         else:
             wells = "MP NWell diode" if self.junctions else "none"
-        return {
+        row = {
             "kind": kind, "cell": CELLS[self.cell], "netlist": "extracted" if self.extracted else "schematic",
             "junctions": wells,
             "corner": self.corner, "temp_c": self.temp, "stretch": stretch(self.temp),
@@ -185,6 +209,10 @@ class Bench:
             "w_mh": self.sizes.w_mh, "header_body": self.header_body, "mp_body": self.mp_body,
             "load": self.load.name, "reservoir_ff": self.reservoir.target * 1e15 if self.reservoir else 0.0,
         }
+        if self.second is not None:
+            row |= {"r2": self.second.r, "l_mn2": self.second.l_mn, "w_mh2": self.second.w_mh,
+                    "w_mn2": self.second.w_mn, "w_mp2": self.second.w_mp, "l_mp2": self.second.l_mp}
+        return row
 
 
 def long_stop(temp):
@@ -200,12 +228,12 @@ def circuit(bench):
         lines = [*netlist.models(bench.corner), f".include {bench.extracted}", ""]
     else:
         lines = [*netlist.models(bench.corner), *netlist.stage_subckt(bench.header_body, bench.mp_body), ""]
-    for index, a, y, va in bench.stages:
-        if bench.extracted:
-            # the cell has no VA port, so the well models reach it by its flattened name
-            lines.append(f"XS{index} {a} {y} vddh 0 ls_dls_inv_1")
-        else:
-            lines.append(netlist.stage_instance(f"S{index}", (a, y, va, "vddh", "0"), bench.sizes,
+    if bench.extracted:
+        # the cell has no VA port, so the well models reach each VA by its flattened name
+        lines.append(f"XS1 a y vddh 0 {CELLS[bench.cell]}")
+    for (index, a, y, va), sizes in zip(bench.stages, bench.stage_sizes):
+        if not bench.extracted:
+            lines.append(netlist.stage_instance(f"S{index}", (a, y, va, "vddh", "0"), sizes,
                                                 bench.header_body, bench.mp_body))
         if bench.junctions:
             lines += netlist.junctions(f"J{index}", va, "vddh", "0", bench.header_body, bench.mp_body,
@@ -253,11 +281,12 @@ def hints(bench, level=None):
     return [".nodeset " + " ".join(f"v({va})={guess:g}" for va, guess in zip(bench.va_nodes, guesses))]
 
 
-def op_deck(bench, level, by_logic=False):
+def op_deck(bench, level, by_logic=False, extra=()):
     lines = [f"* {CELLS[bench.cell]} operating point, A at {level:g} V", OPTIONS, OP_TOLERANCE, *circuit(bench),
              f"Vdd vddh 0 {bench.vddh:g}", f"Vin a 0 {level:g}", *hints(bench, level if by_logic else None)]
     control = [".control", NO_FALLBACK, "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-               f"option temp={bench.temp}", "op", f"wrdata {TABLE} " + " ".join(vectors(bench)), ".endc"]
+               f"option temp={bench.temp}", "op", f"wrdata {TABLE} " + " ".join([*vectors(bench), *extra]),
+               ".endc"]
     return "\n".join([*lines, *control, ".end"]) + "\n"
 
 
@@ -617,8 +646,18 @@ def powerup(bench, out, a_level, accuracy=NORMAL):
     return row | labels(bench, run_name, accuracy)
 
 
-def glitch(bench, out, accuracy=NORMAL):
-    """A held high pulses low for PULSE; Y's dip, its level afterwards and its recovery above 90 %."""
+def excursion(tables, start):
+    """Y before start in the first table, and Y's largest move from it from start on in any table."""
+    before = value_at(tables[0]["time"], tables[0]["v(y)"], start)
+    moves = [abs(value - before) for table in tables for t, value in zip(table["time"], table["v(y)"]) if t >= start]
+    if not moves:
+        raise WaveError(f"no sample after {start:g} s")
+    return before, max(moves)
+
+
+def glitch(bench, out, accuracy=NORMAL, moves=False):
+    """A held high pulses low for PULSE; Y's dip, its level afterwards and its recovery above 90 %.
+    With moves set, also Y's level before the pulse and its largest move from it in either run."""
     run_name = "glitch"
     folder = folder_of(out, bench, run_name, accuracy)
 
@@ -651,11 +690,15 @@ def glitch(bench, out, accuracy=NORMAL):
             recovery = quick - ends[0]
         else:
             recovery = slow - ends[1]
-        return checked | {"start": "op", "edge": f"{PULSE * 1e9:g} ns low pulse",
-                "y_min_v": minimum_after(short["time"], short["v(y)"], EDGE_START),
-                "y_1us_v": value_at(short["time"], short["v(y)"], ends[0] + LANDING_TIME),
-                "y_1ms_v": value_at(table["time"], table["v(y)"], ends[1] + SETTLED_TIME),
-                "recovery_s": figure(recovery), "tstop_s": span}
+        values = checked | {"start": "op", "edge": f"{PULSE * 1e9:g} ns low pulse",
+                            "y_min_v": minimum_after(short["time"], short["v(y)"], EDGE_START),
+                            "y_1us_v": value_at(short["time"], short["v(y)"], ends[0] + LANDING_TIME),
+                            "y_1ms_v": value_at(table["time"], table["v(y)"], ends[1] + SETTLED_TIME),
+                            "recovery_s": figure(recovery), "tstop_s": span}
+        if moves:
+            before, largest = excursion([short, table], EDGE_START)
+            values |= {"y_before_v": before, "y_move_v": largest}
+        return values
 
     row = guarded(bench, "glitch", work)
     return row | labels(bench, run_name, accuracy)
