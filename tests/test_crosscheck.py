@@ -18,7 +18,7 @@ from test_decks import run_limit_problems
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "crosscheck"
-SPEC = CASE / "spec"
+SPEC = CASE / "spec"  # values and the bench logs of our signoff sim runs at tt_027, the logs trimmed
 VALUES = SPEC / "values.csv"
 CORNER = setup.Corner("tt_027", "tt", 3.3, 27.0, {"vddl": 1.2})
 INV, BUF = "ls_dls_inv_1", "ls_dls_buf_1"
@@ -232,14 +232,14 @@ def test_same_netlist_passes_and_ignores_comments(tmp_path):
     same_netlist(CASE / "netlists", BUF)
     folder = tmp_path / "netlists"
     shutil.copytree(CASE / "netlists", folder)
-    edited(folder / f"{BUF}.spice", "* ls_dls_buf_1, extracted by Magic", "* extracted again")
+    edited(folder / f"{BUF}.spice", "* ls_dls_buf_1, written for the crosscheck tests in the form of signoff's extraction", "* extracted again")
     same_netlist(folder, BUF)
 
 
 def test_other_netlist_fails(tmp_path):
     folder = tmp_path / "netlists"
     shutil.copytree(CASE / "netlists", folder)
-    edited(folder / f"{BUF}.spice", "Cw0 A VDDH 1.37395e-15", "Cw0 A VDDH 2.74790e-15")
+    edited(folder / f"{BUF}.spice", "Cw0 A VDDH 1e-15", "Cw0 A VDDH 2e-15")
     with pytest.raises(CrossError, match="another netlist"):
         same_netlist(folder, BUF)
     with pytest.raises(CrossError, match="no netlist of signoff's run"):
