@@ -42,14 +42,13 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # TESTS
+# pytest, the review cases, the study subset and the periodic check read nothing that signoff
+# writes, so they run beside it, each target's output printed when it ends; make hand reads
+# signoff's figures and runs after it
 test: all
 	$(MAKE) ring
-	$(MAKE) pytest
-	$(MAKE) review
-	$(MAKE) study-ci
-	$(MAKE) signoff
+	$(MAKE) -j6 --output-sync=target pytest review study-ci signoff periodic
 	$(MAKE) hand
-	$(MAKE) -j2 periodic
 
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q

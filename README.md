@@ -9,7 +9,7 @@ Every slice is drawn by Ruby PCells in KLayout and checked with the kit's DRC, M
 ```
 make          # builds every slice and its views (GDS, LEF, Liberty at tt_027 and ss_125, Verilog in build/)
 make ring     # routes the pad-ring case with OpenROAD and streams it into build/gds/pad_ring.gds
-make test     # rebuilds, routes the ring, runs pytest, the study's CI subset, signoff run signoff/isoslice.toml, the hand checks and the periodic-rise check
+make test     # rebuilds, routes the ring, runs signoff run signoff/isoslice.toml with pytest, the review cases, the study's CI subset and the periodic-rise check beside it, then the hand checks
 make study    # the whole DLS study on every core, 21 minutes on 8 (1236 s at 32d7a4d)
 ```
 
@@ -36,6 +36,7 @@ The specification names klayout-pex, which is not used yet. The Liberty files ar
 | cell | function | supplies | schematic | layout | LEF | Verilog | Liberty | datasheet |
 |---|---|---|---|---|---|---|---|---|
 | ls_dls_inv_1 | Y = !A, A at 1.2 V, Y at 3.3 V | VDDH, VSS | cells/ls_dls_inv_1.cdl | PCell `ls_dls_inv` | lef/ls_dls_inv_1.lef | verilog/ls_dls_inv_1.v | lib/isoslice_tt_027.lib, lib/isoslice_ss_125.lib | not yet |
+| ls_dls_buf_1 | Y = A, A at 1.2 V, Y at 3.3 V | VDDH, VSS | cells/ls_dls_buf_1.cdl | PCell `ls_dls_buf` | lef/ls_dls_buf_1.lef | verilog/ls_dls_buf_1.v | lib/isoslice_tt_027.lib, lib/isoslice_ss_125.lib | not yet |
 | tiling_array | test structure, no logic | vdd, vss, iovdd, iovss, VDDH | cells/tiling_array.cdl | built by isoslice/array.py | none | none | none | none |
 | pad_ring | routed test case, no logic of its own | vdd, vss, iovdd, iovss, VDDH | cells/pad_ring.cdl | routed by `make ring` | none | none | none | none |
 
@@ -181,13 +182,92 @@ The function does not change, so signoff's logic check passes on both patched co
 
 Under the layout-only patch the VA net carries no label, so xdut.va reaches nothing and the bench prints no figure with junctions. The rows without junctions do not need that name, and they still catch the fault.
 
+### ls_dls_buf_1
+
+The buffer is two DLS stages in cascade, as the letter on leakage-suppressed level conversion draws its converter. Stage 1 takes the 1.2 V input and stage 2 takes stage 1's output Y1, which swings from VSS to VDDH.
+
+| device | model | W/L (um) | D | G | S | B |
+|---|---|---|---|---|---|---|
+| MH1 | sg13_hv_nmos | 6.00/0.45, three fingers of 2.00 | VDDH | Y1 | VA1 | VA1 (isolated PWell) |
+| MP1 | sg13_hv_pmos | 0.30/0.40 | Y1 | A | VA1 | VDDH |
+| MN1 | sg13_hv_nmos | 0.30/10.00 | Y1 | A | VSS | VSS |
+| MH2 | sg13_hv_nmos | 6.00/0.45, three fingers of 2.00 | VDDH | Y | VA2 | VA2 (isolated PWell) |
+| MP2 | sg13_hv_pmos | 0.30/0.40 | Y | Y1 | VA2 | VDDH |
+| MN2 | sg13_hv_nmos | 0.30/10.00 | Y | Y1 | VSS | VSS |
+
+Stage 1 is the study's pick for a 1.2 V input. Stage 2 was sized with the study's own benches for an input that comes from stage 1's slow edge (doc/study_vtrip.rst, "Second stage of ls_dls_buf_1", `make study-second`). Its header stays at r = 20, the largest that fits beside the channel, and of the MN lengths 0.45 to 10 um only 10 um keeps a falling trip at every resolved point and holds Y within 5% of VDDH after a 20 ns glitch on A. Both stages therefore come out equal. Stage 2's rising trip is 238 mV at tt 27 C and 250 mV at ss 125 C (schematic, with the junctions), and the buffer's output starts to fall when Y1 crosses it.
+
+Both stages are drawn by the same stage block in pcells/isoslice.rb (`DlsStage`), which ls_dls_inv_1 places once. When the block was split out, the inverter's layout came out with the same geometry on every layer (an XOR of the two GDS files was empty) and the same LEF. Stage 2 sits where the inverter's stage sits, right of the feed-through channel and next to the pins. Stage 1 is the same block mirrored about the slice's centre line, left of the channel (its isolated well from x 2.835 um, its MN ring reaching into the channel to x 26.555 um). Each header has its own isolated PWell on its own VA. The channel carries no slice Metal2, so A and Y1 cross it on Metal1 just under the VDDH rail (A at y 13.62 um, Y1 at y 12.37 um, apart by more than M1.b to halve their coupling), and the LEF puts both wires under Metal1 OBS. The PCell refuses MN lengths at which the two MN rings would meet in the channel (tests/test_pcells.py).
+
+| pin | edge | slot | x (um) | layer |
+|---|---|---|---|---|
+| A | core (y = 15.12) | 0 | 66.0 | Metal2 |
+| Y | core (y = 15.12) | 1 | 68.0 | Metal2 |
+| VSS, VDDH | rails as ls_dls_inv_1 | | full width | Metal3 |
+
+Wiring capacitance in signoff's extracted netlist at 812808a (`python -m isoslice.wiring build/extracted/ls_dls_buf_1.spice ls_dls_buf_1 Y y1 va1 va2 A`) is 3.96 fF on Y, 3.65 fF on each VA, 13.0 fF on Y1 and 9.56 fF on A. Y1 pays for the crossing (6.6 fF of it to VSS and 1.6 fF to A), which slows the buffer's fall, because Y falls only when Y1 has risen on stage 1's header to stage 2's trip.
+
+The fixture of ls_dls_buf_1 in signoff/isoslice.toml carries the nBuLay and MP NWell diodes of each stage, four ddnwpsub lines, and `python -m isoslice.junctions --cell ls_dls_buf_1` holds them to the built GDS.
+
+### ls_dls_buf_1 benches
+
+The buffer's rows stand in signoff/isoslice.toml with the limits of the locked ls_dls_inv_1 rows of the same kind, and run at tt_027 and ss_125 on signoff's extraction. Y follows A, so the buffer's A-high rows answer the inverter's A-low rows. The DC benches run without VA's junction, as the inverter's do. The dynamic benches (power-up, delay, glitch, share and energy) carry each stage's whole isolbox on its own VA and its MP NWell diode, because the charge that VA's junction shares onto a stage output is what they measure. Figures from `signoff run signoff/isoslice.toml` at 812808a:
+
+| row | what is measured | limit | tt_027 | ss_125 |
+|---|---|---|---|---|
+| buf_vtrip_rise, buf_vtrip_fall | A swept up from 0 V and down from vddl, Y through VDDH/2 | at most 400 mV, at least 30 mV | 258.5 / 132.5 mV | 261.5 / 149.5 mV |
+| buf_hysteresis | rising less falling trip | at least 20 mV | 126 mV | 112 mV |
+| buf_high_level, buf_low_level | Y with A at vddl, and at 0 V | at least 95 %, at most 10 mV | 99.97 %, 2.1 nV | 99.98 %, 0.38 uV |
+| buf_floor_ratio | the lesser header at Vgs = 0 and Vds = VDDH/2, over 1 fS x VDDH | at least 10 | 104 | 9716 |
+| buf_load_high_level | Y with A at vddl, 20 fF and 10 fA | at least 95 % | 99.91 % | 99.98 % |
+| buf_vil_low_level, buf_vih_high_level | Y with A at vil (20 mV) and vih (500 mV) | at most 10 mV, at least 95 % | 2.1 nV, 99.97 % | 0.38 uV, 99.98 % |
+| buf_receiver_charge_rise | a minimum hv inverter on Y, VDDH charge while Y rises | at most 5e6 pC | 6.88e5 pC | 3.28e3 pC |
+| buf_receiver_charge_fall | the same while Y falls | at most 2 pC | 1.66e6 pC, missed | 2.77e3 pC, missed |
+| buf_leak_a_low_027, _125 | VDDH current with A low, no junctions | 0.05 pA, 4.5 pA | 0.025 pA | 2.32 pA |
+| buf_leak_a_high_027, _125 | the same with A high | 0.05 pA, 10 pA | 0.0138 pA | 3.25 pA |
+| buf_leak_a_low_well, _a_high_well | with each stage's isolbox and MP NWell diode | at most 500 pA | 0.0337, 0.0227 pA | 464, 465 pA |
+| buf_time_to_valid_a_high | VDDH ramped in 1 us from every node at 0 V, A at vddl, 20 fF and 10 fA | at most 2000 ms | 254.6 ms | 1.95 ms |
+| buf_time_to_valid_a_low | the same with A at 0 V | at most 1 ms | 0 ms | 0 ms |
+| buf_rise_periodic | 50 % rise into 5 fF after three cycles of 1 ms holds | at most 2000 ms | 68.2 ms | no figure, missed |
+| buf_glitch_level | least Y during and after a 20 ns low pulse on A | at least 95 % | 99.61 % | 99.61 % |
+| buf_share_liberty_cliff | least load at which the share without VA's junction lands Y under VDDH/2 | at most 1 fF | 1 fF | 1 fF |
+| buf_energy_agreement | energy per transition, ngspice's measure against our own integral | at most 1 % | 0.0032 % | 0.0011 % |
+| buf_load_rise_time | 50 % rise after an input edge into 20 fF and 10 fA | at most 2000 ms | 6474 ms, missed | 5.73 ms |
+
+The buffer's fall is header-limited too: Y falls only when stage 1's header has raised Y1 to stage 2's trip, so a conventional receiver conducts through the whole slow edge and buf_receiver_charge_fall misses by six decades. Time-to-valid is slow with A high, where stage 2's header raises Y, and immediate with A low, where Y peaks at 9.2% of VDDH before MN2 holds it. buf_delay also prints the rise and fall from the operating point (4.87 ms and 6.99 us at tt_027) beside the periodic ones. At ss_125 the fall takes 2.31 ms, so after 1 ms holds Y has not fallen when A rises, the rise has no figure and the row fails there. buf_share gives the landing 1 us after A rises from the operating point with A low: with VA's junction 53.6, 48.8, 43.8, 39.8, 36.4 and 27.8 % of VDDH into 1, 5, 10, 15, 20 and 30 fF at tt_027, so the share falls under VDDH/2 from 5 fF (from 10 fF at ss_125). Without the junction, which is Liberty's netlist, it never passes 7.4 % (8.5 % at ss_125). buf_energy integrates the whole VDDH charge of each edge over a 20 s run at 27 C (20 ms at 125 C) and subtracts a held copy's, so it includes the load's C V^2 (388 fJ rising and 531 fJ falling at tt_027 into 5 fF) and differs from Liberty's internal energy. The misses stand in signoff/pending.
+
+R29 of the design review applies to both cells: the stated 10 fA load holds Y's level but stretches its rise past 2 s at tt_027 (inv_load_rise_time and buf_load_rise_time, 7378 and 6474 ms). Up to 3 fA (inverter) and 4 fA (buffer) the rise stays within 2 s.
+
+`python -m isoslice.crosscheck`, part of `make hand`, holds the kinds that the inverter's hand checks do not cover against second simulations at tt_027, each with controls that must fail:
+
+| figure | second simulation | tolerance |
+|---|---|---|
+| glitch dip and Y1's peak | the study's glitch bench (isoslice/study/tran.py) on the extracted buffer | factor 1.05 |
+| share landing with VA's junction, 5 fF | the study's landing bench on the extracted buffer | factor 1.03 |
+| share landing without it, 1 fF | the characteriser's share run | factor 1.03 |
+| rise under 10 fA, both cells | the characteriser's arc deck with the load current in its fixture | factor 1.05 |
+
+### ls_dls_buf_1 header gate fault
+
+tests/faults/buf_header_gate_to_va.patch moves stage 2's header gate from Y to VA2 in the layout only, through the stage block's lines for the stage named 'stage 2', and tests/faults/buf_header_gate_to_va_schematic_and_layout.patch moves MH2's gate in the schematic as well. With A low the buffer's Y is low, so the fault raises the A-low leakage, and each corner's A-low row has its max between the clean and the patched figure (signoff sim on a patched copy of the extraction):
+
+| fault | lvs | buf_leak_a_low_027 (max 0.05 pA) | buf_leak_a_low_125 (max 4.5 pA) |
+|---|---|---|---|
+| none | match | 0.025 pA | 2.32 pA |
+| layout only | fails (port Y lacks a gate, VA2 is extracted as a well net) | 0.092 pA | 8.27 pA |
+| schematic and layout | match | 0.092 pA | 8.27 pA |
+
+On the schematic the clean A-low figure at tt_027 is 0.061 pA, over the row's max, so the row holds on the extraction only.
+
 ## Characterisation
 
-`make characterise`, part of `make`, runs `signoff extract` on ls_dls_inv_1 and then `python -m isoslice.characterise`. The characteriser drives ngspice 45 on build/extracted/ls_dls_inv_1.spice with the cell's fixture, at tt_027 and ss_125, with the model sections, temperature, parameters and [spice] options that signoff uses. Resistors and capacitors take the corner's res and cap (worst case at ss_125), as signoff's decks do. Each run has its own folder under build/characterise/ and one ngspice thread, and as many runs go at once as there are cores (ISOSLICE_WORKERS sets fewer). It writes build/lib/isoslice_CORNER.lib and build/verilog/ls_dls_inv_1.v, and `make views` copies them to lib/ and verilog/, which are committed and compared by signoff's rebuilt check.
+`make characterise`, part of `make`, runs `signoff extract` on ls_dls_inv_1 and ls_dls_buf_1 and then `python -m isoslice.characterise`. The characteriser drives ngspice 45 on build/extracted/CELL.spice with the cell's fixture, at tt_027 and ss_125, with the model sections, temperature, parameters and [spice] options that signoff uses. Resistors and capacitors take the corner's res and cap (worst case at ss_125), as signoff's decks do. Each run has its own folder under build/characterise/ and one ngspice thread, and as many runs go at once as there are cores (ISOSLICE_WORKERS sets fewer). It writes build/lib/isoslice_CORNER.lib with both cells and build/verilog/CELL.v, and `make views` copies them to lib/ and verilog/, which are committed and compared by signoff's rebuilt check.
 
-Every edge starts from the operating point of the previous input level, with a straight input ramp. The transient window grows by four, up to seven times, until Y settles to 99% of its swing within the first half of the window, and each window holds at least 4,000 steps. The runs use gear integration at reltol 1e-4. The tables are indexed by input slew (1, 5, 20, 100, 500 and 2000 ns, 20 to 80%) and load (1, 5, 10 and 20 fF), and max_capacitance on Y is 20 fF. The slew axis starts at 1 ns because a core cell drives A with an edge of a nanosecond or less, and a 0.1 ns run at each load is reported beside the tables (build/characterise/summary.json). At 5 fF it lies 0.8% above the 1 ns entry at tt_027 (617 against 613 ms) and 0.5% at ss_125. Delays are taken at 50% of each pin's swing (A swings to VDDL, Y to VDDH).
+Every edge starts from the operating point of the previous input level, with a straight input ramp. The transient window grows by four, up to seven times, until Y settles to 99% of its swing within the first half of the window, and each window holds at least 4,000 steps. In ls_dls_buf_1 Y1 must settle to 99% of its own swing as well, and the later of the two settling times counts. The runs use gear integration at reltol 1e-4. The tables are indexed by input slew (1, 5, 20, 100, 500 and 2000 ns, 20 to 80%) and load (1, 5, 10 and 20 fF), and max_capacitance on Y is 20 fF. The slew axis starts at 1 ns because a core cell drives A with an edge of a nanosecond or less, and a 0.1 ns run at each load is reported beside the tables (build/characterise/summary.json). At 5 fF it lies 0.8% above the 1 ns entry at tt_027 (617 against 613 ms) and 0.5% at ss_125. Delays are taken at 50% of each pin's swing (A swings to VDDL, Y to VDDH).
 
-Energy per edge is the VDDH energy from the start of the input ramp to 1.25 settling times, less the leakage of the state the edge ends in over that window and, for a rising output, the load's C V^2. It is computed twice, by ngspice's `meas integ` on the saved run and by our own trapezoidal integral of i(vvddh) read from the binary raw file (isoslice/characterise/rawfile.py), and the characteriser fails if the two differ by more than 1% at any table point. Leakage in each state is the mean VDDH current over the second half of a hold that starts from the operating point, again by `meas avg` and by our own integral, within 1%. Pin capacitance is the input source's charge over the edge divided by VDDL. The Liberty files carry is_level_shifter, level_shifter_type LH, input_signal_level VDDL, input and output voltage ranges (the corner's VDDL and VDDH within 10%), pg_pin groups for VDDH and VSS, and an input_voltage group on A with vil = 20 mV and vih = 500 mV. The characteriser reads both limits from the .param line of benches/ls_dls_inv_1/inv_input_limits.sp, whose rows hold Y's levels there at every corner.
+Energy per edge is the VDDH energy from the start of the input ramp to 1.25 settling times (of Y, or of Y1 where it settles later), less the leakage of the state the edge ends in over that window and, for a rising output, the load's C V^2. It is computed twice, by ngspice's `meas integ` on the saved run and by our own trapezoidal integral of i(vvddh) read from the binary raw file (isoslice/characterise/rawfile.py), and the characteriser fails if the two differ by more than 1% at any table point. Leakage in each state is the mean VDDH current over the second half of a hold that starts from the operating point, again by `meas avg` and by our own integral, within 1%. Pin capacitance is the input source's charge over the edge divided by VDDL. The Liberty files carry is_level_shifter, level_shifter_type LH, input_signal_level VDDL, input and output voltage ranges (the corner's VDDL and VDDH within 10%), pg_pin groups for VDDH and VSS, and an input_voltage group on A with vil = 20 mV and vih = 500 mV. The characteriser reads both limits from the .param line of each cell's input-limit bench (benches/ls_dls_inv_1/inv_input_limits.sp, benches/ls_dls_buf_1/buf_input_limits.sp), whose rows hold Y's levels there at every corner. The buffer's arc is positive_unate.
+
+In the buffer Y1 finishes its swing long after Y has crossed. At tt_027 Y falls by about 0.8 s, while Y1 reaches VDDH only after about 2 s, and the supply charge of that tail is nearly half of the fall's energy. A window ended by Y alone gave 98 fJ and 260 fJ for the rise and fall at 1 ns and 1 fF, and signoff's arcs check measured 533 fJ for the pair (0.67 times, outside its factor of 1.35). With the window ended by Y1 the pair is 98 fJ and 453 fJ, and the check passes.
 
 The Verilog specify delays are read back from the Liberty files at 20 ns and 5 fF, with min and max over the two corners and typ from tt_027.
 
@@ -203,6 +283,18 @@ The delays, slews, energies and capacitance come from `make characterise` at baa
 
 Liberty carries the well's two substrate junctions and leaves out the island's, so its rise is the rise without a share from VA. With the whole isolbox the rise at tt 27 C into 5 fF from the operating point is 42.6 ms (the study's extracted slice, doc/study_vtrip.rst) against 617 ms without, and the datasheet will print both. At 125 C the substrate junctions set the leakage (692 pW with A low at ss_125, against 0.681 pW before the fixture).
 
+For ls_dls_buf_1, from `make characterise` at 812808a:
+
+| figure (20 ns, 5 fF) | tt_027 | ss_125 |
+|---|---|---|
+| Y rise delay / slew | 414 ms / 139 ms | 1.84 ms / 1.15 ms |
+| Y fall delay / slew | 616 ms / 147 ms | 2.47 ms / 0.529 ms |
+| energy, Y rising / falling | 96.0 fJ / 456 fJ | 87.2 fJ / 350 fJ |
+| leakage, A low / A high | 0.111 pW / 0.0742 pW | 1390 pW / 1393 pW |
+| A capacitance, rising / falling | 24.3 fF / 19.4 fF | 24.1 fF / 19.3 fF |
+
+Both edges of the buffer are header-limited. The rise waits for MH2, and the fall for MH1 to raise Y1 to stage 2's trip. VA2 holds 2.83 V with A low, but without its junction that charge lands Y at only 0.245 V (7.4% of VDDH) 1 us after a 100 ps edge into 1 fF, so Liberty holds no share and no table meets the cliff of R20 (`python -m isoslice.characterise.share`, which the characteriser repeats at each corner). With the junction the share lands Y at 48.8% into 5 fF (bench buf_share), and the rise from the operating point takes 4.87 ms at tt_027 instead of Liberty's 414 ms.
+
 ### Liberty's rise against toggling
 
 `make periodic` (isoslice/characterise/periodic.py) holds Liberty's rise at tt_027 into 5 fF, at every slew of the axis, against the rise after three cycles of 1 ms holds on the same netlist. Each run starts from the operating point with A high, toggles A with Liberty's own ramp, and times the fourth fall of A to Y at 50%. It runs on Liberty's netlist (the extraction with the fixture) and again with the island's junction added (the isolbox's dpwdnw at the drawn island). A slew where Liberty's rise is the shorter is a gap, and each netlist's gap must stand in signoff/pending, so the check fails on an unlisted gap and on a listed one that has closed.
@@ -217,6 +309,8 @@ Liberty carries the well's two substrate junctions and leaves out the island's, 
 | 2000 ns | 402 ms | 625 ms | 536 ms |
 
 The figures come from `make periodic` at f87dc43. Liberty's rise is the shorter at every slew, by up to 38%, and both gaps are listed misses. From the operating point a slower fall of A kicks VA and Y down less, so Liberty's rise shortens with slew. In toggling VA has already drained to 0.75 to 0.97 V before the edge, and that advantage is gone. VA still drifts down after three cycles: with the island's junction at 20 ns the rise is 624 ms after 3 cycles, 667 ms after 10 and 688 ms after 20 (`python -m isoslice.characterise.periodic --cycles 10`, and 20), so the periodic figures are lower bounds.
+
+For ls_dls_buf_1 the same runs find no gap. On Liberty's netlist the periodic rise is never longer than Liberty's (the closest pair is 409.6 against 413.5 ms at 100 ns), and with each stage's island junction it is 68 to 96 ms, because VA2's share then lands Y well up. `make periodic` runs the two cells as two jobs, each into build/periodic/CELL. The buffer's figures come from the same script on the tree committed as 812808a.
 
 The same script runs the study's own periodic bench (isoslice/study/tran.py, which restarts its runs from saved node voltages) on the same extraction with the study's 100 ps edge, and fails unless the two agree within a factor of 1.05. They gave 634.2 against 635.2 ms on Liberty's netlist and 642.6 against 643.3 ms with the island's junction.
 
@@ -241,15 +335,15 @@ A slice sits only over a pad cell, in R0 or MY, with its origin on the pad cell'
 
 The channel runs from the leftmost to the rightmost kit Metal2 or Metal3 pin shape that reaches a pad cell's core edge, over R0 and MY together, widened on each side by Mn.f + Mn.a + Mn.b from the kit's rule table (x 17.215 to 62.785 um today). A slice draws no Metal2 in it from y = 0 to 15.12, so a router reaches c2p, c2p_en, p2c, pad and padres straight down through the slice on Metal2. Signal pins sit on the core edge only, because the pad edge abuts the pad cell with nothing to land on, and the kit's c2p pins take 1.2 V.
 
-What a router may use over a slice, and what OpenROAD used in the pad-ring case (`make ring` at 6df90c2, below), in slice coordinates:
+What a router may use over a slice, and what OpenROAD used in the pad-ring case (`make ring` at 812808a, below), in slice coordinates:
 
 | layer | the slice LEF | used by the router in the ring case |
 |---|---|---|
-| Metal1 | OBS over the stage and MN's wiring | nothing |
-| Metal2 | pins A and Y, OBS over the stage, free in the channel | risers from c2p up the channel, and landings on A and Y |
-| Metal3 | pins VSS and VDDH, OBS with DESIGNRULEWIDTH over the VDDL band and the stage | wires below the VSS rail (y 0 to 0.48) and one between the VSS rail and the VDDL band (y 5.76, 0.70 um under the band) |
-| Metal4 | free | vertical wires anywhere over the slice, and over the stage of every slice (x 67.2 to 68.3, above Y's Metal2 trunk) |
-| Metal5 | free | horizontal wires across the slice at y 1.92 and 2.40 |
+| Metal1 | OBS over the stage, MN's wiring and ls_dls_buf_1's A and Y1 crossings | nothing |
+| Metal2 | pins A and Y, OBS over the stages, free in the channel | risers from c2p up the channel (over the buffer's crossings too), and landings on A and Y |
+| Metal3 | pins VSS and VDDH, OBS with DESIGNRULEWIDTH over the VDDL band and the stages | wires below the VSS rail, and in the channel at y 5.76 (0.70 um under the VDDL band), 9.12 and 14.88 |
+| Metal4 | free | vertical wires anywhere over the slice, over the stage of every slice (x 67.2 to 68.3, above Y's Metal2 trunk), and across the channel over the buffer's crossings |
+| Metal5 | free | horizontal wires across the slice at y 0.48 to 2.40 |
 | TopMetal1, TopMetal2 | free | the core ring's vdd side and the supply drops to the pads |
 
 Every wide OBS shape states its real width as DESIGNRULEWIDTH, so the router keeps M3.e's 0.24 um from the VDDL band. A Metal4 wire over the stage couples onto Y and VA, which Liberty does not carry, and it stands in signoff/pending (library:ring:metal4_over_stage).
@@ -258,24 +352,78 @@ A DLS input must see a low level of at most vil (20 mV, Liberty's input_voltage 
 
 ## Tiling array
 
-tiling_array is a row of kit pad cells at 80 um pitch (sg13g2_IOPadIn, IOPadOut4mA, IOPadTriOut4mA, IOPadInOut4mA and IOPadAnalog, then an sg13g2_Filler2000 with no slice over it) with an ls_dls_inv_1 on each pad's core edge. The slices sit in R0, R0, MY, MY and R0, so every pair of neighbour orientations occurs. A straight Metal2 wire runs from every pad pin at the core edge (c2p, c2p_en, p2c, pad and padres) up through its slice to the array's core edge, where it is labelled as a port. It passes signoff's drc and lvs, which shows that a router reaches every pad pin through the slices.
+tiling_array is a row of 17 kit pad cells at 80 um pitch, each with a slice on its core edge, and an sg13g2_Filler2000 at the end with no slice over it. The pads take the five kinds in turn (sg13g2_IOPadIn, IOPadOut4mA, IOPadTriOut4mA, IOPadInOut4mA and IOPadAnalog), three times over and then IOPadIn and IOPadOut4mA once more. The array places every slice of tech/slices.json, today ls_dls_inv_1 and ls_dls_buf_1, in an order that takes each ordered neighbour pair of slice and orientation exactly once. With two slices in R0 and MY that is 16 pairs, so 17 slices. Each slice therefore abuts itself and the other slice in R0|R0, R0|MY, MY|R0 and MY|MY, with either one on the left.
 
-isoslice/array.py builds it from the kit's sg13g2_io.gds and the built slice, and reads the pin positions from sg13g2_io.lef. It checks the placement, the orientation pairs and every wire and label on the written GDS, and refuses a slice off its pad's origin. The top level of the schematic (cells/tiling_array.cdl) is written by hand. The pad subcircuits it includes are converted at build time from the kit's sg13g2_io.cdl into build/cdl/ by isoslice/padcdl.py, which writes the Calibre-style poly resistor lines as the kit's rppd device and fails on any line it does not know. vss and iovss are one net through the pads' substrate ties, and every slice's VSS joins it, so lvs cannot see an open in any of these rails.
+| pad | pad cell | slice | orientation |
+|---|---|---|---|
+| 0 | sg13g2_IOPadIn | ls_dls_inv_1 | R0 |
+| 1 | sg13g2_IOPadOut4mA | ls_dls_inv_1 | MY |
+| 2 | sg13g2_IOPadTriOut4mA | ls_dls_inv_1 | R0 |
+| 3 | sg13g2_IOPadInOut4mA | ls_dls_inv_1 | R0 |
+| 4 | sg13g2_IOPadAnalog | ls_dls_buf_1 | R0 |
+| 5 | sg13g2_IOPadIn | ls_dls_inv_1 | MY |
+| 6 | sg13g2_IOPadOut4mA | ls_dls_buf_1 | R0 |
+| 7 | sg13g2_IOPadTriOut4mA | ls_dls_buf_1 | R0 |
+| 8 | sg13g2_IOPadInOut4mA | ls_dls_buf_1 | MY |
+| 9 | sg13g2_IOPadAnalog | ls_dls_inv_1 | R0 |
+| 10 | sg13g2_IOPadIn | ls_dls_buf_1 | MY |
+| 11 | sg13g2_IOPadOut4mA | ls_dls_buf_1 | MY |
+| 12 | sg13g2_IOPadTriOut4mA | ls_dls_inv_1 | MY |
+| 13 | sg13g2_IOPadInOut4mA | ls_dls_inv_1 | MY |
+| 14 | sg13g2_IOPadAnalog | ls_dls_buf_1 | MY |
+| 15 | sg13g2_IOPadIn | ls_dls_buf_1 | R0 |
+| 16 | sg13g2_IOPadOut4mA | ls_dls_inv_1 | R0 |
 
-The array has no LEF, because no router takes it as a macro. A DC bench (benches/tiling_array/pad_paths.sp) stands in for a logic check: it drives each pad path through its core-edge wire and each slice with A high, and its two rows hold every path within 0.05 V of its drive.
+Of the orders that take every pair once with the pad kinds in turn, this one never puts a slice in one orientation over the same pad kind twice. sg13g2_IOPadIn and IOPadOut4mA carry both slices in both orientations, while IOPadTriOut4mA never carries ls_dls_buf_1 in MY, IOPadInOut4mA never carries it in R0, and IOPadAnalog never carries ls_dls_inv_1 in MY.
+
+A straight Metal2 wire runs from every pad pin at the core edge (c2p, c2p_en, p2c, pad and padres, 29 wires in all) up through its slice to the array's core edge, where it is labelled as a port. The array passes signoff's drc and lvs, which shows that a router reaches every pad pin through both slices in both orientations. Note that A and Y1 of ls_dls_buf_1 cross the channel on Metal1 under the VDDH rail, so each wire over a buffer passes over them on Metal2.
+
+isoslice/array.py builds the array from the kit's sg13g2_io.gds and each slice's built GDS, and reads the pin positions from sg13g2_io.lef. It fails if the order leaves out a slice of tech/slices.json or places one that the file does not list. On the written GDS it checks the placement, that every ordered pair of slice and orientation occurs, and every wire and label, and it refuses a slice off its pad's origin. The top level of the schematic (cells/tiling_array.cdl) is written by hand and includes the slices' own schematics. The pad subcircuits it includes are converted at build time from the kit's sg13g2_io.cdl into build/cdl/ by isoslice/padcdl.py, which writes the Calibre-style poly resistor lines as the kit's rppd device and fails on any line it does not know. vss and iovss are one net through the pads' substrate ties, and every slice's VSS joins it, so lvs cannot see an open in any of these rails.
+
+The array has no LEF, because no router takes it as a macro. A DC bench (benches/tiling_array/pad_paths.sp) stands in for a logic check. It drives each pad path through its core-edge wire, half of the output pads high and half low, and solves two operating points, one with every slice's A high and one with every A low. ls_dls_inv_1 is low with A high and ls_dls_buf_1 with A low.
+
+| figure | what is measured | row | limit | tt_027 | ss_125 |
+|---|---|---|---|---|---|
+| path_error_v | each of the 20 pad paths against the level that drives it, with A high | array_pad_paths | at most 0.05 V | 0.37 uV | 2.7 uV |
+| slice_low_v | Y of each inverter with A high and of each buffer with A low | array_slice_low | at most 0.05 V | 3.6 nV | 2.2 uV |
+| slice_high_v | VDDH less Y of each inverter with A low and of each buffer with A high | array_slice_high | at most 0.05 V | 1.03 mV | 0.46 mV |
+
+The figures come from `signoff sim` of pad_paths at each corner on signoff's extraction of the array, on the tree that was committed as 812808a. The row array_slice_high is our own. The locked row array_slice_low still describes each slice's Y "with A high", which was written for the inverter alone (signoff/pending, library:lock:array_slice_low_about).
 
 ## Pad ring
 
-pad_ring is a routed case of the slices in a pad row, as a library user would build it. Nine kit pads sit on one die edge at 80 um pitch: sg13g2_IOPadIn, four sg13g2_IOPadOut4mA and four sg13g2_IOPadAnalog. Each output pad carries an ls_dls_inv_1 on its core edge at the pad's origin, in R0, MY, MY and R0. Four core cells (sg13g2_buf_1 and sg13g2_inv_1, alternately) sit in the first core row over the input pad, read its p2c and drive each output pad's c2p and its slice's A. Each slice's Y goes to the padres pin of an analog pad, a 3.3 V net, because the pads' c2p and c2p_en take 1.2 V. isoslice/ring.py refuses a netlist in which a slice output reaches c2p or c2p_en, and one that leaves out a slice of tech/slices.json.
+pad_ring is a routed case of the slices in a pad row, as a library user would build it. Thirteen kit pads sit on one die edge at 80 um pitch: sg13g2_IOPadIn, six sg13g2_IOPadOut4mA and six sg13g2_IOPadAnalog. Each output pad carries a slice on its core edge at the pad's origin.
 
-ring/pad_ring.tcl places the pads and slices, legalises the core cells, fills the rows, builds a TopMetal1 and TopMetal2 core ring with Metal1 follow-pins, and drops vdd and vss from the ring to the pads' rails (vdd on TopMetal2 over the pads' vss, vss on TopMetal1 under the ring's vdd side). The vss drop also takes the slices' VSS rail through a via stack. Global and detailed routing use Metal2 to Metal5 with the platform's tracks, on one thread, with a fixed seed and at most 64 detailed-routing iterations. isoslice/ring.py streams the DEF with KLayout, taking every cell from the kit's GDS or the built slice, labels the ports, and fails if the detailed router's own report lists a violation. The schematic (cells/pad_ring.cdl) is written by hand.
+| output pad | slice | orientation | driver | analog pad on Y |
+|---|---|---|---|---|
+| pad1 | ls_dls_inv_1 | R0 | sg13g2_buf_1 | pad7 |
+| pad2 | ls_dls_inv_1 | MY | sg13g2_inv_1 | pad8 |
+| pad3 | ls_dls_inv_1 | MY | sg13g2_buf_1 | pad9 |
+| pad4 | ls_dls_inv_1 | R0 | sg13g2_inv_1 | pad10 |
+| pad5 | ls_dls_buf_1 | R0 | sg13g2_buf_1 | pad11 |
+| pad6 | ls_dls_buf_1 | MY | sg13g2_inv_1 | pad12 |
 
-A DC bench (benches/pad_ring/ring_paths.sp) stands in for a logic check. It drives the input pad high and then low, and its rows hold each output pad within 0.05 V of its rail (ring_pad_paths) and each analog pad on a slice with A high within 0.05 V of VSS (ring_slice_low). Each analog pad has a 1 GOhm pull-up to iovdd, as on a board, because a DLS output holds a pad only low. With A low the pad's own leakage outweighs the header's current, and without the pull-up ngspice finds no operating point. With it, the pad on a high Y sits at 2.53 V at tt_027 and 1.97 V at ss_125 (pulled_pad_v, `signoff sim signoff/isoslice.toml ring_paths`), so a pad that must be driven high at 3.3 V needs ls_xc_1 (signoff/pending, library:ring:dls_high_on_pad).
+The six core cells sit in the first core row over the input pad, read its p2c and drive each output pad's c2p and its slice's A. Each slice's Y goes to the padres pin of an analog pad, a 3.3 V net, because the pads' c2p and c2p_en take 1.2 V. isoslice/ring.py refuses a netlist that leaves out a slice of tech/slices.json, or in which a slice output reaches c2p or c2p_en or reaches no padres. It also refuses a routed DEF in which a slice sits off an output pad's origin or in another orientation than R0 or MY, or does not take that pad's c2p net on its A.
+
+ring/pad_ring.tcl places the pads and slices, legalises the core cells, fills the rows, builds a TopMetal1 and TopMetal2 core ring with Metal1 follow-pins, and drops vdd and vss from the ring to the pads' rails (vdd on TopMetal2 over the pads' vss, vss on TopMetal1 under the ring's vdd side). The vss drop also takes the slices' VSS rail through a via stack. Global and detailed routing use Metal2 to Metal5 with the platform's tracks, on one thread, with a fixed seed and at most 64 detailed-routing iterations. isoslice/ring.py streams the DEF with KLayout, taking every cell from the kit's GDS or the built slices, labels the ports, and fails if the detailed router's own report lists a violation.
+
+The OpenROAD script takes 2.0 to 2.5 minutes on one thread, most of it in the detailed router's pin access. The detailed router clears its violations in four iterations (49, 4, 2 and 0). Over the slices it runs Metal4 over the stage beside the pins of every slice (x 67.2 to 68.3 in slice coordinates), Metal5 across the slices at y 0.48 to 2.40, Metal3 below the VSS rail and in the channel at y 5.76, 9.12 and 14.88, and Metal2 and Metal4 up the channel. Over ls_dls_buf_1 in R0 a Metal4 wire of its own A net crosses the channel at x 38.48, and over ls_dls_buf_1 in MY a Metal2 wire of its A net rises at x 62.30 (slice coordinates), both over the buffer's A and Y1 crossings. The schematic (cells/pad_ring.cdl) is written by hand.
+
+A DC bench (benches/pad_ring/ring_paths.sp) stands in for a logic check. It drives the input pad high and then low. Its rows hold each output pad within 0.05 V of its rail (ring_pad_paths) and each analog pad on a low Y within 0.05 V of VSS (ring_slice_low). Each analog pad has a 1 GOhm pull-up to iovdd, as on a board, because a DLS output holds a pad only low. With Y high the pad's own leakage outweighs the header's current, and without the pull-up ngspice finds no operating point. With it, the pad on a high Y sits at 2.53 V at tt_027 and 1.97 V at ss_125 for both slices (pulled_pad_v), so a pad that must be driven high at 3.3 V needs ls_xc_1 (signoff/pending, library:ring:dls_high_on_pad).
+
+| figure | row | limit | tt_027 | ss_125 |
+|---|---|---|---|---|
+| path_error_v, 12 figures | ring_pad_paths | at most 0.05 V | 0.25 uV | 1.8 uV |
+| slice_low_v, 6 figures | ring_slice_low | at most 0.05 V | 1.46 mV (inverters), 0.36 mV (buffers) | 4.87 mV (inverters), 1.19 mV (buffers) |
+| pulled_pad_v, 6 figures | none | | 2.53 V | 1.97 V |
+
+The figures come from `make ring` and `signoff sim` of ring_paths at each corner, on the tree that was committed as 812808a. The two operating points of ring_paths take 8.4 minutes of ngspice at tt_027 and 5.3 minutes at ss_125, against 39 s at tt_027 with the four inverters alone, because the first point takes 1837 Newton iterations against 262, on 5207 circuit equations against 3454.
 
 | run | slice LEF | M3.e in signoff's drc | other rules |
 |---|---|---|---|
 | `make ring` at 6df90c2 with the slice LEF of 50dfe61 | OBS at minimum width | 1, at (271.675, 186.45) | clean |
 | `make ring` at 6df90c2 | each wide OBS at its real width (DESIGNRULEWIDTH) | 0 | clean |
+| `make ring` at 812808a, with ls_dls_buf_1 on pads 5 and 6 | each wide OBS at its real width | 0 | clean |
 
 The violation is a Metal3 wire of a c2p net at y 186.24, 0.22 um under slice 3's VDDL band over 13.9 um, which the router took because it read the band's OBS at minimum width. With DESIGNRULEWIDTH the same run puts the wire one track lower.
 
