@@ -1,10 +1,8 @@
 import argparse
 import copy
 import json
-import math
 import re
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -169,15 +167,12 @@ def read_corner(config, name=CORNER):
 # COMPARISON
 
 def compare(second, bench, factor, unit=""):
-    """second / bench, which must lie within [1/factor, factor]."""
-    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-               for value in (second, bench)):
-        raise CrossError(f"comparison needs two numbers, got {second!r} and {bench!r}")
-    if second <= 0 or bench <= 0:
-        return {"second": second, "bench": bench, "unit": unit, "ratio": None, "factor": factor, "pass": False}
-    ratio = second / bench
-    return {"second": second, "bench": bench, "unit": unit, "ratio": ratio, "factor": factor,
-            "pass": 1 / factor <= ratio <= factor}
+    """The hand check's comparison, with the second simulation in place of the hand figure."""
+    try:
+        found = handcheck.compare(second, bench, factor)
+    except handcheck.HandError as error:
+        raise CrossError(str(error)) from None
+    return {"second": found.pop("hand"), **found, "unit": unit}
 
 
 def same_load(second, bench):
@@ -424,14 +419,7 @@ LISTED_MISSES = {}
 
 
 def attempt(check, inputs, sims):
-    started = time.monotonic()
-    try:
-        result = check(inputs, sims)
-        result["status"] = verdict(result)
-    except Exception as error:  # any error is a verdict of its own, never a pass
-        result = {"status": f"fail: {type(error).__name__}: {error}"}
-    result["runtime_s"] = round(time.monotonic() - started, 2)
-    return result
+    return handcheck.attempt(check, inputs, sims, verdict)
 
 
 def show(pair):

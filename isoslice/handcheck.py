@@ -476,8 +476,8 @@ def header_sweep(out, corner, header, analysis, folder, swept, vds, vgs=0.0):
 
 def compare(hand, bench, factor):
     """hand / bench, which must lie within [1/factor, factor]."""
-    if not (isinstance(hand, (int, float)) and isinstance(bench, (int, float))
-            and math.isfinite(hand) and math.isfinite(bench)):
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+               for value in (hand, bench)):
         raise HandError(f"comparison needs two numbers, got {hand!r} and {bench!r}")
     if hand <= 0 or bench <= 0:
         return {"hand": hand, "bench": bench, "ratio": None, "factor": factor, "pass": False}
@@ -1053,11 +1053,12 @@ def verdict(result):
     return "pass"
 
 
-def attempt(check, setup, values):
+def attempt(check, setup, values, judge=verdict):
+    """check(setup, values) with its verdict from judge; an error is a failed verdict, never a pass."""
     started = time.monotonic()
     try:
         result = check(setup, values)
-        result["status"] = verdict(result)
+        result["status"] = judge(result)
     except Exception as error:  # any error is a verdict of its own, never a pass
         result = {"status": f"fail: {type(error).__name__}: {error}"}
     result["runtime_s"] = round(time.monotonic() - started, 2)

@@ -264,3 +264,17 @@ set window = 20m
     assert figures["energy_rise_own_fj"] == pytest.approx(1e15 * (1e-9 * VDDH ** 2 - VDDH ** 2 / 100e9 * 20e-3),
                                                           rel=1e-3)
     assert figures["energy_disagreement_pct"] < 0.01
+
+
+def flat_raw():
+    """Every buffer draws its held twin's current, so no edge took any energy."""
+    return ascii_raw(columns(**{"i(vsup_rise)": CURRENTS["i(vsup_high)"], "i(vsup_fall)": CURRENTS["i(vsup_low)"]}))
+
+
+@pytest.mark.parametrize("rise_fj, fall_fj", [(0.0, 0.0), (-1.0, 2.0), (2.0, -1.0)],
+                         ids=["both_zero", "rise_negative", "fall_negative"])
+def test_edge_that_draws_nothing_fails(tmp_path, rise_fj, fall_fj):
+    code, figures, errors = post(write_run(tmp_path / "run", flat_raw(), rise_fj, fall_fj))
+    assert code != 0
+    assert "no positive number" in errors
+    assert "energy_disagreement_pct" not in figures

@@ -119,7 +119,7 @@ def test_compare_zero_or_negative_fails(hand, bench):
     assert not compare(hand, bench, 1.5)["pass"]
 
 
-@pytest.mark.parametrize("hand, bench", [(math.nan, 1.0), (1.0, math.inf), (None, 1.0), ("1", 1.0)])
+@pytest.mark.parametrize("hand, bench", [(math.nan, 1.0), (1.0, math.inf), (None, 1.0), ("1", 1.0), (True, 1.0)])
 def test_compare_needs_two_numbers(hand, bench):
     with pytest.raises(HandError, match="two numbers"):
         compare(hand, bench, 1.5)

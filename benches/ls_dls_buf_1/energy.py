@@ -31,10 +31,12 @@ def own_energies(plot, supply):
 
 
 def disagreement_pct(first, second):
-    scale = max(abs(first), abs(second))
-    if not math.isfinite(scale):
-        raise EnergyError(f"energy {first!r} or {second!r} is not a number")
-    return 0.0 if scale == 0 else 100 * abs(first - second) / scale
+    """Two figures of one edge's energy, which must both be positive: an edge that draws nothing
+    from VDDH did not switch, and two zeros would agree."""
+    for value in (first, second):
+        if not (math.isfinite(value) and value > 0):
+            raise EnergyError(f"energy {value!r} is no positive number, so the edge did not switch")
+    return 100 * abs(first - second) / max(first, second)
 
 
 def figures(folder, supply):

@@ -72,6 +72,12 @@ def ramp_points(start, full, before, after):
     return " ".join(points)
 
 
+def cell_lines(cell, corner, config):
+    """The extracted cell with its fixture and supplies, as every deck here carries it."""
+    return [f".include {netlist(cell)}", f"xdut a y vddh vss {cell}", *fixture(config, cell),
+            f"vvddh vddh 0 {corner.vdd:g}", "vvss vss 0 0"]
+
+
 def arc_deck(point, config, window):
     corner = point.corner
     vddl = corner.vddl
@@ -81,11 +87,7 @@ def arc_deck(point, config, window):
     stop = start + full + window
     step = window / STEPS
     lines = [f"* {point.cell} {point.name} at {corner.name}", *header(corner, config),
-             f".include {netlist(point.cell)}",
-             f"xdut a y vddh vss {point.cell}",
-             *fixture(config, point.cell),
-             f"vvddh vddh 0 {corner.vdd:g}",
-             "vvss vss 0 0",
+             *cell_lines(point.cell, corner, config),
              f"vin a 0 pwl(0 {before:g} {ramp_points(start, full, before, after)})",
              f"cload y 0 {point.load:.6g}",
              TRAN_OPTIONS,
@@ -192,11 +194,7 @@ def hold_deck(cell, corner, config, level, hold):
     probes = cells.setting(cell)["probes"]
     step = hold / STEPS
     lines = [f"* {cell} hold with A at {level:g} V at {corner.name}", *header(corner, config),
-             f".include {netlist(cell)}",
-             f"xdut a y vddh vss {cell}",
-             *fixture(config, cell),
-             f"vvddh vddh 0 {corner.vdd:g}",
-             "vvss vss 0 0",
+             *cell_lines(cell, corner, config),
              f"vin a 0 {level:g}",
              TRAN_OPTIONS,
              ".control",
@@ -236,11 +234,7 @@ def share_deck(cell, corner, config, load, nodes):
     stop = SHARE_LEAD + SHARE_EDGE + SHARE_SETTLE
     step = SHARE_SETTLE / STEPS
     lines = [f"* {cell} share landing into {load * 1e15:g} fF at {corner.name}", *header(corner, config),
-             f".include {netlist(cell)}",
-             f"xdut a y vddh vss {cell}",
-             *fixture(config, cell),
-             f"vvddh vddh 0 {corner.vdd:g}",
-             "vvss vss 0 0",
+             *cell_lines(cell, corner, config),
              f"vin a 0 pwl(0 {low:g} {SHARE_LEAD:.6g} {low:g} {SHARE_LEAD + SHARE_EDGE:.6g} {high:g})",
              f"cload y 0 {load:.6g}",
              TRAN_OPTIONS,
