@@ -264,16 +264,17 @@ def values(group):
     return [numbers(argument, f"table {group.group_name}") for argument in rows[0]]
 
 
-def axes(library, table):
-    """index_1 and index_2 of the delay template that a table names."""
+def axes(library, table, kind="lu_table_template"):
+    """index_1 and index_2 of the template that a table names: a delay template, or with kind
+    power_lut_template an energy template."""
     if len(table.args) != 1:
         raise LibertyError(f"table {table.group_name} names no template")
     template = str(table.args[0])
-    return index(library, template, "index_1"), index(library, template, "index_2")
+    return index(library, template, "index_1", kind), index(library, template, "index_2", kind)
 
 
-def index(library, template, which):
-    group = one(library, "lu_table_template", template)
+def index(library, template, which, kind="lu_table_template"):
+    group = one(library, kind, template)
     found = group.get_attributes(which)
     if len(found) != 1 or len(found[0]) != 1:
         raise LibertyError(f"template {template} has no {which}")

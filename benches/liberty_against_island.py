@@ -1,0 +1,111 @@
+"""Post script of the island_arcs benches: Liberty's delay, transition and internal energy of each
+arc at 20 ns and 5 fF against the same figures of the cell with each stage's island junction,
+which the bench's deck printed into run.log. Prints Liberty's figure of each, Liberty / cell for
+the times (under 1: Liberty is the faster) and cell / Liberty for the energies (over 1: Liberty
+is the cheaper)."""
+import math
+import os
+import sys
+from pathlib import Path
+
+from isoslice.characterise import liberty, verilog
+from isoslice.ngspice import SimulationError, measures
+
+ROOT = Path(__file__).resolve().parent.parent
+LIBRARY = "lib/isoslice_{corner}.lib"
+LOG = "run.log"
+SLEW_NS = 20.0
+LOAD_FF = 5.0
+EDGES = ("rise", "fall")
+# figure of the deck: (Liberty group, table)
+TABLES = {"delay": ("timing", "cell_{edge}"), "transition": ("timing", "{edge}_transition"),
+          "energy": ("internal_power", "{edge}_power")}
+UNITS = {"delay": "ns", "transition": "ns", "energy": "fj"}
+
+
+class AgainstError(Exception):
+    pass
+
+
+def power_table(library, cell, kind):
+    """One table of the cell's single internal_power group."""
+    group = liberty.one(library, "cell", cell)
+    powers = [power for pin in liberty.find(group, "pin") for power in liberty.find(pin, "internal_power")]
+    if len(powers) != 1:
+        raise liberty.LibertyError(f"{cell} has {len(powers)} internal_power groups, not one")
+    return liberty.one(powers[0], kind)
+
+
+def liberty_figures(path, cell):
+    """{edge_kind: value} at the bench's slew and load, in ns and fJ as the library states them."""
+    path = Path(path)
+    if not path.is_file():
+        raise AgainstError(f"no Liberty file {path}")
+    library = liberty.read(path)
+    found = {}
+    for kind, (group, name) in TABLES.items():
+        for edge in EDGES:
+            table = name.format(edge=edge)
+            if group == "timing":
+                value = verilog.reference_delay(library, cell, table, SLEW_NS, LOAD_FF)
+            else:
+                power = power_table(library, cell, table)
+                slews, loads = liberty.axes(library, power, "power_lut_template")
+                if SLEW_NS not in slews or LOAD_FF not in loads:
+                    raise AgainstError(f"{path.name}: {cell} {table} has no point at {SLEW_NS:g} ns, {LOAD_FF:g} fF")
+                value = liberty.values(power)[slews.index(SLEW_NS)][loads.index(LOAD_FF)]
+            found[f"{edge}_{kind}"] = value
+    return found
+
+
+def ratio(numerator, denominator, what):
+    """Two positive, finite figures divided. A figure of zero or less is an edge that did not
+    happen, or a table entry that cannot be."""
+    for value in (numerator, denominator):
+        if not (math.isfinite(value) and value > 0):
+            raise AgainstError(f"{what}: {value!r} is no positive figure")
+    return numerator / denominator
+
+
+def figures(folder, library, cell):
+    log = Path(folder) / LOG
+    if not log.is_file():
+        raise AgainstError(f"no {LOG} with the deck's own figures in {folder}")
+    names = [f"{edge}_{kind}_{UNITS[kind]}" for edge in EDGES for kind in TABLES]
+    cell_figures = measures(log.read_text(errors="replace"), names)
+    stated = liberty_figures(library, cell)
+    lines = {}
+    for edge in EDGES:
+        for kind in TABLES:
+            key = f"{edge}_{kind}"
+            simulated = cell_figures[f"{key}_{UNITS[kind]}"]
+            lines[f"liberty_{key}_{UNITS[kind]}"] = stated[key]
+            if kind == "energy":
+                lines[f"{key}_cell_over_liberty"] = ratio(simulated, stated[key], key)
+            else:
+                lines[f"{key}_liberty_over_cell"] = ratio(stated[key], simulated, key)
+    return lines
+
+
+def main(argv, environment):
+    if len(argv) != 2:
+        print("usage: liberty_against_island.py CELL", file=sys.stderr)
+        return 2
+    try:
+        folder = environment["SIGNOFF_DIR"]
+        corner = environment["SIGNOFF_CORNER"]
+    except KeyError as error:
+        print(f"liberty_against_island: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    try:
+        lines = figures(folder, ROOT / LIBRARY.format(corner=corner), argv[1])
+    except (AgainstError, SimulationError, liberty.LibertyError, OSError) as error:
+        print(f"liberty_against_island: {error}", file=sys.stderr)
+        return 1
+    for name, value in lines.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv, os.environ))

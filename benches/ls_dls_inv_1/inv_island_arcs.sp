@@ -1,0 +1,158 @@
+* ls_dls_inv_1 rise and fall at Liberty's 20 ns and 5 fF, with the island's junction on VA
+.option gmin=1e-18
+.csparam supply={vdd}
+.csparam input_high={vddl}
+
+* DRAWN WELLS
+* The isolated PWell and MP's NWell, as isoslice/well.py measures them on
+* build/gds/ls_dls_inv_1.gds.
+.param iso_length=8.84u iso_width=8.91u
+.param island_area=33.5808p island_perimeter=23.18u
+.param buried_area=60.7608p buried_perimeter=31.18u
+.param mp_length=4.92u mp_width=4.28u mp_area=21.0576p mp_perimeter=18.4u
+
+* RUN SETTINGS
+* Liberty's own edge: a straight ramp whose 20 to 80 % time is 20 ns, so its full swing takes
+* 20 / 0.6 ns, starting 1 ns into the run from the operating point of the level before it. The
+* control block sets before (0: A low before the edge, 1: A high) and the start state.
+.param before=0 lead=1n ramp={20n/0.6}
+.param ic_y=0 ic_va=0
+
+* SUPPLY AND INPUT
+Vhigh VDDH 0 {vdd}
+Vin A 0 pwl(0 {before*vddl} {lead} {before*vddl} {lead+ramp} {(1-before)*vddl})
+
+* INVERTER
+Xdut A Y VDDH 0 ls_dls_inv_1
+Cload Y 0 5f
+
+* WELL JUNCTIONS
+* The whole isolbox on VA (the island's junction to its NWell ring and the nBuLay's to the
+* substrate) and MP's NWell diode: the fixture's two substrate junctions and the island's. The
+* cell has no VA port, so the isolbox reaches it through the flattened net name.
+Xiso xdut.va VDDH 0 isolbox l={iso_length} w={iso_width}
++ aw={island_area} pw={island_perimeter} ab={buried_area} pb={buried_perimeter}
+Xnwell VDDH 0 ddnwpsub l={mp_length} w={mp_width} ab={mp_area} pb={mp_perimeter}
+
+* START STATE
+* Each edge starts from the operating point of the level before it, forced by .ic. Without a
+* hint the operating point can land VA far below VSS with the island's diode in breakdown.
+.ic v(y)={ic_y} v(xdut.va)={ic_va}
+.nodeset v(xdut.va)=1.5
+
+.control
+* A failed operating point ends the run, and so does a transient at 200000 points, ten times what
+* the step cap of a run asks for. A stopped run keeps the points it has, so it is voided below.
+optran 1 1 1 0 0 0
+set point_limit = 200000
+stop after $point_limit
+
+let half = supply / 2
+let input_half = input_high / 2
+let top = supply + 0.05
+let bottom = -0.05
+let lower = 0.2 * supply
+let upper = 0.8 * supply
+let near_high = 0.99 * supply
+let near_low = 0.01 * supply
+let ramp_start = 1n
+
+* Level 0 is A low before the edge, so Y falls; level 1 is A high, so Y rises.
+foreach level 0 1
+  alterparam before = $level
+  reset
+
+  * OPERATING POINT
+  * Solved at ngspice's default reltol, as in the other dynamic benches, then carried into the
+  * transients through .ic. Its VDDH current is the leakage of the state that the other edge
+  * ends in.
+  option reltol=1e-3
+  op
+  let inside = v(y) gt bottom and v(y) lt top and v(xdut.va) gt bottom and v(xdut.va) lt top
+  let logic = (v(y) gt half) ne $level
+  if (inside and logic) = 0
+    echo "Error: false operating point with A at level $level: Y $&v(y), VA $&v(xdut.va) V"
+  end
+  let state_leakage = -i(vhigh) * supply
+  set leakage_$level = $&state_leakage
+  set start_y = $&v(y)
+  set start_va = $&v(xdut.va)
+  alterparam ic_y = $start_y
+  alterparam ic_va = $start_va
+  reset
+
+  * EDGE
+  * Runs grow tenfold until Y has come within 1 % of its new rail in the first half of the run.
+  * Each run's maximum step is a 20,000th of its length. An edge that never settles prints nothing,
+  * and its rows fail.
+  set found = 0
+  foreach run_length 2u 20u 200u 2m 20m 200m 2 20
+    if $found = 0
+      let step_cap = $run_length / 20000
+      option reltol=1e-4
+      option method=gear
+      tran $&step_cap $run_length 0 $&step_cap
+      if length(time) ge $point_limit
+        echo "Error: the $run_length run stopped at the $point_limit point limit"
+      end
+      let last = length(time) - 1
+      let limit = ramp_start + $run_length / 2
+      if $level = 1
+        let settled = v(y)[$&last] gt near_high
+      else
+        let settled = v(y)[$&last] lt near_low
+      end
+      if settled
+        if $level = 1
+          meas tran y_settle when v(y)=$&near_high rise=last
+        else
+          meas tran y_settle when v(y)=$&near_low fall=last
+        end
+        if y_settle le limit
+          set found = 1
+          meas tran input_mid when v(a)=$&input_half cross=1
+          meas tran output_mid when v(y)=$&half cross=1
+          if $level = 1
+            meas tran output_lower when v(y)=$&lower rise=1
+            meas tran output_upper when v(y)=$&upper rise=1
+          else
+            meas tran output_lower when v(y)=$&lower fall=1
+            meas tran output_upper when v(y)=$&upper fall=1
+          end
+          let window_end = ramp_start + 1.25 * (y_settle - ramp_start)
+          meas tran supply_charge integ i(vhigh) from=$&ramp_start to=$&window_end
+          let delay_ns = 1e9 * (output_mid - input_mid)
+          let transition_ns = 1e9 * abs(output_upper - output_lower)
+          let window = window_end - ramp_start
+          let drawn_fj = -1e15 * supply_charge * supply
+          set delay_$level = $&delay_ns
+          set transition_$level = $&transition_ns
+          set drawn_$level = $&drawn_fj
+          set window_$level = $&window
+        end
+      end
+    end
+  end
+  if $found = 0
+    echo "Error: Y did not settle with A at level $level before the edge"
+  end
+end
+
+* FIGURES
+* Internal energy as Liberty states it: the VDDH energy of the window, less the leakage of the
+* state the edge ends in over the window and, for a rising Y, the load's C V^2.
+let fall_energy = $drawn_0 - 1e15 * $leakage_1 * $window_0
+let rise_energy = $drawn_1 - 1e15 * $leakage_0 * $window_1 - 1e15 * 5f * supply * supply
+echo "fall_delay_ns = $delay_0"
+echo "fall_transition_ns = $transition_0"
+echo "fall_energy_fj = $&fall_energy"
+echo "rise_delay_ns = $delay_1"
+echo "rise_transition_ns = $transition_1"
+echo "rise_energy_fj = $&rise_energy"
+let leakage_a_high_pw = 1e12 * $leakage_1
+let leakage_a_low_pw = 1e12 * $leakage_0
+echo "leakage_a_low_pw = $&leakage_a_low_pw"
+echo "leakage_a_high_pw = $&leakage_a_high_pw"
+quit
+.endc
+.end
