@@ -42,11 +42,12 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # TESTS
+# The pad-ring case reads the committed Liberty, so it is routed beside the characterisation.
 # pytest, the review cases, the study subset and the periodic check read nothing that signoff
 # writes, so they run beside it, each target's output printed when it ends; make hand reads
 # signoff's figures and runs after it
-test: all
-	$(MAKE) ring
+test: layout
+	$(MAKE) -j2 --output-sync=target characterise ring
 	$(MAKE) -j6 --output-sync=target pytest review study-ci signoff periodic
 	$(MAKE) hand
 

@@ -1,8 +1,9 @@
 """Post script of the island_arcs benches: Liberty's delay, transition and internal energy of each
 arc at 20 ns and 5 fF against the same figures of the cell with each stage's island junction,
-which the bench's deck printed into run.log. Prints Liberty's figure of each, Liberty / cell for
-the times (under 1: Liberty is the faster) and cell / Liberty for the energies (over 1: Liberty
-is the cheaper)."""
+which the bench's deck printed into run.log, and against the netlist without them (names that
+start with bare_). Prints Liberty's figure of each; Liberty / cell for the times (under 1: Liberty
+is the faster) and cell / Liberty for the energies (over 1: Liberty is the cheaper); and for the
+times Liberty over the slower of the two netlists, which the characteriser's tables take."""
 import math
 import os
 import sys
@@ -21,6 +22,7 @@ EDGES = ("rise", "fall")
 TABLES = {"delay": ("timing", "cell_{edge}"), "transition": ("timing", "{edge}_transition"),
           "energy": ("internal_power", "{edge}_power")}
 UNITS = {"delay": "ns", "transition": "ns", "energy": "fj"}
+BARE = "bare_"    # prefix of the figures of the netlist without the island junctions
 
 
 class AgainstError(Exception):
@@ -72,7 +74,7 @@ def figures(folder, library, cell):
     if not log.is_file():
         raise AgainstError(f"no {LOG} with the deck's own figures in {folder}")
     names = [f"{edge}_{kind}_{UNITS[kind]}" for edge in EDGES for kind in TABLES]
-    cell_figures = measures(log.read_text(errors="replace"), names)
+    cell_figures = measures(log.read_text(errors="replace"), names + [f"{BARE}{name}" for name in names])
     stated = liberty_figures(library, cell)
     lines = {}
     for edge in EDGES:
@@ -84,7 +86,22 @@ def figures(folder, library, cell):
                 lines[f"{key}_cell_over_liberty"] = ratio(simulated, stated[key], key)
             else:
                 lines[f"{key}_liberty_over_cell"] = ratio(stated[key], simulated, key)
+                bare = cell_figures[f"{BARE}{key}_{UNITS[kind]}"]
+                ratio(bare, stated[key], f"{BARE}{key}")
+                lines[f"{key}_liberty_over_slower"] = ratio(stated[key], max(simulated, bare), key)
     return lines
+
+
+def printed_names():
+    """Every figure name the script prints."""
+    names = []
+    for edge in EDGES:
+        for kind in TABLES:
+            key = f"{edge}_{kind}"
+            names.append(f"liberty_{key}_{UNITS[kind]}")
+            names += [f"{key}_cell_over_liberty"] if kind == "energy" else [f"{key}_liberty_over_cell",
+                                                                           f"{key}_liberty_over_slower"]
+    return names
 
 
 def main(argv, environment):

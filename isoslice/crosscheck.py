@@ -290,7 +290,7 @@ class Simulations:
         return self.once(("well", round(load * 1e15, 6)), make)
 
     def bare_landing(self, load):
-        """The same on Liberty's netlist without VA's junction, in % of VDDH (characteriser)."""
+        """The same without VA's junction, in % of VDDH (characteriser)."""
         def make():
             folder = self.work / "share" / f"c{load * 1e15:g}ff".replace(".", "p")
             found = runs.landing(BUFFER, self.corner, self.config, folder, load)
@@ -303,10 +303,11 @@ class Simulations:
 
     def load_rise(self, cell, current):
         """50 % rise in ms after the input edge from the operating point into RISE_LOAD and current,
-        on the characteriser's arc deck with the current source among the fixture lines."""
+        on the characteriser's arc deck without the island junctions, as the bench runs, with the
+        current source among the fixture lines."""
         def make():
             corner = self.corner
-            point = runs.Point(cell, corner, "rise", RISE_SLEW, RISE_LOAD)
+            point = runs.Point(cell, corner, "rise", RISE_SLEW, RISE_LOAD, "bare")
             config = with_load(self.config, cell, current)
             folder = self.work / "rise" / f"{cell}_{current * 1e15:g}fa".replace(".", "p")
             plot, start, _, _ = runs.settled(folder, lambda window: runs.arc_deck(point, config, window), "arc.raw",
@@ -399,7 +400,7 @@ def rise_check(key, cell):
         return {"pairs": pair(RISE_CURRENT), "controls": {"no_load_current": pair(0.0)},
                 "method": f"the characteriser's arc deck ({runs.TRAN_OPTIONS.removeprefix('.option ')}, "
                           f"{runs.STEPS} steps a window) with {RISE_CURRENT * 1e15:g} fA from Y to VSS among the "
-                          f"fixture lines, into {RISE_LOAD * 1e15:g} fF"}
+                          f"fixture lines without the island junctions, into {RISE_LOAD * 1e15:g} fF"}
     return check
 
 
@@ -408,7 +409,7 @@ CHECKS = {
     "landing_with_va_junction": landing_check(*WELL_LANDING, "well_landing", "the study's landing bench "
                                               "(tran.landing) with each stage's isolbox and MP NWell diode"),
     "landing_without_va_junction": landing_check(*BARE_LANDING, "bare_landing", "the characteriser's share run "
-                                                 "(runs.landing) on Liberty's netlist and fixture"),
+                                                 "(runs.landing) on the fixture without the island junctions"),
     "share_cliff": cliff_check,
     "inv_load_rise": rise_check("inv_rise", INVERTER),
     "buf_load_rise": rise_check("buf_rise", BUFFER),

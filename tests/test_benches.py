@@ -55,11 +55,20 @@ def test_every_cell_bench_has_a_row():
             assert name in named, f"{name} has no [[spec]] row"
 
 
+def post_printed(bench):
+    """Figure names the bench's post script prints, where it is one that declares them."""
+    if "benches/liberty_against_island.py" in bench.get("post", ""):
+        from benches.liberty_against_island import printed_names
+        return set(printed_names())
+    return set()
+
+
 @pytest.mark.parametrize("row", cell_rows(), ids=lambda row: row["name"])
 def test_row_names_a_printed_figure_of_an_existing_bench(row):
     bench_name, figure = row["figure"].split(".")
     assert bench_name in benches(), f"{row['name']}: no bench {bench_name}"
-    assert figure in printed(deck_text(benches()[bench_name])), f"{row['name']}: {bench_name} never prints {figure}"
+    bench = benches()[bench_name]
+    assert figure in printed(deck_text(bench)) | post_printed(bench), f"{row['name']}: {bench_name} never prints {figure}"
 
 
 @pytest.mark.parametrize("row", cell_rows(), ids=lambda row: row["name"])

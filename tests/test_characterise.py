@@ -4,7 +4,7 @@ import struct
 
 import pytest
 
-from isoslice.characterise import cell, liberty, measure, rawfile, runs, verilog
+from isoslice.characterise import cell, liberty, measure, rawfile, runs, setup, verilog
 from pathlib import Path
 
 from isoslice.characterise.setup import Corner, SetupError, corners, fixture, header, load, options
@@ -253,6 +253,112 @@ def test_every_characterisation_deck_carries_the_fixture():
         lines = text.splitlines()
         assert "XNBL VDDH VSS ddnwpsub ab=1p pb=4u" in lines and "XMP VDDH VSS ddnwpsub ab=2p pb=6u" in lines
         assert lines.index("XNBL VDDH VSS ddnwpsub ab=1p pb=4u") > lines.index("xdut a y vddh vss ls_dls_inv_1")
+
+
+ISLAND_LINES = ("XISLAND xdut.va vddh dpwdnw l=8.84u w=8.91u aw=33.5808p pw=23.18u", ".nodeset v(xdut.va)=1.5")
+
+
+@pytest.fixture
+def drawn_island(monkeypatch):
+    monkeypatch.setattr(runs.islands, "lines", lambda cell: ISLAND_LINES)
+
+
+@pytest.mark.parametrize("kind, island", [("island", True), ("bare", False)])
+def test_each_netlist_takes_the_fixture_with_or_without_the_island(any_netlist, drawn_island, kind, island):
+    config = {"cell": [{"name": "ls_dls_inv_1", "fixture": FIXTURE}]} | GMIN
+    arc, _, _ = runs.arc_deck(runs.Point("ls_dls_inv_1", CORNER, "rise", 20e-9, 5e-15, kind), config, 1e-3)
+    hold = runs.hold_deck("ls_dls_inv_1", CORNER, config, 0.0, 1e-3, kind)
+    for text in (arc, hold):
+        lines = text.splitlines()
+        assert "XNBL VDDH VSS ddnwpsub ab=1p pb=4u" in lines and "XMP VDDH VSS ddnwpsub ab=2p pb=6u" in lines
+        assert all((line in lines) is island for line in ISLAND_LINES)
+
+
+def test_share_runs_without_the_island(any_netlist, drawn_island):
+    config = {"cell": [{"name": "ls_dls_inv_1", "fixture": FIXTURE}]} | GMIN
+    text, _ = runs.share_deck("ls_dls_inv_1", CORNER, config, 5e-15, ["xdut.va"])
+    assert not any(line in text.splitlines() for line in ISLAND_LINES)
+
+
+@pytest.mark.parametrize("kind, island", [("island", True), ("bare", False)])
+def test_fixture_that_carries_the_drawn_island_gives_it_once(any_netlist, drawn_island, kind, island):
+    fixture_text = FIXTURE + "\nXISLAND xdut.va VDDH dpwdnw l=8.84u w=8.91u aw=33.5808p pw=23.18u\n.nodeset v(xdut.va)=1.5\n"
+    config = {"cell": [{"name": "ls_dls_inv_1", "fixture": fixture_text}]} | GMIN
+    lines = [line.lower() for line in runs.cell_lines("ls_dls_inv_1", CORNER, config, kind)]
+    assert all(lines.count(line.lower()) == (1 if island else 0) for line in ISLAND_LINES), lines
+    assert "xnbl vddh vss ddnwpsub ab=1p pb=4u" in lines
+
+
+@pytest.mark.parametrize("line", [
+    "XISLAND xdut.va VDDH dpwdnw l=8.84u w=8.91u aw=33.6p pw=23.18u",
+    "XISLAND xdut.y VDDH dpwdnw l=8.84u w=8.91u aw=33.5808p pw=23.18u",
+])
+def test_fixture_island_unlike_the_drawn_one_fails(any_netlist, drawn_island, line):
+    config = {"cell": [{"name": "ls_dls_inv_1", "fixture": FIXTURE + f"\n{line}\n.nodeset v(xdut.va)=1.5\n"}]} | GMIN
+    for kind in runs.NETLISTS:
+        with pytest.raises(SimulationError, match="not the drawn island"):
+            runs.cell_lines("ls_dls_inv_1", CORNER, config, kind)
+
+
+@pytest.mark.parametrize("line, island", [
+    ("XISLAND xdut.va VDDH dpwdnw l=8.84u w=8.91u aw=33.5808p pw=23.18u", True),
+    ("xisland xdut.va vddh DPWDNW", True),
+    (".NODESET v(xdut.va)=1.5", True),
+    ("XNBL VDDH VSS ddnwpsub l=8.84u w=8.91u ab=60.7608p pb=31.18u", False),
+    ("XODD dpwdnw VSS ddnwpsub", False),
+    ("Dplain xdut.va VDDH dpwdnw", False),
+    ("Iload Y VSS 10f", False),
+    ("", False),
+])
+def test_island_lines_by_their_model(line, island):
+    assert setup.island_line(line) is island
+
+
+def test_fixture_with_a_continuation_line_is_refused():
+    with pytest.raises(SetupError, match="continues"):
+        setup.without_island(["XISLAND xdut.va VDDH dpwdnw l=8.84u w=8.91u", "+ aw=33.5808p pw=23.18u"])
+
+
+def test_unknown_netlist_fails(any_netlist):
+    with pytest.raises(SimulationError, match="netlist must be one of"):
+        runs.cell_lines("ls_dls_inv_1", CORNER, GMIN, "liberty")
+
+
+# ISLAND LINES
+
+HEADER = {"length_um": 8.84, "width_um": 8.91, "island_area_um2": 33.5808, "island_perimeter_um": 23.18}
+
+
+def test_island_diode_and_hint_on_every_va():
+    from isoslice.characterise import islands
+    assert islands.island_lines("ls_dls_inv_1", HEADER) == [
+        "XISLAND xdut.va vddh dpwdnw l=8.84u w=8.91u aw=33.5808p pw=23.18u", ".nodeset v(xdut.va)=1.5"]
+    lines = islands.island_lines("ls_dls_buf_1", HEADER)
+    assert [line.split()[:4] for line in lines[:2]] == [["XISLAND1", "xdut.va1", "vddh", "dpwdnw"],
+                                                       ["XISLAND2", "xdut.va2", "vddh", "dpwdnw"]]
+    assert lines[2] == ".nodeset v(xdut.va1)=1.5 v(xdut.va2)=1.5"
+
+
+def test_island_lines_take_the_built_slice():
+    """The island of each built slice, as isoslice/junctions.py also holds the leakage bench to."""
+    from isoslice import junctions
+    from isoslice.characterise import islands
+    for cell in ("ls_dls_inv_1", "ls_dls_buf_1"):
+        header = junctions.drawn_stages(cell)[0][0]
+        expected = islands.island_lines(cell, header)
+        assert list(islands.lines(cell)) == expected
+        assert "aw=33.5808p pw=23.18u" in expected[0]
+
+
+def test_unreadable_slice_fails_with_the_cell_named(monkeypatch, tmp_path):
+    from isoslice.characterise import islands
+    monkeypatch.setattr(islands, "GDS", tmp_path / "{cell}.gds")
+    islands.lines.cache_clear()
+    try:
+        with pytest.raises(SimulationError, match="ls_dls_inv_1"):
+            islands.lines("ls_dls_inv_1")
+    finally:
+        islands.lines.cache_clear()
 
 
 # INPUT LIMITS
@@ -505,10 +611,15 @@ def test_supply_charge_counts_the_header_and_the_vddh_plates():
     assert hand.supply_charge(capacitors, steps) == pytest.approx(6e-15 + 2e-15 + 3e-15)
 
 
-def summary_for_hand(energy, load=5e-15):
-    row = dict(hand.POINT, energy_j=energy)
+def summary_for_hand(energy, load=5e-15, island_energy=None):
+    """A summary whose run without the island junctions gives energy; the run with them, which
+    the tables may take, gives island_energy."""
+    taken = energy if island_energy is None else max(energy, island_energy)
+    row = dict(hand.POINT, energy_j=taken, bare_energy_j=energy,
+               island_energy_j=energy if island_energy is None else island_energy)
+    bare = {"!A": {"y": 3.3, "va": 3.3}, "A": {"y": 0.0, "va": 1.7}}
     return {"tt_027": [{"name": "ls_dls_inv_1", "vdd": 3.3, "vddl": 1.2, "rows": [row],
-                        "levels": {"!A": {"y": 3.3, "va": 3.3}, "A": {"y": 0.0, "va": 1.7}}}]}
+                        "levels": {"bare": bare, "island": {"!A": {"y": 3.3, "va": 3.0}, "A": {"y": 0.0, "va": 2.5}}}}]}
 
 
 CAPACITORS = [("c1", "Y", "VSS", 1e-15)]
@@ -526,6 +637,15 @@ def test_rise_energy_just_inside_and_just_past_the_band():
         assert hand.rise_check(summary_for_hand(energy), CAPACITORS)["passed"] is passed
 
 
+def test_hand_check_takes_the_run_without_the_island_junctions():
+    """The hand figure is of the extracted wiring alone, so it is held to that run's energy and
+    levels, whichever run the table took."""
+    energy = 1.2 * hand_energy() - 5e-15 * 3.3 ** 2
+    for island_energy in (0.5 * energy, 3.0 * energy):
+        assert hand.rise_check(summary_for_hand(energy, island_energy=island_energy), CAPACITORS)["ratio"] == \
+            pytest.approx(1.2)
+
+
 def test_missing_corner_or_point_fails():
     with pytest.raises(hand.HandError):
         hand.rise_check({}, CAPACITORS)
@@ -538,7 +658,8 @@ def test_missing_corner_or_point_fails():
 def test_hand_check_takes_the_inverter_wherever_it_stands():
     energy = 1.2 * hand_energy() - 5e-15 * 3.3 ** 2
     found = summary_for_hand(energy)
-    buffer = dict(found["tt_027"][0], name="ls_dls_buf_1", rows=[dict(found["tt_027"][0]["rows"][0], energy_j=1e-9)])
+    buffer = dict(found["tt_027"][0], name="ls_dls_buf_1",
+                  rows=[dict(found["tt_027"][0]["rows"][0], energy_j=1e-9, bare_energy_j=1e-9)])
     for cells in ([buffer, found["tt_027"][0]], [found["tt_027"][0], buffer]):
         assert hand.rise_check({"tt_027": cells}, CAPACITORS)["ratio"] == pytest.approx(1.2)
     with pytest.raises(hand.HandError, match="0 entries for ls_dls_inv_1"):
@@ -582,10 +703,13 @@ def test_input_edge_follows_the_function(any_netlist, name, edge, levels):
     assert input_levels(text) == levels
 
 
-def edge_plot(a, y):
+def edge_plot(a, y, va=3.0):
+    """An edge with every VA of either cell starting at va."""
     time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    probes = {f"v(xdut.{name})": [va] * 5 for name in ("va", "va1", "va2")}
     return {"name": "Transient Analysis",
-            "vectors": {"time": time, "v(a)": a, "v(y)": y, "i(vvddh)": [-1e-15] * 5, "i(vin)": [1e-15] * 5}}
+            "vectors": {"time": time, "v(a)": a, "v(y)": y, "i(vvddh)": [-1e-15] * 5, "i(vin)": [1e-15] * 5,
+                        **probes}}
 
 
 def test_buffer_delay_runs_from_a_rising_to_y_rising():
@@ -597,6 +721,20 @@ def test_buffer_delay_runs_from_a_rising_to_y_rising():
     with pytest.raises(measure.MeasureError):
         runs.result(runs.Point("ls_dls_inv_1", CORNER, "rise", 20e-9, 5e-15), plot, log, 0.5, 4.0, 3.0,
                     liberty.THRESHOLDS)
+
+
+@pytest.mark.parametrize("va, fails", [(-0.051, True), (-0.049, False), (3.349, False), (3.351, True)])
+def test_edge_from_a_false_operating_point_fails(va, fails):
+    """A VA more than 50 mV past a rail at the start of an edge is the false state with the
+    island's diode in breakdown, and the edge is refused."""
+    log = "q_supply = -4e-15\nq_input = 4e-15\n"
+    plot = edge_plot([0.0, 0.0, 1.2, 1.2, 1.2], [0.0, 0.0, 0.0, 3.3, 3.3], va)
+    point = runs.Point("ls_dls_buf_1", CORNER, "rise", 20e-9, 5e-15)
+    if fails:
+        with pytest.raises(SimulationError, match="false operating point"):
+            runs.result(point, plot, log, 0.5, 4.0, 3.0, liberty.THRESHOLDS)
+    else:
+        assert runs.result(point, plot, log, 0.5, 4.0, 3.0, liberty.THRESHOLDS)["delay"] == pytest.approx(1.0)
 
 
 def test_cell_that_is_not_set_up_fails(any_netlist, tmp_path, monkeypatch):
@@ -656,15 +794,23 @@ def test_buffer_hold_keeps_both_va_levels(any_netlist, tmp_path, monkeypatch):
         runs.leakage("ls_dls_buf_1", CORNER, GMIN, tmp_path, 0.0, 1e-3)
 
 
-def fake_arcs(loads, charges):
+def fake_arcs(loads, charges, island=None):
+    """Equal runs on both netlists, or with island the island run's figures changed by it."""
     found = {}
-    for edge in ("rise", "fall"):
-        for slew in cell.SLEWS + cell.FAST_SLEWS:
-            for load in loads:
-                found[(edge, slew, load)] = {"delay": 1e-3, "transition": 2e-3, "settle": 1e-3, "window": 2.0,
-                                             "supply_charge": 1e-13, "supply_charge_own": 1e-13,
-                                             "input_charge": charges[edge], "input_charge_own": charges[edge]}
+    for kind in runs.NETLISTS:
+        for edge in ("rise", "fall"):
+            for slew in cell.SLEWS + cell.FAST_SLEWS:
+                for load in loads:
+                    found[(kind, edge, slew, load)] = {
+                        "delay": 1e-3, "transition": 2e-3, "settle": 1e-3, "window": 2.0,
+                        "supply_charge": 1e-13, "supply_charge_own": 1e-13,
+                        "input_charge": charges[edge], "input_charge_own": charges[edge],
+                        **((island or {}) if kind == "island" else {})}
     return found
+
+
+def both(held):
+    return {kind: held for kind in runs.NETLISTS}
 
 
 HELD = {"!A": {"power": 1e-15, "power_own": 1e-15, "y": 0.0, "va1": 3.3, "va2": 2.8},
@@ -678,14 +824,60 @@ HELD = {"!A": {"power": 1e-15, "power_own": 1e-15, "y": 0.0, "va1": 3.3, "va2": 
 def test_summary_follows_the_sense(name, rising_input, held):
     falling_input = {"rise": "fall", "fall": "rise"}[rising_input]
     arcs = fake_arcs(cells.CELLS[name]["loads"], {rising_input: 24e-15, falling_input: 12e-15})
-    found = cell.summarise(name, CORNER, arcs, held, 1.0, (0.02, 0.5))
+    found = cell.summarise(name, CORNER, arcs, both(held), 1.0, (0.02, 0.5))
     assert found["rise_capacitance"] == pytest.approx(20e-15)
     assert found["fall_capacitance"] == pytest.approx(10e-15)
     high = "A" if name == "ls_dls_buf_1" else "!A"
     row = next(row for row in found["rows"] if row["edge"] == "rise" and row["load_f"] == 5e-15)
     assert row["energy_j"] == pytest.approx(1e-13 * 3.3 - held[high]["power"] * 2.0 - 5e-15 * 3.3 ** 2)
     probes = set(cells.CELLS[name]["probes"])
-    assert all(set(levels) == {"y"} | probes for levels in found["levels"].values())
+    assert set(found["levels"]) == set(runs.NETLISTS)
+    assert all(set(levels) == {"y"} | probes for kind in runs.NETLISTS for levels in found["levels"][kind].values())
+
+
+@pytest.mark.parametrize("island, taken", [
+    ({"delay": 2e-3}, {"delay_s": ("island", 2e-3), "transition_s": ("island", 2e-3)}),
+    ({"delay": 0.5e-3}, {"delay_s": ("bare", 1e-3), "transition_s": ("island", 2e-3)}),
+    ({"transition": 3e-3, "delay": 0.5e-3}, {"delay_s": ("bare", 1e-3), "transition_s": ("island", 3e-3)}),
+    ({"transition": 1e-3}, {"transition_s": ("bare", 2e-3)}),
+])
+def test_tables_take_the_slower_netlist_in_either_order(island, taken):
+    """Each time is the greater of the two netlists', whichever is the greater; a tie names the
+    island netlist, the cell as built."""
+    arcs = fake_arcs(cells.CELLS["ls_dls_buf_1"]["loads"], {"rise": 24e-15, "fall": 12e-15}, island)
+    found = cell.summarise("ls_dls_buf_1", CORNER, arcs, both(HELD), 1.0, (0.02, 0.5))
+    row = next(row for row in found["rows"] if row["edge"] == "fall" and row["load_f"] == 5e-15)
+    for figure, (kind, value) in taken.items():
+        assert row[figure] == pytest.approx(value)
+        if row["bare_" + figure] != row["island_" + figure]:
+            assert row["taken_from"][figure] == kind
+    first = next(row for row in found["rows"] if row["edge"] == "fall" and row["slew_s"] == cell.SLEWS[0]
+                 and row["load_f"] == 5e-15)
+    assert found["tables"]["cell_fall"][0][1] == first["delay_s"]
+    assert found["tables"]["fall_transition"][0][1] == first["transition_s"]
+
+
+@pytest.mark.parametrize("island_charge, kind", [(3e-13, "island"), (0.8e-13, "bare")])
+def test_energy_takes_the_costlier_netlist_with_its_own_leakage(island_charge, kind):
+    """Each netlist's energy takes off its own final state's leakage before the two are compared."""
+    arcs = fake_arcs(cells.CELLS["ls_dls_buf_1"]["loads"], {"rise": 24e-15, "fall": 12e-15},
+                     {"supply_charge": island_charge, "supply_charge_own": island_charge})
+    held = {"bare": HELD, "island": {when: dict(state, power=2 * state["power"], power_own=2 * state["power_own"])
+                                     for when, state in HELD.items()}}
+    found = cell.summarise("ls_dls_buf_1", CORNER, arcs, held, 1.0, (0.02, 0.5))
+    row = next(row for row in found["rows"] if row["edge"] == "fall" and row["load_f"] == 5e-15)
+    expected = {"bare": 1e-13 * 3.3 - HELD["!A"]["power"] * 2.0,
+                "island": island_charge * 3.3 - 2 * HELD["!A"]["power"] * 2.0}
+    assert row["energy_j"] == pytest.approx(expected[kind]) and row["taken_from"]["energy_j"] == kind
+    assert found["leakage"] == {when: 2 * state["power"] for when, state in HELD.items()}
+
+
+def test_slower_refuses_a_figure_that_is_no_time():
+    with pytest.raises(SimulationError, match="no positive figure"):
+        cell.slower({"island": 0.0, "bare": 1.0})
+    assert cell.slower({"island": 1.0, "bare": 1.0}) == "island"
+    assert cell.slower({"island": 1.0, "bare": 2.0}) == "bare"
+    assert cell.slower({"island": 2.0, "bare": 1.0}) == "island"
 
 
 # LOAD AXIS OF EACH CELL
@@ -862,7 +1054,7 @@ def test_header_states_which_side_of_half_the_share_leaves_y():
     under = " ".join(comments(CORNER, "tt_027", 0.25))
     over = " ".join(comments(CORNER, "tt_027", 2.0))
     assert "0.25 V or lower" in under and "under VDDH/2 at every load of the tables" in under
-    assert "lifts Y to 2 V" in over and "max_capacitance lies under" in over
+    assert "leaves Y at 2 V 1 us" in over and "max_capacitance lies under" in over
 
 
 # VERILOG OF THE BUFFER

@@ -391,9 +391,7 @@ def characteriser_decks(tmp_path):
 
 
 def periodic_decks(tmp_path):
-    return [periodic.deck(Case("ls_dls_inv_1", CORNER, "liberty", 20e-9, 5e-15), CONFIG, 1.0)[0],
-            periodic.deck(Case("ls_dls_inv_1", CORNER, "island", 20e-9, 5e-15), CONFIG, 1.0,
-                          periodic.island_line(WELL))[0]]
+    return [periodic.deck(Case("ls_dls_inv_1", CORNER, kind, 20e-9, 5e-15), CONFIG, 1.0)[0] for kind in runs.NETLISTS]
 
 
 def dc_decks(tmp_path):
@@ -545,7 +543,7 @@ def test_stopped_periodic_run_fails(tmp_path, monkeypatch):
     netlist = working_cell(tmp_path)
     monkeypatch.setattr(runs, "netlist", lambda cell: netlist)
     monkeypatch.setattr(periodic, "point_limit", stopped_early)
-    case = Case("ls_dls_inv_1", CORNER, "liberty", 20e-9, 5e-15)
+    case = Case("ls_dls_inv_1", CORNER, "bare", 20e-9, 5e-15)
     with pytest.raises(SimulationError, match="point limit"):
         periodic.rise(case, CONFIG, tmp_path / "periodic", 1e-6)
 
@@ -578,6 +576,7 @@ ENDED = {
         "leakage": "op simulation(s) aborted",
         "inv_power_up": "time_to_valid_a0_ms = 20000",
         "inv_receiver": "Error: an output is not valid at the end of the longest run",
+        "inv_island_arcs": "op simulation(s) aborted",
     },
     "ls_dls_buf_1": {
         "buf_floor": "The operating point could not be simulated successfully",  # it also solves the cell, unlike inv_floor
@@ -592,6 +591,7 @@ ENDED = {
         "buf_glitch": "The operating point could not be simulated successfully",
         "buf_share": "The operating point could not be simulated successfully",
         "buf_energy": "The operating point could not be simulated successfully",
+        "buf_island_arcs": "The operating point could not be simulated successfully",
     },
 }
 BROKEN_BENCHES = [(cell, name) for cell, benches in ENDED.items() for name in sorted(benches)]

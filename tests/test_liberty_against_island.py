@@ -42,9 +42,13 @@ def liberty_values(cell):
     return liberty_figures(LIBRARY, cell)
 
 
-def write_log(folder, values, skip=(), text=None):
+def write_log(folder, values, skip=(), text=None, bare=None):
+    """run.log with the cell's figures values and the bare netlist's figures bare (values unless
+    given); a name in skip is left out of both."""
     folder.mkdir(parents=True, exist_ok=True)
+    bare = values if bare is None else bare
     lines = [f"{name}_{UNITS[name.split('_')[1]]} = {value!r}" for name, value in values.items() if name not in skip]
+    lines += [f"bare_{name}_{UNITS[name.split('_')[1]]} = {value!r}" for name, value in bare.items() if name not in skip]
     (folder / "run.log").write_text(text if text is not None else "No. of Data Rows : 40\n" + "\n".join(lines) + "\n")
     return folder
 
@@ -71,20 +75,27 @@ def judged(bench, figures):
     return sorted(missed)
 
 
-def test_every_arc_has_its_row():
+def test_every_arc_has_its_rows():
     for bench in BENCHES:
         found = limits(bench)
-        assert sorted(found) == sorted(f"{name}_liberty_over_cell" if "energy" not in name
-                                       else f"{name}_cell_over_liberty" for name in NAMES)
+        expected = [f"{name}_liberty_over_cell" if "energy" not in name else f"{name}_cell_over_liberty"
+                    for name in NAMES]
+        expected += [f"{name}_liberty_over_slower" for name in NAMES if "energy" not in name]
+        assert sorted(found) == sorted(expected)
         for figure, (low, high) in found.items():
-            assert (low, high) == ((None, 1.35) if "energy" in figure else (0.95, None)), figure
+            if figure.endswith("_slower"):
+                assert (low, high) == (0.95, 1.05), figure
+            else:
+                assert (low, high) == ((None, 1.35) if "energy" in figure else (0.95, None)), figure
 
 
 @pytest.mark.parametrize("bench", BENCHES)
 def test_cell_equal_to_liberty_passes(tmp_path, bench):
+    from benches.liberty_against_island import printed_names
     values = liberty_values(BENCHES[bench])
     code, figures, errors = post(bench, write_log(tmp_path / "run", values))
     assert code == 0, errors
+    assert sorted(figures) == sorted(printed_names())
     for name in NAMES:
         assert figures[f"liberty_{name}_{UNITS[name.split('_')[1]]}"] == pytest.approx(values[name], rel=1e-5)
     assert judged(bench, figures) == []
@@ -114,13 +125,41 @@ def test_energy_just_past_the_factor(tmp_path, edge, factor, met):
 @pytest.mark.parametrize("name", NAMES)
 def test_senses_in_both_orders(tmp_path, name):
     """A cell twice as slow or costly as Liberty fails, and one half as slow or costly passes, so
-    neither ratio is taken upside down."""
+    neither ratio is taken upside down. The netlist without the island junctions gives Liberty's
+    own figures."""
     for factor, met in ((2.0, False), (0.5, True)):
         values = liberty_values("ls_dls_inv_1")
+        stated = dict(values)
         values[name] *= factor
-        code, figures, errors = post("inv_island_arcs", write_log(tmp_path / f"run_{factor}", values))
+        code, figures, errors = post("inv_island_arcs", write_log(tmp_path / f"run_{factor}", values, bare=stated))
         assert code == 0, errors
         assert (judged("inv_island_arcs", figures) == []) == met, (name, factor)
+
+
+@pytest.mark.parametrize("name", [name for name in NAMES if "energy" not in name])
+@pytest.mark.parametrize("slower", ["cell", "bare"])
+def test_slower_netlist_is_the_one_held_in_either_order(tmp_path, name, slower):
+    """Liberty is held to whichever netlist is the slower: with the other at half its time,
+    Liberty 6 % under or over the slower one fails, and 4 % does not."""
+    for factor, met in ((1 / 0.94, False), (1 / 0.96, True), (1 / 1.06, False), (1 / 1.04, True)):
+        values = liberty_values("ls_dls_buf_1")
+        slow = dict(values, **{name: values[name] * factor})
+        fast = dict(values, **{name: values[name] * factor / 2})
+        cell, bare = (slow, fast) if slower == "cell" else (fast, slow)
+        code, figures, errors = post("buf_island_arcs", write_log(tmp_path / f"run_{factor:.4f}", cell, bare=bare))
+        assert code == 0, errors
+        assert figures[f"{name}_liberty_over_slower"] == pytest.approx(1 / factor, rel=1e-4)
+        missed = judged("buf_island_arcs", figures)
+        assert (f"{name}_liberty_over_slower" not in missed) == met, (factor, missed)
+
+
+def test_missing_bare_figure_fails(tmp_path):
+    values = liberty_values("ls_dls_inv_1")
+    folder = write_log(tmp_path / "run", values)
+    log = folder / "run.log"
+    log.write_text(log.read_text().replace("bare_rise_transition_ns", "bare_rise_transitions_ns"))
+    code, _, errors = post("inv_island_arcs", folder)
+    assert code == 1 and "bare_rise_transition_ns" in errors
 
 
 def test_missing_figure_fails(tmp_path):

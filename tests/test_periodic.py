@@ -1,13 +1,14 @@
 import pytest
 
-from isoslice.characterise import cell, liberty, periodic, runs
+from isoslice.characterise import cell, islands, liberty, periodic, runs
+from isoslice.characterise.islands import IslandError
 from isoslice.characterise.periodic import Case, PeriodicError
 from isoslice.characterise.setup import Corner
 from isoslice.frame import FrameError
 from test_decks import run_limit_problems
 
 CORNER = Corner("tt_027", "tt", 3.3, 27, {"vddl": 1.2})
-KEY = "library:liberty:periodic_rise_ls_dls_inv_1_liberty"
+KEY = "library:liberty:periodic_rise_ls_dls_inv_1_bare"
 
 
 # COMPARISON
@@ -123,7 +124,7 @@ def pwl_points(text):
 
 
 def test_history_holds_and_ends_on_the_measured_fall():
-    case = Case("ls_dls_inv_1", CORNER, "liberty", 20e-9, 5e-15)
+    case = Case("ls_dls_inv_1", CORNER, "bare", 20e-9, 5e-15)
     text, edge = periodic.history(case)
     points = pwl_points(text)
     times = [time for time, _ in points]
@@ -136,28 +137,26 @@ def test_history_holds_and_ends_on_the_measured_fall():
     assert falls == periodic.CYCLES + 1
 
 
-def test_island_diode_goes_with_its_netlist_only():
-    header = {"length_um": 8.84, "width_um": 8.91, "island_area_um2": 33.5808, "island_perimeter_um": 23.18}
-    line = periodic.island_line(header)
-    assert line.split()[1:4] == ["xdut.va", "vddh", "dpwdnw"]
-    config = {"spice": {"options": "gmin=1e-18"}}
-    with pytest.raises(PeriodicError):
-        periodic.deck(Case("ls_dls_inv_1", CORNER, "liberty", 20e-9, 5e-15), config, 1.0, line)
-    with pytest.raises(PeriodicError):
-        periodic.deck(Case("ls_dls_inv_1", CORNER, "island", 20e-9, 5e-15), config, 1.0)
-    with pytest.raises(PeriodicError):
-        periodic.deck(Case("ls_dls_inv_1", CORNER, "other", 20e-9, 5e-15), config, 1.0)
+FIXTURE = "XNBL VDDH VSS ddnwpsub ab=1p pb=4u"
+ISLAND = ("XISLAND xdut.va vddh dpwdnw l=8.84u w=8.91u aw=33.5808p pw=23.18u", ".nodeset v(xdut.va)=1.5")
 
 
-def test_deck_uses_the_characteriser_netlist_and_step():
-    config = {"spice": {"options": "gmin=1e-18"},
-              "cell": [{"name": "ls_dls_inv_1", "fixture": "XNBL VDDH VSS ddnwpsub ab=1p pb=4u"}]}
-    header = {"length_um": 8.84, "width_um": 8.91, "island_area_um2": 33.5808, "island_perimeter_um": 23.18}
-    case = Case("ls_dls_inv_1", CORNER, "island", 20e-9, 5e-15)
-    text, edge, stop = periodic.deck(case, config, 1.0, periodic.island_line(header))
+def test_unknown_netlist_fails():
+    config = {"spice": {"options": "gmin=1e-18"}, "cell": [{"name": "ls_dls_inv_1", "fixture": FIXTURE}]}
+    with pytest.raises(PeriodicError):
+        periodic.deck(Case("ls_dls_inv_1", CORNER, "liberty", 20e-9, 5e-15), config, 1.0)
+
+
+@pytest.mark.parametrize("netlist, island", [("island", True), ("bare", False)])
+def test_deck_uses_the_characteriser_netlist_and_step(netlist, island, monkeypatch):
+    monkeypatch.setattr(runs.islands, "lines", lambda cell: ISLAND)
+    config = {"spice": {"options": "gmin=1e-18"}, "cell": [{"name": "ls_dls_inv_1", "fixture": FIXTURE}]}
+    case = Case("ls_dls_inv_1", CORNER, netlist, 20e-9, 5e-15)
+    text, edge, stop = periodic.deck(case, config, 1.0)
     lines = text.splitlines()
     assert f".include {runs.netlist('ls_dls_inv_1')}" in lines
-    assert "XNBL VDDH VSS ddnwpsub ab=1p pb=4u" in lines and ".nodeset v(xdut.va)=1.5" in lines
+    assert "XNBL VDDH VSS ddnwpsub ab=1p pb=4u" in lines
+    assert all((line in lines) is island for line in ISLAND)
     assert f"tran {1.0 / runs.STEPS:.6g} {stop:.12g} 0 {1.0 / runs.STEPS:.6g}" in lines
     assert cell.REFERENCE[1] == periodic.LOAD
 
@@ -172,14 +171,14 @@ def plot(y, va=None):
 
 
 def test_delay_runs_from_a_at_half_vddl_to_y_at_half_vddh():
-    case = Case("ls_dls_inv_1", CORNER, "liberty", 20e-9, 5e-15)
+    case = Case("ls_dls_inv_1", CORNER, "bare", 20e-9, 5e-15)
     found = periodic.figures(case, plot([0.0, 0.0, 0.0, 0.0, 3.3, 3.3]), 1.0)
     assert found["delay_s"] == pytest.approx(1.1 + 0.4 * 1.65 / 3.3 - (1.0 + 0.5e-8))
     assert found["va_before_v"] == pytest.approx(0.9)
 
 
 def test_output_that_never_rises_fails():
-    case = Case("ls_dls_inv_1", CORNER, "liberty", 20e-9, 5e-15)
+    case = Case("ls_dls_inv_1", CORNER, "bare", 20e-9, 5e-15)
     with pytest.raises(periodic.measure.MeasureError):
         periodic.figures(case, plot([0.0, 0.0, 0.0, 0.0, 1.0, 1.6]), 1.0)
 
@@ -191,7 +190,7 @@ def test_false_start_state_fails():
 
 
 def test_missing_vector_fails():
-    case = Case("ls_dls_inv_1", CORNER, "liberty", 20e-9, 5e-15)
+    case = Case("ls_dls_inv_1", CORNER, "bare", 20e-9, 5e-15)
     broken = plot([0.0, 0.0, 0.0, 0.0, 3.3, 3.3])
     del broken["vectors"]["v(xdut.va)"]
     with pytest.raises(periodic.RawError):
@@ -212,8 +211,8 @@ def test_unreadable_frame_fails_with_a_message(monkeypatch, capsys):
 def test_garbled_frame_fails_with_a_message(tmp_path, monkeypatch):
     path = tmp_path / "frame.json"
     path.write_text("{kit")
-    monkeypatch.setattr(periodic.frame, "FRAME_FILE", path)
-    with pytest.raises(PeriodicError, match="frame.json is no JSON"):
+    monkeypatch.setattr(islands.frame, "FRAME_FILE", path)
+    with pytest.raises(IslandError, match="frame.json is no JSON"):
         periodic.stage_wells("ls_dls_buf_1")
 
 
@@ -224,7 +223,7 @@ HEADER = {"length_um": 8.84, "width_um": 8.91, "island_area_um2": 33.5808, "isla
 
 
 def test_buffer_history_raises_a_for_each_rise_of_y():
-    case = Case(BUFFER, CORNER, "liberty", 20e-9, 5e-15)
+    case = Case(BUFFER, CORNER, "bare", 20e-9, 5e-15)
     text, edge = periodic.history(case)
     points = pwl_points(text)
     assert points[0] == (0.0, 0.0) and points[-1][1] == 1.2
@@ -233,20 +232,12 @@ def test_buffer_history_raises_a_for_each_rise_of_y():
     assert rises == periodic.CYCLES + 1
 
 
-def test_island_diode_on_every_va():
-    lines = periodic.island_lines(BUFFER, HEADER).splitlines()
-    assert [line.split()[:4] for line in lines] == [["XISLAND1", "xdut.va1", "vddh", "dpwdnw"],
-                                                   ["XISLAND2", "xdut.va2", "vddh", "dpwdnw"]]
-    assert periodic.island_lines("ls_dls_inv_1", HEADER) == periodic.island_line(HEADER)
-
-
-def test_buffer_deck_hints_and_writes_both_va():
+def test_buffer_deck_writes_both_va():
     config = {"spice": {"options": "gmin=1e-18"}}
     case = Case(BUFFER, CORNER, "island", 20e-9, 5e-15)
-    text, _, _ = periodic.deck(case, config, 1.0, periodic.island_lines(BUFFER, HEADER))
+    text, _, _ = periodic.deck(case, config, 1.0)
     lines = text.splitlines()
     assert f".include {runs.netlist(BUFFER)}" in lines and f"xdut a y vddh vss {BUFFER}" in lines
-    assert ".nodeset v(xdut.va1)=1.5 v(xdut.va2)=1.5" in lines
     assert "write periodic.raw v(a) v(y) v(xdut.va1) v(xdut.va2)" in lines
     assert run_limit_problems(text) == []
 
@@ -260,11 +251,11 @@ def buffer_plot(va2_start=2.8):
 
 
 def test_buffer_delay_runs_from_a_rising():
-    found = periodic.figures(Case(BUFFER, CORNER, "liberty", 20e-9, 5e-15), buffer_plot(), 1.0)
+    found = periodic.figures(Case(BUFFER, CORNER, "bare", 20e-9, 5e-15), buffer_plot(), 1.0)
     assert found["delay_s"] == pytest.approx(1.1 + 0.4 * 1.65 / 3.3 - (1.0 + 0.5e-8))
     assert (found["va1_before_v"], found["va2_before_v"]) == (3.3, 2.0)
     with pytest.raises(periodic.measure.MeasureError):
-        periodic.figures(Case("ls_dls_inv_1", CORNER, "liberty", 20e-9, 5e-15),
+        periodic.figures(Case("ls_dls_inv_1", CORNER, "bare", 20e-9, 5e-15),
                          dict(buffer_plot(), vectors=dict(buffer_plot()["vectors"], **{"v(xdut.va)": [1.7] * 6})), 1.0)
 
 
@@ -308,9 +299,9 @@ class Region:
 
 
 def fake_layout(monkeypatch, headers, mp_sizes):
-    monkeypatch.setattr(periodic, "isolated_wells", lambda gds, cell, table: headers)
+    monkeypatch.setattr(islands, "isolated_wells", lambda gds, cell, table: headers)
     shapes = [Shape(*size) for size in mp_sizes] + [Shape(10000, 10000, holes=1)]
-    monkeypatch.setattr(periodic, "merged_layers", lambda gds, cell, table, names: ({"NWell.drawing": Region(shapes)}, 0.001))
+    monkeypatch.setattr(islands, "merged_layers", lambda gds, cell, table, names: ({"NWell.drawing": Region(shapes)}, 0.001))
 
 
 def test_alike_stages_give_one_well_of_each(monkeypatch):
@@ -327,7 +318,7 @@ def test_alike_stages_give_one_well_of_each(monkeypatch):
 ])
 def test_unlike_or_missing_stages_fail(monkeypatch, headers, mp_sizes, message):
     fake_layout(monkeypatch, headers, mp_sizes)
-    with pytest.raises(PeriodicError, match=message):
+    with pytest.raises(IslandError, match=message):
         periodic.stage_wells(BUFFER)
 
 

@@ -11,8 +11,7 @@ module ls_dls_buf_1 (
 
   specify
     // A to Y at a 20 ns input slew into 5 fF, min:typ:max over the
-    // Liberty files, without the junction between VA and its well. Written by
-    // isoslice.characterise.
+    // Liberty files. Written by isoslice.characterise.
     (A => Y) = (1.84383e+06:4.13618e+08:4.13618e+08, 2.46662e+06:6.16034e+08:6.16034e+08);
   endspecify
 

@@ -11,9 +11,8 @@ module ls_dls_inv_1 (
 
   specify
     // A to Y at a 20 ns input slew into 5 fF, min:typ:max over the
-    // Liberty files, without the junction between VA and its well. Written by
-    // isoslice.characterise.
-    (A => Y) = (2.27599e+06:5.26614e+08:5.26614e+08, 57.4096:57.4096:84.3317);
+    // Liberty files. Written by isoslice.characterise.
+    (A => Y) = (2.27599e+06:5.26614e+08:5.26614e+08, 134.587:134.587:214.623);
   endspecify
 
 endmodule

@@ -1,4 +1,4 @@
-* ls_dls_buf_1 rise and fall at Liberty's 20 ns and 5 fF, with each stage's island junction on its VA
+* ls_dls_buf_1 rise and fall at Liberty's 20 ns and 5 fF, with and without each stage's island junction
 .option gmin=1e-18
 .csparam supply={vdd}
 .csparam input_high={vddl}
@@ -31,16 +31,20 @@ Xdut A Y VDDH 0 ls_dls_buf_1
 Cload Y 0 5f
 
 * WELL JUNCTIONS
-* Each stage's whole isolbox on its own VA (the island's junction to its NWell ring and the
-* nBuLay's to the substrate) and its MP NWell diode: the fixture's four substrate junctions and
-* both islands'. The cell has no VA port, so each isolbox reaches its VA through the flattened
-* net name.
-Xiso1 xdut.va1 VDDH 0 isolbox l={iso1_length} w={iso1_width}
-+ aw={island1_area} pw={island1_perimeter} ab={buried1_area} pb={buried1_perimeter}
+* The fixture's six junctions, each stage's isolbox in its two halves and its MP NWell diode: the
+* nBuLay's and MP's NWell's to the substrate, and the island's from VA to its NWell ring. The
+* islands' junctions stand only while the parameter island is 1 (the cell as built), and the
+* control block runs everything again with it at 0 (the netlist without them). The cell has no
+* VA port, so each island reaches its VA through the flattened net name.
+.param island=1
+Xnbl1 VDDH 0 ddnwpsub l={iso1_length} w={iso1_width} ab={buried1_area} pb={buried1_perimeter}
 Xnwell1 VDDH 0 ddnwpsub l={mp1_length} w={mp1_width} ab={mp1_area} pb={mp1_perimeter}
-Xiso2 xdut.va2 VDDH 0 isolbox l={iso2_length} w={iso2_width}
-+ aw={island2_area} pw={island2_perimeter} ab={buried2_area} pb={buried2_perimeter}
+Xnbl2 VDDH 0 ddnwpsub l={iso2_length} w={iso2_width} ab={buried2_area} pb={buried2_perimeter}
 Xnwell2 VDDH 0 ddnwpsub l={mp2_length} w={mp2_width} ab={mp2_area} pb={mp2_perimeter}
+.if (island == 1)
+Xisland1 xdut.va1 VDDH dpwdnw l={iso1_length} w={iso1_width} aw={island1_area} pw={island1_perimeter}
+Xisland2 xdut.va2 VDDH dpwdnw l={iso2_length} w={iso2_width} aw={island2_area} pw={island2_perimeter}
+.endif
 
 * START STATE
 * Each edge starts from the operating point of the level before it, forced by .ic. Without a
@@ -68,7 +72,9 @@ let near_low = 0.01 * supply
 let ramp_start = 1n
 
 * Level 0 is A low before the edge, so Y rises; level 1 is A high, so Y falls.
+foreach island 1 0
 foreach level 0 1
+  alterparam island = $island
   alterparam before = $level
   reset
 
@@ -82,10 +88,10 @@ foreach level 0 1
   let inside = inside and v(y) gt bottom and v(y) lt top and v(xdut.va2) gt bottom and v(xdut.va2) lt top
   let logic = ((v(y) gt half) eq $level) and ((v(xdut.y1) gt half) ne $level)
   if (inside and logic) = 0
-    echo "Error: false operating point with A at level $level: Y1 $&v(xdut.y1), VA1 $&v(xdut.va1), Y $&v(y), VA2 $&v(xdut.va2) V"
+    echo "Error: false operating point with A at level $level, island $island: Y1 $&v(xdut.y1), VA1 $&v(xdut.va1), Y $&v(y), VA2 $&v(xdut.va2) V"
   end
   let state_leakage = -i(vhigh) * supply
-  set leakage_$level = $&state_leakage
+  set leakage_$island$level = $&state_leakage
   set start_y1 = $&v(xdut.y1)
   set start_va1 = $&v(xdut.va1)
   set start_y = $&v(y)
@@ -144,34 +150,49 @@ foreach level 0 1
           let transition_ns = 1e9 * abs(output_upper - output_lower)
           let window = window_end - ramp_start
           let drawn_fj = -1e15 * supply_charge * supply
-          set delay_$level = $&delay_ns
-          set transition_$level = $&transition_ns
-          set drawn_$level = $&drawn_fj
-          set window_$level = $&window
+          set delay_$island$level = $&delay_ns
+          set transition_$island$level = $&transition_ns
+          set drawn_$island$level = $&drawn_fj
+          set window_$island$level = $&window
         end
       end
     end
   end
   if $found = 0
-    echo "Error: Y did not settle with A at level $level before the edge"
+    echo "Error: Y did not settle after the edge from A at level $level, island $island"
   end
+end
 end
 
 * FIGURES
 * Internal energy as Liberty states it: the VDDH energy of the window, less the leakage of the
-* state the edge ends in over the window and, for a rising Y, the load's C V^2.
-let rise_energy = $drawn_0 - 1e15 * $leakage_1 * $window_0 - 1e15 * 5f * supply * supply
-let fall_energy = $drawn_1 - 1e15 * $leakage_0 * $window_1
-echo "rise_delay_ns = $delay_0"
-echo "rise_transition_ns = $transition_0"
+* state the edge ends in over the window and, for a rising Y, the load's C V^2, each netlist with
+* its own leakage. The cell as built prints plain names, the netlist without the island junctions
+* names that start with bare_.
+let rise_energy = $drawn_10 - 1e15 * $leakage_11 * $window_10 - 1e15 * 5f * supply * supply
+echo "rise_delay_ns = $delay_10"
+echo "rise_transition_ns = $transition_10"
 echo "rise_energy_fj = $&rise_energy"
-echo "fall_delay_ns = $delay_1"
-echo "fall_transition_ns = $transition_1"
+let fall_energy = $drawn_11 - 1e15 * $leakage_10 * $window_11
+echo "fall_delay_ns = $delay_11"
+echo "fall_transition_ns = $transition_11"
 echo "fall_energy_fj = $&fall_energy"
-let leakage_a_high_pw = 1e12 * $leakage_1
-let leakage_a_low_pw = 1e12 * $leakage_0
+let leakage_a_low_pw = 1e12 * $leakage_10
+let leakage_a_high_pw = 1e12 * $leakage_11
 echo "leakage_a_low_pw = $&leakage_a_low_pw"
 echo "leakage_a_high_pw = $&leakage_a_high_pw"
+let bare_rise_energy = $drawn_00 - 1e15 * $leakage_01 * $window_00 - 1e15 * 5f * supply * supply
+echo "bare_rise_delay_ns = $delay_00"
+echo "bare_rise_transition_ns = $transition_00"
+echo "bare_rise_energy_fj = $&bare_rise_energy"
+let bare_fall_energy = $drawn_01 - 1e15 * $leakage_00 * $window_01
+echo "bare_fall_delay_ns = $delay_01"
+echo "bare_fall_transition_ns = $transition_01"
+echo "bare_fall_energy_fj = $&bare_fall_energy"
+let bare_leakage_a_low_pw = 1e12 * $leakage_00
+let bare_leakage_a_high_pw = 1e12 * $leakage_01
+echo "bare_leakage_a_low_pw = $&bare_leakage_a_low_pw"
+echo "bare_leakage_a_high_pw = $&bare_leakage_a_high_pw"
 quit
 .endc
 .end

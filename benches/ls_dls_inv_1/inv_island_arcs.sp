@@ -1,4 +1,4 @@
-* ls_dls_inv_1 rise and fall at Liberty's 20 ns and 5 fF, with the island's junction on VA
+* ls_dls_inv_1 rise and fall at Liberty's 20 ns and 5 fF, with and without the island's junction on VA
 .option gmin=1e-18
 .csparam supply={vdd}
 .csparam input_high={vddl}
@@ -27,12 +27,17 @@ Xdut A Y VDDH 0 ls_dls_inv_1
 Cload Y 0 5f
 
 * WELL JUNCTIONS
-* The whole isolbox on VA (the island's junction to its NWell ring and the nBuLay's to the
-* substrate) and MP's NWell diode: the fixture's two substrate junctions and the island's. The
-* cell has no VA port, so the isolbox reaches it through the flattened net name.
-Xiso xdut.va VDDH 0 isolbox l={iso_length} w={iso_width}
-+ aw={island_area} pw={island_perimeter} ab={buried_area} pb={buried_perimeter}
+* The fixture's three junctions, the two halves of the kit's isolbox and MP's NWell diode: the
+* nBuLay's and MP's NWell's to the substrate, and the island's from VA to its NWell ring. The
+* island's junction stands only while the parameter island is 1 (the cell as built), and the
+* control block runs everything again with it at 0 (the netlist without it). The cell has no VA
+* port, so the island reaches VA through the flattened net name.
+.param island=1
+Xnbl VDDH 0 ddnwpsub l={iso_length} w={iso_width} ab={buried_area} pb={buried_perimeter}
 Xnwell VDDH 0 ddnwpsub l={mp_length} w={mp_width} ab={mp_area} pb={mp_perimeter}
+.if (island == 1)
+Xisland xdut.va VDDH dpwdnw l={iso_length} w={iso_width} aw={island_area} pw={island_perimeter}
+.endif
 
 * START STATE
 * Each edge starts from the operating point of the level before it, forced by .ic. Without a
@@ -58,7 +63,9 @@ let near_low = 0.01 * supply
 let ramp_start = 1n
 
 * Level 0 is A low before the edge, so Y falls; level 1 is A high, so Y rises.
+foreach island 1 0
 foreach level 0 1
+  alterparam island = $island
   alterparam before = $level
   reset
 
@@ -71,10 +78,10 @@ foreach level 0 1
   let inside = v(y) gt bottom and v(y) lt top and v(xdut.va) gt bottom and v(xdut.va) lt top
   let logic = (v(y) gt half) ne $level
   if (inside and logic) = 0
-    echo "Error: false operating point with A at level $level: Y $&v(y), VA $&v(xdut.va) V"
+    echo "Error: false operating point with A at level $level, island $island: Y $&v(y), VA $&v(xdut.va) V"
   end
   let state_leakage = -i(vhigh) * supply
-  set leakage_$level = $&state_leakage
+  set leakage_$island$level = $&state_leakage
   set start_y = $&v(y)
   set start_va = $&v(xdut.va)
   alterparam ic_y = $start_y
@@ -125,34 +132,49 @@ foreach level 0 1
           let transition_ns = 1e9 * abs(output_upper - output_lower)
           let window = window_end - ramp_start
           let drawn_fj = -1e15 * supply_charge * supply
-          set delay_$level = $&delay_ns
-          set transition_$level = $&transition_ns
-          set drawn_$level = $&drawn_fj
-          set window_$level = $&window
+          set delay_$island$level = $&delay_ns
+          set transition_$island$level = $&transition_ns
+          set drawn_$island$level = $&drawn_fj
+          set window_$island$level = $&window
         end
       end
     end
   end
   if $found = 0
-    echo "Error: Y did not settle with A at level $level before the edge"
+    echo "Error: Y did not settle after the edge from A at level $level, island $island"
   end
+end
 end
 
 * FIGURES
 * Internal energy as Liberty states it: the VDDH energy of the window, less the leakage of the
-* state the edge ends in over the window and, for a rising Y, the load's C V^2.
-let fall_energy = $drawn_0 - 1e15 * $leakage_1 * $window_0
-let rise_energy = $drawn_1 - 1e15 * $leakage_0 * $window_1 - 1e15 * 5f * supply * supply
-echo "fall_delay_ns = $delay_0"
-echo "fall_transition_ns = $transition_0"
+* state the edge ends in over the window and, for a rising Y, the load's C V^2, each netlist with
+* its own leakage. The cell as built prints plain names, the netlist without the island junctions
+* names that start with bare_.
+let fall_energy = $drawn_10 - 1e15 * $leakage_11 * $window_10
+echo "fall_delay_ns = $delay_10"
+echo "fall_transition_ns = $transition_10"
 echo "fall_energy_fj = $&fall_energy"
-echo "rise_delay_ns = $delay_1"
-echo "rise_transition_ns = $transition_1"
+let rise_energy = $drawn_11 - 1e15 * $leakage_10 * $window_11 - 1e15 * 5f * supply * supply
+echo "rise_delay_ns = $delay_11"
+echo "rise_transition_ns = $transition_11"
 echo "rise_energy_fj = $&rise_energy"
-let leakage_a_high_pw = 1e12 * $leakage_1
-let leakage_a_low_pw = 1e12 * $leakage_0
+let leakage_a_low_pw = 1e12 * $leakage_10
+let leakage_a_high_pw = 1e12 * $leakage_11
 echo "leakage_a_low_pw = $&leakage_a_low_pw"
 echo "leakage_a_high_pw = $&leakage_a_high_pw"
+let bare_fall_energy = $drawn_00 - 1e15 * $leakage_01 * $window_00
+echo "bare_fall_delay_ns = $delay_00"
+echo "bare_fall_transition_ns = $transition_00"
+echo "bare_fall_energy_fj = $&bare_fall_energy"
+let bare_rise_energy = $drawn_01 - 1e15 * $leakage_00 * $window_01 - 1e15 * 5f * supply * supply
+echo "bare_rise_delay_ns = $delay_01"
+echo "bare_rise_transition_ns = $transition_01"
+echo "bare_rise_energy_fj = $&bare_rise_energy"
+let bare_leakage_a_low_pw = 1e12 * $leakage_00
+let bare_leakage_a_high_pw = 1e12 * $leakage_01
+echo "bare_leakage_a_low_pw = $&bare_leakage_a_low_pw"
+echo "bare_leakage_a_high_pw = $&bare_leakage_a_high_pw"
 quit
 .endc
 .end

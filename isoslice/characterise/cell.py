@@ -47,10 +47,10 @@ def workers():
     return max(1, int(os.environ.get("ISOSLICE_WORKERS", os.cpu_count() or 1)))
 
 
-def probe(cell, corner, config, folder, edge):
+def probe(cell, corner, config, folder, edge, kind):
     """Settling time of the smallest load at the largest slew, found by growing the window."""
-    found = runs.arc(runs.Point(cell, corner, edge, SLEWS[-1], setting(cell)["loads"][0]), config,
-                     folder / f"probe_{edge}", PROBE_WINDOW, liberty.THRESHOLDS, attempts=PROBE_ATTEMPTS)
+    found = runs.arc(runs.Point(cell, corner, edge, SLEWS[-1], setting(cell)["loads"][0], kind), config,
+                     folder / f"probe_{kind}_{edge}", PROBE_WINDOW, liberty.THRESHOLDS, attempts=PROBE_ATTEMPTS)
     return found["settle"]
 
 
@@ -59,47 +59,75 @@ def first_window(settle, load, smallest):
 
 
 def characterise(cell, corner, config, folder, area, pool=None):
+    """Every point of the tables on both netlists of runs.NETLISTS, and each input state held on
+    both. summarise takes the slower and costlier figure of the two at every point."""
     folder = Path(folder)
     pins = setting(cell)
     limits = input_limits(ROOT / pins["limits"])
     loads = pins["loads"]
     if REFERENCE[1] not in loads:
         raise SimulationError(f"{cell}: reference load {REFERENCE[1] * 1e15:g} fF is not on its load axis")
-    settles = {edge: probe(cell, corner, config, folder, edge) for edge in ("rise", "fall")}
-    points = [runs.Point(cell, corner, edge, slew, load)
-              for edge in ("rise", "fall") for slew in SLEWS + FAST_SLEWS for load in loads]
-
-    def one(point):
-        window = first_window(settles[point.edge], point.load, loads[0])
-        return point, runs.arc(point, config, folder / point.name, window, liberty.THRESHOLDS)
-
-    def hold(level):
-        return runs.leakage(cell, corner, config, folder / f"hold_{level:g}", level, leakage_hold(settles))
-
+    cases = [(kind, edge) for kind in runs.NETLISTS for edge in ("rise", "fall")]
     own_pool = pool is None
     pool = pool or ThreadPoolExecutor(workers())
     try:
-        arcs = {(point.edge, point.slew, point.load): found for point, found in pool.map(one, points)}
-        held = dict(zip(states(cell), pool.map(hold, (0.0, corner.vddl))))
+        settles = dict(zip(cases, pool.map(lambda case: probe(cell, corner, config, folder, case[1], case[0]),
+                                           cases)))
+        points = [runs.Point(cell, corner, edge, slew, load, kind)
+                  for kind in runs.NETLISTS for edge in ("rise", "fall")
+                  for slew in SLEWS + FAST_SLEWS for load in loads]
+
+        def one(point):
+            window = first_window(settles[(point.netlist, point.edge)], point.load, loads[0])
+            return point, runs.arc(point, config, folder / point.name, window, liberty.THRESHOLDS)
+
+        def hold(state):
+            kind, level = state
+            hold_time = leakage_hold([settles[(kind, edge)] for edge in ("rise", "fall")])
+            return runs.leakage(cell, corner, config, folder / f"hold_{kind}_{level:g}", level, hold_time, kind)
+
+        arcs = {(point.netlist, point.edge, point.slew, point.load): found for point, found in pool.map(one, points)}
+        states_held = [(kind, level) for kind in runs.NETLISTS for level in (0.0, corner.vddl)]
+        found_held = list(pool.map(hold, states_held))
     finally:
         if own_pool:
             pool.shutdown()
+    held = {kind: {} for kind in runs.NETLISTS}
+    for (kind, level), state in zip(states_held, found_held):
+        held[kind][states(cell)[0 if level == 0.0 else 1]] = state
     return summarise(cell, corner, arcs, held, area, limits)
 
 
 def leakage_hold(settles):
-    return 20 * max(settles.values())
+    return 20 * max(settles)
+
+
+def slower(figures):
+    """The netlist whose figure is the greatest, from {netlist: figure}; a tie goes to the first
+    netlist of runs.NETLISTS. Every figure must be a positive number."""
+    for kind, value in figures.items():
+        if not value > 0:
+            raise SimulationError(f"{kind} netlist gives {value!r}, no positive figure")
+    return max(runs.NETLISTS, key=lambda kind: (figures[kind], -runs.NETLISTS.index(kind)))
 
 
 def summarise(cell, corner, arcs, held, area, limits):
+    """Liberty's figures from the runs of both netlists. arcs is {(netlist, edge, slew, load):
+    found} and held {netlist: {when: state}}. Each delay, transition, energy and leakage is the
+    greatest of the two netlists', so no table is faster or cheaper than either."""
     pins = setting(cell)
     loads = pins["loads"]
-    for when, state in held.items():
-        measure.agree(state["power"], state["power_own"], AGREEMENT)
-    check_states(cell, corner, held)
-    leakage = {when: state["power"] for when, state in held.items()}
-    leakage_own = {when: state["power_own"] for when, state in held.items()}
-    final = {edge: leakage[state_ending(cell, edge)] for edge in ("rise", "fall")}
+    leakage, leakage_own = {}, {}
+    for kind in runs.NETLISTS:
+        for when, state in held[kind].items():
+            measure.agree(state["power"], state["power_own"], AGREEMENT)
+        check_states(cell, corner, held[kind])
+    for when in states(cell):
+        kind = slower({kind: held[kind][when]["power"] for kind in runs.NETLISTS})
+        leakage[when] = held[kind][when]["power"]
+        leakage_own[when] = held[kind][when]["power_own"]
+    levels = {kind: {when: {"y": state["y"], **{name: state[name] for name in pins["probes"]}}
+                     for when, state in held[kind].items()} for kind in runs.NETLISTS}
 
     rows = []
     tables = {kind: [] for kind in ("cell_rise", "rise_transition", "rise_power",
@@ -108,31 +136,42 @@ def summarise(cell, corner, arcs, held, area, limits):
         for slew in SLEWS + FAST_SLEWS:
             line = {kind: [] for kind in ("cell", "transition", "power")}
             for load in loads:
-                found = arcs[(edge, slew, load)]
-                energy = internal_energy(found, "supply_charge", corner, edge, load, final[edge])
-                energy_own = internal_energy(found, "supply_charge_own", corner, edge, load, final[edge])
-                measure.agree(energy, energy_own, AGREEMENT)
-                rows.append({"corner": corner.name, "edge": edge, "slew_s": slew, "load_f": load,
-                             "delay_s": found["delay"], "transition_s": found["transition"],
-                             "energy_j": energy, "energy_own_j": energy_own,
-                             "window_s": found["window"], "settle_s": found["settle"],
-                             "input_charge_c": found["input_charge"],
-                             "input_charge_own_c": found["input_charge_own"]})
-                line["cell"].append(found["delay"])
-                line["transition"].append(found["transition"])
-                line["power"].append(energy)
+                each = {}
+                for kind in runs.NETLISTS:
+                    found = arcs[(kind, edge, slew, load)]
+                    final = held[kind][state_ending(cell, edge)]["power"]
+                    energy = internal_energy(found, "supply_charge", corner, edge, load, final)
+                    energy_own = internal_energy(found, "supply_charge_own", corner, edge, load, final)
+                    measure.agree(energy, energy_own, AGREEMENT)
+                    each[kind] = {"delay_s": found["delay"], "transition_s": found["transition"],
+                                  "energy_j": energy, "energy_own_j": energy_own,
+                                  "window_s": found["window"], "settle_s": found["settle"],
+                                  "input_charge_c": found["input_charge"],
+                                  "input_charge_own_c": found["input_charge_own"]}
+                taken = {figure: slower({kind: each[kind][figure] for kind in runs.NETLISTS})
+                         for figure in ("delay_s", "transition_s", "energy_j")}
+                row = {"corner": corner.name, "edge": edge, "slew_s": slew, "load_f": load,
+                       **{figure: each[kind][figure] for figure, kind in taken.items()},
+                       "energy_own_j": each[taken["energy_j"]]["energy_own_j"],
+                       "taken_from": taken,
+                       **{f"{kind}_{figure}": value for kind in runs.NETLISTS for figure, value in each[kind].items()}}
+                rows.append(row)
+                line["cell"].append(row["delay_s"])
+                line["transition"].append(row["transition_s"])
+                line["power"].append(row["energy_j"])
             if slew in SLEWS:
                 tables[f"cell_{edge}"].append(line["cell"])
                 tables[f"{edge}_transition"].append(line["transition"])
                 tables[f"{edge}_power"].append(line["power"])
 
-    reference = {edge: arcs[(edge, *REFERENCE)] for edge in ("rise", "fall")}
-    for found in reference.values():
-        measure.agree(found["input_charge"], found["input_charge_own"], AGREEMENT)
+    reference = {edge: [arcs[(kind, edge, *REFERENCE)] for kind in runs.NETLISTS] for edge in ("rise", "fall")}
+    for founds in reference.values():
+        for found in founds:
+            measure.agree(found["input_charge"], found["input_charge_own"], AGREEMENT)
     rising_input = "fall" if inverting(cell) else "rise"
     falling_input = "rise" if inverting(cell) else "fall"
-    rise_capacitance = reference[rising_input]["input_charge"] / corner.vddl
-    fall_capacitance = reference[falling_input]["input_charge"] / corner.vddl
+    rise_capacitance = max(found["input_charge"] for found in reference[rising_input]) / corner.vddl
+    fall_capacitance = max(found["input_charge"] for found in reference[falling_input]) / corner.vddl
     vil, vih = limits
     return {
         "name": cell, "area": area, "function": pins["function"], "vdd": corner.vdd, "vddl": corner.vddl,
@@ -143,8 +182,7 @@ def summarise(cell, corner, arcs, held, area, limits):
         "rise_capacitance": rise_capacitance, "fall_capacitance": fall_capacitance,
         "loads": loads, "max_capacitance": pins["max_capacitance"],
         "leakage": leakage, "leakage_own": leakage_own,
-        "levels": {when: {"y": state["y"], **{name: state[name] for name in pins["probes"]}}
-                   for when, state in held.items()},
+        "levels": levels,
         "worst_state": measure.worst_state(leakage),
         "tables": tables, "rows": rows,
     }

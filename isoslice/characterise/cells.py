@@ -2,10 +2,10 @@ from isoslice.ngspice import SimulationError
 
 # LOAD AXES
 # The buffer takes the inverter's axis. Its rise begins with the charge that VA2 holds with A low
-# (2.83 V at tt_027, 2.87 V at ss_125) shared onto Y through MP2. On Liberty's netlist, which
-# carries no junction on VA2, that share leaves Y at 0.245 V (tt_027) and 0.255 V (ss_125) into
-# 1 fF and lower into larger loads, 1 us after a 100 ps edge (python -m
-# isoslice.characterise.share). It never reaches VDDH/2, so no table meets the cliff of the
+# (2.83 V at tt_027, 2.87 V at ss_125) shared onto Y through MP2. Without the junction on VA2,
+# the run that Liberty's rise delays come from, that share leaves Y at 0.245 V (tt_027) and
+# 0.255 V (ss_125) into 1 fF and lower into larger loads, 1 us after a 100 ps edge (python -m
+# isoslice.characterise.share). It never reaches VDDH/2, so no delay table meets the cliff of the
 # design review's R20. The characteriser repeats the check at each corner and stops where a
 # table would straddle it.
 LOADS = (1e-15, 5e-15, 10e-15, 20e-15)

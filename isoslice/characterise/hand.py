@@ -11,6 +11,9 @@ NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 SUPPLY = "VDDH"
 SWITCHED = ("Y", "va")
 POINT = {"corner": "tt_027", "edge": "rise", "slew_s": 20e-9, "load_f": 5e-15}
+# The run without the island junctions, whose charge is the extracted wiring's and the devices'
+# alone. The run with them is held by the island_arcs benches.
+NETLIST_KIND = "bare"
 # The hand figure leaves out the devices' own charge (MN's channel, MP's gate), so it must come out
 # short of the simulation, and by less than a third: a factor of 2 either way, or the fall edge's
 # energy in place of the rise's, lies outside.
@@ -47,13 +50,13 @@ def rise_check(summary, capacitors):
     if len(rows) != 1:
         raise HandError(f"summary has {len(rows)} rows for {POINT}")
     row = rows[0]
-    levels = cell["levels"]
+    levels = cell["levels"][NETLIST_KIND]
     vdd, vddl = cell["vdd"], cell["vddl"]
     steps = {"Y": levels["!A"]["y"] - levels["A"]["y"], "va": levels["!A"]["va"] - levels["A"]["va"],
              "A": -vddl}
     load = [("load", "Y", "VSS", row["load_f"])]
     hand = vdd * supply_charge(capacitors + load, steps)
-    simulated = row["energy_j"] + row["load_f"] * vdd ** 2
+    simulated = row[f"{NETLIST_KIND}_energy_j"] + row["load_f"] * vdd ** 2
     ratio = simulated / hand
     return {"simulated_j": simulated, "hand_j": hand, "ratio": ratio,
             "passed": BAND[0] <= ratio <= BAND[1]}

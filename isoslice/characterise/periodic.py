@@ -4,9 +4,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from isoslice import frame
 from isoslice.build import slices
 from isoslice.characterise import cells, liberty, measure, rawfile, runs, setup, verilog
+from isoslice.characterise.islands import stage_wells
 from isoslice.characterise.liberty import THRESHOLDS
 from isoslice.characterise.rawfile import RawError
 from isoslice.frame import FrameError
@@ -14,7 +14,7 @@ from isoslice.junctions import DeckError
 from isoslice.ngspice import SimulationError, limited_transient, point_limit, transient_limits
 from isoslice.study import tran
 from isoslice.study.points import Sizes
-from isoslice.well import WellError, isolated_wells, merged_layers
+from isoslice.well import WellError
 
 ROOT = setup.ROOT
 BUILD = ROOT / "build"
@@ -33,14 +33,11 @@ AGREEMENT = 1.05  # factor between this bench and the study's at the same edge
 STUDY_SLEW = 0.06e-9  # 20 to 80 % of the study's 100 ps edge
 RAIL_MARGIN = 0.05  # V, a start state with VA further past a rail is a false operating point
 
-# Without a hint the operating point with the island's diode can land with VA under VSS and the
-# diode in breakdown, as in the leakage bench.
-VA_HINT = 1.5
-
-# Liberty's netlist is signoff's extraction with the fixture. The second adds the junction between
-# each VA and its NWell ring (the isolbox's inner diode), which carries the share that Liberty
-# leaves out.
-NETLISTS = ("liberty", "island")
+# The netlists are the characteriser's: signoff's extraction with the cell's fixture and each
+# stage's island junction (the isolbox's inner diode) on its VA, and the same without the island
+# junctions. Liberty's rise delay is the slower of the two from the operating point, which is the
+# one without them.
+NETLISTS = runs.NETLISTS
 STUDY_CELLS = {name: key for key, name in tran.CELLS.items()}
 
 
@@ -82,47 +79,9 @@ def history(case):
     return f"pwl(0 {low:g} " + " ".join(points) + ")", start
 
 
-def island_line(header, node="xdut.va", name="XISLAND"):
-    """The isolbox's inner diode from one VA to its NWell ring at the drawn island."""
-    return (f"{name} {node} vddh dpwdnw l={header['length_um']:g}u w={header['width_um']:g}u"
-            f" aw={header['island_area_um2']:g}p pw={header['island_perimeter_um']:g}u")
-
-
-def island_lines(cell, header):
-    """One inner diode on every VA of the cell; every stage has the same island."""
-    probes = cells.setting(cell)["probes"]
-    if len(probes) == 1:
-        return island_line(header, *probes.values())
-    return "\n".join(island_line(header, node, f"XISLAND{index}") for index, node in enumerate(probes.values(), 1))
-
-
-# WELLS
-def stage_wells(cell, gds=None):
-    """The header's isolated well and MP's NWell of the cell's built slice, measured on every
-    stage. The stages must be alike, because the study's bench carries one of each."""
-    gds = gds or BUILD / "gds" / f"{cell}.gds"
-    try:
-        table = frame.kit_file(json.loads(frame.FRAME_FILE.read_text()), "layer_table")
-    except ValueError as error:
-        raise PeriodicError(f"{frame.FRAME_FILE.name} is no JSON: {error}") from None
-    headers = isolated_wells(gds, cell, table)
-    found, dbu = merged_layers(gds, cell, table, ["NWell.drawing"])
-    mps = [{"area_um2": round(shape.area() * dbu * dbu, 4), "perimeter_um": round(shape.perimeter() * dbu, 4),
-            "length_um": round(shape.bbox().width() * dbu, 4), "width_um": round(shape.bbox().height() * dbu, 4)}
-           for shape in found["NWell.drawing"].each() if shape.holes() == 0]
-    stages = len(cells.setting(cell)["probes"])
-    if len(headers) != stages or len(mps) != stages:
-        raise PeriodicError(f"{cell} has {len(headers)} isolated wells and {len(mps)} MP wells, not {stages} of each")
-    if any(well != headers[0] for well in headers) or any(well != mps[0] for well in mps):
-        raise PeriodicError(f"the stages of {cell} have wells of different sizes")
-    return headers[0], mps[0]
-
-
-def deck(case, config, window, island=None):
+def deck(case, config, window):
     if case.netlist not in NETLISTS:
         raise PeriodicError(f"netlist must be one of {', '.join(NETLISTS)}, not {case.netlist!r}")
-    if (case.netlist == "island") != (island is not None):
-        raise PeriodicError("the island's diode goes with the island netlist only")
     corner = case.corner
     probes = cells.setting(case.cell)["probes"].values()
     source, edge = history(case)
@@ -130,12 +89,7 @@ def deck(case, config, window, island=None):
     step = window / runs.STEPS
     lines = [f"* {case.cell} rise after {case.cycles} cycles of {case.hold:g} s holds at {corner.name}",
              *setup.header(corner, config),
-             f".include {runs.netlist(case.cell)}",
-             f"xdut a y vddh vss {case.cell}",
-             *setup.fixture(config, case.cell),
-             *([island, ".nodeset " + " ".join(f"v({node})={VA_HINT:g}" for node in probes)] if island else []),
-             f"vvddh vddh 0 {corner.vdd:g}",
-             "vvss vss 0 0",
+             *runs.cell_lines(case.cell, corner, config, case.netlist),
              f"vin a 0 {source}",
              f"cload y 0 {case.load:.6g}",
              runs.TRAN_OPTIONS,
@@ -150,9 +104,9 @@ def deck(case, config, window, island=None):
     return "\n".join(lines) + "\n", edge, stop
 
 
-def rise(case, config, folder, first_window, island=None):
+def rise(case, config, folder, first_window):
     """The 50 % rise delay of the edge after the history, with the window grown until Y settles."""
-    plot, edge, _, _ = runs.settled(folder, lambda window: deck(case, config, window, island), "periodic.raw",
+    plot, edge, _, _ = runs.settled(folder, lambda window: deck(case, config, window), "periodic.raw",
                                     runs.SETTLED * case.corner.vdd, True, first_window, case.name)
     return figures(case, plot, edge)
 
@@ -276,11 +230,10 @@ def check_cell(cell, corner, config, keys, out, cycles, results):
     table = liberty_rises(str(LIBRARY).format(corner=CORNER), cell, LOAD)
     header, mp = stage_wells(cell)
     for netlist in NETLISTS:
-        island = island_lines(cell, header) if netlist == "island" else None
         points = []
         for slew, rise_table in table.items():
             case = Case(cell, corner, netlist, slew, LOAD, cycles=cycles)
-            found = rise(case, config, out / case.name, WINDOW * rise_table, island)
+            found = rise(case, config, out / case.name, WINDOW * rise_table)
             points.append((slew, rise_table, found["delay_s"]))
             results.append({"case": case.name, "slew_s": slew, "liberty_s": rise_table, **found})
             print(f"periodic: {case.name}: Liberty {rise_table * 1e3:.4g} ms, periodic "
@@ -291,7 +244,7 @@ def check_cell(cell, corner, config, keys, out, cycles, results):
 
         # the same edge as the study's bench, for the second simulation
         case = Case(cell, corner, netlist, STUDY_SLEW, LOAD)
-        ours = rise(case, config, out / f"{case.name}_study_edge", WINDOW * table[min(table)], island)
+        ours = rise(case, config, out / f"{case.name}_study_edge", WINDOW * table[min(table)])
         theirs = study_rise(cell, corner, header, mp, LOAD, netlist, out)
         same = agrees(ours["delay_s"], theirs)
         passed &= same

@@ -1,8 +1,8 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from isoslice.characterise import cells, measure, rawfile
-from isoslice.characterise.setup import ROOT, fixture, header
+from isoslice.characterise import cells, islands, measure, rawfile
+from isoslice.characterise.setup import ROOT, fixture, header, island_line, without_island
 from isoslice.ngspice import (NO_FALLBACK, SimulationError, limited_transient, measures, point_limit, run,
                               transient_limits)
 
@@ -26,6 +26,13 @@ SHARE_SETTLE = 1e-6      # s after the edge at which Y is read
 SHARE_LEAD = 10e-9       # s of the operating point before the edge
 SHARE_STILL = 0.01       # V, the most Y may move over the last tenth of SHARE_SETTLE
 
+# Netlists of every point: signoff's extraction with the cell's fixture and each stage's island
+# junction on its VA, which is the cell as built; and the same without the island junctions, where
+# VA holds no more charge than its wiring and devices give it. The second stands for a VA that has
+# drained, as it does in toggling, which the operating point does not show.
+NETLISTS = ("island", "bare")
+RAIL_MARGIN = 0.05       # V, a probe further past a rail shows a false operating point
+
 
 class ShareError(Exception):
     pass
@@ -38,6 +45,7 @@ class Point:
     edge: str             # "rise" or "fall", of the output Y
     slew: float           # input transition, 20 to 80 percent, s
     load: float           # F
+    netlist: str = "island"
 
     @property
     def input_rises(self):
@@ -45,7 +53,7 @@ class Point:
 
     @property
     def name(self):
-        return f"{self.edge}_s{self.slew * 1e9:g}ns_c{self.load * 1e15:g}ff".replace(".", "p")
+        return f"{self.netlist}_{self.edge}_s{self.slew * 1e9:g}ns_c{self.load * 1e15:g}ff".replace(".", "p")
 
 
 def netlist(cell):
@@ -72,10 +80,36 @@ def ramp_points(start, full, before, after):
     return " ".join(points)
 
 
-def cell_lines(cell, corner, config):
-    """The extracted cell with its fixture and supplies, as every deck here carries it."""
-    return [f".include {netlist(cell)}", f"xdut a y vddh vss {cell}", *fixture(config, cell),
-            f"vvddh vddh 0 {corner.vdd:g}", "vvss vss 0 0"]
+def cell_lines(cell, corner, config, kind="island"):
+    """The extracted cell with its fixture and supplies, as every deck here carries it: with kind
+    island each stage's island junction at its drawn size (isoslice/characterise/islands.py), with
+    kind bare none. A fixture that carries island lines itself must carry exactly those."""
+    if kind not in NETLISTS:
+        raise SimulationError(f"netlist must be one of {', '.join(NETLISTS)}, not {kind!r}")
+    lines = fixture(config, cell)
+    drawn = islands.lines(cell) if kind == "island" or any(island_line(line) for line in lines) else ()
+    given = [line for line in lines if island_line(line)]
+    if given and sorted(normal(line) for line in given) != sorted(normal(line) for line in drawn):
+        raise SimulationError(f"the fixture of {cell} carries island lines {given} that are not the drawn "
+                              f"island's {list(drawn)}")
+    return [f".include {netlist(cell)}", f"xdut a y vddh vss {cell}", *without_island(lines),
+            *(drawn if kind == "island" else ()), f"vvddh vddh 0 {corner.vdd:g}", "vvss vss 0 0"]
+
+
+def normal(line):
+    return " ".join(line.lower().split())
+
+
+def probe_nodes(cell):
+    return [f"v({node})" for node in cells.setting(cell)["probes"].values()]
+
+
+def check_rails(cell, corner, values, what):
+    """Every probe of a state must lie within RAIL_MARGIN of the rails. values is {probe: V}."""
+    for probe, value in values.items():
+        if not -RAIL_MARGIN <= value <= corner.vdd + RAIL_MARGIN:
+            raise SimulationError(f"{cell} at {corner.name}, {what}: {probe.upper()} at {value:.4g} V, a false "
+                                  "operating point")
 
 
 def arc_deck(point, config, window):
@@ -87,7 +121,7 @@ def arc_deck(point, config, window):
     stop = start + full + window
     step = window / STEPS
     lines = [f"* {point.cell} {point.name} at {corner.name}", *header(corner, config),
-             *cell_lines(point.cell, corner, config),
+             *cell_lines(point.cell, corner, config, point.netlist),
              f"vin a 0 pwl(0 {before:g} {ramp_points(start, full, before, after)})",
              f"cload y 0 {point.load:.6g}",
              TRAN_OPTIONS,
@@ -95,7 +129,8 @@ def arc_deck(point, config, window):
              *transient_limits(point_limit(stop, step)),
              "set filetype=binary",
              *limited_transient(f"tran {step:.6g} {stop:.12g} 0 {step:.6g}"),
-             f"write arc.raw v(a) v(y) {' '.join(f'v({node})' for node in inner_outputs(point.cell))} i(vvddh) i(vin)",
+             f"write arc.raw v(a) v(y) {' '.join(f'v({node})' for node in inner_outputs(point.cell))} "
+             f"{' '.join(probe_nodes(point.cell))} i(vvddh) i(vin)",
              "quit",
              ".endc",
              ".end"]
@@ -169,6 +204,9 @@ def result(point, plot, log, start, end, settle, thresholds):
     corner = point.corner
     time = rawfile.vector(plot, "time")
     rising = point.edge == "rise"
+    check_rails(point.cell, corner, {name: rawfile.vector(plot, f"v({node})")[0]
+                                     for name, node in cells.setting(point.cell)["probes"].items()},
+                f"{point.name} at its start")
     input_times = measure.edge_times(time, rawfile.vector(plot, "v(a)"), 0.0, corner.vddl, point.input_rises,
                                      [thresholds["input"]], after=start)
     output_times = measure.edge_times(time, rawfile.vector(plot, "v(y)"), 0.0, corner.vdd, rising,
@@ -190,11 +228,11 @@ def result(point, plot, log, start, end, settle, thresholds):
     }
 
 
-def hold_deck(cell, corner, config, level, hold):
+def hold_deck(cell, corner, config, level, hold, kind="island"):
     probes = cells.setting(cell)["probes"]
     step = hold / STEPS
-    lines = [f"* {cell} hold with A at {level:g} V at {corner.name}", *header(corner, config),
-             *cell_lines(cell, corner, config),
+    lines = [f"* {cell} hold with A at {level:g} V at {corner.name}, {kind} netlist", *header(corner, config),
+             *cell_lines(cell, corner, config, kind),
              f"vin a 0 {level:g}",
              TRAN_OPTIONS,
              ".control",
@@ -202,10 +240,10 @@ def hold_deck(cell, corner, config, level, hold):
              "set filetype=binary",
              "op",
              "print i(vvddh) v(y)",
-             *limited_transient(f"tran {step:.6g} {hold:.6g} 0 {step:.6g}"),
-             f"meas tran i_average avg i(vvddh) from={hold / 2:.6g} to={hold:.6g}",
-             f"meas tran y_end find v(y) at={hold:.6g}",
-             *(f"meas tran {name}_end find v({node}) at={hold:.6g}" for name, node in probes.items()),
+             *limited_transient(f"tran {step:.6g} {hold:.12g} 0 {step:.6g}"),
+             f"meas tran i_average avg i(vvddh) from={hold / 2:.12g} to={hold:.12g}",
+             f"meas tran y_end find v(y) at={hold:.12g}",
+             *(f"meas tran {name}_end find v({node}) at={hold:.12g}" for name, node in probes.items()),
              "write hold.raw v(y) i(vvddh)",
              "quit",
              ".endc",
@@ -213,12 +251,14 @@ def hold_deck(cell, corner, config, level, hold):
     return "\n".join(lines) + "\n"
 
 
-def leakage(cell, corner, config, folder, level, hold):
+def leakage(cell, corner, config, folder, level, hold, kind="island"):
     """Supply current of one static input state over the second half of a hold that starts
     from the operating point, with Y's level and each probe's at its end."""
     probes = cells.setting(cell)["probes"]
-    log = run(folder, hold_deck(cell, corner, config, level, hold))
+    log = run(folder, hold_deck(cell, corner, config, level, hold, kind))
     found = measures(log, ["i_average", "y_end", *(f"{name}_end" for name in probes)])
+    check_rails(cell, corner, {name: found[f"{name}_end"] for name in probes},
+                f"A held at {level:g} V on the {kind} netlist")
     plot = single_plot(folder / "hold.raw")
     time = rawfile.vector(plot, "time")
     own = measure.integral(time, rawfile.vector(plot, "i(vvddh)"), hold / 2, hold) / (hold / 2)
@@ -228,13 +268,14 @@ def leakage(cell, corner, config, folder, level, hold):
 
 def share_deck(cell, corner, config, load, nodes):
     """One rise of Y from the operating point with Y low, read SHARE_SETTLE after a fast input
-    edge. Only the share from the VA nodes moves Y that soon, because the header's own current
-    takes milliseconds."""
+    edge, on the netlist without the island junctions, whose rise Liberty's delay tables take.
+    Only the share from the VA nodes moves Y that soon, because the header's own current takes
+    milliseconds."""
     low, high = (corner.vddl, 0.0) if cells.inverting(cell) else (0.0, corner.vddl)
     stop = SHARE_LEAD + SHARE_EDGE + SHARE_SETTLE
     step = SHARE_SETTLE / STEPS
     lines = [f"* {cell} share landing into {load * 1e15:g} fF at {corner.name}", *header(corner, config),
-             *cell_lines(cell, corner, config),
+             *cell_lines(cell, corner, config, "bare"),
              f"vin a 0 pwl(0 {low:g} {SHARE_LEAD:.6g} {low:g} {SHARE_LEAD + SHARE_EDGE:.6g} {high:g})",
              f"cload y 0 {load:.6g}",
              TRAN_OPTIONS,

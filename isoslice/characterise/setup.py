@@ -116,6 +116,27 @@ def header(corner, config):
     return lines
 
 
+def island_line(line):
+    """True for a fixture line that belongs to the island junctions: an instance of the isolbox's
+    inner diode (dpwdnw), or a .nodeset, which only those lines need."""
+    words = line.split()
+    if not words:
+        return False
+    if words[0].lower() == ".nodeset":
+        return True
+    names = [word for word in words[1:] if "=" not in word]
+    return words[0].lower().startswith("x") and bool(names) and names[-1].lower() == "dpwdnw"
+
+
+def without_island(lines):
+    """A fixture without its island junctions. A continuation line is refused, because the line
+    it continues could not be told apart."""
+    for line in lines:
+        if line.lstrip().startswith("+"):
+            raise SetupError(f"fixture line {line!r} continues another; write each junction on one line")
+    return [line for line in lines if not island_line(line)]
+
+
 def fixture(config, cell):
     """The cell's fixture lines, which signoff puts around the cell in its logic and arcs decks.
     Nodes are the cell's port names."""

@@ -45,8 +45,7 @@ def specify(typical, others, cell, pin, out, slew, load):
         triples.append(":".join(f"{value:.6g}" for value in (min(every), middle, max(every))))
     return ["  specify",
             f"    // {pin} to {out} at a {slew:g} ns input slew into {load:g} fF, min:typ:max over the",
-            "    // Liberty files, without the junction between VA and its well. Written by",
-            "    // isoslice.characterise.",
+            "    // Liberty files. Written by isoslice.characterise.",
             f"    ({pin} => {out}) = ({triples[0]}, {triples[1]});",
             "  endspecify"]
 
