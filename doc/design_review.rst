@@ -120,8 +120,8 @@ After the first slice landed, its Metal2 was found over the pad pins' columns an
    * - R11
      - Liberty must come from signoff's extracted netlist, which has no well junctions. At tt and 27 C the junctions move t50 from 0.62 s to 65 ms, so Liberty that carried them would fail its arcs, and a datasheet held against signoff would differ by construction.
      - serious
-     - Liberty and the Verilog delays carry no charge shared from VA and say so. The well's two substrate junctions (nBuLay and MP's NWell, VDDH to VSS) enter through the cell's fixture (R23). A 'tool:' pending row says what signoff cannot extract, the datasheet prints both figures, and every cross-check compares like with like.
-     - lib/isoslice_tt_027.lib and lib/isoslice_ss_125.lib come from python -m isoslice.characterise on signoff's extraction with the fixture, and their header says which junctions they carry. signoff's logic and arcs checks run with the same fixture and re-simulate them within 5%. The 'tool:' row library:review:magic_no_junctions quotes what signoff extract and lvs say about the well. The rise at tt 27 C into 5 fF is 617 ms without VA's junction and 42.6 ms with it (make study on the extracted slice), and make review measures it too (631 ms against 46 ms). inv_leakage states leakage both ways. The benches other than inv_leakage still lack VA's junction (library:review:isowell_in_benches). The datasheet is not built yet.
+     - Liberty's rise delays and the Verilog delays taken from them carry no charge shared from VA, and the Liberty header says so. The well's two substrate junctions (nBuLay and MP's NWell, VDDH to VSS) enter through the cell's fixture, and so does the island's for ls_dls_inv_1 (R23, R30). A 'tool:' pending row says what signoff cannot extract, the datasheet prints both figures, and every cross-check compares like with like.
+     - lib/isoslice_tt_027.lib and lib/isoslice_ss_125.lib come from python -m isoslice.characterise on signoff's extraction with the fixture, and their header says which junctions they carry. signoff's logic and arcs checks run with the same fixture and re-simulate them within 5%, apart from the inverter's rise delays and the buffer's figures taken from the run with VA's junction, which the island_arcs benches hold instead (R30). The 'tool:' row library:review:magic_no_junctions quotes what signoff extract and lvs say about the well. The rise at tt 27 C into 5 fF is 617 ms without VA's junction and 42.6 ms with it (make study on the extracted slice), and make review measures it too (631 ms against 46 ms). inv_leakage states leakage both ways. The benches other than inv_leakage and the island_arcs benches still lack VA's junction (library:review:isowell_in_benches). The datasheet is not built yet.
    * - R12
      - MP's body on VA puts an NWell-to-substrate junction on VA that no kit model names. Modelled with ddnwpsub at a 3.2 x 1.6 um well, the high level at 150 C falls to 1.45 V and the A-high leakage at 125 C grows from 0.23 pA to 43 pA.
      - serious
@@ -182,8 +182,8 @@ A first look showed the 6T buffer's 50% delay falling to about 20 ns at 27 C whe
    * - R20
      - The share's landing level falls off a cliff with load, so a Liberty load axis across the cliff cannot re-simulate within 5%.
      - serious
-     - max_capacitance sits below the cliff at the worst corner on the extracted netlist, or the share stays out of Liberty, which is junction-free anyway (R11).
-     - make study's load sweep: from the operating point at tt 27 C Y lands at 1.72 V with 5 fF and 1.53 V with 10 fF, under VDDH/2. The Liberty max_capacitance row comes with characterisation. For ls_dls_buf_1 on signoff's extraction (bench buf_share) the share with VA's junction lands Y under VDDH/2 from 5 fF at tt_027 and from 10 fF at ss_125, below max_capacitance. Liberty is made without that junction, and there the share reaches 7.4% of VDDH at 1 fF (8.5% at ss_125), so no table straddles the cliff. The row buf_share_liberty_cliff holds that, and the characteriser stops at a corner where a table would straddle VDDH/2.
+     - max_capacitance sits below the cliff at the worst corner on the extracted netlist, or the share stays out of Liberty's rise delays, which come from the run without VA's junction (R23).
+     - make study's load sweep: from the operating point at tt 27 C Y lands at 1.72 V with 5 fF and 1.53 V with 10 fF, under VDDH/2. The Liberty max_capacitance row comes with characterisation. For ls_dls_buf_1 on signoff's extraction (bench buf_share) the share with VA's junction lands Y under VDDH/2 from 5 fF at tt_027 and from 10 fF at ss_125, below max_capacitance. Liberty's rise delays come from the run without that junction, where the share reaches 7.4% of VDDH at 1 fF (8.5% at ss_125), so no delay table straddles the cliff. The row buf_share_liberty_cliff holds that, and the characteriser stops at a corner where a table would straddle VDDH/2.
    * - R21
      - At -40 C the share lands Y under VDDH/2 and gives nothing, and no table had a -40 C or ff row.
      - serious
@@ -212,8 +212,8 @@ A third review found that signoff's fixture can put the well's junctions into it
    * - R23
      - With the whole isolbox on VA in the fixture, Liberty's rise from the operating point becomes the shared rise, 42.6 ms for the inverter and 210 ns for the buffer at tt 27 C into 5 fF, against 679 ms and 83.7 ms in toggling with 1 ms holds.
      - serious
-     - The fixture carries only the diodes between ports, the ddnwpsub of the nBuLay and of MP's NWell from VDDH to VSS, which carry about 99% of the junction leakage. VA's junction stays out of Liberty, and a project check holds Liberty's rise against the periodic rise with 1 ms holds.
-     - The fixture of ls_dls_inv_1 in signoff/isoslice.toml, which the characteriser reads too, held to the built GDS by isoslice/junctions.py (tests/test_junctions.py). Liberty's leakage at ss_125 went from 0.681 to 692 pW with A low, and signoff's arcs re-simulate it. make periodic (isoslice/characterise/periodic.py): Liberty's rise is shorter than the rise after three cycles of 1 ms holds at every slew, on Liberty's netlist (527 against 650 ms at 20 ns) and with VA's junction added (527 against 624 ms), and both gaps stand in signoff/pending. The same script holds its figure against the study's periodic bench at the study's edge within a factor of 1.05. For ls_dls_buf_1, make periodic finds Liberty's rise never the shorter: 413.5 against 409.6 ms at 100 ns on Liberty's netlist, and 68 to 96 ms in toggling with the island's junctions, so no gap is listed.
+     - The characteriser takes each figure from the slower of its runs with and without VA's junction, so Liberty's rise delays carry no share, and a project check holds Liberty's rise against the periodic rise with 1 ms holds. The fixture carries the junctions that signoff can run (R30).
+     - The fixture of ls_dls_inv_1 in signoff/isoslice.toml, which the characteriser reads too, held to the built GDS by isoslice/junctions.py (tests/test_junctions.py). Liberty's leakage at ss_125 went from 0.681 to 692 pW with A low, and signoff's arcs re-simulate it. make periodic (isoslice/characterise/periodic.py): Liberty's rise is shorter than the rise after three cycles of 1 ms holds at every slew, without VA's junction (527 against 650 ms at 20 ns) and with it (527 against 624 ms), and both gaps stand in signoff/pending. The same script holds its figure against the study's periodic bench at the study's edge within a factor of 1.05. For ls_dls_buf_1, make periodic finds Liberty's rise never the shorter: 413.5 against 409.6 ms at 100 ns without the island junctions, and 68 to 96 ms in toggling with the island's junctions, so no gap is listed.
    * - R24
      - The slowest resolved rise corner is not ss. ss 0 C is not resolved, and sf 0 C is resolved and slower (one-stage rise 1.17 s against 251 ms at ss 27 C).
      - serious
@@ -258,7 +258,7 @@ A pad ring routed by OpenROAD over the slices, as a library user would route it,
 ls_dls_buf_1
 ------------
 
-The buffer places the shared stage block twice. Stage 1 is mirrored left of the channel and stage 2 sits where the inverter's stage does, so A and Y1 cross the channel on Metal1 under the VDDH rail. Its benches found one case that holds for the inverter as well.
+The buffer places the shared stage block twice. Stage 1 is mirrored left of the channel and stage 2 sits where the inverter's stage does, so A and Y1 cross the channel on Metal1 under the VDDH rail. Its benches found one case that holds for the inverter as well, and R30 holds for both cells.
 
 .. list-table::
    :header-rows: 1
@@ -274,4 +274,8 @@ The buffer places the shared stage block twice. Stage 1 is mirrored left of the 
      - serious
      - Not fixed. The stated current is part of the locked row inv_load_high_level. The rise stays within the 2 s time-to-valid limit only up to 3 fA (inverter) and 4 fA (buffer) at tt_027, which the datasheet must state.
      - The rows inv_load_rise_time and buf_load_rise_time (benches inv_load_rise and buf_load_rise, at most 2000 ms) fail at tt_027 and stand in signoff/pending. Both pass at ss_125 (6.28 and 5.73 ms).
-
+   * - R30
+     - Liberty omitted each island's junction; the inverter's fall and several slews and energies were up to 4.3 times faster or cheaper than the cell.
+     - serious
+     - Liberty takes the slower run, with or without it.
+     - inv_island_arcs and buf_island_arcs rows.

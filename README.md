@@ -50,15 +50,15 @@ The other cells of the specification are listed in signoff/pending until they ar
 | MP | sg13_hv_pmos | 0.30/0.40 | Y | A | VA | VDDH |
 | MN | sg13_hv_nmos | 0.30/10.00 | Y | A | VSS | VSS |
 
-The sizes are the DLS study's pick (doc/study_vtrip.rst): r = W(MH)/W(MN) = 20, L(MN) = 10 um and MP's body on VDDH. With L(MN) of 2 um or less the falling trip is gone at ff 85 C, so Y would never return high, and r = 20 is the largest header that fits the slice. MH sits in a PWell island over nBuLay, ringed by NWell at VDDH, with the island tied to VA. The schematic carries no isolbox device, because signoff's schematic reader refuses it and Magic extracts no well junctions (signoff/pending, library:review:magic_no_junctions). signoff's extraction therefore has none of the well's junctions. The cell's `fixture` in signoff/isoslice.toml adds two of them around the cell in every logic and arcs run, and the characteriser adds the same lines:
+The sizes are the DLS study's pick (doc/study_vtrip.rst): r = W(MH)/W(MN) = 20, L(MN) = 10 um and MP's body on VDDH. With L(MN) of 2 um or less the falling trip is gone at ff 85 C, so Y would never return high, and r = 20 is the largest header that fits the slice. MH sits in a PWell island over nBuLay, ringed by NWell at VDDH, with the island tied to VA. The schematic carries no isolbox device, because signoff's schematic reader refuses it and Magic extracts no well junctions (signoff/pending, library:review:magic_no_junctions). signoff's extraction therefore has none of the well's junctions. The cell's `fixture` in signoff/isoslice.toml adds the two substrate junctions and the island's junction around the cell in every logic and arcs run. The characteriser takes the same lines, and runs each point once with the island's junction and once without it:
 
 | junction | between | model | drawn size | in Liberty |
 |---|---|---|---|---|
 | nBuLay to substrate | VDDH, VSS | ddnwpsub | 60.76 um2, 31.18 um | yes, from the fixture |
 | MP's NWell to substrate | VDDH, VSS | ddnwpsub | 21.06 um2, 18.40 um | yes, from the fixture |
-| island to NWell ring | VA, VDDH | dpwdnw (the isolbox's inner diode) | 33.58 um2, 23.18 um | no |
+| island to NWell ring | VA, VDDH | dpwdnw (the isolbox's inner diode) | 33.58 um2, 23.18 um | yes, from the fixture, beside runs without it |
 
-The two substrate junctions carry about 99% of the well's leakage at 125 C. The island's junction stays out of Liberty on purpose. It would let the charge held on VA share onto Y at every edge that starts from the operating point, so Liberty's rise would become a long-hold figure (R23 of the design review). `python -m isoslice.junctions`, run by tests/test_junctions.py, holds the fixture's sizes and nodes to the built GDS within 5e-5 um and um2, and fails on a junction that is not on VDDH and VSS.
+The two substrate junctions carry about 99% of the well's leakage at 125 C. The island's junction ties VA to VDDH, so every edge in which VA moves is slower and costs more with it, while from the operating point the charge it holds on VA shares onto Y and shortens the rise. Liberty therefore takes each figure from the slower of two runs, with and without it (Characterisation). The fixture reaches VA as xdut.va, the cell's instance in signoff's decks, because the cell has no VA port, and sets a .nodeset of 1.5 V on VA, which keeps the operating point off a false state with VA far under VSS and the diode in breakdown. The characteriser measures the island on the built slice (isoslice/characterise/islands.py) and refuses a fixture whose island lines differ from it. ls_dls_buf_1's fixture carries no island junction, because with them signoff's arcs runs at reltol 1e-3 stopped at 'Timestep too small' at tt_027 and one deck ran for over 17 minutes (signoff/pending, the tool: rows under arcs); the characteriser adds them itself. `python -m isoslice.junctions`, run by tests/test_junctions.py, holds the fixture's sizes and nodes to the built GDS within 5e-5 um and um2, and fails on a junction that is not on VDDH and VSS.
 
 | pin | edge | slot | x (um) | layer |
 |---|---|---|---|---|
@@ -81,7 +81,7 @@ Each column was made by building that commit, running `signoff extract signoff/i
 
 ### ls_dls_inv_1 benches
 
-The specification rows of ls_dls_inv_1 are [[bench]] decks in benches/ls_dls_inv_1, judged by `signoff run` at tt_027 and ss_125 on signoff's own extraction. The rows stand in signoff/isoslice.limits.toml, our copy of the specification's locked limits, apart from the input limit rows, which are our own and stand in signoff/isoslice.toml. Only inv_leakage adds the well's junctions, so every other figure here is without them. At 27 C the junctions charge VA and speed the rise, so time-to-valid and receiver charge without them are the slower case. The benches with the island's junction are still open (signoff/pending, library:review:isowell_in_benches).
+The specification rows of ls_dls_inv_1 are [[bench]] decks in benches/ls_dls_inv_1, judged by `signoff run` at tt_027 and ss_125 on signoff's own extraction. The rows stand in signoff/isoslice.limits.toml, our copy of the specification's locked limits, apart from the input limit rows, which are our own and stand in signoff/isoslice.toml. inv_leakage adds the well's junctions, and so does inv_island_arcs, which holds Liberty against the cell (Characterisation); every other figure here is without them. At 27 C the junctions charge VA and speed the rise, so time-to-valid and receiver charge without them are the slower case. The benches with the island's junction are still open (signoff/pending, library:review:isowell_in_benches).
 
 The output is specified for gate loads within max_capacitance (20 fF, the Liberty value) and a DC load current of 10 fA from Y to VSS. That current is a tenth of the header's Vgs = 0 current at sf 27 C (137 fA at Vds = VDDH/2), the weakest corner of the plan that the PSP floor resolves.
 
@@ -234,7 +234,7 @@ The buffer's rows stand in signoff/isoslice.toml with the limits of the locked l
 | buf_energy_agreement | energy per transition, ngspice's measure against our own integral | at most 1 % | 0.0032 % | 0.0011 % |
 | buf_load_rise_time | 50 % rise after an input edge into 20 fF and 10 fA | at most 2000 ms | 6474 ms, missed | 5.73 ms |
 
-The buffer's fall is header-limited too: Y falls only when stage 1's header has raised Y1 to stage 2's trip, so a conventional receiver conducts through the whole slow edge and buf_receiver_charge_fall misses by six decades. Time-to-valid is slow with A high, where stage 2's header raises Y, and immediate with A low, where Y peaks at 9.2% of VDDH before MN2 holds it. buf_delay also prints the rise and fall from the operating point (4.87 ms and 6.99 us at tt_027) beside the periodic ones. At ss_125 the fall takes 2.31 ms, so after 1 ms holds Y has not fallen when A rises, the rise has no figure and the row fails there. buf_share gives the landing 1 us after A rises from the operating point with A low: with VA's junction 53.6, 48.8, 43.8, 39.8, 36.4 and 27.8 % of VDDH into 1, 5, 10, 15, 20 and 30 fF at tt_027, so the share falls under VDDH/2 from 5 fF (from 10 fF at ss_125). Without the junction, which is Liberty's netlist, it never passes 7.4 % (8.5 % at ss_125). buf_energy integrates the whole VDDH charge of each edge over a 20 s run at 27 C (20 ms at 125 C) and subtracts a held copy's, so it includes the load's C V^2 (388 fJ rising and 531 fJ falling at tt_027 into 5 fF) and differs from Liberty's internal energy. The misses stand in signoff/pending.
+The buffer's fall is header-limited too: Y falls only when stage 1's header has raised Y1 to stage 2's trip, so a conventional receiver conducts through the whole slow edge and buf_receiver_charge_fall misses by six decades. Time-to-valid is slow with A high, where stage 2's header raises Y, and immediate with A low, where Y peaks at 9.2% of VDDH before MN2 holds it. buf_delay also prints the rise and fall from the operating point (4.87 ms and 6.99 us at tt_027) beside the periodic ones. At ss_125 the fall takes 2.31 ms, so after 1 ms holds Y has not fallen when A rises, the rise has no figure and the row fails there. buf_share gives the landing 1 us after A rises from the operating point with A low: with VA's junction 53.6, 48.8, 43.8, 39.8, 36.4 and 27.8 % of VDDH into 1, 5, 10, 15, 20 and 30 fF at tt_027, so the share falls under VDDH/2 from 5 fF (from 10 fF at ss_125). Without the junction, the run that Liberty's rise delays come from, it never passes 7.4 % (8.5 % at ss_125). buf_energy integrates the whole VDDH charge of each edge over a 20 s run at 27 C (20 ms at 125 C) and subtracts a held copy's, so it includes the load's C V^2 (388 fJ rising and 531 fJ falling at tt_027 into 5 fF) and differs from Liberty's internal energy. The misses stand in signoff/pending.
 
 R29 of the design review applies to both cells: the stated 10 fA load holds Y's level but stretches its rise past 2 s at tt_027 (inv_load_rise_time and buf_load_rise_time, 7378 and 6474 ms). Up to 3 fA (inverter) and 4 fA (buffer) the rise stays within 2 s.
 
@@ -263,6 +263,8 @@ On the schematic the clean A-low figure at tt_027 is 0.061 pA, over the row's ma
 
 `make characterise`, part of `make`, runs `signoff extract` on ls_dls_inv_1 and ls_dls_buf_1 and then `python -m isoslice.characterise`. The characteriser drives ngspice 45 on build/extracted/CELL.spice with the cell's fixture, at tt_027 and ss_125, with the model sections, temperature, parameters and [spice] options that signoff uses. Resistors and capacitors take the corner's res and cap (worst case at ss_125), as signoff's decks do. Each run has its own folder under build/characterise/ and one ngspice thread, and as many runs go at once as there are cores (ISOSLICE_WORKERS sets fewer). It writes build/lib/isoslice_CORNER.lib with both cells and build/verilog/CELL.v, and `make views` copies them to lib/ and verilog/, which are committed and compared by signoff's rebuilt check.
 
+Every table point and both held input states run twice: on the cell as built, the extraction with the fixture and each stage's island junction, and on the same netlist without the island junctions, where VA holds only the charge of its wiring and devices. Each delay, transition, energy and leakage in Liberty is the greater of the two, so no table is faster or cheaper than either, and build/characterise/summary.json names the run that each figure came from. The island's junction ties VA to VDDH. When A rises, MP stays on while VA sits a threshold above A, so MN must drain VA's charge as well as Y's, and VDDH recharges the junction through MP and MN; the buffer's stage 1 pays the same when Y rises. From the operating point the charge that the junction holds on VA shares onto the output instead, which shortens the inverter's and the buffer's rise delay and the buffer's fall delay. After toggling VA has drained and that advantage is gone (Liberty's rise against toggling, below), so those delays come from the run without the junction.
+
 Every edge starts from the operating point of the previous input level, with a straight input ramp. The transient window grows by four, up to seven times, until Y settles to 99% of its swing within the first half of the window, and each window holds at least 4,000 steps. In ls_dls_buf_1 Y1 must settle to 99% of its own swing as well, and the later of the two settling times counts. The runs use gear integration at reltol 1e-4. The tables are indexed by input slew (1, 5, 20, 100, 500 and 2000 ns, 20 to 80%) and load (1, 5, 10 and 20 fF), and max_capacitance on Y is 20 fF. The slew axis starts at 1 ns because a core cell drives A with an edge of a nanosecond or less, and a 0.1 ns run at each load is reported beside the tables (build/characterise/summary.json). At 5 fF it lies 0.8% above the 1 ns entry at tt_027 (617 against 613 ms) and 0.5% at ss_125. Delays are taken at 50% of each pin's swing (A swings to VDDL, Y to VDDH).
 
 Energy per edge is the VDDH energy from the start of the input ramp to 1.25 settling times (of Y, or of Y1 where it settles later), less the leakage of the state the edge ends in over that window and, for a rising output, the load's C V^2. It is computed twice, by ngspice's `meas integ` on the saved run and by our own trapezoidal integral of i(vvddh) read from the binary raw file (isoslice/characterise/rawfile.py), and the characteriser fails if the two differ by more than 1% at any table point. Leakage in each state is the mean VDDH current over the second half of a hold that starts from the operating point, again by `meas avg` and by our own integral, within 1%. Pin capacitance is the input source's charge over the edge divided by VDDL. The Liberty files carry is_level_shifter, level_shifter_type LH, input_signal_level VDDL, input and output voltage ranges (the corner's VDDL and VDDH within 10%), pg_pin groups for VDDH and VSS, and an input_voltage group on A with vil = 20 mV and vih = 500 mV. The characteriser reads both limits from the .param line of each cell's input-limit bench (benches/ls_dls_inv_1/inv_input_limits.sp, benches/ls_dls_buf_1/buf_input_limits.sp), whose rows hold Y's levels there at every corner. The buffer's arc is positive_unate.
@@ -271,35 +273,49 @@ In the buffer Y1 finishes its swing long after Y has crossed. At tt_027 Y falls 
 
 The Verilog specify delays are read back from the Liberty files at 20 ns and 5 fF, with min and max over the two corners and typ from tt_027.
 
+For ls_dls_inv_1, from `make characterise` on the tree committed as 320c5e7:
+
 | figure (20 ns, 5 fF) | tt_027 | ss_125 |
 |---|---|---|
-| Y rise delay / slew | 527 ms / 139 ms | 2.28 ms / 1.15 ms |
-| Y fall delay / slew | 57.4 ns / 46.4 ns | 84.3 ns / 74.2 ns |
-| energy, Y rising / falling | 24.0 fJ / 50.2 fJ | 27.1 fJ / 42.6 fJ |
-| leakage, A low / A high | 0.0328 pW / 0.0413 pW | 692 pW / 700 pW |
+| Y rise delay / slew | 527 ms / 204 ms | 2.28 ms / 1.85 ms |
+| Y fall delay / slew | 135 ns / 89.3 ns | 215 ns / 144 ns |
+| energy, Y rising / falling | 31.5 fJ / 214 fJ | 27.6 fJ / 184 fJ |
+| leakage, A low / A high | 0.0328 pW / 0.0421 pW | 692 pW / 704 pW |
 | A capacitance | 16.0 fF | 15.8 fF |
 
-The delays, slews, energies and capacitance come from `make characterise` at baab5da, and the leakage from the same command at 725b680, the first run with the fixture. That run moved no delay, slew or energy of the tables by more than 0.11% from baab5da, and its characteriser printed that the two energy and leakage figures of every point agree within 0.08% at tt_027 and 0.12% at ss_125. The rise from the operating point shortens with a slower input (at tt_027 into 5 fF, 590 ms at 5 ns and 400 ms at 500 ns), because a fast fall of A kicks VA and Y down through MP's and MN's gate capacitance.
+At this point the rise delay is the run's without the island's junction and every other figure the run's with it. Over the whole tables every rise delay comes from the run without it and every fall delay from the run with it, while some transitions and, at ss_125, 11 of the 28 rise energies come from the run without it. The characteriser printed that the two energy and leakage figures of every point agree within 0.31% at tt_027 and 0.13% at ss_125. With the junction the rise from the operating point takes 40.6 ms at tt_027 (the run beside the table's 527 ms), and the fall, which must drain VA, takes 135 against 57.4 ns without it. The rise shortens with a slower input (at tt_027 into 5 fF, 590 ms at 5 ns and 400 ms at 500 ns), because a fast fall of A kicks VA and Y down through MP's and MN's gate capacitance. At 125 C the substrate junctions set the leakage (692 pW with A low at ss_125).
 
-Liberty carries the well's two substrate junctions and leaves out the island's, so its rise is the rise without a share from VA. With the whole isolbox the rise at tt 27 C into 5 fF from the operating point is 42.6 ms (the study's extracted slice, doc/study_vtrip.rst) against 617 ms without, and the datasheet will print both. At 125 C the substrate junctions set the leakage (692 pW with A low at ss_125, against 0.681 pW before the fixture).
-
-For ls_dls_buf_1, from `make characterise` at 812808a:
+For ls_dls_buf_1, from the same run:
 
 | figure (20 ns, 5 fF) | tt_027 | ss_125 |
 |---|---|---|
-| Y rise delay / slew | 414 ms / 139 ms | 1.84 ms / 1.15 ms |
+| Y rise delay / slew | 414 ms / 168 ms | 1.84 ms / 1.49 ms |
 | Y fall delay / slew | 616 ms / 147 ms | 2.47 ms / 0.529 ms |
-| energy, Y rising / falling | 96.0 fJ / 456 fJ | 87.2 fJ / 350 fJ |
-| leakage, A low / A high | 0.111 pW / 0.0742 pW | 1390 pW / 1393 pW |
-| A capacitance, rising / falling | 24.3 fF / 19.4 fF | 24.1 fF / 19.3 fF |
+| energy, Y rising / falling | 335 fJ / 499 fJ | 328 fJ / 425 fJ |
+| leakage, A low / A high | 0.111 pW / 0.0750 pW | 1393 pW / 1396 pW |
+| A capacitance, rising / falling | 24.3 fF / 24.3 fF | 24.1 fF / 24.1 fF |
 
-Both edges of the buffer are header-limited. The rise waits for MH2, and the fall for MH1 to raise Y1 to stage 2's trip. VA2 holds 2.83 V with A low, but without its junction that charge lands Y at only 0.245 V (7.4% of VDDH) 1 us after a 100 ps edge into 1 fF, so Liberty holds no share and no table meets the cliff of R20 (`python -m isoslice.characterise.share`, which the characteriser repeats at each corner). With the junction the share lands Y at 48.8% into 5 fF (bench buf_share), and the rise from the operating point takes 4.87 ms at tt_027 instead of Liberty's 414 ms.
+Both edges of the buffer are header-limited. The rise waits for MH2, and the fall for MH1 to raise Y1 to stage 2's trip. Both delays come from the run without the island junctions at every point of the tables, and so does the fall's slew. At this point the rise's slew and both energies come from the run with them. VA2 holds 2.83 V with A low, but without its junction that charge lands Y at only 0.245 V (7.4% of VDDH) 1 us after a 100 ps edge into 1 fF, so no rise delay table meets the cliff of R20 (`python -m isoslice.characterise.share`, which the characteriser repeats at each corner). With the junction the share lands Y at 48.8% into 5 fF (bench buf_share), and the rise from the operating point takes 4.59 ms at tt_027 (the characteriser's run with the junctions) against Liberty's 414 ms.
+
+### Liberty against the cell with its island junctions
+
+The benches inv_island_arcs and buf_island_arcs (benches/ls_dls_inv_1/inv_island_arcs.sp, benches/ls_dls_buf_1/buf_island_arcs.sp) hold Liberty's delay, transition and internal energy of each arc at 20 ns and 5 fF against the cell, in runs of their own that share no code with the characteriser. Each deck runs signoff's extraction with the well's junctions written out (each stage's isolbox in its two halves and its MP NWell diode, which are the fixture's and the characteriser's lines) and every edge from the operating point of the level before it, solved at reltol 1e-3 and carried into the transient by .ic, with a straight 20 ns ramp on A, 5 fF on Y and gear at reltol 1e-4. Runs grow tenfold until Y, and Y1 in the buffer, settles within 1% in the first half of the run, with a step cap of a 20,000th of the run. Energy is defined as above, and the final state's leakage is the VDDH current at the other level's operating point. Each deck then runs the same edges with the island junctions left out by a `.if` on the parameter island. The post script benches/liberty_against_island.py reads the corner's committed Liberty file and prints three kinds of figure:
+
+| rows | figure | limit |
+|---|---|---|
+| inv_island_*, buf_island_* (delay, transition) | Liberty / the cell with its island junctions | at least 0.95 |
+| inv_island_*, buf_island_* (energy) | the cell with its island junctions / Liberty | at most 1.35 |
+| inv_slower_*, buf_slower_* (delay, transition) | Liberty / the slower of the two runs | 0.95 to 1.05 |
+
+From `signoff sim` of both benches at 320c5e7, the first kind lies between 0.998 and 1.001 wherever Liberty takes the run with the junctions and far above 1 where it takes the delay without them (12.9 for the inverter's rise at tt_027, 1.25e5 for the buffer's fall). The energies lie between 0.992 and 1.003, and every Liberty time lies within 0.4% of the slower run.
+
+signoff's arcs check re-simulates Liberty once from the operating point on signoff's extraction with the fixture. For ls_dls_inv_1 that is the cell as built, so it cannot give the rise delay, which Liberty takes from the run without the island's junction. For ls_dls_buf_1 the fixture carries no island junction (above), so it cannot give the figures that Liberty takes from the run with them. Those items stand in signoff/pending as 'tool:' rows, and the island and *_slower rows stand in for them.
 
 ### Liberty's rise against toggling
 
-`make periodic` (isoslice/characterise/periodic.py) holds Liberty's rise at tt_027 into 5 fF, at every slew of the axis, against the rise after three cycles of 1 ms holds on the same netlist. Each run starts from the operating point with A high, toggles A with Liberty's own ramp, and times the fourth fall of A to Y at 50%. It runs on Liberty's netlist (the extraction with the fixture) and again with the island's junction added (the isolbox's dpwdnw at the drawn island). A slew where Liberty's rise is the shorter is a gap, and each netlist's gap must stand in signoff/pending, so the check fails on an unlisted gap and on a listed one that has closed.
+`make periodic` (isoslice/characterise/periodic.py) holds Liberty's rise at tt_027 into 5 fF, at every slew of the axis, against the rise after three cycles of 1 ms holds. Each run starts from the operating point with A high, toggles A with Liberty's own ramp, and times the fourth fall of A to Y at 50%. It runs on both of the characteriser's netlists: without the island's junction, the run that Liberty's rise delays come from, and with it. A slew where Liberty's rise is the shorter is a gap, and each netlist's gap must stand in signoff/pending, so the check fails on an unlisted gap and on a listed one that has closed.
 
-| slew | Liberty | periodic, Liberty's netlist | periodic, with the island's junction |
+| slew | Liberty | periodic, without the island's junction | periodic, with it |
 |---|---|---|---|
 | 1 ns | 613 ms | 635 ms | 642 ms |
 | 5 ns | 590 ms | 639 ms | 638 ms |
@@ -308,13 +324,13 @@ Both edges of the buffer are header-limited. The rise waits for MH2, and the fal
 | 500 ns | 399 ms | 642 ms | 560 ms |
 | 2000 ns | 402 ms | 625 ms | 536 ms |
 
-The figures come from `make periodic` at f87dc43. Liberty's rise is the shorter at every slew, by up to 38%, and both gaps are listed misses. From the operating point a slower fall of A kicks VA and Y down less, so Liberty's rise shortens with slew. In toggling VA has already drained to 0.75 to 0.97 V before the edge, and that advantage is gone. VA still drifts down after three cycles: with the island's junction at 20 ns the rise is 624 ms after 3 cycles, 667 ms after 10 and 688 ms after 20 (`python -m isoslice.characterise.periodic --cycles 10`, and 20), so the periodic figures are lower bounds.
+The figures come from `make periodic` at 320c5e7. Liberty's rise is the shorter at every slew, by up to 38%, and both gaps are listed misses. From the operating point a slower fall of A kicks VA and Y down less, so Liberty's rise shortens with slew. In toggling VA has already drained to 0.75 to 0.97 V before the edge, and that advantage is gone. VA still drifts down after three cycles: with the island's junction at 20 ns the rise is 624 ms after 3 cycles, 667 ms after 10 and 688 ms after 20 (`python -m isoslice.characterise.periodic --cycles 10`, and 20), so the periodic figures are lower bounds.
 
-For ls_dls_buf_1 the same runs find no gap. On Liberty's netlist the periodic rise is never longer than Liberty's (the closest pair is 409.6 against 413.5 ms at 100 ns), and with each stage's island junction it is 68 to 96 ms, because VA2's share then lands Y well up. `make periodic` runs the two cells as two jobs, each into build/periodic/CELL. The buffer's figures come from the same script on the tree committed as 812808a.
+For ls_dls_buf_1 the same runs find no gap. Without the island junctions the periodic rise is never longer than Liberty's (the closest pair is 409.6 against 413.5 ms at 100 ns), and with each stage's island junction it is 68 to 96 ms, because VA2's share then lands Y well up. `make periodic` runs the two cells as two jobs, each into build/periodic/CELL. The buffer's figures come from the same script on the tree committed as 812808a.
 
-The same script runs the study's own periodic bench (isoslice/study/tran.py, which restarts its runs from saved node voltages) on the same extraction with the study's 100 ps edge, and fails unless the two agree within a factor of 1.05. They gave 634.2 against 635.2 ms on Liberty's netlist and 642.6 against 643.3 ms with the island's junction.
+The same script runs the study's own periodic bench (isoslice/study/tran.py, which restarts its runs from saved node voltages) on the same extraction with the study's 100 ps edge, and fails unless the two agree within a factor of 1.05. They gave 634.2 against 635.2 ms without the island's junction and 642.6 against 643.3 ms with it.
 
-`python -m isoslice.characterise.hand`, the first step of `make hand` (which `make test` runs), holds the rise energy at tt_027, 20 ns and 5 fF against the charge that VDDH delivers to the extracted wiring and the load as Y and VA switch (C dV from the extracted capacitors, the node swings from the hold runs). It gives 58.4 fJ against 78.4 fJ simulated. The hand figure leaves out the devices' own charge, so it must lie below the simulation, and the check passes for a ratio of 0.95 to 1.5. A factor of 2 either way, or the fall energy in place of the rise's, lies outside.
+`python -m isoslice.characterise.hand`, the first step of `make hand` (which `make test` runs), holds the rise energy at tt_027, 20 ns and 5 fF of the run without the island's junction against the charge that VDDH delivers to the extracted wiring and the load as Y and VA switch (C dV from the extracted capacitors, the node swings from that run's holds). It gives 58.4 fJ against 78.4 fJ simulated. The run with the junction, whose energy Liberty takes, is held by the island_arcs benches instead. The hand figure leaves out the devices' own charge, so it must lie below the simulation, and the check passes for a ratio of 0.95 to 1.5. A factor of 2 either way, or the fall energy in place of the rise's, lies outside.
 
 ## DLS study
 
