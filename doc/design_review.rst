@@ -56,7 +56,7 @@ First review
      - A DLS edge into a conventional hv CMOS input draws 0.4 to 1.2 uJ of crossover charge per edge, which Liberty cannot see.
      - serious
      - Every library input that a DLS output may feed is a DLS-style stage. The crossover charge into a minimum hv inverter is measured and printed.
-     - The signoff bench inv_receiver drives a minimum hv inverter on VDDH from ls_dls_inv_1's Y and prints the receiver's VDDH charge per edge, less its leakage: 6.87e5 pC (0.69 uC) while Y rises and 0.36 pC while it falls at tt_027, 3.27e3 pC and 0.17 pC at ss_125. The rows inv_receiver_charge_rise and inv_receiver_charge_fall bound them, and isoslice/handcheck.py holds the rising figure at tt_027 against the receiver's single-device crossover current over the time Y spends between its thresholds (6.57e5 pC). The buffer's bench buf_receiver gives 6.88e5 pC while Y rises and 1.66e6 pC while it falls at tt_027. Its fall is header-limited too, because Y falls only as fast as stage 1's header raises Y1 to stage 2's trip, so buf_receiver_charge_fall misses its 2 pC and stands in signoff/pending.
+     - The signoff bench inv_receiver drives a minimum hv inverter on VDDH from ls_dls_inv_1's Y and prints the receiver's VDDH charge per edge, less its leakage: 6.87e5 pC (0.69 uC) while Y rises, without the island's junction (the cell with it draws more), and 0.36 pC while it falls at tt_027, 3.27e3 pC and 0.17 pC at ss_125. The rows inv_receiver_charge_rise and inv_receiver_charge_fall bound them, and isoslice/handcheck.py holds the rising figure at tt_027 against the receiver's single-device crossover current over the time Y spends between its thresholds (6.57e5 pC). The buffer's bench buf_receiver gives 6.88e5 pC while Y rises and 1.66e6 pC while it falls at tt_027. Its fall is header-limited too, because Y falls only as fast as stage 1's header raises Y1 to stage 2's trip, so buf_receiver_charge_fall misses its 2 pC and stands in signoff/pending.
    * - R9
      - A 1.00 um side keep-out lets nBuLay end 2.00 um from a neighbour's VDDL NWell or nBuLay, under NBL.d (2.20 um) and NBL.c (3.20 um).
      - minor
@@ -270,7 +270,7 @@ The buffer places the shared stage block twice. Stage 1 is mirrored left of the 
      - fix, or reason for none
      - test or run that covers it
    * - R29
-     - The stated DC load current (10 fA, R3) holds Y's level once it is high but not its rise. After an input edge into 20 fF and 10 fA, Y reaches VDDH/2 after 7.38 s (ls_dls_inv_1) and 6.47 s (ls_dls_buf_1) at tt_027 on signoff's extraction, against 1.55 s and 1.37 s with no load current. At 12 fA Y stalls near 0.3 V for 20 s, and on the schematic it stalls at 10 fA already, with VA one threshold above Y and the header cut off.
+     - The stated DC load current (10 fA, R3) holds Y's level once it is high but not its rise. After an input edge into 20 fF and 10 fA, Y reaches VDDH/2 after 7.38 s (ls_dls_inv_1) and 6.47 s (ls_dls_buf_1) at tt_027 on signoff's extraction, against 1.55 s and 1.37 s with no load current. At 12 fA Y stalls near 0.3 V for 20 s, and on the schematic it stalls at 10 fA already, with VA one threshold above Y and the header cut off. At 0 C the rise stalls at 10 fA with Y low after toggling, inside the specified -40 to 125 C, so the cell fails there under its own stated load.
      - serious
      - Not fixed. The stated current is part of the locked row inv_load_high_level. The rise stays within the 2 s time-to-valid limit only up to 3 fA (inverter) and 4 fA (buffer) at tt_027, which the datasheet must state.
      - The rows inv_load_rise_time and buf_load_rise_time (benches inv_load_rise and buf_load_rise, at most 2000 ms) fail at tt_027 and stand in signoff/pending. Both pass at ss_125 (6.28 and 5.73 ms).

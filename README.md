@@ -81,9 +81,9 @@ Each column was made by building that commit, running `signoff extract signoff/i
 
 ### ls_dls_inv_1 benches
 
-The specification rows of ls_dls_inv_1 are [[bench]] decks in benches/ls_dls_inv_1, judged by `signoff run` at tt_027 and ss_125 on signoff's own extraction. The rows stand in signoff/isoslice.limits.toml, our copy of the specification's locked limits, apart from the input limit rows, which are our own and stand in signoff/isoslice.toml. inv_leakage adds the well's junctions, and so does inv_island_arcs, which holds Liberty against the cell (Characterisation); every other figure here is without them. At 27 C the junctions charge VA and speed the rise, so time-to-valid and receiver charge without them are the slower case. The benches with the island's junction are still open (signoff/pending, library:review:isowell_in_benches).
+The specification rows of ls_dls_inv_1 are [[bench]] decks in benches/ls_dls_inv_1, judged by `signoff run` at tt_027 and ss_125 on signoff's own extraction. The rows stand in signoff/isoslice.limits.toml, our copy of the specification's locked limits, apart from the input limit rows, which are our own and stand in signoff/isoslice.toml. inv_leakage adds the well's junctions, and so does inv_island_arcs, which holds Liberty against the cell (Characterisation); every other figure here is without them. At 27 C the junctions charge VA and speed the rise, so time-to-valid without them is the slower case. The benches with the island's junction are still open (signoff/pending, library:review:isowell_in_benches).
 
-The output is specified for gate loads within max_capacitance (20 fF, the Liberty value) and a DC load current of 10 fA from Y to VSS. That current is a tenth of the header's Vgs = 0 current at sf 27 C (137 fA at Vds = VDDH/2), the weakest corner of the plan that the PSP floor resolves.
+The output is specified for gate loads within max_capacitance (20 fF, the Liberty value) and a DC load current of 10 fA from Y to VSS. Under 10 fA the rise misses 2 s at tt_027 and, at 0 C, Y can stay low after toggling, which fails (R29 of the design review). That current is a tenth of the header's Vgs = 0 current at sf 27 C (137 fA at Vds = VDDH/2), the weakest corner of the plan that the PSP floor resolves.
 
 | row | what is measured | limit | tt_027 | ss_125 |
 |---|---|---|---|---|
@@ -101,7 +101,7 @@ The output is specified for gate loads within max_capacitance (20 fF, the Libert
 | inv_vil_high_level | Y with A swept down from vddl to vil (20 mV) | at least 95 % of VDDH | 99.97 % | 99.98 % |
 | inv_vih_low_level | Y with A swept up from 0 V to vih (500 mV) | at most 10 mV | 0.70 uV | 42 uV |
 
-Time-to-valid counts from VDDH reaching 90 % of its level, and Y is valid once it stays within 10 % of its rail. ISO_EN must stay asserted that long after power-up. An output that is still wrong at the end of the 20 s run prints 20000 ms, which fails the row, and a receiver run whose Y never settles is voided. A rising DLS edge costs a conventional hv input 0.69 uC at tt 27 C, which is why DLS outputs drive header-limited inputs only.
+Time-to-valid counts from VDDH reaching 90 % of its level, and Y is valid once it stays within 10 % of its rail. ISO_EN must stay asserted that long after power-up. An output that is still wrong at the end of the 20 s run prints 20000 ms, which fails the row, and a receiver run whose Y never settles is voided. A rising DLS edge costs a conventional hv input 0.69 uC at tt 27 C without the island's junction, and the cell with that junction draws more, which is why DLS outputs drive header-limited inputs only.
 
 Each limit holds with margin at every resolved point of the study's rows on the extracted slice and of our own runs of the same decks outside signoff at the plan's other corners (VDDH at the study's values):
 
@@ -114,7 +114,7 @@ Each limit holds with margin at every resolved point of the study's rows on the 
 | tt_m40 | 286 / 286 | 0 | 0.84 | -5.9 % | 20000 ms | void |
 | ss_m40 | 320 / 320 | 0 | 0.61 | -7.7 % | 20000 ms | void |
 
-At -40 C the header sits under the PSP floor, so the rows fail there as not resolved, and the figures in those lines are the floor's. The 10 fA load pulls Y under VSS. The lowest resolved falling trip is 44 mV at ff 85 C, and the lowest resolved hysteresis is 27 mV at sf 0 C. Away from the plan's corners time-to-valid grows fast as the header weakens. It is 6.9 s at ss 27 C and over 20 s at tt 0 C, where the floor ratio is still 12.8.
+At -40 C the header sits under the PSP floor, so the rows fail there as not resolved, and the figures in those lines are the floor's. The 10 fA load pulls Y under VSS. The lowest resolved falling trip is 44 mV at ff 85 C, and the lowest resolved hysteresis is 27 mV at sf 0 C. Away from the plan's corners time-to-valid grows fast as the header weakens. It is 6.9 s at ss 27 C and over 20 s at tt 0 C, where the floor ratio is still 12.8, and under the stated 10 fA load Y can stay low there after toggling, not only late.
 
 `make hand` holds four of these figures at tt_027 against hand calculations from our own single-device runs (gmin = 1e-18) and signoff's extracted wiring. It reads build/signoff/isoslice/spec/values.csv, so it runs after `make signoff`, and fails on a missing or garbled file or row. Each check also compares a wrong figure that must fail (one header finger, twice the load current, the A-high time, the falling edge's charge).
 
