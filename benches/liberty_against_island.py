@@ -29,15 +29,6 @@ class AgainstError(Exception):
     pass
 
 
-def power_table(library, cell, kind):
-    """One table of the cell's single internal_power group."""
-    group = liberty.one(library, "cell", cell)
-    powers = [power for pin in liberty.find(group, "pin") for power in liberty.find(pin, "internal_power")]
-    if len(powers) != 1:
-        raise liberty.LibertyError(f"{cell} has {len(powers)} internal_power groups, not one")
-    return liberty.one(powers[0], kind)
-
-
 def liberty_figures(path, cell):
     """{edge_kind: value} at the bench's slew and load, in ns and fJ as the library states them."""
     path = Path(path)
@@ -48,15 +39,10 @@ def liberty_figures(path, cell):
     for kind, (group, name) in TABLES.items():
         for edge in EDGES:
             table = name.format(edge=edge)
-            if group == "timing":
-                value = verilog.reference_delay(library, cell, table, SLEW_NS, LOAD_FF)
-            else:
-                power = power_table(library, cell, table)
-                slews, loads = liberty.axes(library, power, "power_lut_template")
-                if SLEW_NS not in slews or LOAD_FF not in loads:
-                    raise AgainstError(f"{path.name}: {cell} {table} has no point at {SLEW_NS:g} ns, {LOAD_FF:g} fF")
-                value = liberty.values(power)[slews.index(SLEW_NS)][loads.index(LOAD_FF)]
-            found[f"{edge}_{kind}"] = value
+            try:
+                found[f"{edge}_{kind}"] = verilog.table_entry(library, cell, table, SLEW_NS, LOAD_FF, group)
+            except liberty.LibertyError as error:
+                raise liberty.LibertyError(f"{path.name}: {cell} {table}: {error}") from None
     return found
 
 

@@ -42,7 +42,7 @@ RISE_SLEW = 0.06e-9  # 20 to 80 % of the benches' 100 ps edge
 RISE_WINDOW = 20.0  # s, the benches' long run
 RISE_ATTEMPTS = 3  # windows of 20, 80 and 320 s
 STUDY_SIZES = Sizes(20, 10.0)  # only names the study's runs, since the extraction stands in for the stages
-RAIL_MARGIN = 0.05  # V, a probe further past a rail at the operating point is a false state
+RAIL_MARGIN = runs.RAIL_MARGIN  # V, a probe further past a rail at the operating point is a false state
 
 # TOLERANCES
 # Each is a factor on the ratio of the second figure to the bench's. Both simulations run on the same

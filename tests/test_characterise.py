@@ -311,7 +311,7 @@ def test_fixture_island_unlike_the_drawn_one_fails(any_netlist, drawn_island, li
     ("", False),
 ])
 def test_island_lines_by_their_model(line, island):
-    assert setup.island_line(line) is island
+    assert setup.is_island_line(line) is island
 
 
 def test_fixture_with_a_continuation_line_is_refused():

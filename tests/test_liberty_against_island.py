@@ -209,3 +209,20 @@ def test_cell_not_in_the_library_fails(tmp_path):
     values = liberty_values("ls_dls_inv_1")
     with pytest.raises(liberty.LibertyError):
         figures(write_log(tmp_path / "run", values), LIBRARY, "ls_dls_inv_9")
+
+
+def test_energy_table_of_the_wrong_shape_fails(tmp_path):
+    """An internal_power table with a row short of its template's loads is refused, as a timing
+    table is."""
+    from benches.liberty_against_island import liberty_figures
+    from isoslice.characterise import liberty
+    text = LIBRARY.read_text()
+    start = text.index("fall_power (energy_template)")
+    values = text.index("values", start)
+    end = text.index('"', text.index('"', values) + 1)
+    row = text[text.index('"', values) + 1:end]
+    shorter = ", ".join(row.split(",")[:-1])
+    broken = tmp_path / "short.lib"
+    broken.write_text(text[:values] + text[values:].replace(row, shorter, 1))
+    with pytest.raises(liberty.LibertyError, match="fall_power"):
+        liberty_figures(broken, "ls_dls_inv_1")

@@ -31,7 +31,7 @@ CYCLES = 3        # full input cycles from the operating point before the measur
 WINDOW = 4.0      # first window after the measured edge, in Liberty rise delays
 AGREEMENT = 1.05  # factor between this bench and the study's at the same edge
 STUDY_SLEW = 0.06e-9  # 20 to 80 % of the study's 100 ps edge
-RAIL_MARGIN = 0.05  # V, a start state with VA further past a rail is a false operating point
+RAIL_MARGIN = runs.RAIL_MARGIN  # V, a start state with VA further past a rail is a false operating point
 
 # The netlists are the characteriser's: signoff's extraction with the cell's fixture and each
 # stage's island junction (the isolbox's inner diode) on its VA, and the same without the island

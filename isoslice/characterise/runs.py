@@ -2,7 +2,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from isoslice.characterise import cells, islands, measure, rawfile
-from isoslice.characterise.setup import ROOT, fixture, header, island_line, without_island
+from isoslice.characterise.setup import ROOT, fixture, header, is_island_line, without_island
 from isoslice.ngspice import (NO_FALLBACK, SimulationError, limited_transient, measures, point_limit, run,
                               transient_limits)
 
@@ -87,8 +87,8 @@ def cell_lines(cell, corner, config, kind="island"):
     if kind not in NETLISTS:
         raise SimulationError(f"netlist must be one of {', '.join(NETLISTS)}, not {kind!r}")
     lines = fixture(config, cell)
-    drawn = islands.lines(cell) if kind == "island" or any(island_line(line) for line in lines) else ()
-    given = [line for line in lines if island_line(line)]
+    given = [line for line in lines if is_island_line(line)]
+    drawn = islands.lines(cell) if kind == "island" or given else ()
     if given and sorted(normal(line) for line in given) != sorted(normal(line) for line in drawn):
         raise SimulationError(f"the fixture of {cell} carries island lines {given} that are not the drawn "
                               f"island's {list(drawn)}")

@@ -116,7 +116,7 @@ def header(corner, config):
     return lines
 
 
-def island_line(line):
+def is_island_line(line):
     """True for a fixture line that belongs to the island junctions: an instance of the isolbox's
     inner diode (dpwdnw), or a .nodeset, which only those lines need."""
     words = line.split()
@@ -134,7 +134,7 @@ def without_island(lines):
     for line in lines:
         if line.lstrip().startswith("+"):
             raise SetupError(f"fixture line {line!r} continues another; write each junction on one line")
-    return [line for line in lines if not island_line(line)]
+    return [line for line in lines if not is_island_line(line)]
 
 
 def fixture(config, cell):

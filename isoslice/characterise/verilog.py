@@ -16,9 +16,15 @@ def reference_delay(library, cell, kind, slew, load):
         raise liberty.LibertyError(f"{name}: {error}") from None
 
 
-def table_entry(library, cell, kind, slew, load):
-    table = timing_table(library, cell, kind)
-    slews, loads = liberty.axes(library, table)
+# Each table group of an output pin and the kind of template its tables name
+TEMPLATES = {"timing": "lu_table_template", "internal_power": "power_lut_template"}
+
+
+def table_entry(library, cell, kind, slew, load, group="timing"):
+    """The entry of one table of the cell's single timing (or internal_power) group at a grid
+    point of its template."""
+    table = timing_table(library, cell, kind, group)
+    slews, loads = liberty.axes(library, table, TEMPLATES[group])
     if slew not in slews or load not in loads:
         raise liberty.LibertyError(f"reference {slew:g} ns, {load:g} fF is no grid point")
     values = liberty.values(table)
@@ -27,12 +33,12 @@ def table_entry(library, cell, kind, slew, load):
     return values[slews.index(slew)][loads.index(load)]
 
 
-def timing_table(library, cell, kind):
-    group = liberty.one(library, "cell", cell)
-    timings = [timing for pin in liberty.find(group, "pin") for timing in liberty.find(pin, "timing")]
-    if len(timings) != 1:
-        raise liberty.LibertyError(f"{cell} has {len(timings)} timing groups, not one")
-    return liberty.one(timings[0], kind)
+def timing_table(library, cell, kind, group="timing"):
+    found = [entry for pin in liberty.find(liberty.one(library, "cell", cell), "pin")
+             for entry in liberty.find(pin, group)]
+    if len(found) != 1:
+        raise liberty.LibertyError(f"{cell} has {len(found)} {group} groups, not one")
+    return liberty.one(found[0], kind)
 
 
 def specify(typical, others, cell, pin, out, slew, load):
